@@ -1,0 +1,54 @@
+CELLS := pfd pump filter ldo ring clkbuf div23 bias comparator
+CORNERS := tt ss ff
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+PYTHON ?= python3
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+HEADERS := $(CORNERS:%=build/header/%.spice)
+
+.PHONY: all netlist clean
+
+all: netlist
+
+include mk/behavioural.mk
+
+netlist: $(NETLISTS) build/cells.spice $(HEADERS)
+
+# xschem exits 0 even where a symbol is missing, so the netlist is checked
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
+	@mkdir -p $(XSCHEM_HOME)/.xschem build/netlist; rm -f $@
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
+	  -o build/netlist $< >/dev/null || true
+	@test -s $@ && grep -qi "^.subckt $* " $@ && ! grep -q "IS MISSING" $@ || { echo "netlist of $* is broken"; rm -f $@; exit 1; }
+
+build/netlist/kitcells.spice: $(NETLISTS) scripts/kitcells.py
+	$(PYTHON) scripts/kitcells.py $@ $(NETLISTS)
+
+build/cells.spice: $(NETLISTS) build/netlist/kitcells.spice
+	cat build/netlist/kitcells.spice $(NETLISTS) > $@
+
+build/header/%.spice: scripts/header.py
+	$(PYTHON) scripts/header.py $* -o $@
+
+clean:
+	rm -rf build
+
+# benches and sign-off
+.PHONY: test lock ring-curves plots behavioural
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	scripts/signoff_all.sh
+
+lock: netlist
+	$(PYTHON) -m sevtile.loop
+	$(PYTHON) scripts/plot_lock.py build/loop/tt doc/lock_transient.png
+
+ring-curves: netlist
+	for temp in -40 125; do \
+	  $(PYTHON) scripts/header.py tt --temp $$temp -o build/header/tt_$$temp.spice && \
+	  SIGNOFF_HEADER=build/header/tt_$$temp.spice SIGNOFF_DIR=build/ring/tt_$$temp $(PYTHON) -m sevtile.ring --curve || exit 1; \
+	done
+	$(PYTHON) scripts/plot_tuning.py build/ring/tt_-40/ring_table.csv build/ring/tt_125/ring_table.csv doc/tuning_curves.png

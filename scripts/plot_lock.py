@@ -1,0 +1,37 @@
+#!/usr/bin/env python3
+"""Plot the lock transient of a loop run: VCTRL and the REF-to-FB offset against time (writes a PNG)."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sevtile.loop import read_waveforms, column  # noqa: E402
+
+
+def main():
+    folder, output = Path(sys.argv[1]), Path(sys.argv[2])
+    waves = read_waveforms(folder / "lock/loop.txt")
+    edges, offsets = np.loadtxt(folder / "offsets.txt", unpack=True)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
+    step = max(1, waves["time"].size // 20000)
+    top.plot(waves["time"][::step] * 1e6, column(waves, "vctrl")[::step], lw=0.8)
+    top.set_ylabel("VCTRL (V)")
+    bottom.plot(edges * 1e6, offsets * 1e12, ".", ms=2)
+    bottom.set_ylabel("FB - REF (ps)")
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylim(-1200, 1200)
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    top.set_title(f"lock at N = 15, transistors, {folder.name}")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,194 @@
+"""Figures that the benches compute from simulated waveforms and tables."""
+
+import math
+
+import numpy as np
+
+WINDOW = (0.45, 1.35)
+
+
+class MeasureError(ValueError):
+    """The input cannot give the figure asked for."""
+
+
+def _series(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise MeasureError(f"time and values differ in shape: {time.shape} and {values.shape}")
+    if time.size < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    return time, values
+
+
+def crossings(time, values, level, rising=True):
+    """Times where the waveform crosses level in one direction, by linear interpolation."""
+    time, values = _series(time, values)
+    above = values >= level
+    if rising:
+        found = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        found = np.flatnonzero(above[:-1] & ~above[1:])
+    low, high = values[found], values[found + 1]
+    share = (level - low) / (high - low)
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def frequency(time, values, level, cycles=None):
+    """Mean frequency over whole cycles between rising crossings, optionally the last cycles only."""
+    edges = crossings(time, values, level)
+    if cycles is not None:
+        edges = edges[-(cycles + 1):]
+    if edges.size < 2:
+        raise MeasureError("fewer than two rising edges")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def edge_offsets(reference_edges, feedback_edges, period):
+    """(reference edge, feedback minus reference) for each reference edge with a feedback edge within half a period."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+    if reference_edges.size == 0 or feedback_edges.size == 0:
+        raise MeasureError("no edges to pair")
+    nearest = np.clip(np.searchsorted(feedback_edges, reference_edges), 1, feedback_edges.size - 1)
+    before, after = feedback_edges[nearest - 1], feedback_edges[nearest]
+    chosen = np.where(np.abs(before - reference_edges) <= np.abs(after - reference_edges), before, after)
+    if feedback_edges.size == 1:
+        chosen = np.full_like(reference_edges, feedback_edges[0])
+    offsets = chosen - reference_edges
+    kept = np.abs(offsets) <= period / 2
+    return reference_edges[kept], offsets[kept]
+
+
+def lock_state(reference_edges, offsets, period, bound, cycles, vctrl_range=None, window=WINDOW):
+    """Locked when each of the last cycles has a feedback edge within bound of the reference edge, and VCTRL stays in the window.
+
+    Returns (locked, mean offset of those cycles, their spread)."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if reference_edges.size < cycles:
+        return False, math.nan, math.nan
+    last = reference_edges[-1]
+    paired = reference_edges >= last - (cycles - 0.5) * period
+    if np.count_nonzero(paired) < cycles:
+        return False, math.nan, math.nan
+    tail = offsets[paired][-cycles:]
+    held = bool(np.all(np.abs(tail) <= bound))
+    if vctrl_range is not None:
+        low, high = vctrl_range
+        held = held and window[0] <= low and high <= window[1]
+    return held, float(np.mean(tail)), float(np.ptp(tail))
+
+
+def tone(time, values, frequency_hz, periods):
+    """Amplitude of the component at frequency_hz over the last whole periods, by a single-bin DFT of the resampled waveform."""
+    time, values = _series(time, values)
+    if periods < 1 or frequency_hz <= 0:
+        raise MeasureError("needs at least one period of a positive frequency")
+    span = periods / frequency_hz
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise MeasureError(f"the waveform is shorter than {periods} periods")
+    points = 64 * periods
+    grid = time[-1] - span + np.arange(points) * span / points
+    sampled = np.interp(grid, time, values)
+    phasor = np.exp(-2j * np.pi * frequency_hz * grid)
+    return float(2 * abs(np.mean(sampled * phasor)))
+
+
+def spur_dbc(ripple_volts, gain_hz_per_volt, reference_hz):
+    """Reference sideband of a clock frequency-modulated by ripple on its control, narrowband FM."""
+    if ripple_volts < 0 or reference_hz <= 0:
+        raise MeasureError("ripple must be non-negative and the reference frequency positive")
+    index = abs(gain_hz_per_volt) * ripple_volts / reference_hz
+    if index == 0:
+        return -math.inf
+    return 20 * math.log10(index / 2)
+
+
+def mean_power(time, volts, amps, periods_start, periods_stop):
+    """Mean of volts times the current into the circuit, over a span that should hold whole periods."""
+    time, volts = _series(time, volts)
+    _, amps = _series(time, amps)
+    if not periods_start < periods_stop:
+        raise MeasureError("the span is empty")
+    if periods_start < time[0] or periods_stop > time[-1]:
+        raise MeasureError("the span runs past the waveform")
+    grid = np.linspace(periods_start, periods_stop, 20001)
+    power = np.interp(grid, time, volts) * np.interp(grid, time, amps)
+    return float(np.trapezoid(power, grid) / (periods_stop - periods_start))
+
+
+def interpolate(points, values, at):
+    """Linear interpolation inside a table; outside it is an error."""
+    points = np.asarray(points, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if points.size < 2 or points.shape != values.shape or np.any(np.diff(points) <= 0):
+        raise MeasureError("the table needs two or more rising points")
+    if not points[0] <= at <= points[-1]:
+        raise MeasureError(f"{at} lies outside the table's {points[0]}..{points[-1]}")
+    return float(np.interp(at, points, values))
+
+
+def tau_mis(source, sink, reset_seconds):
+    """Static phase error that pump mismatch gives, as feedback minus reference edge time."""
+    current = (source + sink) / 2
+    if current <= 0:
+        raise MeasureError("the pump current must be positive")
+    return -(source - sink) / current * reset_seconds
+
+
+def band_table(table):
+    """Check a {band: [(vctrl, MHz), ...]} table and give each band's (lowest, highest) frequency."""
+    if not table:
+        raise MeasureError("the tuning table is empty")
+    spans = {}
+    for band, points in table.items():
+        if len(points) < 2:
+            raise MeasureError(f"band {band} has fewer than two points")
+        frequencies = [mhz for _, mhz in points]
+        if not all(math.isfinite(mhz) and mhz > 0 for mhz in frequencies):
+            raise MeasureError(f"band {band} has a point where the ring did not run")
+        spans[band] = (min(frequencies), max(frequencies))
+    return spans
+
+
+def coverage(table):
+    """Lowest and highest frequency over every band, and the least overlap of adjacent bands as a share of the narrower band."""
+    spans = band_table(table)
+    bands = sorted(spans)
+    lowest = min(low for low, _ in spans.values())
+    highest = max(high for _, high in spans.values())
+    overlaps = []
+    for first, second in zip(bands, bands[1:]):
+        (low_a, high_a), (low_b, high_b) = spans[first], spans[second]
+        common = min(high_a, high_b) - max(low_a, low_b)
+        narrower = min(high_a - low_a, high_b - low_b)
+        if narrower <= 0:
+            raise MeasureError(f"band {first} or {second} does not tune")
+        overlaps.append(100 * common / narrower)
+    return lowest, highest, min(overlaps) if overlaps else math.nan
+
+
+def operating_point(table, target_mhz, centre):
+    """Band and VCTRL that put the ring at target_mhz with VCTRL nearest the centre, and the gain there in MHz/V."""
+    best = None
+    for band, points in sorted(table.items()):
+        points = sorted(points)
+        volts = [volt for volt, _ in points]
+        frequencies = [mhz for _, mhz in points]
+        for index in range(len(points) - 1):
+            low, high = sorted(frequencies[index:index + 2])
+            if low <= target_mhz <= high and frequencies[index + 1] != frequencies[index]:
+                slope = (frequencies[index + 1] - frequencies[index]) / (volts[index + 1] - volts[index])
+                volt = volts[index] + (target_mhz - frequencies[index]) / slope
+                if best is None or abs(volt - centre) < abs(best[1] - centre):
+                    best = (band, volt, slope)
+    if best is None:
+        raise MeasureError(f"no band reaches {target_mhz} MHz")
+    return best
