@@ -8,7 +8,7 @@ folder=${RUN_DIR:-$root/build/runs/$(basename "$deck" .sp)-$corner}
 mkdir -p "$folder"
 make -s -C "$root" "build/header/$corner.spice"
 leaves=$(ls "$root"/build/netlist/*.spice | grep -v kitcells.spice)
-python3 "$root/scripts/kitcells.py" "$folder/kitcells.spice" $leaves
+python3 "$root/scripts/kitcells.py" "$folder/kitcells.spice" $leaves "$deck" "$root"/spice/*.spice
 {
   head -n 1 "$deck"
   cat "$root/build/header/$corner.spice" "$folder/kitcells.spice" $leaves

@@ -144,18 +144,30 @@ def tau_mis(source, sink, reset_seconds):
 
 
 def band_table(table):
-    """Check a {band: [(vctrl, MHz), ...]} table and give each band's (lowest, highest) frequency."""
+    """Each band's (lowest, highest) frequency of a {band: [(vctrl, MHz), ...]} table.
+
+    A point with no clock (NaN) is left out, and a band needs two points with a clock."""
     if not table:
         raise MeasureError("the tuning table is empty")
     spans = {}
     for band, points in table.items():
-        if len(points) < 2:
-            raise MeasureError(f"band {band} has fewer than two points")
-        frequencies = [mhz for _, mhz in points]
-        if not all(math.isfinite(mhz) and mhz > 0 for mhz in frequencies):
-            raise MeasureError(f"band {band} has a point where the ring did not run")
+        frequencies = [mhz for _, mhz in points if math.isfinite(mhz)]
+        if len(frequencies) < 2 or min(frequencies) <= 0:
+            raise MeasureError(f"band {band} gives a clock at fewer than two voltages")
         spans[band] = (min(frequencies), max(frequencies))
     return spans
+
+
+def clock_floor(table):
+    """The lowest VCTRL from which every band gives a clock at every tabled voltage above."""
+    floor = -math.inf
+    for points in table.values():
+        dead = [volt for volt, mhz in points if not math.isfinite(mhz)]
+        running = [volt for volt, mhz in points if math.isfinite(mhz)]
+        if dead and running and max(dead) > min(running):
+            raise MeasureError("a band stops at a voltage above one where it runs")
+        floor = max(floor, min(running, default=math.inf))
+    return floor
 
 
 def coverage(table):

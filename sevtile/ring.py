@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +12,7 @@ from . import measure, spice
 
 DECK = spice.ROOT / "benches/ring.sp"
 BANDS = range(16)
-EDGES = (0.45, 0.9, 1.35)
+EDGES = (0.45, 0.75, 1.35)
 CURVE = (0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35)
 
 
@@ -20,8 +21,12 @@ def workers():
 
 
 def point(setup, band, volts):
-    figures, _, _ = spice.run(setup, DECK.read_text(), f"band{band:02d}_{volts:.3f}", {"band": band, "vctrl": volts},
-                              expect=("freq_mhz",))
+    """The bench's figures at one band and voltage; freq_mhz is NaN where the clock never reaches CLK."""
+    figures, text, _ = spice.run(setup, DECK.read_text(), f"band{band:02d}_{volts:.3f}", {"band": band, "vctrl": volts})
+    if "freq_mhz" not in figures:
+        if not spice.failed_measures(text) & {"start", "stop", "freq_mhz"}:
+            raise spice.SimulationError(f"band {band} at {volts} V printed no frequency")
+        figures["freq_mhz"] = math.nan
     return figures
 
 
@@ -63,10 +68,12 @@ def main(argv=None):
     write_table(setup.folder / "ring_table.csv", table)
     for band, points in sorted(table.items()):
         print(f"* band {band:2d}: " + "  ".join(f"{volt:.2f} V {mhz:7.1f}" for volt, mhz in points))
+    print("* nan: no clock at CLK, the ring runs in weak inversion there")
 
     # tuning must rise with VCTRL in every band
     falling = [band for band, points in table.items() if any(b[1] <= a[1] for a, b in zip(points, points[1:]))]
     lowest, highest, overlap = measure.coverage(table)
+    print(f"clock_floor_v = {measure.clock_floor(table):.3f}")
     print(f"lowest_mhz = {lowest:.3f}")
     print(f"highest_mhz = {highest:.3f}")
     print(f"overlap_pct = {overlap:.3f}")

@@ -9,8 +9,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|no such vector|"
+ERRORS = re.compile(r"(?i)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|could not find a valid modelname|unknown subckt")
+# what ngspice prints after a measure fails, which values() accounts for
+FOLLOW_ON = re.compile(r"(?i)^\s*(undefined parameter|expression err)")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 FAILED = re.compile(r"(?i)^\s*(?:error: measure\s+(\w+)|\.?meas(?:ure)?\s+\w+\s+(\w+).*failed)")
 
@@ -36,7 +38,7 @@ class Setup:
         header = os.environ.get("SIGNOFF_HEADER") or ROOT / "build/header" / f"{corner}.spice"
         netlist = os.environ.get("SIGNOFF_NETLIST") or ROOT / "build/cells.spice"
         folder = os.environ.get("SIGNOFF_DIR") or ROOT / default_folder / corner
-        setup = cls(Path(header), Path(netlist), Path(folder), corner)
+        setup = cls(Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve(), corner)
         for path in (setup.header, setup.netlist):
             if not path.exists():
                 raise SimulationError(f"{path} is missing; run make first")
@@ -107,7 +109,7 @@ def run(setup, body, name, parameters=None, expect=()):
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     text = done.stdout + done.stderr
     (folder / "run.log").write_text(text)
-    if done.returncode != 0 or (found := ERRORS.search(text)):
+    if done.returncode != 0 or (found := errors(text)):
         why = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {why}")
     figures = values(text)
@@ -116,9 +118,20 @@ def run(setup, body, name, parameters=None, expect=()):
     return figures, text, cpu
 
 
+def failed_measures(text):
+    return {(match[1] or match[2]).lower() for match in map(FAILED.match, text.split("\n")) if match}
+
+
+def errors(text):
+    """Lines that void a run. A failed measure is no error here, since its figure is then missing."""
+    failed = failed_measures(text)
+    return [line.strip() for line in text.split("\n")
+            if ERRORS.search(line) and not FAILED.match(line) and not (failed and FOLLOW_ON.match(line))]
+
+
 def values(text):
     """{name: last value} of 'name = number' lines, leaving out any name whose measure failed."""
-    failed = {(match[1] or match[2]).lower() for match in map(FAILED.match, text.split("\n")) if match}
+    failed = failed_measures(text)
     found = {}
     for line in text.split("\n"):
         match = VALUE.match(line)

@@ -182,6 +182,20 @@ def test_coverage_picks_the_worst_pair_in_either_order():
     assert measure.coverage(swapped)[2] < 0
 
 
+def test_points_without_a_clock_are_left_out():
+    table = {0: [(0.45, math.nan), (0.9, 900.0), (1.35, 1300.0)], 1: [(0.45, math.nan), (0.9, 700.0), (1.35, 1000.0)]}
+    assert measure.coverage(table) == pytest.approx((700.0, 1300.0, 100 * 100 / 300))
+    assert measure.clock_floor(table) == 0.9
+    table[1][1] = (0.9, math.nan)
+    with pytest.raises(MeasureError):
+        measure.coverage(table)
+
+
+def test_a_clock_that_stops_inside_the_sweep_fails():
+    with pytest.raises(MeasureError):
+        measure.clock_floor({0: [(0.45, 500.0), (0.9, math.nan), (1.35, 1300.0)]})
+
+
 def test_a_dead_band_fails():
     with pytest.raises(MeasureError):
         measure.coverage({0: [(0.45, 900.0), (1.35, math.nan)]})

@@ -1,0 +1,28 @@
+.subckt divider CLKDIV P0 P1 P2 FBPFD FB VDD VSS
+xcell0 CLKDIV mod1 P0 mod0 out0 VDD VSS div23
+xcell1 out0 mod2 P1 mod1 out1 VDD VSS div23
+xcell2 out1 VDD P2 mod2 out2 VDD VSS div23
+
+* pfd feed
+* the pull-up is sized so that the rising edge at the pfd pin is near the reference's 100 ps (10-90 %)
+xpfd1n fbpfd_b mod0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfd1p fbpfd_b mod0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpfd2n FBPFD fbpfd_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfd2p FBPFD fbpfd_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+
+* logic feed
+xfb1n fb_b mod0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfb1p fb_b mod0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfb2n FB fb_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfb2p FB fb_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wire loads
+cwire_out0 out0 VSS 3f
+cwire_out1 out1 VSS 3f
+cwire_out2 out2 VSS 1f
+cwire_mod0 mod0 VSS 3f
+cwire_mod1 mod1 VSS 2f
+cwire_mod2 mod2 VSS 2f
+cwire_fbpfd FBPFD VSS 3f
+cwire_fb FB VSS 3f
+.ends

@@ -1,0 +1,39 @@
+# Pump net charge at the ends of the output window
+
+The pump_charge testbench (schematic, pulse pairs of 0.4 ns every 16 ns) must give a net charge of at most 0.08 fC per pulse pair at 0.45, 0.9 and 1.35 V. At 1.35 V and an I_CP of 40 uA, 1.6 fC is worth about 40 ps of static phase error, which is more than the 30 ps limit.
+
+## Cause found in the first buffer
+
+The first idle-node buffer was a single-stage amplifier with both input pairs. A DC sweep of the idle pump (schematic, tt, 27 C) put the idle node 5.3 mV above OUT at 0.45 V, 1.9 mV below it at 0.9 V and 18.4 mV below it at 1.35 V. The error falls by about 13 mV per volt, which is a loop gain of about 75, and it steepens above 1.25 V where the NMOS pair loses its drain headroom. The charge figures follow the error at about 65 fC per volt, because every switch change moves the branch nodes (DN1, DN2, UP1, UP2) by that error and the charge shared with OUT does not come back. An earlier version with single NMOS and PMOS switches was worse (-1.5 fC at 1.35 V), because neither NMOS switch of the sink conducted around the crossing of DN and DNB at 1.35 V. The switches are now transmission gates.
+
+## Attempts
+
+Figures are charge_fc_045, charge_fc_090 and charge_fc_135 in fC, from the schematic at tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
+
+| design | tt | ss | ff |
+|---|---|---|---|
+| single-stage buffer | +0.468, +0.022, -1.138 | +0.482, -0.054, -1.605 | +0.473, +0.103, -0.751 |
+| attempt 1 | -0.287, -0.001, -0.138 | not run | not run |
+| attempt 2 | +0.213, +0.043, -0.045 | +0.155, -0.010, -0.149 | +0.209, +0.112, -0.078 |
+| attempt 3 | +0.214, +0.051, -0.021 | +0.144, +0.006, -0.101 | +0.211, +0.121, -0.062 |
+| ideal follower | +0.239, +0.057, -0.004 | +0.197, +0.018, -0.082 | +0.238, +0.116, -0.043 |
+
+1. A second stage was added. The first stage keeps both input pairs and folds them 1:1 into a high-impedance node, and a class-A common-source stage with a 50 uA PMOS source drives the idle node, Miller compensated by a MIM capacitor with a res_high_po nulling resistor. The NMOS pair became standard Vt and the PMOS mirrors lvt, so the NMOS pair stays saturated at 1.35 V. The loop gain rose to 70 to 77 dB, but the unequal drain voltages of the folding mirrors left a systematic offset of -11.5 mV at 0.45 V and -2 to -3 mV elsewhere (tt).
+2. Every mirror of the first stage was cascoded with the gate taken from the cascode drain, so each mirror pair sees the same drain voltage. The offset fell to between -0.4 and -0.9 mV over 0.4 to 1.4 V at every corner, and the loop gain is 84 to 93 dB.
+3. The PMOS input pair was made twice as long to cut the offset from its unequal drain voltages (now -0.13 mV from 0.55 to 1.4 V and -0.47 mV at 0.45 V, tt). The class-A source went down to 45 uA and the cascode bias to 2.5 uA a branch, so the pump stays under 0.5 mW at ff.
+
+## What remains
+
+The buffer is no longer the limit. The last row of the table comes from a run in which an ideal voltage follower took the buffer's place, as a measurement only, and every miss of attempt 3 is within 0.06 fC of it. The rows that stay unmet are charge_fc_045 at all three corners (+0.14 to +0.21 fC), charge_fc_090 at ff (+0.121 fC) and charge_fc_135 at ss (-0.101 fC).
+
+At 0.45 V the charge enters during the pulse, not in the settling after it. The sink's common-source node (CMN) dips by 15 mV when the current moves from DN2 to DN1, against 1.4 mV at 1.35 V, because the sink's source-coupled devices (M19 and M20 of the pump) sit at the edge of triode there. With the pump idle at 0.45 V (tt), M19 has 0.14 V across it against a vdsat of 0.141 V, since DN1 sits 100 mV below OUT after the idle switch and R2. The fix belongs to the pump core and was not tried here. Its result must then be measured again at every corner.
+
+## Figures after attempt 3
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| mismatch_pct (pump bench) | 0.0069 | 0.0247 | 0.0091 |
+| icp_ua | 41.03 | 34.01 | 49.58 |
+| pump supply, idle at 0.9 V (mW) | 0.379 | 0.297 | 0.486 |
+| buffer loop gain (dB, at 0.45 / 0.9 / 1.35 V) | 87 / 94 / 92 | 84 / 90 / 88 | 90 / 97 / 96 |
+| buffer phase margin (degrees) | 75 / 63 / 62 | 71 / 62 / 65 | 75 / 61 / 62 |
