@@ -20,6 +20,11 @@ xbuf osc clk clkdiv vdd 0 clkbuf
 xcload clk 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdivider clkdiv 0 0 0 fbpfd fb vdd 0 divider
 cfb fb 0 20f
+
+* wire loads as in the analog top
+cw_vreg vreg 0 10f
+cw_osc osc 0 3f
+cw_clkdiv clkdiv 0 5f
 cfbpfd fbpfd 0 5f
 
 vdd vdd 0 {vdd}

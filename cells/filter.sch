@@ -48,36 +48,36 @@ C {devices/lab_pin.sym} 760 420 0 1 {name=l21 sig_type=std_logic lab=PRESETB}
 C {devices/lab_pin.sym} 800 390 0 0 {name=l22 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 800 420 0 0 {name=l23 sig_type=std_logic lab=VDD}
 T {as M3, 2x for hole mobility} 810 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 420 0 0 {name=M5 L=0.3 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 420 0 0 {name=M5 L=0.3 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 390 0 0 {name=l24 sig_type=std_logic lab=NC}
 C {devices/lab_pin.sym} 1020 420 0 1 {name=l25 sig_type=std_logic lab=PRESET}
 C {devices/lab_pin.sym} 1060 450 0 0 {name=l26 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 1060 420 0 0 {name=l27 sig_type=std_logic lab=VSS}
 T {low on-resistance for C1} 1070 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 420 0 0 {name=M6 L=0.3 W=80 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 420 0 0 {name=M6 L=0.3 W=120 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 450 0 0 {name=l28 sig_type=std_logic lab=NC}
 C {devices/lab_pin.sym} 1280 420 0 1 {name=l29 sig_type=std_logic lab=PRESETB}
 C {devices/lab_pin.sym} 1320 390 0 0 {name=l30 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 1320 420 0 0 {name=l31 sig_type=std_logic lab=VDD}
 T {as M5, 2x for hole mobility} 1330 460 0 0 0.2 0.2 {}
 T {preset divider} 0 720 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 840 0 0 {name=M10 L=0.15 W=64 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 840 0 0 {name=M10 L=0.15 W=160 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l32 sig_type=std_logic lab=DT}
 C {devices/lab_pin.sym} -20 840 0 1 {name=l33 sig_type=std_logic lab=PRESETB}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 840 0 0 {name=l35 sig_type=std_logic lab=VDD}
 T {switch, 4x nmos for equal drop} 30 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 260 840 0 0 {name=R10 L=4.1 mult=1 model=res_high_po_1p41 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 260 840 0 0 {name=R10 L=1.5 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {devices/lab_pin.sym} 260 810 0 0 {name=l36 sig_type=std_logic lab=DT}
 C {devices/lab_pin.sym} 260 870 0 0 {name=l37 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 240 840 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {stiffens vmid in preset} 290 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 520 840 0 0 {name=R11 L=4.1 mult=1 model=res_high_po_1p41 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 520 840 0 0 {name=R11 L=1.5 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {devices/lab_pin.sym} 520 810 0 0 {name=l39 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 520 870 0 0 {name=l40 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 500 840 0 1 {name=l41 sig_type=std_logic lab=VSS}
 T {matches R10} 550 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 840 0 0 {name=M11 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 840 0 0 {name=M11 L=0.15 W=40 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 810 0 0 {name=l42 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 760 840 0 1 {name=l43 sig_type=std_logic lab=PRESET}
 C {devices/lab_pin.sym} 800 870 0 0 {name=l44 sig_type=std_logic lab=VSS}

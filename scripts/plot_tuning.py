@@ -15,17 +15,17 @@ from sevtile.ring import read_table  # noqa: E402
 
 def main():
     *tables, output = sys.argv[1:]
-    figure, axes = plt.subplots(1, len(tables), sharey=True, figsize=(3.4 * len(tables), 4.2), dpi=100)
+    figure, axes = plt.subplots(1, len(tables), sharey=True, figsize=(3.4 * len(tables), 4.2), dpi=80)
     for axis, path in zip(list(axes) if len(tables) > 1 else [axes], tables):
         for band, points in sorted(read_table(path).items()):
             volts, frequencies = zip(*points)
             axis.plot(volts, frequencies, lw=0.9, color=plt.cm.viridis(band / 15))
         axis.axhspan(500, 937.5, color="0.9", zorder=0)
-        axis.set_title(Path(path).parent.name.replace("_", " ") + " C")
+        axis.set_title(Path(path).parent.name.split("_")[-1] + " C")
         axis.set_xlabel("VCTRL (V)")
         axis.grid(alpha=0.3)
     (axes[0] if len(tables) > 1 else axes).set_ylabel("CLK (MHz)")
-    figure.suptitle("ring tuning, bands 0 (top) to 15, transistors")
+    figure.suptitle("ring tuning at tt, bands 0 (top) to 15, schematic (make ring-curves)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 

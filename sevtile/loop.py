@@ -20,6 +20,8 @@ LOCK_BOUND = 50e-12
 LOCK_CYCLES = 32
 PUMP_POINTS = (0.45, 0.60, 0.75, 0.90, 1.05, 1.20, 1.35)
 PHASE_ERROR = 1e-9
+# the clock stops below about 0.6 V, far from any band's 937.5 MHz point
+OPERATING_CURVE = (0.75, 0.9, 1.05, 1.2, 1.35)
 START = 60e-9
 STOP = 2.5e-6
 
@@ -44,15 +46,16 @@ def operating_point(setup):
     centre = setup.vdd / 2
     table, _ = ring.sweep(setup, volts=(centre,))
     nearest = sorted(table, key=lambda band: abs(table[band][0][1] - TARGET_MHZ))[:2]
-    curves, _ = ring.sweep(setup, bands=nearest, volts=ring.CURVE)
+    curves, _ = ring.sweep(setup, bands=nearest, volts=OPERATING_CURVE)
     ring.write_table(setup.folder / "ring_curves.csv", curves)
     return measure.operating_point(curves, TARGET_MHZ, centre)
 
 
-def loop_parameters(band, vinit, tref, stop):
+def loop_parameters(band, vinit, tref, stop, closed=True):
     bits = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
     bits |= {f"p{bit}": ((RATIO - 8) >> bit) & 1 for bit in range(3)}
-    return bits | {"vinit": f"{vinit:.4f}", "tref": f"{tref:.4e}", "ten": f"{START:.4e}", "tstop": f"{stop:.4e}"}
+    enable = START if closed else 2 * stop
+    return bits | {"vinit": f"{vinit:.4f}", "tref": f"{tref:.4e}", "ten": f"{enable:.4e}", "tstop": f"{stop:.4e}"}
 
 
 def read_waveforms(path):
@@ -75,7 +78,7 @@ def column(waves, key):
 
 def reference_delay(setup, band, vinit):
     """A short run with the PFD held off gives the feedback edges, so that the reference can start about 1 ns ahead."""
-    _, _, cpu = spice.run(setup, bench("loop.sp"), "lock_prerun", loop_parameters(band, vinit, 0.0, START + 40e-9))
+    _, _, cpu = spice.run(setup, bench("loop.sp"), "lock_prerun", loop_parameters(band, vinit, 0.0, START + 40e-9, closed=False))
     waves = read_waveforms(setup.folder / "lock_prerun/loop.txt")
     edges = measure.crossings(waves["time"], column(waves, "fbpfd"), setup.vdd / 2)
     edges = edges[edges > START]
