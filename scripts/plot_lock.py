@@ -28,7 +28,7 @@ def main():
     bottom.set_ylim(-1200, 1200)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
-    top.set_title(f"lock at N = 15, transistors, {folder.name}")
+    top.set_title(f"lock at N = 15, schematic netlists, {folder.name} (make lock)")
     figure.tight_layout()
     figure.savefig(output)
 
