@@ -18,7 +18,8 @@ def rows():
 
 
 def margin(row, value):
-    bars = [value - row["min"]] * ("min" in row) + [row["max"] - value] * ("max" in row)
+    bars = [value - row["min"]] if "min" in row else []
+    bars += [row["max"] - value] if "max" in row else []
     return min(bars, default=0)
 
 
@@ -56,7 +57,7 @@ def main():
         raise SystemExit("README.md has no results markers")
     head, rest = readme.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
-    run = f"Figures from `signoff run signoff/sevtile.toml` ({values_csv.parent.parent.name} run, spec/values.csv)."
+    run = f"Run: `signoff run signoff/sevtile.toml`, table from {values_csv.relative_to(ROOT) if values_csv.is_relative_to(ROOT) else values_csv}."
     (ROOT / "README.md").write_text(f"{head}{BEGIN}\n{run}\n\n{table(values_csv)}\n{END}{tail}")
 
 
