@@ -2,14 +2,26 @@ CELLS := pfd pump filter ldo ring clkbuf div23 bias comparator
 CORNERS := tt ss ff
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+
+# command benches of sign-off call python3 by name, so the environment's comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 HEADERS := $(CORNERS:%=build/header/%.spice)
 
-.PHONY: all netlist clean
+.PHONY: all setup netlist clean
 
 all: netlist
+
+# the system Python may refuse installs, so every package goes into build/venv
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 include mk/behavioural.mk
 
@@ -23,30 +35,31 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sc
 	  -o build/netlist $< >/dev/null || true
 	@test -s $@ && grep -qi "^.subckt $* " $@ && ! grep -q "IS MISSING" $@ || { echo "netlist of $* is broken"; rm -f $@; exit 1; }
 
-build/netlist/kitcells.spice: $(NETLISTS) scripts/kitcells.py
+build/netlist/kitcells.spice: $(NETLISTS) scripts/kitcells.py | setup
 	$(PYTHON) scripts/kitcells.py $@ $(NETLISTS)
 
 build/cells.spice: $(NETLISTS) build/netlist/kitcells.spice
 	cat build/netlist/kitcells.spice $(NETLISTS) > $@
 
-build/header/%.spice: scripts/header.py
+build/header/%.spice: scripts/header.py | setup
 	$(PYTHON) scripts/header.py $* -o $@
 
+# the environment survives a clean, since it takes a network to rebuild
 clean:
-	rm -rf build
+	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} + 2>/dev/null || true
 
 # benches and sign-off
 .PHONY: test lock ring-curves plots behavioural
 
-test: netlist
+test: setup netlist
 	$(PYTHON) -m pytest -q tests
 	scripts/signoff_all.sh
 
-lock: netlist
+lock: setup netlist
 	$(PYTHON) -m sevtile.loop
 	$(PYTHON) scripts/plot_lock.py build/loop/tt doc/lock_transient.png
 
-ring-curves: netlist
+ring-curves: setup netlist
 	for temp in -40 125; do \
 	  $(PYTHON) scripts/header.py tt --temp $$temp -o build/header/tt_$$temp.spice && \
 	  SIGNOFF_HEADER=build/header/tt_$$temp.spice SIGNOFF_DIR=build/ring/tt_$$temp $(PYTHON) -m sevtile.ring --curve || exit 1; \

@@ -124,11 +124,11 @@ The behavioural loop (benches/behavioural/loop.sp, `make behavioural`) closes th
 
 ## Running it
 
-The project needs ngspice, xschem, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy, control, matplotlib and pytest, and `signoff`, the sign-off command installed on the design machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending.
+The project needs ngspice, xschem, Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, a Python 3 with its venv module (Debian's python3-venv), and `signoff`, the sign-off command installed on the design machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending. `make setup` puts numpy, scipy, control, matplotlib, pytest and cocotb (requirements.txt) into a virtual environment under build/venv, so the system Python is never written to, and every make target uses that environment.
 
 Set up, netlist and lock the loop at the typical corner, print its figures and write the lock transient plot (doc/lock_transient.png):
 
-    python3 -m pip install numpy scipy control matplotlib pytest && make lock
+    make setup lock
 
 Run the tests (the measurement tests, then `signoff run` on each configuration in signoff/):
 
