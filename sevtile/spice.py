@@ -140,3 +140,11 @@ def values(text):
             if math.isfinite(number):
                 found[match[1].lower()] = number
     return found
+
+
+def accepted_points(text):
+    """Accepted transient time points that `rusage` printed: a count that, unlike CPU seconds, does not follow the machine's load."""
+    found = re.findall(r"(?im)^\s*accepted timepoints\s*=\s*(\d+)\s*$", text)
+    if len(found) != 1:
+        raise SimulationError(f"the log gives {len(found)} counts of accepted time points, not one")
+    return int(found[0])

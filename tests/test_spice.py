@@ -27,3 +27,17 @@ def test_kit_cells_are_added_only_when_missing():
 def test_an_unknown_kit_cell_fails():
     with pytest.raises(spice.SimulationError):
         spice.kit_cells("x1 a b sky130_fd_sc_hd__nokit_9\n")
+
+
+def test_accepted_points_are_read_from_rusage():
+    text = "Transient timepoints = 10125\nAccepted timepoints = 10120\nRejected timepoints = 5\n"
+    assert spice.accepted_points(text) == 10120
+
+
+def test_accepted_points_missing_or_twice_fail():
+    with pytest.raises(spice.SimulationError):
+        spice.accepted_points("Transient timepoints = 10125\n")
+    with pytest.raises(spice.SimulationError):
+        spice.accepted_points("Accepted timepoints = 1\nAccepted timepoints = 2\n")
+    with pytest.raises(spice.SimulationError):
+        spice.accepted_points("Accepted timepoints = many\n")

@@ -1,0 +1,65 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from sevtile import measure, step
+
+PERIOD = 16e-9
+
+
+def rising_edges(line):
+    pairs = [float(word) for word in re.search(r"pwl\((.*)\)", line)[1].split()]
+    times, volts = np.array(pairs[0::2]), np.array(pairs[1::2])
+    fine = np.linspace(0, times[-1], 400001)
+    return measure.crossings(fine, np.interp(fine, times, volts), 0.9)
+
+
+def test_reference_moves_by_the_step_from_the_step_time():
+    line = step.reference_source("vref", "ref", 1.8, 2e-9, PERIOD, 200e-9, 100e-9, 0.5e-9)
+    edges = rising_edges(line)
+    spacing = np.diff(edges)
+    assert np.allclose(np.delete(spacing, 6), PERIOD, atol=1e-12)
+    assert spacing[6] == pytest.approx(PERIOD + 0.5e-9, abs=1e-12)
+
+
+def test_a_negative_step_moves_the_edges_earlier():
+    edges = rising_edges(step.reference_source("vref", "ref", 1.8, 2e-9, PERIOD, 200e-9, 100e-9, -0.5e-9))
+    assert np.diff(edges)[6] == pytest.approx(PERIOD - 0.5e-9, abs=1e-12)
+
+
+def settling(t, size, tau=0.4e-6):
+    return -size * np.exp(-np.asarray(t) / tau)
+
+
+def sampled(size, bias=5e-12):
+    edges = np.arange(0, 4e-6, PERIOD)
+    offsets = np.where(edges < 1e-6, bias, bias + settling(edges - 1e-6, size))
+    return edges, offsets
+
+
+def test_a_matching_model_gives_no_error_and_the_static_offset_is_removed():
+    edges, offsets = sampled(0.5e-9)
+    assert step.step_error_pct(edges, offsets, 1e-6, 0.5e-9, lambda t: settling(t, 0.5e-9), 2e-6) < 1e-6
+
+
+def test_a_model_with_twice_the_settling_time_is_caught():
+    edges, offsets = sampled(0.5e-9)
+    error = step.step_error_pct(edges, offsets, 1e-6, 0.5e-9, lambda t: settling(t, 0.5e-9, 0.8e-6), 2e-6)
+    assert 20 < error < 40
+
+
+def test_a_model_of_the_wrong_sign_is_caught():
+    edges, offsets = sampled(0.5e-9)
+    assert step.step_error_pct(edges, offsets, 1e-6, 0.5e-9, lambda t: -settling(t, 0.5e-9), 2e-6) > 190
+
+
+def test_missing_edges_fail():
+    with pytest.raises(measure.MeasureError):
+        step.step_error_pct([], [], 1e-6, 0.5e-9, lambda t: t, 2e-6)
+    edges, offsets = sampled(0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        step.step_error_pct(edges[edges > 1e-6], offsets[edges > 1e-6], 1e-6, 0.5e-9, lambda t: 0 * t, 2e-6)
+    with pytest.raises(measure.MeasureError):
+        step.step_error_pct(edges, offsets, 1e-6, 0.5e-9, lambda t: math.nan * t, 2e-6)
