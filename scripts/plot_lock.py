@@ -13,20 +13,32 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sevtile.loop import read_waveforms, column  # noqa: E402
 
+STATIC_LIMIT_PS = 30
+
 
 def main():
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
     waves = read_waveforms(folder / "lock/loop.txt")
     edges, offsets = np.loadtxt(folder / "offsets.txt", unpack=True)
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
+    figure, (top, bottom, tail) = plt.subplots(3, 1, figsize=(6.4, 6.4), dpi=100)
     step = max(1, waves["time"].size // 20000)
     top.plot(waves["time"][::step] * 1e6, column(waves, "vctrl")[::step], lw=0.8)
     top.set_ylabel("VCTRL (V)")
     bottom.plot(edges * 1e6, offsets * 1e12, ".", ms=2)
     bottom.set_ylabel("FB - REF (ps)")
-    bottom.set_xlabel("time (us)")
     bottom.set_ylim(-1200, 1200)
-    for axis in (top, bottom):
+    bottom.sharex(top)
+
+    # last microsecond on the scale of the static phase error
+    last = edges >= edges[-1] - 1e-6
+    tail.plot(edges[last] * 1e6, offsets[last] * 1e12, ".", ms=3)
+    for limit in (-STATIC_LIMIT_PS, STATIC_LIMIT_PS):
+        tail.axhline(limit, color="tab:red", lw=0.8, ls="--")
+    tail.text(edges[last][0] * 1e6, STATIC_LIMIT_PS, " static phase error limit", color="tab:red", va="bottom", fontsize=8)
+    tail.set_ylim(-2 * STATIC_LIMIT_PS, 2 * STATIC_LIMIT_PS)
+    tail.set_ylabel("FB - REF (ps)")
+    tail.set_xlabel("time (us)")
+    for axis in (top, bottom, tail):
         axis.grid(alpha=0.3)
     top.set_title(f"lock at N = 15, schematic netlists, {folder.name} (make lock)")
     figure.tight_layout()
