@@ -140,12 +140,12 @@ module sevtile_ctrl #(
   logic [COUNT_BITS-1:0] count;
   assign count = from_gray(trial_gray);
 
-  // nearer of the two bracketing bands, the slower one on a tie
+  // nearer of the two bracketing bands, the faster one on a tie
   logic [3:0] chosen_band;
   logic [COUNT_BITS-1:0] chosen_count;
   logic chosen_ok;
   always_comb begin
-    if (!have_slow || (have_fast && fast_count - TARGET < TARGET - slow_count)) begin
+    if (!have_slow || (have_fast && fast_count - TARGET <= TARGET - slow_count)) begin
       chosen_band = fast_band;
       chosen_count = fast_count;
     end else begin

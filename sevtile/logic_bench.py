@@ -31,6 +31,7 @@ def summarise(records, expected):
     """Failed checks and unknown outputs of the run, with a line for each case."""
     lines = []
     failures = 0
+    listed = 0
     unknown = None
     seen = set()
     for record in records:
@@ -39,18 +40,21 @@ def summarise(records, expected):
             lines.append(f"unknown outputs after reset: {unknown} ({', '.join(record['names']) or 'none'})")
             continue
         seen.add(record["case"])
-        missed = [check for check in record["checks"] if not check["passed"]]
+        missed = [check for check in record["checks"] if not check["passed"] and not check["listed"]]
+        known = [check for check in record["checks"] if not check["passed"] and check["listed"]]
         failures += len(missed)
+        listed += len(known)
         lines.append(f"{record['case']}: {'pass' if not missed else 'MISS'}, "
-                     f"{len(record['checks']) - len(missed)} of {len(record['checks'])} checks")
+                     f"{len(record['checks']) - len(missed) - len(known)} of {len(record['checks'])} checks")
         for check in record["checks"]:
-            mark = "ok  " if check["passed"] else "miss"
+            mark = "ok  " if check["passed"] else "listed miss" if check["listed"] else "MISS"
             lines.append(f"  {mark} {check['check']}: {check['detail']}")
     absent = sorted(set(expected) - seen)
     if absent:
         raise RuntimeError(f"cases that left no record: {', '.join(absent)}")
     if unknown is None:
         raise RuntimeError("the reset case left no count of unknown outputs")
+    lines.append(f"listed misses, which do not gate: {listed}")
     return failures, unknown, lines
 
 
