@@ -49,7 +49,10 @@ clean:
 	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} + 2>/dev/null || true
 
 # benches and sign-off
-.PHONY: test lock ring-curves plots behavioural
+.PHONY: test lock ring-curves plots behavioural logic
+
+logic: setup
+	$(PYTHON) -m sevtile.logic_bench
 
 test: setup netlist
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,53 @@
 Control logic
 =============
 
-The control logic (``sevtile_ctrl``) is clocked by REF and is not built yet. It will hold the registers, the start-up sequencer, the band search, the lock detector and the drift flags. The rules below are binding on it, and each has a case in the logic bench.
+``sevtile_ctrl`` (rtl/sevtile_ctrl.sv) is the control logic of the PLL. It is clocked by REF, holds the register block, runs the start-up sequence and the band search, and watches lock and drift. Every register and output is reset asynchronously by ``rst_n``, so all outputs are known from the moment reset is asserted, before REF has run.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - dir
+     - description
+   * - ``refclk``
+     - in
+     - REF, 62.5 MHz, the clock of all registers but the FB counters
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low
+   * - ``addr[1:0]``, ``write``, ``wdata[7:0]``
+     - in
+     - register bus, sampled on the rising REF edge
+   * - ``rdata[7:0]``
+     - out
+     - register at ``addr``, registered, so it appears one cycle after the address
+   * - ``fb``
+     - in
+     - divider output, a narrow pulse at f_VCO / N, asynchronous to REF
+   * - ``hi``, ``lo``
+     - in
+     - window comparators, asynchronous
+   * - ``en``
+     - out
+     - bias, LDO and ring on
+   * - ``pfd_en``
+     - out
+     - PFD released, so the pump acts
+   * - ``preset``
+     - out
+     - VCTRL and the R1-C1 node tied to VMID
+   * - ``band[3:0]``
+     - out
+     - band code, 0 is the fastest band
+   * - ``p[2:0]``
+     - out
+     - N - 8 of the active ratio
+   * - ``lock``
+     - out
+     - the LOCK bit of STATUS
 
 Registers
 ---------
@@ -11,24 +57,160 @@ Registers
 
    * - address
      - register
-     - fields
+     - bits
+     - reset
+     - access
    * - 0
      - CTRL
-     - EN (bit 0), START (bit 1, self-clearing)
+     - EN (0), START (1)
+     - 0
+     - EN read and write. START reads 0 and is accepted only in a write that also sets EN. A write with EN clear turns the PLL off.
    * - 1
      - RATIO
-     - N (bits 3:0). A write outside 8 to 15 is refused, leaves N unchanged and sets ERR.
+     - N (3:0)
+     - 8
+     - A write of a byte outside 8 to 15 is refused, leaves N unchanged and sets ERR.
    * - 2
      - STATUS
-     - LOCK, BUSY, CAL_FAIL, DRIFT_HI, DRIFT_LO, ERR. CAL_FAIL, DRIFT_HI, DRIFT_LO and ERR are sticky and cleared by writing 1. An accepted START clears CAL_FAIL too.
+     - LOCK (0), BUSY (1), CAL_FAIL (2), DRIFT_HI (3), DRIFT_LO (4), LOST (5), ERR (6)
+     - 0
+     - LOCK and BUSY read only. The other five are sticky and cleared by writing 1. An accepted START clears CAL_FAIL.
    * - 3
      - BAND
-     - band in use (read only)
+     - band (3:0)
+     - 8
+     - read only, the band in use
 
-Rules
------
+BUSY is high from an accepted START, or from a reacquisition, until LOCK rises or the calibration fails.
 
-- RATIO is copied into an active ratio when START is accepted, and only the active ratio drives P[2:0]. The copy is made after LOCK and PFD_EN are low, so a RATIO write never reaches the divider of a closed loop, and a search never mixes two ratios.
-- Accepting START clears CAL_FAIL. CAL_FAIL then reports the present calibration, and LOCK, which needs CAL_FAIL clear, follows the present run.
-- The REF and FB edge counts run on while the loop is closed. LOCK is asserted after their difference has stayed within one edge for 64 reference cycles after the settling count, and drops when it reaches two. A drop re-zeroes the difference, and LOCK is asserted again only after the difference has then stayed within one edge for 1024 reference cycles.
-- HI and LO are synchronised and filtered over several reference cycles, and set DRIFT_HI and DRIFT_LO only while LOCK is high. Their filters are held in reset while LOCK is low, so a cold start or a recalibration sets no flag.
+Sequences
+---------
+
+Start-up begins with a write of EN and START. EN rises at once and the sequencer waits BIAS_WAIT cycles for the bias, LDO and ring. A write of EN alone powers the PLL up and waits for START. PRESET is high and PFD_EN low from reset until the loop is closed, so VCTRL and C1 sit at VMID during the waits and the search. When START is accepted, LOCK and PFD_EN fall in that cycle and RATIO is copied into the active ratio one cycle later. Only the active ratio drives P[2:0], so a write of RATIO while the loop runs changes nothing until the next START. The sequencer then waits PRESET_WAIT cycles and starts the band search.
+
+The band search is binary, most significant bit first, starting at band 8. Each trial sets the band, clears the FB counter for TRIAL_SETTLE cycles, opens its gate for WINDOW cycles and reads the count READBACK cycles after the gate closes. The counter is clocked by FB. Its gate passes through a two-flop synchroniser clocked by FB, and it is cleared asynchronously from the REF domain, so a ring that does not run reads zero and the search still ends. The count is kept in Gray code and is frozen by the time it is read for any ring faster than 2/3 of the target, so it is read without a synchroniser. A count above the target WINDOW means the band is too fast, and the bit is kept. Where every trial was slow, a fifth trial runs at band 0. The last fast and last slow trials bracket the target, and the band whose count is nearer to WINDOW is chosen, the faster one on a tie.
+
+Calibration fails when the chosen count is more than CAL_TOLERANCE away from WINDOW. CAL_FAIL is then set, the best band is kept on BAND, PRESET stays high and PFD_EN low, and BUSY falls. Otherwise PRESET falls and PFD_EN rises in the cycle after the last trial.
+
+The lock detector starts SETTLE cycles after PFD_EN rises. FB edges are counted by a 3-bit Gray counter clocked by FB and brought into the REF domain through two flops. Every cycle the difference between REF and FB edges is updated. LOCK rises when the difference has stayed within one edge for LOCK_CYCLES cycles. The sequence from START to LOCK therefore takes PRESET_WAIT + 4 trials of 69 cycles + 1 + SETTLE + LOCK_CYCLES = 493 cycles after the cycle in which START is accepted (7.9 us), and 69 cycles more when band 0 is tried.
+
+When the difference reaches two, it is re-zeroed. If LOCK was high, LOCK falls and LOST is set. LOCK then returns only after the difference has stayed within one edge for RELOCK_CYCLES cycles, so a loop that slipped and recovered keeps its band, while a steady frequency error e is caught within about 2 / e cycles. Two conditions make the sequencer reacquire by itself with the active ratio, rerunning the preset, the search and the acquisition:
+
+- LOCK not high for REACQUIRE cycles after the loop was closed or after LOCK fell.
+- No FB edge for FB_TIMEOUT cycles while the loop is closed. A stopped FB first drops LOCK through the edge difference, so LOST is set.
+
+Note that LOCK falls five cycles after the last FB edge of a stopped divider (two missing edges, two synchroniser cycles and the output register), and PRESET rises one cycle later.
+
+HI and LO pass through two-flop synchronisers. Each sets its sticky flag, DRIFT_HI or DRIFT_LO, after DRIFT_FILTER consecutive high samples, and only while LOCK is high. Both filters are held cleared while LOCK is low, so a cold start, a search or a recalibration sets no flag. The band is never changed while locked.
+
+Constants
+---------
+
+The constants are parameters of ``sevtile_ctrl`` and are counted in reference cycles of 16 ns. The model's stepper (``sevtile.model``) uses the same values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - use
+   * - BIAS_WAIT
+     - 64
+     - from EN to the first preset cycle
+   * - PRESET_WAIT
+     - 24
+     - PRESET high before the first trial, five preset time constants at ss
+   * - TRIAL_SETTLE
+     - 2
+     - band set and counter cleared before the gate opens
+   * - WINDOW
+     - 64
+     - gate of one trial, and the target count
+   * - READBACK
+     - 3
+     - from the gate closing to the count being read
+   * - CAL_TOLERANCE
+     - 8
+     - largest distance of the chosen count from WINDOW
+   * - SETTLE
+     - 128
+     - from PFD_EN to the start of the lock detector
+   * - LOCK_CYCLES
+     - 64
+     - difference within one edge before LOCK rises
+   * - RELOCK_CYCLES
+     - 1024
+     - difference within one edge before LOCK returns after a drop
+   * - REACQUIRE
+     - 2048
+     - LOCK low for this long starts a reacquisition
+   * - FB_TIMEOUT
+     - 4
+     - cycles without an FB edge that count as a stopped FB
+   * - DRIFT_FILTER
+     - 8
+     - consecutive HI or LO samples that set a drift flag
+
+Testbench
+---------
+
+The logic bench (``python3 -m sevtile.logic_bench``, bench ``logic`` of the sign-off configuration) runs the RTL in Icarus Verilog through cocotb. Each REF cycle the bench reads EN, PFD_EN, PRESET, BAND and P, steps the model's ``Plant`` by one cycle with the parameters of tests/cases/model_tt.json at 27 C, and drives every FB edge of that cycle as a 1 ns pulse at its own time inside the period. HI and LO come from the model's VCTRL against the window. Some cases replace FB by a source of their own or force HI and LO, as listed below. The bench prints every check of every case and ends with ``failures`` (failed checks) and ``unknown_outputs`` (output bits seen as X or Z), which the rows logic_bench and logic_reset hold at zero. It exits non-zero only when the simulation cannot run or a case leaves no record. A listed miss is printed and counted but does not gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - stimulus
+     - checks
+   * - reset_outputs
+     - reset with every other input unknown, four REF cycles in reset, then a start-up
+     - no output X or Z at any sample, reset values of EN, PFD_EN, PRESET and LOCK
+   * - startup_n15, startup_n8
+     - RATIO then EN and START from reset
+     - search starts 88 cycles after EN, loop open until then, band among the nearest to the target, LOCK exactly 192 cycles after PFD_EN, P = N - 8, LOCK held for 300 cycles with no other flag
+   * - cold_start
+     - the model's VCTRL and C1 at 0 V
+     - same band as a start from VMID
+   * - ratio_change
+     - lock at 15, RATIO 8 and START
+     - relock within 1000 cycles (time printed), band among the nearest, P changes only after PFD_EN and LOCK are low
+   * - calibration_fails
+     - every band of the model at 0.6 of its frequency
+     - CAL_FAIL, the model's search fails too, the model's best band kept, loop never closed, BUSY low
+   * - stuck_fb
+     - no FB edge at all
+     - CAL_FAIL in bounded time, every trial reads zero
+   * - fb_minus_6, fb_minus_1, fb_on_target, fb_plus_1, fb_plus_6
+     - FB from its own source at f_ref (1 + d), d = -6, -1, 0, +1, +6 %, random start phase with a fixed seed
+     - every count within one of 64 (1 + d). LOCK held at 0 %. At 1 % LOCK falls within 2 / e cycles with LOST, and reacquisition starts REACQUIRE cycles after the drop. At 6 % LOCK never rises.
+   * - fb_stops_after_lock
+     - FB held off after lock until PRESET rises, as a divider that stops above its limit
+     - LOCK falls within 5 cycles, reacquisition within FB_TIMEOUT + 3 cycles, relock by itself, LOST set
+   * - start_clears_cal_fail
+     - a failed calibration with FB stuck, then FB back and START at N = 12 with no write to STATUS
+     - CAL_FAIL clear after START, LOCK follows
+   * - active_ratio
+     - RATIO written while locked, START 300 cycles later, RATIO written again during the search
+     - P and LOCK unchanged by the first write, P follows START only with PFD_EN and LOCK low, the second write never reaches P
+   * - ratio_refused
+     - RATIO writes of 7, 0, 16 and 139
+     - ERR set by each, cleared by writing 1, RATIO and P unchanged
+   * - slip_rezeroes
+     - two FB edges removed after lock
+     - LOCK falls, returns exactly 1024 cycles later, LOST set, no reacquisition, band kept
+   * - drift_gating
+     - LO high from reset to the search, HI high through the search, then pulses of 7 and 8 cycles after lock, then HI high through a new START
+     - no flag while LOCK is low, none from 7 cycles, each flag from 8 cycles, both cleared by writing 1
+
+Wherever a band is checked, the band chosen by the RTL must be the nearer of the two bands that bracket the target, computed from the model's tuning curve at VMID, or either of them where their distances differ by less than two counts. Each count can be off by one edge depending on the phase of FB at the gate, so no counting search can resolve them. Agreement with the model's own search (``calibrate``) is printed as a listed miss where it differs.
+
+The planted fault ``lock_count`` (tests/faults/lock_count.patch) makes LOCK rise one cycle late. The startup and slip cases catch it.
+
+To run the bench alone:
+
+.. code-block:: sh
+
+   make setup
+   build/venv/bin/python -m sevtile.logic_bench
+
+Its work folder is $SIGNOFF_DIR, or build/logic when that is not set.

@@ -40,6 +40,8 @@ def summarise(records, expected):
             lines.append(f"unknown outputs after reset: {unknown} ({', '.join(record['names']) or 'none'})")
             continue
         seen.add(record["case"])
+        if not record.get("checks"):
+            raise RuntimeError(f"case {record['case']} ran no check")
         missed = [check for check in record["checks"] if not check["passed"] and not check["listed"]]
         known = [check for check in record["checks"] if not check["passed"] and check["listed"]]
         failures += len(missed)
