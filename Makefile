@@ -65,3 +65,8 @@ ring-curves: setup netlist
 	  SIGNOFF_HEADER=build/header/tt_$$temp.spice SIGNOFF_DIR=build/ring/tt_$$temp $(PYTHON) -m sevtile.ring --curve || exit 1; \
 	done
 	$(PYTHON) scripts/plot_tuning.py build/ring/tt_-40/ring_table.csv build/ring/tt_125/ring_table.csv doc/tuning_curves.png
+
+# fitted model parameters at tt, the input of the model's unit tests
+.PHONY: model-case
+model-case: setup netlist
+	SIGNOFF_CORNER=tt $(PYTHON) -m sevtile.blocks tests/cases/model_tt.json

@@ -1,5 +1,6 @@
 """Phase-domain model of the loop, with a sampled stepper that runs the control sequence one reference cycle at a time."""
 
+import copy
 import dataclasses
 import json
 import math
@@ -163,8 +164,9 @@ class Parameters:
         result = self._blend(band, vctrl, temp, True)
         return float(result) if result.ndim == 0 else result
 
-    def to_json(self, path):
-        data = {field.name: getattr(self, field.name) for field in dataclasses.fields(self) if field.name != "curves"}
+    def to_json(self, path, generator=None):
+        data = {"generated_by": generator} if generator else {}
+        data |= {field.name: getattr(self, field.name) for field in dataclasses.fields(self) if field.name != "curves"}
         data["curves"] = {f"{temp:g}": {str(band): [list(map(float, volts)), [None if math.isnan(f) else float(f) for f in freqs]]
                                         for band, (volts, freqs) in table.items()}
                           for temp, table in self.curves.items()}
@@ -178,6 +180,7 @@ class Parameters:
             raise ModelError(f"cannot read parameters from {path}: {error}") from error
         if not isinstance(data, dict):
             raise ModelError(f"{path} holds no parameter table")
+        data.pop("generated_by", None)
         names = {field.name for field in dataclasses.fields(cls)}
         if unknown := set(data) - names:
             raise ModelError(f"{path}: unknown fields {sorted(unknown)}")
@@ -203,29 +206,32 @@ class LoopModel:
         if not self.kvco > 0:
             raise ModelError(f"no oscillator gain in band {band} at {vctrl:.3f} V")
 
-    def impedance(self):
+    def impedance(self, unit=1.0):
+        """Z(s) with s counted in units of unit rad/s."""
         p = self.parameters
-        s = control.tf("s")
+        s = unit * control.tf("s")
         return (1 + s * p.r1 * p.c1) / (s * (p.c1 + p.c2) * (1 + s * p.r1 * p.c1 * p.c2 / (p.c1 + p.c2)))
 
-    def sampling_delay(self):
-        return control.tf(*control.pade(0.5 / self.parameters.f_ref, PADE_ORDER))
+    def sampling_delay(self, unit=1.0):
+        return control.tf(*control.pade(0.5 * unit / self.parameters.f_ref, PADE_ORDER))
 
-    def ldo(self):
-        s = control.tf("s")
+    def ldo(self, unit=1.0):
+        s = unit * control.tf("s")
         return 1 / (1 + s / (2 * math.pi * self.parameters.ldo_pole_hz))
 
-    def open_loop(self):
-        s = control.tf("s")
+    def open_loop(self, unit=1.0):
+        s = unit * control.tf("s")
         gain = self.parameters.icp * self.kvco / self.ratio
-        return gain * self.impedance() / s * self.sampling_delay() * self.ldo()
+        return gain * self.impedance(unit) / s * self.sampling_delay(unit) * self.ldo(unit)
 
     def _margins(self):
+        # margins are found with s in Mrad/s, since SI coefficients span too many decades for the root finder
         if not hasattr(self, "_found"):
-            _, phase_margin, _, _, crossover, _ = control.stability_margins(self.open_loop())
+            unit = 1e6
+            _, phase_margin, _, _, crossover, _ = control.stability_margins(self.open_loop(unit))
             if not (math.isfinite(crossover) and crossover > 0 and math.isfinite(phase_margin)):
                 raise ModelError("the open loop has no unity-gain crossing")
-            self._found = crossover / (2 * math.pi), phase_margin
+            self._found = crossover * unit / (2 * math.pi), phase_margin
         return self._found
 
     def bandwidth_hz(self):
@@ -552,3 +558,94 @@ def relock_cycles(parameters, temp, before, after):
         raise ModelError(f"no lock at N = {before}, {temp} C before the ratio change")
     sequencer = Sequencer(plant, after)
     return sequencer.cycles if sequencer.start() else None
+
+
+def least(values):
+    """Key of the smallest value; the first such key on a tie."""
+    if not values:
+        raise ModelError("nothing to pick a worst from")
+    return min(values, key=values.get)
+
+
+def most(values):
+    """Key of the largest value; the first such key on a tie."""
+    if not values:
+        raise ModelError("nothing to pick a worst from")
+    return max(values, key=values.get)
+
+
+def relock_us(parameters, temp, ratios=RATIOS):
+    """Longest relock over every ratio change (us) and the changes that never relocked."""
+    cycles, stuck = {}, []
+    for before in ratios:
+        plant = Plant(parameters, temp, before)
+        if not Sequencer(plant, before).start():
+            raise ModelError(f"no lock at N = {before}, {temp} C before the ratio change")
+        for after in ratios:
+            if after == before:
+                continue
+            sequencer = Sequencer(copy.deepcopy(plant), after)
+            locked = sequencer.start()
+            cycles[(before, after)] = sequencer.cycles
+            if not locked:
+                stuck.append((before, after))
+    return cycles[most(cycles)] / parameters.f_ref * 1e6, stuck
+
+
+def report(parameters):
+    """The model's rows at the parameters' own corner, and notes on how each was reached."""
+    figures, notes = {}, []
+    temp = parameters.temp
+
+    # lock points and the linear loop
+    bandwidths = {}
+    for ratio in RATIOS:
+        try:
+            loop = loop_model(parameters, ratio, temp)
+        except ModelError as error:
+            notes.append(f"N = {ratio}: {error}")
+            continue
+        bandwidths[ratio] = loop.bandwidth_hz()
+        notes.append(f"N = {ratio:2d}: band {loop.band:2d}, VCTRL {loop.vctrl:.3f} V, K_VCO {loop.kvco / 1e6:.0f} MHz/V, "
+                     f"bandwidth {loop.bandwidth_hz() / 1e6:.3f} MHz, phase margin {loop.phase_margin_deg():.1f} deg")
+        if ratio in (8, 15):
+            figures[f"bandwidth_n{ratio}_mhz"] = loop.bandwidth_hz() / 1e6
+            figures[f"phase_margin_n{ratio}_deg"] = loop.phase_margin_deg()
+    if len(bandwidths) == len(RATIOS):
+        widest = most(bandwidths)
+        figures["ldo_pole_ratio"] = parameters.ldo_pole_hz / bandwidths[widest]
+        notes.append(f"highest bandwidth at N = {widest}")
+
+    # band search at both temperature ends
+    failures = 0
+    for end in TEMPERATURES:
+        for ratio in RATIOS:
+            band, count, failed = calibrate(parameters, ratio, end)
+            failures += failed
+            if failed:
+                notes.append(f"calibration fails at N = {ratio}, {end:g} C: band {band} counts {count} against {TARGET}")
+    figures["calibration_failures"] = failures
+
+    # ramps between the ends without a band change
+    for name, (start, end) in (("cold", TEMPERATURES), ("hot", TEMPERATURES[::-1])):
+        margins = {}
+        for ratio in RATIOS:
+            margin, held = ramp(parameters, ratio, start, end)
+            margins[ratio] = margin
+            if not held:
+                notes.append(f"lock lost in the ramp from {start:g} C at N = {ratio}")
+        worst = least(margins)
+        figures[f"ramp_from_{name}_margin_mv"] = margins[worst] * 1e3
+        notes.append(f"ramp from {start:g} C: least margin {margins[worst] * 1e3:.1f} mV at N = {worst}")
+
+    # ratio changes
+    try:
+        longest, stuck = relock_us(parameters, temp)
+    except ModelError as error:
+        notes.append(str(error))
+    else:
+        figures["relock_us"] = longest
+        for before, after in stuck:
+            notes.append(f"no LOCK after the change from N = {before} to {after} within {SETTLE + REACQUIRE} cycles "
+                         "of closing the loop, so relock_us is a lower bound")
+    return figures, notes

@@ -1,0 +1,148 @@
+"""Block benches at one corner, and the model parameters fitted to them."""
+
+import argparse
+import dataclasses
+import inspect
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from pathlib import Path
+
+from . import model, ring, spice
+
+BENCHES = spice.ROOT / "benches"
+# every band is measured at VMID, and three of them give the shape in VCTRL
+SHAPE_BANDS = (0, 7, 15)
+SHAPE_VOLTS = (0.45, 0.75, 1.05, 1.35)
+PUMP_VOLTS = 0.90
+
+
+def workers():
+    return max(1, int(os.environ.get("SEVTILE_JOBS", "2")))
+
+
+def pump(setup):
+    figures, _, _ = spice.run(setup, (BENCHES / "pump.sp").read_text(), "pump",
+                              expect=("icp_ua", "mismatch_pct", "source_ua_090", "sink_ua_090"))
+    return {"icp": figures["icp_ua"] * 1e-6, "mismatch": (figures["source_ua_090"] - figures["sink_ua_090"]) * 1e-6}
+
+
+def pfd(setup):
+    figures, _, _ = spice.run(setup, (BENCHES / "pfd.sp").read_text(), "pfd", expect=("tau_reset_ns",))
+    return {"tau_reset": figures["tau_reset_ns"] * 1e-9}
+
+
+def ldo(setup):
+    volts = setup.vdd / 2
+    figures, _, _ = spice.run(setup, (BENCHES / "ldo.sp").read_text(), "ldo", {"vctrl": f"{volts:.4f}"},
+                              expect=("pole_mhz", "vreg_v"))
+    return {"ldo_pole_hz": figures["pole_mhz"] * 1e6, "vos": figures["vreg_v"] - volts}
+
+
+def filter_values(setup):
+    """R1, C1 and C2 from the filter's admittance at the drive frequency, and the window's trip points."""
+    names = ("vmid_v", "vhi_v", "vlo_v", "drive_re", "drive_im", "node_re", "node_im", "drive_hz")
+    figures, _, _ = spice.run(setup, (BENCHES / "filter_values.sp").read_text(), "filter_values", expect=names)
+    return fit_filter(figures) | {"vmid": figures["vmid_v"], "vhi": figures["vhi_v"], "vlo": figures["vlo_v"]}
+
+
+def fit_filter(figures):
+    """With VCTRL driven by 1 V: I = jw (C2 + C1 V1) and 1 - V1 = jw R1 C1 V1."""
+    omega = 2 * math.pi * figures["drive_hz"]
+    current = complex(figures["drive_re"], figures["drive_im"])
+    node = complex(figures["node_re"], figures["node_im"])
+    if omega <= 0 or node == 0:
+        raise spice.SimulationError("the filter drive gives no admittance to fit")
+    charge = current / (1j * omega)
+    c1 = charge.imag / node.imag
+    c2 = charge.real - c1 * node.real
+    r1 = ((1 - node) / (1j * omega * node)).real / c1
+    if not (r1 > 0 and c1 > 0 and c2 > 0):
+        raise spice.SimulationError(f"the filter fit gives R1 {r1:.4g}, C1 {c1:.4g}, C2 {c2:.4g}")
+    return {"r1": r1, "c1": c1, "c2": c2}
+
+
+def at_temperature(setup, temp):
+    """The corner's setup with its header's temperature changed, in a folder of its own."""
+    if temp == setup.temp:
+        return dataclasses.replace(setup, folder=setup.folder / f"ring_{temp:g}")
+    folder = setup.folder / f"ring_{temp:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    text, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", setup.header.read_text())
+    if count != 1:
+        raise spice.SimulationError(f"{setup.header} sets its temperature {count} times")
+    header = folder / "header.spice"
+    header.write_text(text)
+    return dataclasses.replace(setup, header=header, folder=folder, temp=temp)
+
+
+def ring_sweep(setup, temp, bands, volts):
+    """{band: [(vctrl, MHz)]} at one temperature, by the ring module's own sweep where it takes one."""
+    if "temp" in inspect.signature(ring.sweep).parameters:
+        table, _ = ring.sweep(dataclasses.replace(setup, folder=setup.folder / f"ring_{temp:g}"), bands, volts, temp=temp)
+    else:
+        table, _ = ring.sweep(at_temperature(setup, temp), bands, volts)
+    return table
+
+
+def ring_curves(setup, vmid, temps=model.TEMPERATURES):
+    """{temp: {band: (volts, Hz)}}: every band at VMID, and the shape in VCTRL taken from bands 0 and 15."""
+    curves = {}
+    for temp in temps:
+        volts = tuple(sorted({round(vmid, 3), *SHAPE_VOLTS}))
+        table = ring_sweep(setup, temp, model.BANDS, (round(vmid, 3),))
+        shapes = ring_sweep(setup, temp, SHAPE_BANDS, tuple(v for v in volts if v != round(vmid, 3)))
+        curves[temp] = shape_bands(table, shapes, volts, round(vmid, 3))
+    return curves
+
+
+def shape_bands(middle, shapes, volts, vmid):
+    """Each band's frequency at VMID times a VCTRL shape taken between the nearest measured bands by their delay at VMID."""
+    centre = {}
+    for band, points in middle.items():
+        centre[band] = dict(points)[vmid] * 1e6
+        if not math.isfinite(centre[band]):
+            raise spice.SimulationError(f"band {band} does not run at VMID")
+    shape = {}
+    for band in SHAPE_BANDS:
+        points = dict(shapes[band]) | {vmid: centre[band] / 1e6}
+        shape[band] = np.array([points[v] for v in volts]) * 1e6 / centre[band]
+    curves = {}
+    for band in sorted(middle):
+        upper = min(b for b in SHAPE_BANDS if b >= band)
+        lower = max(b for b in SHAPE_BANDS if b <= band)
+        delay = [1 / centre[b] for b in (lower, band, upper)]
+        share = 0.0 if upper == lower else (delay[1] - delay[0]) / (delay[2] - delay[0])
+        # a point where either measured band stops is taken as stopped, since NaN carries through
+        curves[band] = (np.array(volts), centre[band] * ((1 - share) * shape[lower] + share * shape[upper]))
+    return curves
+
+
+def measure(setup):
+    """The corner's fitted parameters."""
+    with ThreadPoolExecutor(workers()) as pool:
+        jobs = [pool.submit(job, setup) for job in (filter_values, ldo, pfd, pump)]
+        found = {}
+        for job in jobs:
+            found |= job.result()
+    curves = ring_curves(setup, found["vmid"])
+    return model.Parameters(curves=curves, vdd=setup.vdd, corner=setup.corner, temp=setup.temp, **found)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure the blocks at the corner and write the fitted model parameters.")
+    parser.add_argument("output", type=Path)
+    arguments = parser.parse_args(argv)
+    setup = spice.Setup.from_environment(Path("build/blocks"))
+    parameters = measure(setup)
+    parameters.to_json(arguments.output, generator=f"make model-case: python3 -m sevtile.blocks at corner {setup.corner}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
