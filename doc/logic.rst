@@ -175,7 +175,7 @@ The logic bench (``python3 -m sevtile.logic_bench``, bench ``logic`` of the sign
      - lock at 15, RATIO 8 and START
      - relock within 1000 cycles (time printed), band among the nearest, P changes only after PFD_EN and LOCK are low
    * - calibration_fails
-     - every band of the model at 0.6 of its frequency
+     - every band of the model slowed, so that band 0 at VMID counts 0.8 of the lowest count that calibration accepts
      - CAL_FAIL, the model's search fails too, the model's best band kept, loop never closed, BUSY low
    * - stuck_fb
      - no FB edge at all

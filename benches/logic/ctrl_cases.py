@@ -22,6 +22,7 @@ BIAS_WAIT = 64
 PRESET_WAIT = 24
 TRIAL_CYCLES = 2 + 64 + 3
 WINDOW = 64
+CAL_TOLERANCE = 8
 SETTLE = 128
 LOCK_CYCLES = 64
 RELOCK_CYCLES = 1024
@@ -41,7 +42,7 @@ def parameters():
 
 
 def slowed(parameters, factor):
-    """The same model with every band's frequency scaled, so that no band reaches the target."""
+    """The same model with every band's frequency scaled by factor."""
     curves = {temp: {band: (volts, np.asarray(freq) * factor) for band, (volts, freq) in bands.items()}
               for temp, bands in parameters.curves.items()}
     return replace(parameters, curves=curves)
@@ -335,7 +336,9 @@ async def ratio_change(bench):
 
 @case
 async def calibration_fails(bench):
-    bench.model = slowed(bench.model, 0.6)
+    # band 0 brought to 0.8 of the slowest count that calibration still accepts
+    target = 15 * bench.model.f_ref * (WINDOW - CAL_TOLERANCE) / WINDOW
+    bench.model = slowed(bench.model, 0.8 * target / bench.model.frequency(0, bench.model.vmid, TEMP))
     bench.plant = Plant(bench.model, TEMP)
     expected_band, expected_count, expected_fail = calibrate(bench.model, 15, TEMP)
     await bench.reset()
