@@ -560,6 +560,29 @@ def relock_cycles(parameters, temp, before, after):
     return sequencer.cycles if sequencer.start() else None
 
 
+def phase_step(parameters, ratio, temp, step, cycles=256, settle=512):
+    """FB-minus-REF offset (s) at each reference edge after the reference is delayed by step seconds, from lock.
+
+    Returns (time after the step, offset less the offset held before it)."""
+    plant = Plant(parameters, temp, ratio)
+    sequencer = Sequencer(plant, ratio)
+    if not sequencer.start():
+        raise ModelError(f"no lock at N = {ratio}, {temp} C")
+    period = 1 / parameters.f_ref
+    edges = []
+    for index in range(settle + cycles + 2):
+        # a later reference is an earlier feedback edge against the cycle's own REF edge, from the next REF edge on
+        if index == settle:
+            plant.phase += step * plant.frequency() / ratio
+        edges += [index * period + edge for edge in plant.step(True, True, False, sequencer.band, ratio).fb_edges]
+    edges = np.array(edges)
+    references = np.r_[np.arange(settle - 64, settle), np.arange(settle + 1, settle + 1 + cycles)] * period
+    offsets = edges[np.abs(edges[None, :] - references[:, None]).argmin(axis=1)] - references
+    if np.any(np.abs(offsets) > period / 2):
+        raise ModelError("a reference edge has no feedback edge within half a period")
+    return np.arange(cycles) * period, offsets[64:] - np.mean(offsets[:64])
+
+
 def least(values):
     """Key of the smallest value; the first such key on a tie."""
     if not values:

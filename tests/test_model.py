@@ -298,3 +298,12 @@ def test_fitted_case_calibrates_and_locks_inside_the_window():
         assert p.frequency(band, vctrl, p.temp) == pytest.approx(ratio * p.f_ref, rel=1e-6)
         assert vreg - vctrl == pytest.approx(p.vos)
         assert model.LoopModel(p, ratio, band, vctrl, p.temp).bandwidth_hz() > 0
+
+
+def test_phase_step_starts_at_minus_the_step_and_settles():
+    p = parameters()
+    times, offsets = model.phase_step(p, 12, 27.0, 1e-9, cycles=200)
+    assert offsets[0] == pytest.approx(-1e-9, abs=30e-12)
+    assert abs(offsets[-1]) < 5e-12
+    # the response must fall through zero within a few time constants of a 3.5 MHz loop
+    assert 0 < np.argmax(offsets > -0.1e-9) < 40
