@@ -2,16 +2,16 @@
 
 import argparse
 import dataclasses
+import importlib.util
 import inspect
 import math
-import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
-
-from pathlib import Path
 
 from . import model, ring, spice
 
@@ -20,10 +20,6 @@ BENCHES = spice.ROOT / "benches"
 SHAPE_BANDS = (0, 7, 15)
 SHAPE_VOLTS = (0.45, 0.75, 1.05, 1.35)
 PUMP_VOLTS = 0.90
-
-
-def workers():
-    return max(1, int(os.environ.get("SEVTILE_JOBS", "2")))
 
 
 def pump(setup):
@@ -124,14 +120,48 @@ def shape_bands(middle, shapes, volts, vmid):
 
 
 def measure(setup):
-    """The corner's fitted parameters."""
-    with ThreadPoolExecutor(workers()) as pool:
-        jobs = [pool.submit(job, setup) for job in (filter_values, ldo, pfd, pump)]
-        found = {}
-        for job in jobs:
-            found |= job.result()
-    curves = ring_curves(setup, found["vmid"])
+    """The corner's fitted parameters. The PFD bench is the longest, so it runs beside all the others."""
+    def rest():
+        found = filter_values(setup) | ldo(setup) | pump(setup)
+        return found, ring_curves(setup, found["vmid"])
+
+    with ThreadPoolExecutor(2) as pool:
+        timing = pool.submit(pfd, setup)
+        found, curves = pool.submit(rest).result()
+        found |= timing.result()
     return model.Parameters(curves=curves, vdd=setup.vdd, corner=setup.corner, temp=setup.temp, **found)
+
+
+def bench(setup):
+    """Bench model: the block benches, the fitted parameters and the model's rows."""
+    started = time.time()
+    parameters = blocks.measure(setup)
+    parameters.to_json(setup.folder / "parameters.json")
+    measured = time.time() - started
+    figures, notes = model.report(parameters)
+
+    # jitter only once the noise estimate exists
+    if importlib.util.find_spec("sevtile.noise") is not None:
+        from . import noise
+        loops = {ratio: model.loop_model(parameters, ratio, parameters.temp) for ratio in (8, 15)}
+        for ratio, found in noise.jitter(setup, loops, ratios=(8, 15)).items():
+            figures[f"jitter_n{ratio}_ps"] = found["total_ps"]
+            notes += [f"jitter at N = {ratio} from {name}: {value:.2f} ps" for name, value in found["by_source"].items()]
+
+    print(f"* corner {setup.corner}, {setup.vdd} V, {setup.temp} C; I_CP {parameters.icp * 1e6:.2f} uA, "
+          f"mismatch {parameters.mismatch * 1e6:+.3f} uA, tau_reset {parameters.tau_reset * 1e9:.3f} ns")
+    print(f"* R1 {parameters.r1 / 1e3:.3f} kohm, C1 {parameters.c1 * 1e12:.2f} pF, C2 {parameters.c2 * 1e12:.3f} pF, "
+          f"LDO pole {parameters.ldo_pole_hz / 1e6:.1f} MHz, V_OS {parameters.vos * 1e3:.0f} mV, "
+          f"VLO {parameters.vlo:.3f} V, VMID {parameters.vmid:.3f} V, VHI {parameters.vhi:.3f} V")
+    for note in notes:
+        print(f"* {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"blocks_wall_s = {measured:.1f}")
+    print(f"model_wall_s = {time.time() - started - measured:.1f}")
+    wanted = ("bandwidth_n8_mhz", "bandwidth_n15_mhz", "phase_margin_n8_deg", "phase_margin_n15_deg", "ldo_pole_ratio",
+              "ramp_from_cold_margin_mv", "ramp_from_hot_margin_mv", "relock_us", "calibration_failures")
+    return 0 if all(name in figures for name in wanted) else 1
 
 
 def main(argv=None):

@@ -1,7 +1,6 @@
 """Loop bench: block benches at the corner, then the whole transistor loop locked from its preset state at N = 15."""
 
 import argparse
-import importlib.util
 import json
 import math
 import sys
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, measure, model, ring, spice
+from . import blocks, measure, ring, spice
 
 REF_HZ = 62.5e6
 PERIOD = 1 / REF_HZ
@@ -134,44 +133,12 @@ def judge(setup, waves, pump, pfd, gain_mhz_per_volt):
     }, (edges, offsets)
 
 
-def model_rows(setup):
-    """Bench model: the block benches, the fitted parameters and the model's rows."""
-    started = clock.time()
-    parameters = blocks.measure(setup)
-    parameters.to_json(setup.folder / "parameters.json")
-    measured = clock.time() - started
-    figures, notes = model.report(parameters)
-
-    # jitter only once the noise estimate exists
-    if importlib.util.find_spec("sevtile.noise") is not None:
-        from . import noise
-        loops = {ratio: model.loop_model(parameters, ratio, parameters.temp) for ratio in (8, 15)}
-        for ratio, found in noise.jitter(setup, loops, ratios=(8, 15)).items():
-            figures[f"jitter_n{ratio}_ps"] = found["total_ps"]
-            notes += [f"jitter at N = {ratio} from {name}: {value:.2f} ps" for name, value in found["by_source"].items()]
-
-    print(f"* corner {setup.corner}, {setup.vdd} V, {setup.temp} C; I_CP {parameters.icp * 1e6:.2f} uA, "
-          f"mismatch {parameters.mismatch * 1e6:+.3f} uA, tau_reset {parameters.tau_reset * 1e9:.3f} ns")
-    print(f"* R1 {parameters.r1 / 1e3:.3f} kohm, C1 {parameters.c1 * 1e12:.2f} pF, C2 {parameters.c2 * 1e12:.3f} pF, "
-          f"LDO pole {parameters.ldo_pole_hz / 1e6:.1f} MHz, V_OS {parameters.vos * 1e3:.0f} mV, "
-          f"VLO {parameters.vlo:.3f} V, VMID {parameters.vmid:.3f} V, VHI {parameters.vhi:.3f} V")
-    for note in notes:
-        print(f"* {note}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"blocks_wall_s = {measured:.1f}")
-    print(f"model_wall_s = {clock.time() - started - measured:.1f}")
-    wanted = ("bandwidth_n8_mhz", "bandwidth_n15_mhz", "phase_margin_n8_deg", "phase_margin_n15_deg", "ldo_pole_ratio",
-              "ramp_from_cold_margin_mv", "ramp_from_hot_margin_mv", "relock_us", "calibration_failures")
-    return 0 if all(name in figures for name in wanted) else 1
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", action="store_true", help="block benches and the model's rows only, no whole-loop deck")
     arguments = parser.parse_args(argv)
     if arguments.model:
-        return model_rows(spice.Setup.from_environment(Path("build/model")))
+        return blocks.bench(spice.Setup.from_environment(Path("build/model")))
     setup = spice.Setup.from_environment(Path("build/loop"))
     with ThreadPoolExecutor(2) as pool:
         pump_job = pool.submit(pump_figures, setup)

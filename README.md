@@ -111,6 +111,7 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 | `window` | a slow VCTRL triangle at both temperature ends | margin_mv |
 | `ring` | `python3 -m sevtile.ring`: bias, LDO, ring, clkbuf and divider load, every band at VCTRL 0.45, 0.75 and 1.35 V | lowest_mhz, highest_mhz, overlap_pct, clock_floor_v |
 | `loop` | `python3 -m sevtile.loop`: the pump, PFD and ring benches, then the whole transistor loop at N = 15 | locked, static_phase_error_ps, phase_error_gap_ps, spur_dbc, power_mw, sim_ns, cpu_s |
+| `model` | `python3 -m sevtile.loop --model`: the pump, PFD, LDO, filter and ring benches at the corner and at the other temperature end, then the phase-domain model (doc/model.rst) | bandwidth, phase margin, LDO pole ratio, calibration failures, ramp margins, relock time |
 
 The ring's clock stops below about 0.6 V of VCTRL, where the ring runs in weak inversion and its swing no longer passes the clock buffer, so its figures are taken where CLK toggles. lowest_mhz is then the lowest frequency measured at the clock floor, which bounds the lowest frequency inside the window from above because every band tunes upward with VCTRL.
 
@@ -134,4 +135,4 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 
     make test
 
-`make ring-curves` writes doc/tuning_curves.png from seven VCTRL points of every band at tt, -40 and 125 C. doc/design_review.rst keeps the review of the plan, doc/logic.rst the rules for the control logic to come, and doc/failures/ a note on each design failure met.
+`make ring-curves` writes doc/tuning_curves.png from seven VCTRL points of every band at tt, -40 and 125 C. `make model-case` writes tests/cases/model_tt.json, the model parameters fitted at tt that the model's unit tests read. doc/design_review.rst keeps the review of the plan, doc/logic.rst the rules for the control logic to come, and doc/failures/ a note on each design failure met.
