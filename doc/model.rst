@@ -44,11 +44,11 @@ Block parameters
      - -3 dB frequency from VCTRL to VREG, and VREG minus VCTRL at VDD/2
    * - tuning curves
      - ring (benches/ring.sp)
-     - every band at VMID, and bands 0, 7 and 15 at 0.45, 0.75, 1.05 and 1.35 V, at -40 and 125 C
+     - every band at VMID, and bands 0, 7 and 15 at 0.45, 0.75, 1.05 and 1.35 V, at -40 C, 125 C and the corner temperature
 
 The admittance fit uses I = jw (C2 + C1 V1) and 1 - V1 = jw R1 C1 V1 for a 1 V drive on VCTRL, where V1 is the R1-C1 node. Wiring and switch capacitance on VCTRL is part of C2.
 
-Only three bands are swept in VCTRL, to keep the bench short. Every other band takes the shape of its two nearest swept bands, weighted by its own delay (1/f) at VMID, and is scaled to its own frequency at VMID. Between the two temperature ends the frequency is interpolated linearly, which is how the typical corner (27 C) is reached. A ring that gives no clock at a voltage is taken as stopped there and below.
+Only three bands are swept in VCTRL, to keep the bench short. Every other band takes the shape of its two nearest swept bands, weighted by its own delay (1/f) at VMID, and is scaled to its own frequency at VMID. The ring is also measured at the corner's own temperature (27 C at tt), because its frequency is not linear in temperature: at tt, band 0 at 0.75 V runs 4.6 % faster at 27 C than the straight line between -40 and 125 C gives. Between measured temperatures the frequency is interpolated linearly, which only the ramps use. A ring that gives no clock at a voltage is taken as stopped there and below.
 
 Stepper
 -------

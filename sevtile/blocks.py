@@ -123,7 +123,9 @@ def measure(setup):
     """The corner's fitted parameters. The PFD bench is the longest, so it runs beside all the others."""
     def rest():
         found = filter_values(setup) | ldo(setup) | pump(setup)
-        return found, ring_curves(setup, found["vmid"])
+        # the corner's own temperature is measured too, since the ring's frequency is not linear in temperature
+        temps = tuple(sorted({*model.TEMPERATURES, float(setup.temp)}))
+        return found, ring_curves(setup, found["vmid"], temps)
 
     with ThreadPoolExecutor(2) as pool:
         timing = pool.submit(pfd, setup)
