@@ -70,3 +70,9 @@ ring-curves: setup netlist
 .PHONY: model-case
 model-case: setup netlist
 	SIGNOFF_CORNER=tt $(PYTHON) -m sevtile.blocks tests/cases/model_tt.json
+
+# phase noise by source at tt and N = 15, from the noise record of bench model
+.PHONY: phase-noise
+phase-noise: setup netlist
+	SIGNOFF_CORNER=tt $(PYTHON) -m sevtile.loop --model
+	$(PYTHON) scripts/plot_phase_noise.py build/model/tt/noise_n15.json doc/phase_noise.png
