@@ -3,7 +3,7 @@ sevtile closed loop on transistors, N = 15, started from the preset band and vol
 .include ../spice/window.spice
 .include ../spice/sevtile.spice
 .param band0=0 band1=0 band2=0 band3=0 p0=1 p1=1 p2=1
-.param vinit=0.9 tref=2n ten=60n tstop=2.5u tmax=20p
+.param vinit=0.9 vc1=0.9 vreg=0.9 tref=2n ten=60n tstop=2.5u tmax=20p
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -42,8 +42,8 @@ cfb fb vss 20f
 chi hi vss 5f
 clo lo vss 5f
 
-.ic v(xdut.vctrl)={vinit} v(xdut.xfilter.nc)={vinit} v(xdut.vreg)={vinit}
-.option method=trap
+.ic v(xdut.vctrl)={vinit} v(xdut.xfilter.nc)={vc1} v(xdut.vreg)={vreg}
+.option method=trap klu
 .tran 10p {tstop} 0 {tmax}
 
 .control
@@ -52,5 +52,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(ref) v(xdut.fbpfd) v(xdut.vctrl) v(xdut.vreg) i(vdd) v(vdd)
+rusage all
 quit
 .endc

@@ -102,15 +102,17 @@ def run(setup, body, name, parameters=None, expect=()):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     deck = folder / "deck.sp"
     deck.write_text(compose(dataclasses.replace(setup, folder=folder), body, parameters))
-    before = os.times()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    text = done.stdout + done.stderr
-    (folder / "run.log").write_text(text)
-    if done.returncode != 0 or (found := errors(text)):
-        why = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
+    log = folder / "run.log"
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
+        # this child's own CPU time, since runs side by side share the process-wide children's counters
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace")
+    if process.returncode != 0 or (found := errors(text)):
+        why = found[0] if process.returncode == 0 else f"exit code {process.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {why}")
     figures = values(text)
     if missing := [word for word in expect if word not in figures]:

@@ -1,0 +1,145 @@
+"""Whole-loop transistor deck: lock from the model's lock point, then a reference phase step once locked."""
+
+import re
+import numpy as np
+
+from . import measure, spice, step
+
+REF_HZ = 62.5e6
+PERIOD = 1 / REF_HZ
+START = 60e-9
+PHASE_ERROR = 1e-9
+LOCK_BOUND = 50e-12
+LOCK_CYCLES = 32
+
+# cycles after the lock window before the step, and compared after it
+STEP_GAP = 1
+STEP_CYCLES = 40
+STEP_SIZE = 0.5e-9
+
+def bench():
+    return (spice.ROOT / "benches/loop.sp").read_text()
+
+
+def parameters(ratio, band, vinit, vc1, vreg, tref, stop, closed=True):
+    bits = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+    bits |= {f"p{bit}": ((ratio - 8) >> bit) & 1 for bit in range(3)}
+    enable = START if closed else 2 * stop
+    return bits | {"vinit": f"{vinit:.4f}", "vc1": f"{vc1:.4f}", "vreg": f"{vreg:.4f}",
+                   "tref": f"{tref:.4e}", "ten": f"{enable:.4e}", "tstop": f"{stop:.4e}"}
+
+
+def read_waveforms(path):
+    if not path.exists():
+        raise spice.SimulationError(f"{path} was not written")
+    with open(path) as stream:
+        names = stream.readline().split()
+        data = np.loadtxt(stream)
+    if data.ndim != 2 or data.shape[1] != len(names) or len(names) < 7:
+        raise spice.SimulationError(f"{path} holds no waveform table")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(waves, key):
+    found = [name for name in waves if key in name.lower()]
+    if len(found) != 1:
+        raise spice.SimulationError(f"no single column {key} among {list(waves)}")
+    return waves[found[0]]
+
+
+def stepped(body, vdd, first_edge, stop, step_time, size):
+    """The loop deck with its pulse reference replaced by one whose edges move by size from step_time."""
+    source = step.reference_source("vrefsrc", "refsrc", vdd, first_edge, PERIOD, stop, step_time, size)
+    text, count = re.subn(r"(?im)^vrefsrc\s.*$", lambda _: source, body)
+    if count != 1:
+        raise spice.SimulationError("the loop deck has no single reference source vrefsrc")
+    return text
+
+
+def first_feedback(setup, ratio, point):
+    """A short run with the PFD held off gives the first feedback edge after the loop would close."""
+    band, vinit, vc1, vreg = point
+    stop = START + 40e-9
+    spice.run(setup, bench(), "prerun", parameters(ratio, band, vinit, vc1, vreg, 0.0, stop, closed=False))
+    waves = read_waveforms(setup.folder / "prerun/loop.txt")
+    edges = measure.crossings(waves["time"], column(waves, "fbpfd"), setup.vdd / 2)
+    edges = edges[edges > START]
+    if edges.size == 0:
+        raise spice.SimulationError("the divider gave no feedback edge before the loop was closed")
+    return float(edges[0])
+
+
+def offsets_of(setup, waves):
+    time, threshold = waves["time"], setup.vdd / 2
+    reference = measure.crossings(time, column(waves, "(ref)"), threshold)
+    feedback = measure.crossings(time, column(waves, "fbpfd"), threshold)
+    return measure.edge_offsets(reference[reference > START], feedback, PERIOD)
+
+
+def judge_lock(setup, waves, gain_hz_per_volt):
+    """Lock, static phase error, ripple, spur and power over the last cycles of the lock deck."""
+    time = waves["time"]
+    edges, offsets = offsets_of(setup, waves)
+    tail_start = time[-1] - LOCK_CYCLES * PERIOD
+    vctrl = column(waves, "vctrl")
+    held = vctrl[time >= tail_start]
+    locked, mean, spread = measure.lock_state(edges, offsets, PERIOD, LOCK_BOUND, LOCK_CYCLES, (held.min(), held.max()))
+    ripple = measure.tone(time, vctrl, REF_HZ, LOCK_CYCLES)
+    ripple_vreg = measure.tone(time, column(waves, "vreg"), REF_HZ, LOCK_CYCLES)
+    power = measure.mean_power(time, column(waves, "v(vdd)"), -column(waves, "i(vdd)"), tail_start, time[-1])
+    settled = next((float(edge) for edge, offset in zip(edges[::-1], offsets[::-1]) if abs(offset) > LOCK_BOUND), START)
+    return {
+        "locked": int(locked),
+        "phase_error_ps": mean * 1e12,
+        "static_phase_error_ps": abs(mean) * 1e12,
+        "offset_spread_ps": spread * 1e12,
+        "vctrl_locked_v": float(np.mean(held)),
+        "ripple_vctrl_mv": ripple * 1e3,
+        "ripple_vreg_mv": ripple_vreg * 1e3,
+        "spur_dbc": measure.spur_dbc(ripple, gain_hz_per_volt, REF_HZ),
+        "power_mw": power * 1e3,
+        "lock_time_ns": (settled - START) * 1e9,
+    }, (edges, offsets)
+
+
+def cut(waves, until):
+    kept = waves["time"] <= until
+    return {name: values[kept] for name, values in waves.items()}
+
+
+def run(setup, ratio, point, settle_cycles, model_offset, gain_hz_per_volt):
+    """One deck: the loop closes with the reference 1 ns ahead, is judged over LOCK_CYCLES once settle_cycles
+    have passed, and then takes a reference step whose response is compared with the model's.
+
+    point is (band, VCTRL, C1 node, VREG) from the model. model_offset(t, size) is the model's FB-minus-REF
+    offset t seconds after a reference step of size seconds."""
+    feedback = first_feedback(setup, ratio, point)
+    band, vinit, vc1, vreg = point
+    first = (feedback - PHASE_ERROR) % PERIOD
+    lock_end = first + (START // PERIOD + 1 + settle_cycles + LOCK_CYCLES) * PERIOD
+    step_time = lock_end + (STEP_GAP - 0.5) * PERIOD
+    stop = lock_end + (STEP_GAP + STEP_CYCLES) * PERIOD
+    body = stepped(bench(), setup.vdd, first, stop, step_time, STEP_SIZE)
+    _, log, cpu = spice.run(setup, body, "lock", parameters(ratio, band, vinit, vc1, vreg, first, stop))
+    waves = read_waveforms(setup.folder / "lock/loop.txt")
+
+    # lock window, up to the step
+    figures, (edges, offsets) = judge_lock(setup, cut(waves, step_time), gain_hz_per_volt)
+    np.savetxt(setup.folder / "offsets.txt", np.column_stack([edges, offsets]), header="reference_edge_s offset_s")
+
+    # step response against the model
+    step_edges, step_offsets = offsets_of(setup, waves)
+    moved = step_edges[step_edges >= step_time][0]
+    error = step.step_error_pct(step_edges, step_offsets, moved, STEP_SIZE,
+                                lambda t: model_offset(t, STEP_SIZE), STEP_CYCLES * PERIOD - PERIOD / 2)
+    np.savetxt(setup.folder / "step_offsets.txt", np.column_stack([step_edges, step_offsets]),
+               header="reference_edge_s offset_s")
+
+    return figures | {
+        "model_step_error_pct": error,
+        "settle_cycles": settle_cycles,
+        "reference_start_ns": first * 1e9,
+        "accepted_points": spice.accepted_points(log),
+        "cpu_s": cpu,
+        "sim_ns": stop * 1e9,
+    }
