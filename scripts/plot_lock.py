@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the lock transient of a loop run: VCTRL and the REF-to-FB offset against time (writes a PNG)."""
+"""Plot the lock transient of a loop run: VCTRL and the REF-to-FB offset against time, with the phase step (writes a PNG)."""
 
 import sys
 from pathlib import Path
@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sevtile.loop import read_waveforms, column  # noqa: E402
+from sevtile.decks import read_waveforms, column  # noqa: E402
 
 STATIC_LIMIT_PS = 30
 
@@ -20,16 +20,17 @@ def main():
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
     waves = read_waveforms(folder / "lock/loop.txt")
     edges, offsets = np.loadtxt(folder / "offsets.txt", unpack=True)
+    every_edge, every_offset = np.loadtxt(folder / "step_offsets.txt", unpack=True)
     figure, (top, bottom, tail) = plt.subplots(3, 1, figsize=(6.4, 6.4), dpi=100)
     step = max(1, waves["time"].size // 20000)
     top.plot(waves["time"][::step] * 1e6, column(waves, "vctrl")[::step], lw=0.8)
     top.set_ylabel("VCTRL (V)")
-    bottom.plot(edges * 1e6, offsets * 1e12, ".", ms=2)
+    bottom.plot(every_edge * 1e6, every_offset * 1e12, ".", ms=2)
     bottom.set_ylabel("FB - REF (ps)")
     bottom.set_ylim(-1200, 1200)
     bottom.sharex(top)
 
-    # last microsecond on the scale of the static phase error
+    # last microsecond before the step, on the scale of the static phase error
     last = edges >= edges[-1] - 1e-6
     tail.plot(edges[last] * 1e6, offsets[last] * 1e12, ".", ms=3)
     for limit in (-STATIC_LIMIT_PS, STATIC_LIMIT_PS):
@@ -40,7 +41,7 @@ def main():
     tail.set_xlabel("time (us)")
     for axis in (top, bottom, tail):
         axis.grid(alpha=0.3)
-    top.set_title(f"lock at N = 15, schematic netlists, {folder.name} (make lock)")
+    top.set_title(f"lock and 0.5 ns step, N = 15, schematic, {folder.name} (make lock)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 

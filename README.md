@@ -110,14 +110,16 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 | `bias` | the bias into diode loads after a supply ramp | icp_r1_v |
 | `window` | a slow VCTRL triangle at both temperature ends | margin_mv |
 | `ring` | `python3 -m sevtile.ring`: bias, LDO, ring, clkbuf and divider load, every band at VCTRL 0.45, 0.75 and 1.35 V | lowest_mhz, highest_mhz, overlap_pct, clock_floor_v |
-| `loop` | `python3 -m sevtile.loop`: the pump, PFD and ring benches, then the whole transistor loop at N = 15 | locked, static_phase_error_ps, phase_error_gap_ps, spur_dbc, power_mw, sim_ns, cpu_s |
+| `loop` | `python3 -m sevtile.loop`: the model's block benches and its lock point, then the whole transistor loop at N = 15 locking and taking a reference phase step | locked, static_phase_error_ps, phase_error_gap_ps, model_step_error_pct, spur_dbc, power_mw, accepted_points, cpu_s |
 | `model` | `python3 -m sevtile.loop --model`: the pump, PFD, LDO, filter and ring benches at the corner and at the other temperature end, then the phase-domain model (doc/model.rst) | bandwidth, phase margin, LDO pole ratio, calibration failures, ramp margins, relock time |
 
 The ring's clock stops below about 0.6 V of VCTRL, where the ring runs in weak inversion and its swing no longer passes the clock buffer, so its figures are taken where CLK toggles. lowest_mhz is then the lowest frequency measured at the clock floor, which bounds the lowest frequency inside the window from above because every band tunes upward with VCTRL.
 
 ### The loop bench
 
-The loop bench takes I_CP and the source and sink currents from the pump bench and tau_reset from the PFD bench at the same corner. The ring bench sweeps every band at VDD/2, then the two bands nearest 937.5 MHz in finer steps, and gives the preset band, the preset VCTRL nearest VDD/2 and the oscillator gain there. The whole transistor deck (benches/loop.sp) then runs at N = 15 with REF through 50 ohm and 100 ps edges, CLK into a 200 fF MIM load, and the band and P bits and PFD_EN from kit buffer cells. VCTRL, the R1-C1 node and VREG start at the preset VCTRL. A short run with PFD_EN low finds the first feedback edge after 60 ns, and the reference is then placed 1 ns ahead of it, so the loop starts with 1 ns of phase error when PFD_EN rises at 60 ns. The deck runs to 2.5 us.
+The loop bench first runs the same block benches as bench `model` at its corner and fits the model to them (doc/model.rst). The model's band search at N = 15 gives the band, and the model's tuning curve gives the VCTRL at 937.5 MHz, with the R1-C1 node at that VCTRL and VREG at VCTRL + V_OS. The whole transistor deck (benches/loop.sp) then runs at N = 15 from that state, with REF through 50 ohm and 100 ps edges, CLK into a 200 fF MIM load, and the band and P bits and PFD_EN from kit buffer cells. A short run with PFD_EN low finds the first feedback edge after 60 ns, and the reference is placed 1 ns ahead of it, so the loop starts with 1 ns of phase error when PFD_EN rises at 60 ns.
+
+The deck is judged once the model's own offset from that 1 ns start has stayed within 20 ps, a count of reference cycles that the model's sampled stepper gives at the corner. One cycle after the 32 judged cycles, every later reference edge is moved 0.5 ns late, and the FB-minus-REF offset over the next 40 cycles is compared with the stepper's response to the same step from its own lock point (model_step_error_pct, the largest difference as a share of the step). The deck uses KLU, and its accepted time points, which do not follow the machine's load as CPU seconds do, are bounded by row `loop_points`. The CPU seconds are recorded by a goal.
 
 The loop is **locked** when every REF rising edge of the last 32 reference cycles has an FB rising edge within 50 ps of it, both taken at the 50 % crossings on the PFD's input pins, and VCTRL stays inside 0.45 to 1.35 V over those cycles. The static phase error is the magnitude of the mean offset over those cycles, and phase_error_gap_ps compares the signed offset with -(I_source - I_sink) / I_CP x tau_reset at the locked VCTRL. The spur is the narrowband FM sideband of the VCTRL ripple at 62.5 MHz, taken over the last 32 cycles, times the ring's measured gain. Power is the mean supply power over the last 32 cycles.
 
