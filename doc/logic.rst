@@ -183,6 +183,9 @@ The logic bench (``python3 -m sevtile.logic_bench``, bench ``logic`` of the sign
    * - fb_minus_6, fb_minus_1, fb_on_target, fb_plus_1, fb_plus_6
      - FB from its own source at f_ref (1 + d), d = -6, -1, 0, +1, +6 %, random start phase with a fixed seed
      - every count within one of 64 (1 + d). LOCK held at 0 %. At 1 % LOCK falls within 2 / e cycles with LOST, and reacquisition starts REACQUIRE cycles after the drop. At 6 % LOCK never rises.
+   * - held_off_2_5
+     - after lock at N = 15, every band slowed over a ramp of 2048 cycles until VCTRL at the top of its range leaves the ring 2.5 % slow
+     - FB 2.5 % slow with VCTRL at the top over the last 1024 cycles, LOCK held until the top is reached, DRIFT_HI set on the way up, then LOCK low with LOST until reacquisition starts REACQUIRE cycles after the drop
    * - fb_stops_after_lock
      - FB held off after lock until PRESET rises, as a divider that stops above its limit
      - LOCK falls within 5 cycles, reacquisition within FB_TIMEOUT + 3 cycles, relock by itself, LOST set
@@ -198,6 +201,9 @@ The logic bench (``python3 -m sevtile.logic_bench``, bench ``logic`` of the sign
    * - slip_rezeroes
      - two FB edges removed after lock
      - LOCK falls, returns exactly 1024 cycles later, LOST set, no reacquisition, band kept
+   * - slip_every_four_windows
+     - after lock at N = 15, one FB edge removed every 256 cycles (four lock windows)
+     - LOCK falls within 2 / e = 512 cycles of the first slip, stays low with LOST set, and reacquisition starts REACQUIRE cycles after the drop
    * - drift_gating
      - LO high from reset to the search, HI high through the search, then pulses of 7 and 8 cycles after lock, then HI high through a new START
      - no flag while LOCK is low, none from 7 cycles, each flag from 8 cycles, both cleared by writing 1

@@ -29,6 +29,7 @@ RELOCK_CYCLES = 1024
 REACQUIRE = 2048
 FB_TIMEOUT = 4
 DRIFT_FILTER = 8
+HOLD_RAMP = 2048
 
 CTRL, RATIO, STATUS, BAND = range(4)
 LOCK, BUSY, CAL_FAIL, DRIFT_HI, DRIFT_LO, LOST, ERR = (1 << bit for bit in range(7))
@@ -448,6 +449,64 @@ async def fb_plus_6(bench):
     await off_target(bench, 6)
 
 
+def retuned(plant, parameters):
+    """A plant in the same state whose ring follows other tuning curves."""
+    other = Plant(parameters, plant.temp, plant.ratio, plant.band)
+    vars(other).update({key: value for key, value in vars(plant).items() if key not in ("parameters", "_tables", "_last")})
+    return other
+
+
+@case
+async def held_off_2_5(bench):
+    await bench.reset()
+    started, locked = await bench.lock_at(15)
+    if locked is None:
+        return
+    await bench.run(100)
+
+    # the ring slows over a ramp until VCTRL at the top of its range leaves it 2.5 % short, as a loop pinned by drift
+    model = bench.model
+    band = bench.history[-1]["band"]
+    final = 0.975 * 15 * model.f_ref / model.frequency(band, model.vdd, TEMP)
+    ramp_start = len(bench.history)
+    cycles = []
+
+    def rule(bench, edges):
+        cycles.append((len(edges), bench.plant.vctrl))
+        share = min(len(cycles) / HOLD_RAMP, 1.0)
+        bench.plant = retuned(bench.plant, slowed(model, 1 + (final - 1) * share))
+        return edges
+    bench.fb_rule = rule
+    reopened = await bench.run_until(lambda s: s["preset"] == 1, HOLD_RAMP + 2 * REACQUIRE)
+    bench.fb_rule = None
+    bench.check("reacquisition starts", reopened is not None)
+    if reopened is None:
+        return
+
+    # the hold itself, over the last relock count before the reacquisition
+    last = cycles[-RELOCK_CYCLES - 1:-1]
+    edges = sum(count for count, _ in last)
+    pinned = next((index for index, (_, vctrl) in enumerate(cycles) if vctrl >= model.vdd - 0.01), None)
+    bench.check("ring held 2.5 % slow at the top of VCTRL", abs(edges - 0.975 * RELOCK_CYCLES) <= 2
+                and min(vctrl for _, vctrl in last) >= model.vdd - 0.01,
+                f"{edges} FB edges in {RELOCK_CYCLES} cycles, VCTRL from {min(vctrl for _, vctrl in last):.3f} V, "
+                f"at the top {pinned} cycles into the ramp")
+
+    dropped = bench.first(lambda s: s["lock"] == 0, ramp_start)
+    bench.check("LOCK drops with LOST", dropped is not None and bench.status(reopened) & LOST,
+                f"{None if dropped is None else dropped - ramp_start} cycles into the ramp, "
+                f"STATUS {bench.status(reopened):#04x}")
+    if dropped is None:
+        return
+    bench.check("LOCK held until VCTRL reaches the top", pinned is not None and dropped - ramp_start >= pinned,
+                f"dropped {dropped - ramp_start} cycles into the ramp, top at {pinned}")
+    bench.check("DRIFT_HI set on the way up", bench.status(dropped) & DRIFT_HI, f"STATUS {bench.status(dropped):#04x}")
+    back = [index for index in range(dropped, reopened) if bench.history[index]["lock"]]
+    bench.check("LOCK low while held", not back, f"{len(back)} cycles locked")
+    bench.check("reacquires when LOCK is not back in time", REACQUIRE <= reopened - dropped <= REACQUIRE + 2,
+                f"{reopened - dropped} cycles after the drop, expected {REACQUIRE}")
+
+
 @case
 async def fb_stops_after_lock(bench):
     await bench.reset()
@@ -577,6 +636,43 @@ async def slip_rezeroes(bench):
     reopened = [sample for sample in bench.history[slipped:] if sample["preset"]]
     bench.check("no reacquisition, band kept", not reopened and bench.history[-1]["band"] == band,
                 f"{len(reopened)} preset cycles, band {bench.history[-1]['band']} against {band}")
+
+
+@case
+async def slip_every_four_windows(bench):
+    await bench.reset()
+    started, locked = await bench.lock_at(15)
+    if locked is None:
+        return
+    await bench.run(100)
+    band = bench.history[-1]["band"]
+
+    # one FB edge removed every four lock windows, a steady slip of one cycle in 256
+    interval = 4 * LOCK_CYCLES
+    first = len(bench.history)
+    slips = []
+
+    def rule(bench, edges):
+        due = (len(bench.history) - 1 - first) // interval >= len(slips)
+        if due and edges:
+            slips.append(len(bench.history) - 1)
+            return edges[1:]
+        return edges
+    bench.fb_rule = rule
+    reopened = await bench.run_until(lambda s: s["preset"] == 1, 2 * interval + REACQUIRE + 100)
+    bench.fb_rule = None
+
+    dropped = bench.first(lambda s: s["lock"] == 0, first)
+    bench.check("LOCK drops within 2 / e cycles of the first slip", dropped is not None and dropped - first <= 2 * interval + 6,
+                f"{None if dropped is None else dropped - first} cycles, {len(slips)} slips")
+    if dropped is None or reopened is None:
+        bench.check("reacquisition starts", False, "no drop" if dropped is None else "PRESET never rose")
+        return
+    back = [index for index in range(dropped, reopened) if bench.history[index]["lock"]]
+    bench.check("LOCK low while slipping", not back, f"{len(back)} cycles locked, {len(slips)} slips")
+    bench.check("LOST set", bench.status(reopened) & LOST, f"STATUS {bench.status(reopened):#04x}")
+    bench.check("reacquires when LOCK is not back in time", REACQUIRE <= reopened - dropped <= REACQUIRE + 2,
+                f"{reopened - dropped} cycles after the drop, expected {REACQUIRE}, band {band} until then")
 
 
 @case
