@@ -64,12 +64,12 @@ Registers
      - CTRL
      - EN (0), START (1)
      - 0
-     - EN read and write. START reads 0 and is accepted only in a write that also sets EN. A write with EN clear turns the PLL off.
+     - EN read and write. START reads 0 and is accepted only in a write that also sets EN. A write with EN clear turns the PLL off. A write of EN alone while EN is set changes nothing.
    * - 1
      - RATIO
      - N (3:0)
      - 8
-     - A write of a byte outside 8 to 15 is refused, leaves N unchanged and sets ERR.
+     - A write of a byte outside 8 to 15 is refused, leaves N unchanged and sets ERR. N reads back as written, and reaches P[2:0] only at the next START.
    * - 2
      - STATUS
      - LOCK (0), BUSY (1), CAL_FAIL (2), DRIFT_HI (3), DRIFT_LO (4), LOST (5), ERR (6)
@@ -81,12 +81,14 @@ Registers
      - 8
      - read only, the band in use
 
-BUSY is high from an accepted START, or from a reacquisition, until LOCK rises or the calibration fails.
+BUSY is high from an accepted START, or from a reacquisition, until LOCK rises, the calibration fails or EN is cleared. Writes to the read-only bits and to BAND are ignored. A sticky flag that is set in the same cycle as a write that clears it stays set.
 
 Sequences
 ---------
 
-Start-up begins with a write of EN and START. EN rises at once and the sequencer waits BIAS_WAIT cycles for the bias, LDO and ring. A write of EN alone powers the PLL up and waits for START. PRESET is high and PFD_EN low from reset until the loop is closed, so VCTRL and C1 sit at VMID during the waits and the search. When START is accepted, LOCK and PFD_EN fall in that cycle and RATIO is copied into the active ratio one cycle later. Only the active ratio drives P[2:0], so a write of RATIO while the loop runs changes nothing until the next START. The sequencer then waits PRESET_WAIT cycles and starts the band search.
+Start-up begins with a write of EN and START. EN rises at once and the sequencer waits BIAS_WAIT cycles for the bias, LDO and ring. A write of EN alone powers the PLL up and waits for START, and a START written during the bias wait is kept until the wait ends. PRESET is high and PFD_EN low from reset until the loop is closed, so VCTRL and C1 sit at VMID during the waits and the search. When START is accepted, LOCK and PFD_EN fall in that cycle, BUSY rises and CAL_FAIL is cleared. This holds at any point of a sequence, so a START during a search, during settling or while locked restarts the preset at once. RATIO is copied into the active ratio in the first cycle of the preset wait, which is one cycle after START unless the bias wait is still running. Only the active ratio drives P[2:0], so a write of RATIO while the loop runs, during a search or before a reacquisition changes nothing until the next START. The sequencer then waits PRESET_WAIT cycles and starts the band search. BAND keeps its last value through the preset wait.
+
+A write with EN clear stops the sequence in that cycle, wherever it is. EN, PFD_EN, LOCK and BUSY fall and PRESET rises. BAND, P[2:0] and the sticky flags keep their values, and LOST is not set, because the loss of lock was asked for. The next write that sets EN waits BIAS_WAIT cycles again. A START also drops LOCK without setting LOST.
 
 The band search is binary, most significant bit first, starting at band 8. Each trial sets the band, clears the FB counter for TRIAL_SETTLE cycles, opens its gate for WINDOW cycles and reads the count READBACK cycles after the gate closes. The counter is clocked by FB. Its gate passes through a two-flop synchroniser clocked by FB, and it is cleared asynchronously from the REF domain, so a ring that does not run reads zero and the search still ends. The count is kept in Gray code and is frozen by the time it is read for any ring faster than 2/3 of the target, so it is read without a synchroniser. A count above the target WINDOW means the band is too fast, and the bit is kept. Where every trial was slow, a fifth trial runs at band 0. The last fast and last slow trials bracket the target, and the band whose count is nearer to WINDOW is chosen, the faster one on a tie.
 
@@ -195,6 +197,9 @@ The logic bench (``python3 -m sevtile.logic_bench``, bench ``logic`` of the sign
    * - active_ratio
      - RATIO written while locked, START 300 cycles later, RATIO written again during the search
      - P and LOCK unchanged by the first write, P follows START only with PFD_EN and LOCK low, the second write never reaches P
+   * - power_off_and_on
+     - EN cleared while locked, then EN alone and START 11 cycles later, inside the bias wait
+     - EN, PFD_EN and LOCK low and PRESET high, BAND and P kept, neither LOST nor BUSY set, search 88 cycles after EN, relock
    * - ratio_refused
      - RATIO writes of 7, 0, 16 and 139
      - ERR set by each, cleared by writing 1, RATIO and P unchanged
@@ -206,9 +211,9 @@ The logic bench (``python3 -m sevtile.logic_bench``, bench ``logic`` of the sign
      - LOCK falls within 2 / e = 512 cycles of the first slip, stays low with LOST set, and reacquisition starts REACQUIRE cycles after the drop
    * - drift_gating
      - LO high from reset to the search, HI high through the search, then pulses of 7 and 8 cycles after lock, then HI high through a new START
-     - no flag while LOCK is low, none from 7 cycles, each flag from 8 cycles, both cleared by writing 1
+     - no flag while LOCK is low, none from 7 cycles, each flag from 8 cycles, both cleared by writing 1, each left set by a clearing write that lands on the edge where it sets
 
-Wherever a band is checked, the band chosen by the RTL must be the nearer of the two bands that bracket the target, computed from the model's tuning curve at VMID, or either of them where their distances differ by less than two counts. Each count can be off by one edge depending on the phase of FB at the gate, so no counting search can resolve them. Agreement with the model's own search (``calibrate``) is printed as a listed miss where it differs.
+Wherever a band is checked, the band chosen by the RTL must be the nearer of the two bands that bracket the target, computed from the model's tuning curve at VMID, or either of them where their distances differ by less than two counts. Each count can be off by one edge depending on the phase of FB at the gate, so no counting search can resolve them. Agreement with the model's own search (``calibrate``) is printed as a listed miss where it differs, with the counts read by the RTL and those of the tuning curve.
 
 The planted fault ``lock_count`` (tests/faults/lock_count.patch) makes LOCK rise one cycle late. The startup and slip cases catch it.
 

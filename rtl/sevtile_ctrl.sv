@@ -397,6 +397,11 @@ module sevtile_ctrl #(
       drift_hi <= 1'b0;
       drift_lo <= 1'b0;
     end else begin
+      // clear first, so a flag set in the cycle of the clearing write stays set
+      if (write && addr == 2'd2) begin
+        if (wdata[3]) drift_hi <= 1'b0;
+        if (wdata[4]) drift_lo <= 1'b0;
+      end
       if (!lock) begin
         hi_run <= '0;
         lo_run <= '0;
@@ -405,10 +410,6 @@ module sevtile_ctrl #(
         lo_run <= lo_sync[1] ? (lo_run == 4'(DRIFT_FILTER) ? lo_run : lo_run + 1'b1) : 4'd0;
         if (hi_sync[1] && hi_run == 4'(DRIFT_FILTER - 1)) drift_hi <= 1'b1;
         if (lo_sync[1] && lo_run == 4'(DRIFT_FILTER - 1)) drift_lo <= 1'b1;
-      end
-      if (write && addr == 2'd2) begin
-        if (wdata[3]) drift_hi <= 1'b0;
-        if (wdata[4]) drift_lo <= 1'b0;
       end
     end
   end

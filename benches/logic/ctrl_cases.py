@@ -67,8 +67,13 @@ def band_check(bench, what, band, ratio):
     bench.check(what, band in fitting, f"band {band}, fitting {sorted(fitting)}")
 
     # the model counts over its own window phase, so a near tie can fall either way
+    # every search opens at band 8 and never returns to it
+    opened = max((index for index, (_, trial, _) in enumerate(bench.counts) if trial == 8), default=0)
+    read = {trial: count for _, trial, count in bench.counts[opened:]}
+    curve = {trial: round(WINDOW * bench.model.frequency(trial, bench.model.vmid, TEMP) / (ratio * bench.model.f_ref), 2)
+             for trial in sorted({band, model_band})}
     bench.check(what.replace("the nearest", "the model's search"), band == model_band,
-                f"band {band}, model's search {model_band}", listed=True)
+                f"band {band}, model's search {model_band}, counts read {read}, from the curve {curve}", listed=True)
 
 
 def level(handle):
@@ -588,6 +593,39 @@ async def active_ratio(bench):
 
 
 @case
+async def power_off_and_on(bench):
+    await bench.reset()
+    started, locked = await bench.lock_at(15)
+    if locked is None:
+        return
+    await bench.run(50)
+    before = bench.history[-1]
+
+    # EN cleared while locked
+    await bench.write(CTRL, 0)
+    await bench.run(3)
+    now = bench.history[-1]
+    bench.check("EN clear stops the loop", now["en"] == 0 and now["pfd_en"] == 0 and now["preset"] == 1
+                and now["lock"] == 0, {key: now[key] for key in ("en", "pfd_en", "preset", "lock")})
+    bench.check("band and P kept, no LOST, BUSY low", now["band"] == before["band"] and now["p"] == before["p"]
+                and not bench.status() & (LOST | BUSY), f"band {now['band']}, P {now['p']}, STATUS {bench.status():#04x}")
+
+    # EN alone, then START inside the bias wait
+    await bench.write(CTRL, 1)
+    powered = len(bench.history) - 1
+    await bench.run(10)
+    await bench.write(CTRL, 3)
+    first_trial = await bench.run_until(lambda s: s["state"] == SEARCH_STATE, 300)
+    en_rise = rises(bench.history, "en", powered)
+    bench.check("START in the bias wait keeps the bias wait",
+                en_rise and first_trial is not None and first_trial - en_rise[0] == BIAS_WAIT + PRESET_WAIT,
+                f"{None if first_trial is None or not en_rise else first_trial - en_rise[0]} cycles from EN, "
+                f"expected {BIAS_WAIT + PRESET_WAIT}")
+    locked = await bench.run_until(lambda s: s["lock"] == 1, 1500)
+    bench.check("relocks", locked is not None)
+
+
+@case
 async def ratio_refused(bench):
     await bench.reset()
     await bench.write(RATIO, 11)
@@ -711,6 +749,35 @@ async def drift_gating(bench):
     await bench.write(STATUS, DRIFT_HI | DRIFT_LO)
     await bench.run(2)
     bench.check("flags cleared by writing 1", not bench.status() & (DRIFT_HI | DRIFT_LO), f"STATUS {bench.status():#04x}")
+
+    # a clear that lands on the edge where the flag sets leaves it set
+    for name, flag in (("hi", DRIFT_HI), ("lo", DRIFT_LO)):
+        force = f"{name}_force"
+        setattr(bench, force, True)
+        seen = None
+        for cycles in range(1, 3 * DRIFT_FILTER):
+            await bench.cycle()
+            if level(getattr(bench.dut, f"drift_{name}")) == 1:
+                seen = cycles
+                break
+        setattr(bench, force, None)
+        await bench.run(5)
+        await bench.write(STATUS, flag)
+        await bench.run(5)
+        if seen is None:
+            bench.check(f"DRIFT_{name.upper()} set as its clear is written", False, "the flag never rose")
+            continue
+        setattr(bench, force, True)
+        for cycles in range(1, seen + 1):
+            if cycles == seen - 1:
+                bench.writes.append((STATUS, flag))
+            await bench.cycle()
+        setattr(bench, force, None)
+        await bench.run(5)
+        bench.check(f"DRIFT_{name.upper()} set as its clear is written", bench.status() & flag,
+                    f"flag set {seen} cycles into {name.upper()}, STATUS {bench.status():#04x}")
+        await bench.write(STATUS, flag)
+        await bench.run(2)
 
     # LOCK low again: a new START, with HI high through the search
     bench.hi_force = True
