@@ -92,24 +92,24 @@ C {devices/lab_pin.sym} 580 800 0 1 {name=l50 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 620 830 0 0 {name=l51 sig_type=std_logic lab=UP2}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l52 sig_type=std_logic lab=VDD}
 T {as M12} 630 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 800 0 0 {name=R1 L=1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 800 0 0 {name=R1 L=1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 770 0 0 {name=l53 sig_type=std_logic lab=UP1}
 C {devices/lab_pin.sym} 900 830 0 0 {name=l54 sig_type=std_logic lab=UP2}
 C {devices/lab_pin.sym} 880 800 0 1 {name=l55 sig_type=std_logic lab=VSS}
-T {ties the half branches, 40 mV swing} 910 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M14 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ties the half branches, small drop for headroom} 910 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l56 sig_type=std_logic lab=UP1}
 C {devices/lab_pin.sym} 1180 800 0 1 {name=l57 sig_type=std_logic lab=UPB}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l58 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l59 sig_type=std_logic lab=VDD}
-T {output switch} 1230 840 0 0 0.2 0.2 {}
+T {the four lines see equal gates} 1230 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 770 0 0 {name=l60 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1480 800 0 1 {name=l61 sig_type=std_logic lab=UP}
 C {devices/lab_pin.sym} 1520 830 0 0 {name=l62 sig_type=std_logic lab=UP1}
 C {devices/lab_pin.sym} 1520 800 0 0 {name=l63 sig_type=std_logic lab=VSS}
-T {nmos half, make before break near 0.45 V} 1530 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=M16 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {half of M14, as mobility} 1530 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 770 0 0 {name=l64 sig_type=std_logic lab=UP2}
 C {devices/lab_pin.sym} 1780 800 0 1 {name=l65 sig_type=std_logic lab=UP}
 C {devices/lab_pin.sym} 1820 830 0 0 {name=l66 sig_type=std_logic lab=REF}
@@ -128,19 +128,19 @@ C {devices/lab_pin.sym} -20 1200 0 1 {name=l73 sig_type=std_logic lab=VGN}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l75 sig_type=std_logic lab=VSS}
 T {45 uA, 40 out and 5 for the amplifier} 30 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=M19 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=M19 L=0.5 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1170 0 0 {name=l76 sig_type=std_logic lab=DN1}
 C {devices/lab_pin.sym} 280 1200 0 1 {name=l77 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 320 1230 0 0 {name=l78 sig_type=std_logic lab=CMN}
 C {devices/lab_pin.sym} 320 1200 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {may enter triode at 0.45 V} 330 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=M20 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {wide for drain headroom at 0.45 V} 330 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=M20 L=0.5 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1170 0 0 {name=l80 sig_type=std_logic lab=DN2}
 C {devices/lab_pin.sym} 580 1200 0 1 {name=l81 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l82 sig_type=std_logic lab=CMN}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l83 sig_type=std_logic lab=VSS}
 T {as M19} 630 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 1200 0 0 {name=R2 L=1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 1200 0 0 {name=R2 L=1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1170 0 0 {name=l84 sig_type=std_logic lab=DN1}
 C {devices/lab_pin.sym} 900 1230 0 0 {name=l85 sig_type=std_logic lab=DN2}
 C {devices/lab_pin.sym} 880 1200 0 1 {name=l86 sig_type=std_logic lab=VSS}
@@ -150,26 +150,26 @@ C {devices/lab_pin.sym} 1220 1170 0 0 {name=l87 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1180 1200 0 1 {name=l88 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l89 sig_type=std_logic lab=DN1}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {output switch} 1230 1240 0 0 0.2 0.2 {}
+T {as M14} 1230 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1170 0 0 {name=l91 sig_type=std_logic lab=DN1}
 C {devices/lab_pin.sym} 1480 1200 0 1 {name=l92 sig_type=std_logic lab=DNB}
 C {devices/lab_pin.sym} 1520 1230 0 0 {name=l93 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1520 1200 0 0 {name=l94 sig_type=std_logic lab=VDD}
-T {pmos half, make before break near 1.35 V} 1530 1240 0 0 0.2 0.2 {}
+T {as M14} 1530 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1170 0 0 {name=l95 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 1780 1200 0 1 {name=l96 sig_type=std_logic lab=DNB}
 C {devices/lab_pin.sym} 1820 1230 0 0 {name=l97 sig_type=std_logic lab=DN2}
 C {devices/lab_pin.sym} 1820 1200 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {idle switch, as M21} 1830 1240 0 0 0.2 0.2 {}
+T {idle switch, as M14} 1830 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=M24 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1170 0 0 {name=l99 sig_type=std_logic lab=DN2}
 C {devices/lab_pin.sym} 2080 1200 0 1 {name=l100 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 2120 1230 0 0 {name=l101 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 2120 1200 0 0 {name=l102 sig_type=std_logic lab=VDD}
-T {as M22} 2130 1240 0 0 0.2 0.2 {}
-T {regulators and idle-node buffer} 0 1440 0 0 0.4 0.4 {}
+T {as M14} 2130 1240 0 0 0.2 0.2 {}
+T {regulators and idle-node buffer} 0 1540 0 0 0.4 0.4 {}
 C {pump_amp.sym} 200 1700 0 0 {name=x1}
 C {devices/lab_pin.sym} 120 1610 0 0 {name=l103 sig_type=std_logic lab=CMN}
 C {devices/lab_pin.sym} 120 1630 0 0 {name=l104 sig_type=std_logic lab=VCN}
@@ -188,3 +188,53 @@ C {devices/lab_pin.sym} 720 1690 0 0 {name=l115 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 720 1710 0 0 {name=l116 sig_type=std_logic lab=VGN}
 C {devices/lab_pin.sym} 720 1730 0 0 {name=l117 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 1750 0 0 {name=l118 sig_type=std_logic lab=VSS}
+T {half-size dummies, shorted, on the opposite phase} 1200 900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 970 0 0 {name=l200 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1180 1000 0 1 {name=l201 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 1220 1030 0 0 {name=l202 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1220 1000 0 0 {name=l203 sig_type=std_logic lab=VDD}
+T {takes the charge M14 leaves on OUT} 1230 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M26 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 970 0 0 {name=l204 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1480 1000 0 1 {name=l205 sig_type=std_logic lab=UPB}
+C {devices/lab_pin.sym} 1520 1030 0 0 {name=l206 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1520 1000 0 0 {name=l207 sig_type=std_logic lab=VSS}
+T {takes the charge M15 leaves on OUT} 1530 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 970 0 0 {name=l208 sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} 1780 1000 0 1 {name=l209 sig_type=std_logic lab=UPB}
+C {devices/lab_pin.sym} 1820 1030 0 0 {name=l210 sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} 1820 1000 0 0 {name=l211 sig_type=std_logic lab=VDD}
+T {as M25, for M16 on REF} 1830 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=M28 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 970 0 0 {name=l212 sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} 2080 1000 0 1 {name=l213 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 2120 1030 0 0 {name=l214 sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} 2120 1000 0 0 {name=l215 sig_type=std_logic lab=VSS}
+T {as M26, for M17 on REF} 2130 1040 0 0 0.2 0.2 {}
+T {half-size dummies, shorted, on the opposite phase} 1200 1300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M29 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1370 0 0 {name=l216 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1180 1400 0 1 {name=l217 sig_type=std_logic lab=DNB}
+C {devices/lab_pin.sym} 1220 1430 0 0 {name=l218 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1220 1400 0 0 {name=l219 sig_type=std_logic lab=VSS}
+T {takes the charge M21 leaves on OUT} 1230 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1400 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1370 0 0 {name=l220 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1480 1400 0 1 {name=l221 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 1520 1430 0 0 {name=l222 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1520 1400 0 0 {name=l223 sig_type=std_logic lab=VDD}
+T {takes the charge M22 leaves on OUT} 1530 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=M31 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1370 0 0 {name=l224 sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} 1780 1400 0 1 {name=l225 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 1820 1430 0 0 {name=l226 sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} 1820 1400 0 0 {name=l227 sig_type=std_logic lab=VSS}
+T {as M29, for M23 on REF} 1830 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1400 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1370 0 0 {name=l228 sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} 2080 1400 0 1 {name=l229 sig_type=std_logic lab=DNB}
+C {devices/lab_pin.sym} 2120 1430 0 0 {name=l230 sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} 2120 1400 0 0 {name=l231 sig_type=std_logic lab=VDD}
+T {as M30, for M24 on REF} 2130 1440 0 0 0.2 0.2 {}
