@@ -104,8 +104,9 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 | bench | what it runs | figures |
 |---|---|---|
 | `pump` | one pump swept from 0.45 to 1.35 V, sourcing then sinking, with the real bias | mismatch_pct, icp_ua, source and sink currents |
-| `charge` | the pump switched by kit inverters, UP and DN on together for 0.4 ns every 16 ns, output held at 0.45, 0.9 and 1.35 V | net charge per pulse pair |
-| `pfd` | REF through 50 ohm with 100 ps edges, FB from the real divider at N = 15 | skew_ps, tau_reset_ns |
+| `charge` | the real PFD with REF and FB coincident from equal 50 ohm sources, so it gives its reset-width UP and DN pulses every 16 ns into the pump, output held at 0.45, 0.9 and 1.35 V | net charge per pulse pair |
+| `pfd` | REF through 50 ohm with 100 ps edges, FB from the real divider at N = 15, the real pump as load with its output at 0.9 V; REF 3 ns ahead of FB for the skew, then on FB for the reset pulse | skew_ps, tau_reset_ns |
+| `glitch` | the charge pump paper's set-up (section 4): DN, then UP, pulsed 2 ns at 100 MHz through kit inverters from 100 ps edges, the other switch off, output held at 0.9 V | peak glitch and excess charge per pulse, source and sink |
 | `filter` | preset from C1 and VCTRL at 0 V | settle_ns |
 | `bias` | the bias into diode loads after a supply ramp | icp_r1_v |
 | `window` | a slow VCTRL triangle at both temperature ends | margin_mv |
