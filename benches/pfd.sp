@@ -26,7 +26,9 @@ xpump up upb dn dnb out ib vdd 0 pump
 vout out 0 0.9
 
 .option method=trap
-.tran 2p {stop_time} 0 20p
+
+* the step is held at 2 ps because 20 ps steps misread the skew by 3.5 ps at tt
+.tran 1p {stop_time} 0 2p
 
 * the first pass finds the divider's edges, the second places the reference on them
 .control

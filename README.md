@@ -87,7 +87,7 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 | cell | ports | design |
 |---|---|---|
 | `pfd` | REF FB PFD_EN UP UPB DN DNB VDD VSS | Two kit dfrtp_1 flip-flops, a NOR reset path with a delay chain (tau_reset 0.32 to 0.57 ns over the corners, bench `pfd` of the sign-off run, schematic), identical input stages for REF and FB, equal-delay true and complement outputs. |
-| `pump` | UP UPB DN DNB OUT IB VDD VSS | 40 uA source and sink, each two 20 uA source-coupled half branches. `pump_amp` holds the two common-gate plus common-source regulators with MIM Miller capacitors, and `pump_buffer` is the two-stage unity-gain buffer for the idle branch. |
+| `pump` | UP UPB DN DNB OUT IB VDD VSS | 40 uA source and sink, each two 20 uA source-coupled half branches. Every half branch is steered by a transmission gate of a 2 um PMOS and a 1 um NMOS, and a half-size dummy transmission gate with its ends shorted sits on the opposite phase at OUT and at the idle node, so UP, UPB, DN and DNB each carry 3 um of PMOS and 1.5 um of NMOS gate. The sink's source-coupled pair is 12 um wide to keep its drain headroom with OUT at 0.45 V. `pump_amp` holds the two common-gate plus common-source regulators with MIM Miller capacitors, and `pump_buffer` is the two-stage unity-gain buffer for the idle branch. |
 | `filter` | VCTRL PRESET VMID VDD VSS | R1 3.2 kohm (res_high_po) in series with C1 85 pF, C2 1.7 pF (cap_mim_m3_1). PRESET ties VCTRL and the R1-C1 node to VMID, which a switched divider stiffens during the preset. |
 | `ldo` | VCTRL EN IB VREG VDD VSS | Low-Vt NMOS input pair, low-Vt PMOS pass device, MIM compensation. Unity gain, closed-loop pole of 94 to 178 MHz over the corners and both temperature ends (benches/ldo.sp run by `scripts/run_deck.sh`, schematic, with a kit resistor standing in for the ring's load). |
 | `ring` | VREG BAND0 BAND1 BAND2 BAND3 OSC VSS | Three inverters on VREG (low-Vt devices), each loaded by a binary bank of four MIM capacitors switched by the band bits. |

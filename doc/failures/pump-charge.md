@@ -28,6 +28,27 @@ The buffer is no longer the limit. The last row of the table comes from a run in
 
 At 0.45 V the charge enters during the pulse, not in the settling after it. The sink's common-source node (CMN) dips by 15 mV when the current moves from DN2 to DN1, against 1.4 mV at 1.35 V, because the sink's source-coupled devices (M19 and M20 of the pump) sit at the edge of triode there. With the pump idle at 0.45 V (tt), M19 has 0.14 V across it against a vdsat of 0.141 V, since DN1 sits 100 mV below OUT after the idle switch and R2. The fix belongs to the pump core and was not tried here. Its result must then be measured again at every corner.
 
+## With the real PFD and the new switches
+
+The charge testbench is now driven by the real PFD, with REF and FB coincident from equal 50 ohm sources, so the pump sees the PFD's own reset pulses (about 0.42 ns at tt). The first-cut figures above came from kit inverters and are not comparable with those below.
+
+4. The steering switches became equal transmission gates with half-size dummies, and the sink's source-coupled pair was widened for headroom at 0.45 V, as described in the note on the switching glitch. The figures below are for this design.
+
+| figure (schematic) | tt | ss | ff |
+|---|---|---|---|
+| charge_fc_045 | -0.248 | -0.122 | -0.420 |
+| charge_fc_090 | +0.564 | +0.500 | +0.301 |
+| charge_fc_135 | -0.434 | -0.626 | -0.001 |
+| mismatch_pct (pump bench) | 0.0065 | 0.479 | 0.0095 |
+
+At ss the source falls from 34.00 to 33.85 uA at 1.35 V, which sets the mismatch there. The likely cause is the larger drop of the narrower PMOS switches, because the same pump with 4 um switches read 0.0247 % at ss.
+
+Zero-volt sources in series with the source switch, the sink switch and each dummy at OUT (tt, scratch copy of the testbench) split the charge. The dummies pass under 0.003 fC per pulse pair. The source delivers 16.63, 17.19 and 16.88 fC at 0.45, 0.9 and 1.35 V and the sink takes 16.88, 16.63 and 17.32 fC, which is 405, 419 and 411 ps of the 41 uA current against 411, 405 and 422 ps. The UP and DN widths at their 50 % points differ by less than 2 ps at every level, so the error lies in when each switch pair actually takes the current, not in the PFD's pulses. With OUT at 0.9 V the source's branch nodes sit about 0.3 V above OUT, so its PMOS switches carry most of the current, and the sink's sit about 0.2 V below OUT, so its NMOS switches do. A likely cause, not yet shown by a run, is that near the crossing of UP and UPB (or DN and DNB) both paths of a half branch are nearly off, so the current charges the branch node and leaves by whichever path opens first, and that this happens differently in the PMOS-led source and the NMOS-led sink.
+
+5. The complement drivers of the PFD were resized so that UPB and DNB cross UP and DN at different points (second inverter PMOS 1.0, 1.5 and 2.0 um, complement driver NMOS 0.65, 1.0 and 1.3 um, tt). Over six sizings the crossing skews moved by up to 25 ps, but the charge at each level moved by at most 0.28 fC and stayed between -0.43 and +0.74 fC. Taken out.
+
+The charge testbench's 5 ps step was checked against a 1 ps step at tt (-0.254, +0.560 and -0.446 fC), within 0.012 fC. The rows stay unmet after five attempts. The next step is a switch pair whose crossing keeps one path of each half branch conducting (make before break) for both the PMOS-led source and the NMOS-led sink, or a lower switch drop so that both devices of each gate conduct near the crossing.
+
 ## Figures after attempt 3
 
 | figure | tt | ss | ff |
