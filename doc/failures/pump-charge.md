@@ -47,7 +47,11 @@ Zero-volt sources in series with the source switch, the sink switch and each dum
 
 5. The complement drivers of the PFD were resized so that UPB and DNB cross UP and DN at different points (second inverter PMOS 1.0, 1.5 and 2.0 um, complement driver NMOS 0.65, 1.0 and 1.3 um, tt). Over six sizings the crossing skews moved by up to 25 ps, but the charge at each level moved by at most 0.28 fC and stayed between -0.43 and +0.74 fC. Taken out.
 
-The charge testbench's 5 ps step was checked against a 1 ps step at tt (-0.254, +0.560 and -0.446 fC), within 0.012 fC. The rows stay unmet after five attempts. The next step is a switch pair whose crossing keeps one path of each half branch conducting (make before break) for both the PMOS-led source and the NMOS-led sink, or a lower switch drop so that both devices of each gate conduct near the crossing.
+6. The steering transmission gates were resized in a scratch copy of the testbench (tt), with the dummies left as drawn: the source's PMOS 2 to 4 um with its NMOS 0.42 to 1 um, and the sink's PMOS 1 to 2 um with its NMOS 1 to 2 um, in four sizings. The charge moved by at most 0.2 fC and stayed between -0.45 and +0.73 fC. Taken out.
+
+The widths above point at which device of a gate carries the current. Where the gate-source voltages make the NMOS device the stronger one (the source at 0.45 V, the sink at 0.45 and 0.9 V), the switch takes the current for 17 to 23 ps less than its gate's pulse at the 50 % points. Where the PMOS device is the stronger (the source at 0.9 and 1.35 V, the sink at 1.35 V), the switch stays within 5 ps of the pulse. The net charge then follows from which device leads in the source and in the sink at each level. This was read from the tt run only.
+
+The charge testbench's 5 ps step was checked against a 1 ps step at tt (-0.254, +0.560 and -0.446 fC), within 0.012 fC. The rows stay unmet after six attempts. The next step is a switch pair whose crossing keeps one path of each half branch conducting (make before break) for both the PMOS-led source and the NMOS-led sink, or a lower switch drop so that both devices of each gate conduct near the crossing.
 
 ## Figures after attempt 3
 
