@@ -49,7 +49,7 @@ Zero-volt sources in series with the source switch, the sink switch and each dum
 
 6. The steering transmission gates were resized in a scratch copy of the testbench (tt), with the dummies left as drawn: the source's PMOS 2 to 4 um with its NMOS 0.42 to 1 um, and the sink's PMOS 1 to 2 um with its NMOS 1 to 2 um, in four sizings. The charge moved by at most 0.2 fC and stayed between -0.45 and +0.73 fC. Taken out.
 
-The widths above point at which device of a gate carries the current. Where the gate-source voltages make the NMOS device the stronger one (the source at 0.45 V, the sink at 0.45 and 0.9 V), the switch takes the current for 17 to 23 ps less than its gate's pulse at the 50 % points. Where the PMOS device is the stronger (the source at 0.9 and 1.35 V, the sink at 1.35 V), the switch stays within 5 ps of the pulse. The net charge then follows from which device leads in the source and in the sink at each level. This was read from the tt run only. At 1.35 V both switches are led by their PMOS devices, yet the source takes the current for 11 ps less than the sink. There the source's branch nodes (UP1, UP2) sit at 1.47 to 1.52 V during the pulse pair, while its common-source node (CMP) sat near 1.58 V in the runs at 0.45 and 0.9 V, so M12 and M13 likely have only about 0.1 V across them. This is the source's counterpart of the sink's headroom at 0.45 V, and it matches the fall of the source current at 1.35 V at ss.
+The widths above point at which device of a gate carries the current. Where the gate-source voltages make the NMOS device the stronger one (the source at 0.45 V, the sink at 0.45 and 0.9 V), the switch takes the current for 17 to 23 ps less than its gate's pulse at the 50 % points. Where the PMOS device is the stronger (the source at 0.9 and 1.35 V, the sink at 1.35 V), the switch stays within 5 ps of the pulse. The net charge then follows from which device leads in the source and in the sink at each level. This was read from the tt run only. At 1.35 V both switches are led by their PMOS devices, yet the source takes the current for 11 ps less than the sink. There the source's branch nodes (UP1, UP2) sit at 1.47 to 1.52 V during the pulse pair, while its common-source node (CMP) stays at 1.58 V, so M12 and M13 have only 0.06 to 0.11 V across them (tt, scratch run). This is the source's counterpart of the sink's headroom at 0.45 V, and it matches the fall of the source current at 1.35 V at ss.
 
 The charge testbench's 5 ps step was checked against a 1 ps step at tt (-0.254, +0.560 and -0.446 fC), within 0.012 fC. The rows stay unmet after six attempts. The next step is a switch pair whose crossing keeps one path of each half branch conducting (make before break) for both the PMOS-led source and the NMOS-led sink, or a lower switch drop so that both devices of each gate conduct near the crossing.
 
