@@ -51,7 +51,9 @@ Zero-volt sources in series with the source switch, the sink switch and each dum
 
 The widths above point at which device of a gate carries the current. Where the gate-source voltages make the NMOS device the stronger one (the source at 0.45 V, the sink at 0.45 and 0.9 V), the switch takes the current for 17 to 23 ps less than its gate's pulse at the 50 % points. Where the PMOS device is the stronger (the source at 0.9 and 1.35 V, the sink at 1.35 V), the switch stays within 5 ps of the pulse. The net charge then follows from which device leads in the source and in the sink at each level. This was read from the tt run only. At 1.35 V both switches are led by their PMOS devices, yet the source takes the current for 11 ps less than the sink. There the source's branch nodes (UP1, UP2) sit at 1.47 to 1.52 V during the pulse pair, while its common-source node (CMP) stays at 1.58 V, so M12 and M13 have only 0.06 to 0.11 V across them (tt, scratch run). This is the source's counterpart of the sink's headroom at 0.45 V, and it matches the fall of the source current at 1.35 V at ss.
 
-The charge testbench's 5 ps step was checked against a 1 ps step at tt (-0.254, +0.560 and -0.446 fC), within 0.012 fC. The rows stay unmet after six attempts. The next step is a switch pair whose crossing keeps one path of each half branch conducting (make before break) for both the PMOS-led source and the NMOS-led sink, or a lower switch drop so that both devices of each gate conduct near the crossing.
+7. To make every switch led by its PMOS device, the PMOS devices were widened in the same scratch copy (tt): the sink's PMOS to 4 and 6 um, and both PMOS devices to 4 and 6 um with NMOS devices of 0.42 to 0.5 um. With both PMOS devices at 4 or 6 um the charge at 0.45 V fell to +0.003 and +0.011 fC, but at 0.9 V it rose to +0.70 and +0.77 fC and at 1.35 V it stayed at -0.35 fC. Over the four sizings the charge at 0.9 V stayed between +0.52 and +0.77 fC, so something other than the leading device sets it there. Not kept, because 0.9 V and 1.35 V stay far outside the limit.
+
+The charge testbench's 5 ps step was checked against a 1 ps step at tt (-0.254, +0.560 and -0.446 fC), within 0.012 fC. The rows stay unmet after seven attempts. The next step is a switch pair whose crossing keeps one path of each half branch conducting (make before break) for both the PMOS-led source and the NMOS-led sink, or a lower switch drop so that both devices of each gate conduct near the crossing.
 
 ## Figures after attempt 3
 
