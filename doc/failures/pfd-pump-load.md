@@ -6,7 +6,7 @@ The first PFD testbench loaded UP, UPB, DN and DNB with 10 fF each, while the pu
 
 ## Fix
 
-Every steering switch of the pump is now a transmission gate of a 2 um PMOS and a 1 um NMOS, and each has a half-size dummy transmission gate (1 um PMOS, 0.5 um NMOS, ends shorted) on the opposite phase. Each of the four lines then carries 3 um of PMOS and 1.5 um of NMOS gate. The PFD testbench drives the real pump with its output held at 0.9 V, and the charge testbench is driven by the real PFD.
+Every steering switch of the pump is now a transmission gate of a 2 um PMOS and a 1 um NMOS, and each has a half-size dummy transmission gate (1 um PMOS, 0.5 um NMOS, ends shorted) on the opposite phase. Each of the four lines then carries 3 um of PMOS and 1.5 um of NMOS gate. In the PFD testbench the PFD drives the real pump with its output held at 0.9 V, and in the charge testbench the real PFD drives the pump.
 
 With the real PFD driving the real pump (charge testbench, tt), UP now rises 1.6 ps after DN at 0.9 V and 0.1 ps after it at 0.45 V.
 
