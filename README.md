@@ -87,7 +87,7 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 | cell | ports | design |
 |---|---|---|
 | `pfd` | REF FB PFD_EN UP UPB DN DNB VDD VSS | Two kit dfrtp_1 flip-flops, a NOR reset path with a delay chain (tau_reset 0.32 to 0.57 ns over the corners, bench `pfd` of the sign-off run, schematic), identical input stages for REF and FB, equal-delay true and complement outputs. |
-| `pump` | UP UPB DN DNB OUT IB VDD VSS | 40 uA source and sink, each two 20 uA source-coupled half branches. `pump_amp` holds the two common-gate plus common-source regulators with MIM Miller capacitors, and `pump_buffer` is the two-stage unity-gain buffer for the idle branch. |
+| `pump` | UP UPB DN DNB OUT IB VDD VSS | 40 uA source and sink, each two 20 uA source-coupled half branches. Every half branch is steered by a transmission gate of a 2 um PMOS and a 1 um NMOS, and a half-size dummy transmission gate with its ends shorted sits on the opposite phase at OUT and at the idle node, so UP, UPB, DN and DNB each carry 3 um of PMOS and 1.5 um of NMOS gate. The sink's source-coupled pair is 12 um wide to keep its drain headroom with OUT at 0.45 V. `pump_amp` holds the two common-gate plus common-source regulators with MIM Miller capacitors, and `pump_buffer` is the two-stage unity-gain buffer for the idle branch. |
 | `filter` | VCTRL PRESET VMID VDD VSS | R1 3.2 kohm (res_high_po) in series with C1 85 pF, C2 1.7 pF (cap_mim_m3_1). PRESET ties VCTRL and the R1-C1 node to VMID, which a switched divider stiffens during the preset. |
 | `ldo` | VCTRL EN IB VREG VDD VSS | Low-Vt NMOS input pair, low-Vt PMOS pass device, MIM compensation. Unity gain, closed-loop pole of 94 to 178 MHz over the corners and both temperature ends (benches/ldo.sp run by `scripts/run_deck.sh`, schematic, with a kit resistor standing in for the ring's load). |
 | `ring` | VREG BAND0 BAND1 BAND2 BAND3 OSC VSS | Three inverters on VREG (low-Vt devices), each loaded by a binary bank of four MIM capacitors switched by the band bits. |
@@ -104,8 +104,9 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 | bench | what it runs | figures |
 |---|---|---|
 | `pump` | one pump swept from 0.45 to 1.35 V, sourcing then sinking, with the real bias | mismatch_pct, icp_ua, source and sink currents |
-| `charge` | the pump switched by kit inverters, UP and DN on together for 0.4 ns every 16 ns, output held at 0.45, 0.9 and 1.35 V | net charge per pulse pair |
-| `pfd` | REF through 50 ohm with 100 ps edges, FB from the real divider at N = 15 | skew_ps, tau_reset_ns |
+| `charge` | the real PFD with REF and FB coincident from equal 50 ohm sources, so it gives its reset-width UP and DN pulses every 16 ns into the pump, output held at 0.45, 0.9 and 1.35 V | net charge per pulse pair |
+| `pfd` | REF through 50 ohm with 100 ps edges, FB from the real divider at N = 15, the real pump as load with its output at 0.9 V; REF 3 ns ahead of FB for the skew, then on FB for the reset pulse | skew_ps, tau_reset_ns |
+| `glitch` | the charge pump paper's set-up (section 4): DN, then UP, pulsed 2 ns at 100 MHz through kit inverters from 100 ps edges, the other switch off, output held at 0.9 V | peak glitch and excess charge per pulse, source and sink |
 | `filter` | preset from C1 and VCTRL at 0 V | settle_ns |
 | `bias` | the bias into diode loads after a supply ramp | icp_r1_v |
 | `window` | a slow VCTRL triangle at both temperature ends | margin_mv |
