@@ -49,7 +49,7 @@ clean:
 	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} + 2>/dev/null || true
 
 # benches and sign-off
-.PHONY: test lock ring-curves plots behavioural logic
+.PHONY: test lock ring-curves plots behavioural logic crossings
 
 logic: setup
 	$(PYTHON) -m sevtile.logic_bench
@@ -68,6 +68,10 @@ ring-curves: setup netlist
 	  SIGNOFF_HEADER=build/header/tt_$$temp.spice SIGNOFF_DIR=build/ring/tt_$$temp $(PYTHON) -m sevtile.ring --curve || exit 1; \
 	done
 	$(PYTHON) scripts/plot_tuning.py build/ring/tt_-40/ring_table.csv build/ring/tt_125/ring_table.csv doc/tuning_curves.png
+
+# each block's shortest bench at the crossings of process, passives, supply and temperature, outside sign-off
+crossings: setup netlist
+	$(PYTHON) scripts/crossings.py
 
 # fitted model parameters at tt, the input of the model's unit tests
 .PHONY: model-case
