@@ -223,8 +223,10 @@ def verdicts(rows, outcomes, temp):
 def table(header_row, lines):
     text = [".. list-table::", "   :header-rows: 1", ""]
     for line in [header_row] + lines:
-        text.append(f"   * - {line[0]}")
-        text += [f"     - {cell}" for cell in line[1:]]
+        # an error message can hold markup characters
+        cells = [str(cell).replace("\\", "\\\\").replace("*", "\\*") for cell in line]
+        text.append(f"   * - {cells[0]}")
+        text += [f"     - {cell}" for cell in cells[1:]]
     return text + [""]
 
 
@@ -252,8 +254,8 @@ def document(found, rows, run):
                    for name, settings in crossings.items()])
     text += [
         "The benches are those of the sign-off configuration, one a block. The LDO has no bench of its own there, "
-        "so it is run inside the ring bench only. The pump's switching is the charge bench, the shorter of its two "
-        "switching benches. A bench that fails or prints no figure is listed as failed, and so is a row whose figure "
+        "so it is run inside the ring bench only. The pump's switching is run by the charge bench, which is the only "
+        "switching bench of the pump there. A bench that fails or prints no figure is listed as failed, and so is a row whose figure "
         "is missing. The mismatch row of the pump is not run, because it takes 20 fixed-seed samples.",
         "",
         "The crossings are repeated with ``make crossings``, which runs two benches at a time with one ngspice thread each "
