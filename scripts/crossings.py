@@ -170,7 +170,7 @@ def run_bench(bench, name, settings, header_path, options):
                                          stderr=log, text=True, timeout=60 * bench.get("minutes", 30))
             (folder / "stdout.log").write_text(process.stdout)
             if process.returncode != 0:
-                raise spice.SimulationError(f"exit code {process.returncode}, see {(folder / 'run.log').relative_to(ROOT)}")
+                raise spice.SimulationError(f"exit code {process.returncode}, see {folder / 'run.log'}")
             text = process.stdout
         outcome.figures = printed(text)
         if not outcome.figures:
@@ -194,7 +194,8 @@ def run_all(crossings, names, jobs=2):
     options = config["spice"].get("options", "")
     tasks = []
     for crossing in crossings:
-        shutil.rmtree(FOLDER / crossing, ignore_errors=True)
+        for bench in names:
+            shutil.rmtree(FOLDER / crossing / bench, ignore_errors=True)
         header_path = FOLDER / f"{crossing}.spice"
         header_path.parent.mkdir(parents=True, exist_ok=True)
         header_path.write_text(header.header(crossing))
@@ -288,15 +289,14 @@ def document(found, rows, run):
     return "\n".join(text).rstrip() + "\n"
 
 
-def run_record(minutes, command):
+def run_record(command):
     date = subprocess.run(["date", "-u"], capture_output=True, text=True, check=True).stdout.strip()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                              capture_output=True, text=True, check=True).stdout.strip()
     # the document itself is written by the run, so its own change does not count
     changes = [line for line in changes.split("\n") if line and not line.endswith("doc/crossings.rst")]
-    return {"date": date, "command": command, "minutes": minutes,
-            "commit": commit + (" with uncommitted changes" if changes else "")}
+    return {"date": date, "command": command, "commit": commit + (" with uncommitted changes" if changes else "")}
 
 
 def main(argv=None):
@@ -309,11 +309,13 @@ def main(argv=None):
     crossings = arguments.crossing or list(header.CROSSINGS)
     names = arguments.bench or list(BENCHES)
 
+    # the commit is taken before the run, since the tree may change while it runs
+    command = "make crossings" if argv is None and len(sys.argv) == 1 else "scripts/crossings.py " + " ".join(sys.argv[1:] if argv is None else argv)
+    record = run_record(command) | {"benches": names}
     start = time.monotonic()
     found, rows = run_all(crossings, names, arguments.jobs)
     minutes = (time.monotonic() - start) / 60
-    command = "make crossings" if argv is None and len(sys.argv) == 1 else "scripts/crossings.py " + " ".join(sys.argv[1:] if argv is None else argv)
-    record = run_record(minutes, command) | {"benches": names}
+    record["minutes"] = minutes
     found = {name: found[name] for name in header.CROSSINGS if name in found}
     arguments.output.write_text(document(found, rows, record))
 

@@ -138,3 +138,26 @@ def test_a_half_typical_passive_pair_and_an_unknown_corner_fail():
         header.header("ss", res="typical")
     with pytest.raises(KeyError):
         header.header("nokit")
+
+
+# runs
+def command_outcome(tmp_path, monkeypatch, command):
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    bench = {"name": "ring", "command": command}
+    return crossings.run_bench(bench, "ss_cold", header.CROSSINGS["ss_cold"], tmp_path / "ss_cold.spice", "")
+
+
+def test_a_command_that_exits_non_zero_fails(tmp_path, monkeypatch):
+    found = command_outcome(tmp_path, monkeypatch, "python3 -c 'print(\"lowest_mhz = 400\"); raise SystemExit(3)'")
+    assert found.error.startswith("exit code 3")
+    assert crossings.judge({"name": "range_low", "figure": "ring.lowest_mhz", "max": 500}, found, -40).failed
+
+
+def test_a_command_that_prints_nothing_fails(tmp_path, monkeypatch):
+    assert command_outcome(tmp_path, monkeypatch, "python3 -c 'print(1)'").error == "printed no figure"
+
+
+def test_a_command_sees_the_crossing(tmp_path, monkeypatch):
+    script = "import os; print('temp_c =', os.environ['SIGNOFF_TEMP']); print('vdd_v =', os.environ['SIGNOFF_VDD'])"
+    found = command_outcome(tmp_path, monkeypatch, f'python3 -c "{script}"')
+    assert found.figures == {"temp_c": [-40.0], "vdd_v": [1.71]} and not found.error

@@ -135,4 +135,4 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 
     make test
 
-`make ring-curves` writes doc/tuning_curves.png from seven VCTRL points of every band at tt, -40 and 125 C. `make model-case` writes tests/cases/model_tt.json, the model parameters fitted at tt that the model's unit tests read. doc/design_review.rst keeps the review of the plan, doc/logic.rst the rules for the control logic to come, and doc/failures/ a note on each design failure met.
+`make ring-curves` writes doc/tuning_curves.png from seven VCTRL points of every band at tt, -40 and 125 C. `make crossings` runs each block's shortest bench at ss -40 C, ff 125 C and with the passives set against the transistors, outside sign-off and CI, and writes doc/crossings.rst. `make model-case` writes tests/cases/model_tt.json, the model parameters fitted at tt that the model's unit tests read. doc/design_review.rst keeps the review of the plan, doc/logic.rst the rules for the control logic to come, and doc/failures/ a note on each design failure met.
