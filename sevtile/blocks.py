@@ -137,7 +137,7 @@ def measure(setup):
 def bench(setup):
     """Bench model: the block benches, the fitted parameters and the model's rows."""
     started = time.time()
-    parameters = blocks.measure(setup)
+    parameters = measure(setup)
     parameters.to_json(setup.folder / "parameters.json")
     measured = time.time() - started
     figures, notes = model.report(parameters)

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +15,8 @@ ERRORS = re.compile(r"(?i)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulat
 # what ngspice prints after a measure fails, which values() accounts for
 FOLLOW_ON = re.compile(r"(?i)^\s*(undefined parameter|expression err)")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+# every thread of a bench shares these, so no bench runs more than two ngspice processes at once
+SLOTS = threading.BoundedSemaphore(2)
 FAILED = re.compile(r"(?i)^\s*(?:error: measure\s+(\w+)|\.?meas(?:ure)?\s+\w+\s+(\w+).*failed)")
 
 
@@ -102,10 +105,11 @@ def run(setup, body, name, parameters=None, expect=()):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     deck = folder / "deck.sp"
     deck.write_text(compose(dataclasses.replace(setup, folder=folder), body, parameters))
-    before = os.times()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
-    after = os.times()
+    with SLOTS:
+        before = os.times()
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
+        after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     text = done.stdout + done.stderr
     (folder / "run.log").write_text(text)
