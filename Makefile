@@ -66,13 +66,13 @@ ring-curves: setup netlist
 	done
 	$(PYTHON) scripts/plot_tuning.py build/ring/tt_-40/ring_table.csv build/ring/tt_125/ring_table.csv doc/tuning_curves.png
 
-# fitted model parameters at tt, the input of the model's unit tests
-.PHONY: model-case
-model-case: setup netlist
-	SIGNOFF_CORNER=tt $(PYTHON) -m sevtile.blocks tests/cases/model_tt.json
-
-# phase noise by source at tt and N = 15, from the noise record of bench model
-.PHONY: phase-noise
-phase-noise: setup netlist
+# bench model at tt, whose records give the model's test case and the phase-noise plot
+.PHONY: model-tt model-case phase-noise
+model-tt: setup netlist
 	SIGNOFF_CORNER=tt $(PYTHON) -m sevtile.loop --model
+
+model-case: model-tt
+	cp build/model/tt/parameters.json tests/cases/model_tt.json
+
+phase-noise: model-tt
 	$(PYTHON) scripts/plot_phase_noise.py build/model/tt/noise_n15.json doc/phase_noise.png

@@ -138,7 +138,8 @@ def bench(setup):
     """Bench model: the block benches, the fitted parameters and the model's rows."""
     started = time.time()
     parameters = measure(setup)
-    parameters.to_json(setup.folder / "parameters.json")
+    parameters.to_json(setup.folder / "parameters.json",
+                       generator=f"bench model (python3 -m sevtile.loop --model) at corner {setup.corner}, copied by make model-case")
     measured = time.time() - started
     figures, notes = model.report(parameters)
 

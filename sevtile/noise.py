@@ -424,16 +424,22 @@ write fb.raw
     body = bench("noise_reference.sp").replace("\n.end", "") + control
     figures, _, _ = spice.run(setup, body, name, expect=("reftrip", "fbtrip"))
     slew = EDGE_SWING * setup.vdd / EDGE_TIME
-    edges = {}
-    for kind in ("ref", "fb"):
-        vectors = read_raw(setup.folder / name / f"{kind}.raw")
-        if "inoise_spectrum" not in vectors:
-            raise NoiseError(f"{kind}.raw has no input-referred noise")
-        freq, output = vectors["frequency"], vectors["onoise_spectrum"]
-        # the stage's gain at the lowest frequency turns the input edge's slew into the output's
-        gain = output[0] / vectors["inoise_spectrum"][0]
-        edges[kind] = math.sqrt(integrate(freq, output ** 2)) / (gain * slew)
+    edges = {kind: edge_jitter(read_raw(setup.folder / name / f"{kind}.raw"), slew) for kind in ("ref", "fb")}
     return edges, figures
+
+
+def edge_jitter(vectors, slew):
+    """Timing error (s rms) of an input stage held at its trip point, from its noise plot and the input edge's slew (V/s)."""
+    if not {"frequency", "onoise_spectrum", "inoise_spectrum"} <= set(vectors):
+        raise NoiseError("the noise plot has no output and input-referred noise")
+    if not slew > 0:
+        raise NoiseError("the input edge must have a positive slew")
+    freq, output = vectors["frequency"], vectors["onoise_spectrum"]
+    # the stage's gain at the lowest frequency turns the input edge's slew into the output's
+    gain = output[0] / vectors["inoise_spectrum"][0]
+    if not (math.isfinite(gain) and gain > 0):
+        raise NoiseError("the stage shows no gain at the lowest frequency")
+    return math.sqrt(integrate(freq, output ** 2)) / (gain * slew)
 
 
 def reference_phase_psd(freq, edge_jitter, reference_hz):

@@ -266,3 +266,43 @@ def test_missing_or_garbled_noise_output_fails(tmp_path):
     integrated.write_text("Title: t\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tv(onoise_total)\tvoltage\nValues:\n 0\t1e-6\n")
     with pytest.raises(noise.NoiseError):
         noise.device_noise(noise.read_raw(integrated))
+
+
+def test_edge_jitter_is_the_output_noise_over_the_edge_slope():
+    # 1 nV/rtHz white at the input, gain 10, over 1 Hz to 100 MHz: 10 uV rms at the output, 1 uV at the input
+    freq = np.geomspace(1.0, 1e8, 9)
+    vectors = {"frequency": freq, "inoise_spectrum": np.full(9, 1e-9), "onoise_spectrum": np.full(9, 1e-8)}
+    slew = 0.8 * 1.8 / 100e-12
+    found = noise.edge_jitter(vectors, slew)
+    assert found == pytest.approx(math.sqrt(1e8 - 1) * 1e-9 / slew, rel=1e-9)
+    assert found == pytest.approx(0.0694e-15, rel=1e-3)
+    assert noise.edge_jitter(vectors, slew / 2) == pytest.approx(2 * found)
+
+
+def test_edge_jitter_of_a_garbled_plot_fails():
+    freq = np.geomspace(1.0, 1e8, 9)
+    good = {"frequency": freq, "inoise_spectrum": np.full(9, 1e-9), "onoise_spectrum": np.full(9, 1e-8)}
+    for broken in ({k: v for k, v in good.items() if k != "inoise_spectrum"},
+                   good | {"inoise_spectrum": np.zeros(9)}):
+        with pytest.raises(noise.NoiseError):
+            noise.edge_jitter(broken, 1e10)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_jitter(good, -1e10)
+
+
+def test_kick_sources_put_the_charge_into_their_own_node():
+    period = 1e-9
+    kicks = noise.kick_times(period, 10 * period, per_node=2, nodes=3)
+    lines = noise.kick_sources(kicks, 0.5e-15).split("\n")
+    assert len(lines) == 3
+    for node, line in enumerate(lines):
+        name, low, high = line.split()[:3]
+        # current flows out of ground into the ring node, so a positive value adds charge there
+        assert (low, high) == ("0", noise.RING_NODES[node])
+        points = line.split("pwl(")[1].rstrip(")").split()
+        times = [float(value) for value in points[0::2]]
+        peaks = [float(value.strip("{}").split("*")[1]) for value in points[1::2] if value.startswith("{")]
+        assert len(peaks) == 2
+        charge = sum(peak * noise.KICK_WIDTH for peak in peaks) / 2
+        assert charge == pytest.approx(0.5e-15)
+        assert times == sorted(times)

@@ -135,4 +135,4 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 
     make test
 
-`make ring-curves` writes doc/tuning_curves.png from seven VCTRL points of every band at tt, -40 and 125 C. `make model-case` writes tests/cases/model_tt.json, the model parameters fitted at tt that the model's unit tests read. doc/design_review.rst keeps the review of the plan, doc/logic.rst the rules for the control logic to come, and doc/failures/ a note on each design failure met.
+`make ring-curves` writes doc/tuning_curves.png from seven VCTRL points of every band at tt, -40 and 125 C. `make model-case` runs bench model at tt and copies its fitted parameters to tests/cases/model_tt.json, which the model's unit tests and the logic bench read. `make phase-noise` draws doc/phase_noise.png from the same run. doc/design_review.rst keeps the review of the plan, doc/logic.rst the rules for the control logic to come, and doc/failures/ a note on each design failure met.
