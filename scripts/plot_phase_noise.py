@@ -20,9 +20,11 @@ def main():
     record = json.loads(record_path.read_text())
     freq = np.asarray(record["freq"])
     figure, axis = plt.subplots(figsize=(6.4, 4.4), dpi=100)
-    for source, psd in sorted(record["psd_dbc"].items(), key=lambda item: -record["by_source"][item[0]]):
+    # a source with no noise at all (the vos line of an LDO without offset) has nothing to draw
+    drawn = {source: psd for source, psd in record["psd_dbc"].items() if record["by_source"][source] > 0}
+    for source, psd in sorted(drawn.items(), key=lambda item: -record["by_source"][item[0]]):
         axis.semilogx(freq, psd, lw=1.2, label=f"{LABELS.get(source, source)}, {record['by_source'][source]:.2f} ps")
-    total = 10 * np.log10(sum(10 ** (np.asarray(psd) / 10) for psd in record["psd_dbc"].values()))
+    total = 10 * np.log10(sum(10 ** (np.asarray(psd) / 10) for psd in drawn.values()))
     axis.semilogx(freq, total, color="black", lw=1.6, label=f"sum, {record['total_ps']:.2f} ps rms")
     axis.set_xlim(freq[0], freq[-1])
     axis.set_ylim(max(total.min() - 60, -200), total.max() + 10)
@@ -30,8 +32,9 @@ def main():
     axis.set_ylabel("L(f) at CLK (dBc/Hz)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="lower left")
-    axis.set_title(f"CLK phase noise by source, N = {record['ratio']}, {record['corner']}, schematic netlists\n"
-                   f"estimate from simulated sensitivities and device noise (make phase-noise)", fontsize=9)
+    axis.set_title(f"CLK phase noise by source, N = {record['ratio']}, band {record['band']}, bench model at "
+                   f"{record['corner']}, {record['temp']:g} C, {record['vdd']:g} V, schematic netlists\n"
+                   f"estimate from simulated sensitivities and device noise (make phase-noise)", fontsize=8)
     if record.get("notes"):
         axis.text(0.99, 0.99, "\n".join(record["notes"]), transform=axis.transAxes, ha="right", va="top", fontsize=6, wrap=True)
     figure.tight_layout()

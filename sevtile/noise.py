@@ -42,6 +42,8 @@ GROUPS = {"xpump": "pump", "xfilter": "filter", "xbias": "bias", "xwindow": "win
 # devices of the LDO's offset path, by instance name (XROS, XMOS1 and so on)
 OFFSET_DEVICES = re.compile(r"^xldo\.x[a-z]*os\w*(\.|$)", re.IGNORECASE)
 BENCH_PARTS = {"xload"}
+# an LDO whose VREG sits less than this above VCTRL has no offset path
+OFFSET_PRESENT = 0.1
 SOURCES = ("ring", "ldo", "vos", "pump", "filter", "bias", "window", "reference")
 
 
@@ -480,6 +482,18 @@ def shape(freq, spectra, model, duty):
     return phase
 
 
+def offset_line(phase, vos):
+    """Phase PSDs with a zero vos line where the LDO measures no offset, and a note that says so.
+
+    An LDO with an offset must show its offset devices, so there the vos line is left missing and voids the total.
+    """
+    if "vos" in phase or vos >= OFFSET_PRESENT:
+        return phase, None
+    some = next(iter(phase.values()))
+    note = f"the LDO holds VREG {vos * 1e3:.0f} mV above VCTRL, so it has no offset path and the vos line is zero"
+    return phase | {"vos": np.zeros_like(some)}, note
+
+
 def summarize(freq, phase, clock_hz, required=SOURCES):
     """(total ps, {source: ps}, notes). A required source with no PSD is given as NaN, and so is the total."""
     by_source = {source: jitter_ps(freq, psd, clock_hz) for source, psd in phase.items()}
@@ -533,10 +547,9 @@ def jitter(setup, loop_models, ratios=(8, 15)):
         spectra, figures = simulate(setup, f"noise_n{ratio}", model.band, model.vctrl, model.vctrl + parameters.vos,
                                     clock_hz, parameters.f_ref, freq)
         phase = shape(freq, spectra, model, parameters.tau_reset * parameters.f_ref)
+        phase, offset_note = offset_line(phase, parameters.vos)
         total, by_source, notes = summarize(freq, phase, clock_hz)
-        if math.isnan(by_source["vos"]):
-            notes = [note for note in notes if "vos" not in note]
-            notes.append("the LDO has no device on the offset path, so the vos line and the total are not given")
+        notes += [offset_note] if offset_note else []
         results[ratio] = {"total_ps": total, "by_source": by_source, "freq": freq,
                           "psd": {source: dbc(psd) for source, psd in phase.items()},
                           "notes": notes, "figures": figures}

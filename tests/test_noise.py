@@ -306,3 +306,17 @@ def test_kick_sources_put_the_charge_into_their_own_node():
         charge = sum(peak * noise.KICK_WIDTH for peak in peaks) / 2
         assert charge == pytest.approx(0.5e-15)
         assert times == sorted(times)
+
+
+def test_an_ldo_without_offset_gives_a_zero_vos_line_and_one_with_offset_must_show_it():
+    freq = np.geomspace(1e4, 1e7, 5)
+    phase = {"ring": np.full_like(freq, 1e-12)}
+    plain, note = noise.offset_line(phase, 0.002)
+    assert plain["vos"] == pytest.approx(np.zeros(5)) and "2 mV" in note
+    total, by_source, notes = noise.summarize(freq, plain, 1e9, required=("ring", "vos"))
+    assert total == pytest.approx(by_source["ring"]) and notes == []
+    offset, note = noise.offset_line(phase, 0.3)
+    assert "vos" not in offset and note is None
+    assert math.isnan(noise.summarize(freq, offset, 1e9, required=("ring", "vos"))[0])
+    found = phase | {"vos": np.full_like(freq, 1e-12)}
+    assert noise.offset_line(found, 0.3) == (found, None)
