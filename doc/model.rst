@@ -78,11 +78,109 @@ Rows
    * - relock_us
      - longest time from START to LOCK over the 56 ratio changes at the corner temperature, each from a locked loop. Where LOCK is not back within 2176 cycles of closing the loop, the figure is the time at which the count stopped and a note says so.
 
-The jitter rows (jitter_n8_ps and jitter_n15_ps) are printed only when the noise estimate is present. They are never printed as zero.
+   * - jitter_n8_ps, jitter_n15_ps
+     - rms jitter of CLK from 10 kHz to 31.25 MHz at the lock point, an estimate (see below)
 
 ``phase_step`` gives the stepper's FB-to-REF offset after a reference phase step, for the comparison with the transistor loop, and ``recentre`` gives the R1, C1 and C2 that put the unity-gain frequency at 3.5 MHz with the zero at w_c/6 and the shunt pole at 7 w_c.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter rows and the phase-noise plot are estimates from simulated sensitivities and device noise (``sevtile/noise.py``). They are taken at the lock point of N = 8 and of N = 15 that the model finds at the corner temperature.
+
+The ring is run twice side by side with its supply held at the locked VREG (benches/noise_isf.sp), once free and once with 36 charge kicks of 0.5 to 0.9 fC, twelve into each ring node, spaced 2.618 cycles apart so that their phases spread over the cycle. The edge shift after each kick, less the shift after the one before, gives the impulse sensitivity at that phase. Each kicked node is then held at its bias point of the cycle in one .noise session (benches/noise_ring.sp), which gives the short-circuit noise current there. White noise takes the cycle mean of the squared sensitivity and flicker the square of its mean, and the sum over the nodes is the ring's open-loop phase noise.
+
+The other sources come from .noise at the locked bias point (benches/noise_blocks.sp), with VCTRL held at the lock voltage and the ring replaced by a kit resistor that draws its current. The noise current into VCTRL is read with the pump idle and with both branches conducting. The pump conducts for tau_reset of every reference cycle, so its white noise is weighted by that share and its flicker by its square. The noise voltage on VREG is read with VCTRL held. The REF and FB input stages of the PFD are held at their trip points (benches/noise_reference.sp), and their output noise over the slope of a 100 ps edge gives the edge jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - device noise
+     - transfer to CLK phase
+   * - ring
+     - ring nodes, through the impulse sensitivity
+     - 1 / (1 + L)
+   * - LDO, V_OS path
+     - VREG with VCTRL held
+     - 2 pi K_VCO / (j w (1 + L))
+   * - pump, filter resistor, window
+     - current into VCTRL
+     - 2 pi N / I_CP L / (1 + L)
+   * - bias
+     - its share of both of the above
+     - both
+   * - reference and PFD
+     - REF and FB edge jitter, sampled once a reference cycle
+     - N L / (1 + L)
+
+Devices of the LDO named like XROS or XMOS1 (letters ending in OS after the X) form the V_OS line. An LDO that holds VREG less than 0.1 V above VCTRL has no offset path, and the V_OS line is then zero and says so. An LDO with an offset whose devices are not found leaves the line missing, and the jitter row is then not given.
+
+Results at tt
+-------------
+
+Bench model at tt (1.8 V, 27 C, schematic netlists) took 542 s of wall time beside other benches on the shared machine, of which 494 s were block testbenches. It fitted I_CP = 41.03 uA, a mismatch of +0.003 uA, tau_reset = 0.421 ns, R1 = 3.202 kohm, C1 = 83.70 pF, C2 = 1.733 pF and an LDO pole of 131.8 MHz. The LDO measured V_OS = 2 mV, so it has no offset path yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - band
+     - VCTRL (V)
+     - K_VCO (MHz/V)
+     - bandwidth (MHz)
+     - phase margin (deg)
+   * - 8
+     - 5
+     - 0.905
+     - 1540
+     - 3.949
+     - 60.7
+   * - 15
+     - 0
+     - 0.938
+     - 2505
+     - 3.446
+     - 62.1
+
+The highest bandwidth of N = 8 to 15 is 4.059 MHz at N = 9, so the LDO pole sits 32.5 times above it. No band search failed at -40 or 125 C. The ramps kept 392 mV from either end of the window, least at N = 15, and the longest relock took 8.98 us.
+
+The jitter estimate of that run is given below in ps rms from 10 kHz to 31.25 MHz. The totals were summed from the same run's noise records, with the V_OS line at zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - N = 8
+     - N = 15
+   * - LDO
+     - 7.42
+     - 6.65
+   * - bias
+     - 3.91
+     - 3.17
+   * - ring
+     - 3.24
+     - 3.23
+   * - filter resistor
+     - 2.56
+     - 2.34
+   * - pump
+     - 2.04
+     - 1.88
+   * - window
+     - 0.02
+     - 0.02
+   * - reference and PFD
+     - 0.01
+     - 0.01
+   * - total
+     - 9.57
+     - 8.58
+
+The LDO line is above its 5 ps share of the budget and the ring line well below its 8 ps. The ring's own phase noise, about -95 dBc/Hz at 1 MHz from 934 MHz when extended from the high-offset end at 20 dB a decade, is close to the best that a three-stage ring of 94 uW can reach, so the ring line is more likely low than high. doc/phase_noise.png shows the lines at N = 15.
 
 Test case
 ---------
 
-``make model-case`` runs the block testbenches at tt and writes tests/cases/model_tt.json, the parameters that the unit tests read. The file is generated and says so in its ``generated_by`` field.
+``make model-case`` runs bench model at tt and copies its fitted parameters to tests/cases/model_tt.json, which the unit tests and the logic bench read. The file is generated and says so in its ``generated_by`` field. ``make phase-noise`` draws doc/phase_noise.png from the noise record of the same run.

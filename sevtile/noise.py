@@ -438,6 +438,8 @@ def edge_jitter(vectors, slew):
         raise NoiseError("the input edge must have a positive slew")
     freq, output = vectors["frequency"], vectors["onoise_spectrum"]
     # the stage's gain at the lowest frequency turns the input edge's slew into the output's
+    if not vectors["inoise_spectrum"][0] > 0:
+        raise NoiseError("the noise plot has no input-referred noise at its lowest frequency")
     gain = output[0] / vectors["inoise_spectrum"][0]
     if not (math.isfinite(gain) and gain > 0):
         raise NoiseError("the stage shows no gain at the lowest frequency")

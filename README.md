@@ -111,7 +111,7 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 | `window` | a slow VCTRL triangle at both temperature ends | margin_mv |
 | `ring` | `python3 -m sevtile.ring`: bias, LDO, ring, clkbuf and divider load, every band at VCTRL 0.45, 0.75 and 1.35 V | lowest_mhz, highest_mhz, overlap_pct, clock_floor_v |
 | `loop` | `python3 -m sevtile.loop`: the pump, PFD and ring benches, then the whole transistor loop at N = 15 | locked, static_phase_error_ps, phase_error_gap_ps, spur_dbc, power_mw, sim_ns, cpu_s |
-| `model` | `python3 -m sevtile.loop --model`: the pump, PFD, LDO, filter and ring benches at the corner and at the other temperature end, then the phase-domain model (doc/model.rst) | bandwidth, phase margin, LDO pole ratio, calibration failures, ramp margins, relock time |
+| `model` | `python3 -m sevtile.loop --model`: the pump, PFD, LDO, filter and ring benches at the corner (the ring at -40 C, 125 C and the corner temperature), the phase-domain model, and the noise runs at the lock points of N = 8 and 15 (doc/model.rst) | bandwidth, phase margin, LDO pole ratio, calibration failures, ramp margins, relock time, jitter estimate |
 
 The ring's clock stops below about 0.6 V of VCTRL, where the ring runs in weak inversion and its swing no longer passes the clock buffer, so its figures are taken where CLK toggles. lowest_mhz is then the lowest frequency measured at the clock floor, which bounds the lowest frequency inside the window from above because every band tunes upward with VCTRL.
 
