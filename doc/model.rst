@@ -180,6 +180,11 @@ The jitter estimate of that run is given below in ps rms from 10 kHz to 31.25 MH
 
 The LDO line is above its 5 ps share of the budget and the ring line well below its 8 ps. The ring's own phase noise, about -95 dBc/Hz at 1 MHz from 934 MHz when extended from the high-offset end at 20 dB a decade, is close to the best that a three-stage ring of 94 uW can reach, so the ring line is more likely low than high. doc/phase_noise.png shows the lines at N = 15.
 
+Planted fault
+-------------
+
+The fault of bench model (tests/faults/filter_r1_length.patch) draws R1 at a tenth of its length. Bench model at tt on a patched copy fitted R1 = 1.187 kohm and gave a phase margin of 42.3 degrees at N = 8 and 40.2 at N = 15, with bandwidths of 1.91 and 1.73 MHz, so phase_margin_n15 misses its 50 degrees and the fault is caught.
+
 Test case
 ---------
 
