@@ -119,7 +119,7 @@ Devices of the LDO named like XROS or XMOS1 (letters ending in OS after the X) f
 Results at tt
 -------------
 
-Bench model at tt (1.8 V, 27 C, schematic netlists) took 542 s of wall time beside other benches on the shared machine, of which 494 s were block testbenches. It fitted I_CP = 41.03 uA, a mismatch of +0.003 uA, tau_reset = 0.421 ns, R1 = 3.202 kohm, C1 = 83.70 pF, C2 = 1.733 pF and an LDO pole of 131.8 MHz. The LDO measured V_OS = 2 mV, so it has no offset path yet.
+Bench model was run twice at tt (1.8 V, 27 C, schematic netlists) beside other benches on the shared machine, once by ``signoff sim`` in 542 s of wall time (494 s of block testbenches) and once by ``make model-case phase-noise`` in 629 s. Both fitted the same parameters and gave the same rows, and only the second printed the jitter rows, because the first ran before the V_OS line of an LDO without offset was set to zero. It fitted I_CP = 41.03 uA, a mismatch of +0.003 uA, tau_reset = 0.421 ns, R1 = 3.202 kohm, C1 = 83.70 pF, C2 = 1.733 pF and an LDO pole of 131.8 MHz. The LDO measured V_OS = 2 mV, so it has no offset path yet.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ Bench model at tt (1.8 V, 27 C, schematic netlists) took 542 s of wall time besi
 
 The highest bandwidth of N = 8 to 15 is 4.059 MHz at N = 9, so the LDO pole sits 32.5 times above it. No band search failed at -40 or 125 C. The ramps kept 392 mV from either end of the window, least at N = 15, and the longest relock took 8.98 us.
 
-The jitter estimate of that run is given below in ps rms from 10 kHz to 31.25 MHz. The totals were summed from the same run's noise records, with the V_OS line at zero.
+The jitter estimate of the second run is given below in ps rms from 10 kHz to 31.25 MHz.
 
 .. list-table::
    :header-rows: 1
