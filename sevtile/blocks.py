@@ -146,8 +146,14 @@ def bench(setup):
     # jitter only once the noise estimate exists
     if importlib.util.find_spec("sevtile.noise") is not None:
         from . import noise
-        loops = {ratio: model.loop_model(parameters, ratio, parameters.temp) for ratio in (8, 15)}
-        for ratio, found in noise.jitter(setup, loops, ratios=(8, 15)).items():
+        # a ratio whose band search fails never closes its loop, so it has no jitter to give
+        loops = {}
+        for ratio in (8, 15):
+            try:
+                loops[ratio] = model.loop_model(parameters, ratio, parameters.temp)
+            except model.ModelError as error:
+                notes.append(f"no jitter estimate at N = {ratio}: {error}")
+        for ratio, found in noise.jitter(setup, loops, ratios=tuple(loops)).items():
             figures[f"jitter_n{ratio}_ps"] = found["total_ps"]
             notes += [f"jitter at N = {ratio} from {name}: {value:.2f} ps" for name, value in found["by_source"].items()]
 
