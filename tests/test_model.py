@@ -307,3 +307,15 @@ def test_phase_step_starts_at_minus_the_step_and_settles():
     assert abs(offsets[-1]) < 5e-12
     # the response must fall through zero within a few time constants of a 3.5 MHz loop
     assert 0 < np.argmax(offsets > -0.1e-9) < 40
+
+
+def test_report_gives_the_rows_of_the_ratios_that_lock_and_counts_the_rest():
+    # the fastest band runs 640 MHz at VMID, which counts 55 or less at N = 12 to 15, at either end
+    p = parameters({band: 640e6 / (1 + 0.11 * band) for band in range(16)}, temp=27.0)
+    figures, notes = model.report(p)
+    assert "bandwidth_n8_mhz" in figures and "phase_margin_n8_deg" in figures
+    assert "bandwidth_n15_mhz" not in figures and "phase_margin_n15_deg" not in figures
+    assert "ldo_pole_ratio" not in figures
+    assert figures["calibration_failures"] == 8
+    assert figures["ramp_from_cold_margin_mv"] < 0 and figures["ramp_from_hot_margin_mv"] < 0
+    assert any("N = 15" in note and "calibration fails" in note for note in notes)
