@@ -180,6 +180,38 @@ The jitter estimate of the second run is given below in ps rms from 10 kHz to 31
 
 The LDO line is above its 5 ps share of the budget and the ring line well below its 8 ps. The ring's own phase noise, about -95 dBc/Hz at 1 MHz from 934 MHz when extended from the high-offset end at 20 dB a decade, is close to the best that a three-stage ring of 94 uW can reach, so the ring line is more likely low than high. doc/phase_noise.png shows the lines at N = 15.
 
+Results at ff
+-------------
+
+Bench model at ff (1.89 V, -40 C, schematic netlists), run by ``signoff sim``, took 534 s of wall time beside other benches. It fitted I_CP = 49.58 uA, tau_reset = 0.318 ns, R1 = 2.771 kohm, C1 = 74.03 pF, C2 = 1.534 pF and an LDO pole of 178.7 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - band
+     - VCTRL (V)
+     - K_VCO (MHz/V)
+     - bandwidth (MHz)
+     - phase margin (deg)
+     - jitter estimate (ps)
+   * - 8
+     - 12
+     - 0.947
+     - 1477
+     - 4.005
+     - 60.2
+     - 6.16
+   * - 15
+     - 2
+     - 0.929
+     - 2720
+     - 3.937
+     - 60.4
+     - 6.20
+
+The LDO pole sits 44.5 times above the highest bandwidth (4.016 MHz at N = 11). No band search failed at -40 or 125 C, the ramps kept 372 mV (from -40 C, N = 14) and 394 mV (from 125 C, N = 11), and the longest relock took 7.87 us. The LDO line is again the largest in the jitter estimate, 4.87 ps at N = 8.
+
 Planted fault
 -------------
 
