@@ -212,6 +212,15 @@ Bench model at ff (1.89 V, -40 C, schematic netlists), run by ``signoff sim``, t
 
 The LDO pole sits 44.5 times above the highest bandwidth (4.016 MHz at N = 11). No band search failed at -40 or 125 C, the ramps kept 372 mV (from -40 C, N = 14) and 394 mV (from 125 C, N = 11), and the longest relock took 7.87 us. The LDO line is again the largest in the jitter estimate, 4.87 ps at N = 8.
 
+Results at ss
+-------------
+
+Bench model at ss (1.71 V, 125 C, schematic netlists), run by ``signoff sim``, took 395 s of wall time beside other benches. It fitted I_CP = 34.01 uA, tau_reset = 0.574 ns, R1 = 3.693 kohm, C1 = 93.91 pF, C2 = 1.942 pF and an LDO pole of 92.1 MHz.
+
+Band 0 runs only 624 MHz at VMID at 125 C and 527 MHz at -40 C, so the band search fails for N = 12 to 15 at 125 C and for N = 10 to 15 at -40 C (10 failures). The fastest band counts 42 of 64 at N = 15 and 125 C. This is the ring's shortfall at VMID that the failure note on the fastest band at the slow corner describes, and the offset V_OS in the LDO is its planned cure. A failed search leaves the loop open, so N = 15 has no lock point and bench model prints no bandwidth, phase margin or jitter for it, nor the LDO pole ratio or the relock time, which need every ratio. The ramp rows give -417.6 mV, the distance of the preset VCTRL to 0.45 V, counted as lost.
+
+At N = 8 the search picks band 2, which locks at 0.887 V with K_VCO = 1411 MHz/V. The bandwidth is 3.443 MHz and the phase margin 61.7 degrees. The jitter estimate there is 14.96 ps, just inside 15 ps. Its largest lines are the LDO (11.09 ps) and the bias (7.80 ps), then the ring (4.81 ps), the filter resistor (3.06 ps) and the pump (2.72 ps). The LDO line alone is more than twice its 5 ps share, and an offset path will add its own line, so the LDO's noise must come down before the offset is added.
+
 Planted fault
 -------------
 
