@@ -88,7 +88,7 @@ Noise estimate
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter rows and the phase-noise plot are estimates from simulated sensitivities and device noise (``sevtile/noise.py``). They are taken at the lock point of N = 8 and of N = 15 that the model finds at the corner temperature.
 
-The ring is run twice side by side with its supply held at the locked VREG (benches/noise_isf.sp), once free and once with 36 charge kicks of 0.5 to 0.9 fC, twelve into each ring node, spaced 2.618 cycles apart so that their phases spread over the cycle. The edge shift after each kick, less the shift after the one before, gives the impulse sensitivity at that phase. Each kicked node is then held at its bias point of the cycle in one .noise session (benches/noise_ring.sp), which gives the short-circuit noise current there. White noise takes the cycle mean of the squared sensitivity and flicker the square of its mean, and the sum over the nodes is the ring's open-loop phase noise.
+The ring is run twice side by side with its supply held at the locked VREG (benches/noise_isf.sp), once free and once with 36 charge kicks of 0.5 fC times (1 + band / 6), twelve into each ring node, spaced 2.618 cycles apart so that their phases spread over the cycle. The edge shift after each kick, less the shift after the one before, gives the impulse sensitivity at that phase. Each kicked node is then held at its bias point of the cycle in one .noise session (benches/noise_ring.sp), which gives the short-circuit noise current there. White noise takes the cycle mean of the squared sensitivity and flicker the square of its mean, and the sum over the nodes is the ring's open-loop phase noise.
 
 The other sources come from .noise at the locked bias point (benches/noise_blocks.sp), with VCTRL held at the lock voltage and the ring replaced by a kit resistor that draws its current. The noise current into VCTRL is read with the pump idle and with both branches conducting. The pump conducts for tau_reset of every reference cycle, so its white noise is weighted by that share and its flicker by its square. The noise voltage on VREG is read with VCTRL held. The REF and FB input stages of the PFD are held at their trip points (benches/noise_reference.sp), and their output noise over the slope of a 100 ps edge gives the edge jitter.
 
