@@ -42,6 +42,8 @@ GROUPS = {"xpump": "pump", "xfilter": "filter", "xbias": "bias", "xwindow": "win
 # devices of the LDO's offset path, by instance name (XROS, XMOS1 and so on)
 OFFSET_DEVICES = re.compile(r"^xldo\.x[a-z]*os\w*(\.|$)", re.IGNORECASE)
 BENCH_PARTS = {"xload"}
+# an LDO whose VREG sits less than this above VCTRL has no offset path
+OFFSET_PRESENT = 0.1
 SOURCES = ("ring", "ldo", "vos", "pump", "filter", "bias", "window", "reference")
 
 
@@ -424,16 +426,24 @@ write fb.raw
     body = bench("noise_reference.sp").replace("\n.end", "") + control
     figures, _, _ = spice.run(setup, body, name, expect=("reftrip", "fbtrip"))
     slew = EDGE_SWING * setup.vdd / EDGE_TIME
-    edges = {}
-    for kind in ("ref", "fb"):
-        vectors = read_raw(setup.folder / name / f"{kind}.raw")
-        if "inoise_spectrum" not in vectors:
-            raise NoiseError(f"{kind}.raw has no input-referred noise")
-        freq, output = vectors["frequency"], vectors["onoise_spectrum"]
-        # the stage's gain at the lowest frequency turns the input edge's slew into the output's
-        gain = output[0] / vectors["inoise_spectrum"][0]
-        edges[kind] = math.sqrt(integrate(freq, output ** 2)) / (gain * slew)
+    edges = {kind: edge_jitter(read_raw(setup.folder / name / f"{kind}.raw"), slew) for kind in ("ref", "fb")}
     return edges, figures
+
+
+def edge_jitter(vectors, slew):
+    """Timing error (s rms) of an input stage held at its trip point, from its noise plot and the input edge's slew (V/s)."""
+    if not {"frequency", "onoise_spectrum", "inoise_spectrum"} <= set(vectors):
+        raise NoiseError("the noise plot has no output and input-referred noise")
+    if not slew > 0:
+        raise NoiseError("the input edge must have a positive slew")
+    freq, output = vectors["frequency"], vectors["onoise_spectrum"]
+    # the stage's gain at the lowest frequency turns the input edge's slew into the output's
+    if not vectors["inoise_spectrum"][0] > 0:
+        raise NoiseError("the noise plot has no input-referred noise at its lowest frequency")
+    gain = output[0] / vectors["inoise_spectrum"][0]
+    if not (math.isfinite(gain) and gain > 0):
+        raise NoiseError("the stage shows no gain at the lowest frequency")
+    return math.sqrt(integrate(freq, output ** 2)) / (gain * slew)
 
 
 def reference_phase_psd(freq, edge_jitter, reference_hz):
@@ -472,6 +482,18 @@ def shape(freq, spectra, model, duty):
         phase[source] = phase.get(source, 0) + current * current_gain
     phase["reference"] = spectra["reference"] * reference_gain
     return phase
+
+
+def offset_line(phase, vos):
+    """Phase PSDs with a zero vos line where the LDO measures no offset, and a note that says so.
+
+    An LDO with an offset must show its offset devices, so there the vos line is left missing and voids the total.
+    """
+    if "vos" in phase or vos >= OFFSET_PRESENT:
+        return phase, None
+    some = next(iter(phase.values()))
+    note = f"the LDO holds VREG {vos * 1e3:.0f} mV above VCTRL, so it has no offset path and the vos line is zero"
+    return phase | {"vos": np.zeros_like(some)}, note
 
 
 def summarize(freq, phase, clock_hz, required=SOURCES):
@@ -527,10 +549,9 @@ def jitter(setup, loop_models, ratios=(8, 15)):
         spectra, figures = simulate(setup, f"noise_n{ratio}", model.band, model.vctrl, model.vctrl + parameters.vos,
                                     clock_hz, parameters.f_ref, freq)
         phase = shape(freq, spectra, model, parameters.tau_reset * parameters.f_ref)
+        phase, offset_note = offset_line(phase, parameters.vos)
         total, by_source, notes = summarize(freq, phase, clock_hz)
-        if math.isnan(by_source["vos"]):
-            notes = [note for note in notes if "vos" not in note]
-            notes.append("the LDO has no device on the offset path, so the vos line and the total are not given")
+        notes += [offset_note] if offset_note else []
         results[ratio] = {"total_ps": total, "by_source": by_source, "freq": freq,
                           "psd": {source: dbc(psd) for source, psd in phase.items()},
                           "notes": notes, "figures": figures}

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +15,8 @@ ERRORS = re.compile(r"(?i)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulat
 # what ngspice prints after a measure fails, which values() accounts for
 FOLLOW_ON = re.compile(r"(?i)^\s*(undefined parameter|expression err)")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+# every thread of a bench shares these, so no bench runs more than two ngspice processes at once
+SLOTS = threading.BoundedSemaphore(2)
 FAILED = re.compile(r"(?i)^\s*(?:error: measure\s+(\w+)|\.?meas(?:ure)?\s+\w+\s+(\w+).*failed)")
 
 
@@ -103,7 +106,7 @@ def run(setup, body, name, parameters=None, expect=()):
     deck = folder / "deck.sp"
     deck.write_text(compose(dataclasses.replace(setup, folder=folder), body, parameters))
     log = folder / "run.log"
-    with open(log, "w") as stream:
+    with SLOTS, open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                                    env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
         # this child's own CPU time, since runs side by side share the process-wide children's counters
