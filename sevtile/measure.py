@@ -204,3 +204,54 @@ def operating_point(table, target_mhz, centre):
     if best is None:
         raise MeasureError(f"no band reaches {target_mhz} MHz")
     return best
+
+
+def band_centring(vmid, low_mhz=500.0, high_mhz=937.5):
+    """Margins of band 0 above high_mhz and of the slowest band below low_mhz at VMID, each in its own band step.
+
+    The step of an end band is its frequency difference from the adjacent band at the same voltage."""
+    if len(vmid) < 2:
+        raise MeasureError("centring needs at least two bands")
+    bands = sorted(vmid)
+    fastest, slowest = bands[0], bands[-1]
+    for band in (fastest, bands[1], bands[-2], slowest):
+        if not math.isfinite(vmid[band]) or vmid[band] <= 0:
+            raise MeasureError(f"band {band} gives no clock at VMID")
+    fast_step = vmid[fastest] - vmid[bands[1]]
+    slow_step = vmid[bands[-2]] - vmid[slowest]
+    if fast_step <= 0 or slow_step <= 0:
+        raise MeasureError("the end bands do not slow down with the band code")
+    return (vmid[fastest] - high_mhz) / fast_step, (low_mhz - vmid[slowest]) / slow_step
+
+
+def tracking_error(points, vmid, top):
+    """Largest |(VREG - VCTRL) - V_OS| over VCTRL up to top, with V_OS taken at VMID; returns (error, V_OS) in volts."""
+    points = sorted(points)
+    if not points:
+        raise MeasureError("no VREG points")
+    if any(not (math.isfinite(vctrl) and math.isfinite(vreg)) for vctrl, vreg in points):
+        raise MeasureError("a VREG point is not finite")
+    middle = [vreg - vctrl for vctrl, vreg in points if abs(vctrl - vmid) < 1e-6]
+    if len(middle) != 1:
+        raise MeasureError(f"no single point at VMID = {vmid} V")
+    inside = [vreg - vctrl for vctrl, vreg in points if vctrl <= top + 1e-6]
+    if len(inside) < 2 or max(vctrl for vctrl, _ in points) < top - 1e-6:
+        raise MeasureError(f"the points do not reach up to {top} V")
+    offset = middle[0]
+    return max(abs(value - offset) for value in inside), offset
+
+
+def division_errors(clock_edges, divided_edges, ratio, periods):
+    """Divided periods that do not hold exactly ratio clock edges, counting missing periods as errors.
+
+    The last periods are judged, so that the divider's start-up is left out."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    divided_edges = np.asarray(divided_edges, dtype=float)
+    if ratio < 1 or periods < 1:
+        raise MeasureError("ratio and periods must be positive")
+    if np.any(np.diff(clock_edges) <= 0) or np.any(np.diff(divided_edges) <= 0):
+        raise MeasureError("edge times must rise")
+    judged = divided_edges[-(periods + 1):]
+    missing = periods + 1 - judged.size
+    counts = [np.count_nonzero((clock_edges >= start) & (clock_edges < stop)) for start, stop in zip(judged, judged[1:])]
+    return missing + sum(count != ratio for count in counts)

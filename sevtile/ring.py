@@ -1,44 +1,134 @@
-"""Ring bench: the LDO, ring and clock buffer swept over every band and the filter-voltage window."""
+"""Ring bench: the LDO, ring, clock buffer and divider swept over bands and filter voltages in one ngspice session."""
 
 import argparse
 import csv
 import math
-import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from . import measure, spice
 
 DECK = spice.ROOT / "benches/ring.sp"
 BANDS = range(16)
-EDGES = (0.45, 0.75, 1.35)
+WINDOW = (0.45, 1.35)
 CURVE = (0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35)
+# the pump's output reaches 1.35 V at every corner, the top of its matched window
+PUMP_TOP = 1.35
+RATIOS = (8, 15)
+# VREG tracking is judged at the top of its range in the fastest, a middle and the slowest band
+TRACKED = (0, 7, 15)
+
+# run length in ring periods, and the LDO's settling after the ring starts
+SETTLE_CYCLES = 4
+MEASURE_CYCLES = 5
+# two FB edges at N = 8
+FLOOR_CYCLES = 2 * 8 - 2
+DIVIDER_PERIODS = 3
+STEPS_PER_CYCLE = 50
+SETTLE_TIME = 4e-9
+PROCESS_SPEED = {"ss": 0.85, "tt": 1.0, "ff": 1.25}
+PROCESS_THRESHOLD = {"ss": 0.08, "tt": 0.0, "ff": -0.06}
 
 
-def workers():
-    return max(1, int(os.environ.get("SEVTILE_JOBS", "2")))
+@dataclass(frozen=True)
+class Point:
+    band: int
+    vctrl: float
+    ratio: int = 8
+    cycles: int = MEASURE_CYCLES
+    divide: bool = False
 
 
-def point(setup, band, volts):
-    """The bench's figures at one band and voltage; freq_mhz is NaN where the clock never reaches CLK."""
-    figures, text, _ = spice.run(setup, DECK.read_text(), f"band{band:02d}_{volts:.3f}", {"band": band, "vctrl": volts})
-    if "freq_mhz" not in figures:
-        if not spice.failed_measures(text) & {"start", "stop", "freq_mhz"}:
-            raise spice.SimulationError(f"band {band} at {volts} V printed no frequency")
+def expected_mhz(band, vctrl, process="tt", temp=27.0):
+    """A rough fit of the ring's tuning, used only to size a run's step and length."""
+    threshold = 0.45 + PROCESS_THRESHOLD.get(process, 0.0) + 0.001 * (27 - temp)
+    overdrive = max(vctrl + 0.29 - threshold, 0.05)
+    speed = PROCESS_SPEED.get(process, 1.0) * (1 + 0.0008 * (27 - temp))
+    return speed * 2520 * overdrive ** 1.33 / (1 + 0.39 * band)
+
+
+def window_points(setup):
+    """VCTRL values that the rows need: the window's ends, VMID and the top of the tracking range."""
+    vmid = round(setup.vdd / 2, 4)
+    top = round(0.68 * setup.vdd + 0.05, 4)
+    return vmid, top
+
+
+def control(setup, points, temp, folder):
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii"]
+    if temp is not None:
+        lines.append(f"option temp={temp}")
+    process = setup.corner[:2]
+    for index, point in enumerate(points):
+        expected = expected_mhz(point.band, point.vctrl, process, setup.temp if temp is None else temp) * 1e6
+        step = 1 / (STEPS_PER_CYCLE * expected)
+        stop = SETTLE_TIME + (SETTLE_CYCLES + point.cycles + 2) / (0.8 * expected)
+        bits = [(point.band >> bit) & 1 for bit in range(4)]
+        code = [((point.ratio - 8) >> bit) & 1 for bit in range(3)]
+        lines += [f"alter vband{bit} dc={value * setup.vdd}" for bit, value in enumerate(bits)]
+        lines += [f"alter vp{bit} dc={value * setup.vdd}" for bit, value in enumerate(code)]
+        lines += [f"alter vctrl dc={point.vctrl}",
+                  f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+                  f"wrdata {folder / f'point{index:03d}.txt'} v(clk) v(fb) v(vreg) i(vdd)",
+                  "destroy all"]
+    return "\n".join(lines + [".endc"])
+
+
+def read_point(path):
+    if not path.exists():
+        raise spice.SimulationError(f"{path} was not written")
+    with open(path) as stream:
+        names = stream.readline().split()
+        data = np.loadtxt(stream, ndmin=2)
+    if data.shape[1] != 5 or len(names) != 5:
+        raise spice.SimulationError(f"{path} holds no table of time, CLK, FB, VREG and supply current")
+    return data.T
+
+
+def judge(setup, point, path):
+    """Figures of one point: freq_mhz is NaN where CLK does not run through the measured cycles."""
+    time, clk, fb, vreg, current = read_point(path)
+    level = setup.vdd / 2
+    clock = measure.crossings(time, clk, level)
+    divided = measure.crossings(time, fb, level)
+    settled = clock[clock >= SETTLE_TIME][SETTLE_CYCLES:]
+    figures = {"fb_edges": int(divided.size), "clk_edges": int(clock.size)}
+    if settled.size >= point.cycles + 1:
+        edges = settled[-(point.cycles + 1):]
+        figures["freq_mhz"] = point.cycles / (edges[-1] - edges[0]) / 1e6
+        span = (time >= edges[0]) & (time <= edges[-1])
+        figures["vreg_v"] = float(np.trapezoid(vreg[span], time[span]) / (edges[-1] - edges[0]))
+        figures["power_mw"] = float(-np.trapezoid(current[span], time[span]) / (edges[-1] - edges[0]) * setup.vdd * 1e3)
+    else:
         figures["freq_mhz"] = math.nan
+        figures["vreg_v"] = float(np.mean(vreg[time >= SETTLE_TIME]))
+    if point.divide:
+        figures["division_errors"] = measure.division_errors(clock, divided, point.ratio, DIVIDER_PERIODS)
     return figures
 
 
-def sweep(setup, bands=BANDS, volts=EDGES):
-    """{band: [(vctrl, MHz), ...]} and {(band, vctrl): figures}."""
-    grid = [(band, volt) for band in bands for volt in volts]
-    with ThreadPoolExecutor(workers()) as pool:
-        results = list(pool.map(lambda pair: point(setup, *pair), grid))
+def session(setup, points, temp=None, name="sweep"):
+    """Run every point in one ngspice session; {point: figures}."""
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("point*.txt"):
+        old.unlink()
+    body = DECK.read_text() + "\n" + control(setup, points, temp, folder)
+    spice.run(setup, body, name)
+    return {point: judge(setup, point, folder / f"point{index:03d}.txt") for index, point in enumerate(points)}
+
+
+def sweep(setup, bands=BANDS, volts=(WINDOW[0], 0.9, WINDOW[1]), temp=None):
+    """{band: [(vctrl, MHz), ...]} and {(band, vctrl): figures}, from one ngspice session."""
+    points = [Point(band, volt) for band in bands for volt in volts]
+    found = session(setup, points, temp)
     table, figures = {}, {}
-    for (band, volt), found in zip(grid, results):
-        table.setdefault(band, []).append((volt, found["freq_mhz"]))
-        figures[(band, volt)] = found
+    for point in points:
+        table.setdefault(point.band, []).append((point.vctrl, found[point]["freq_mhz"]))
+        figures[(point.band, point.vctrl)] = found[point]
     return table, figures
 
 
@@ -64,19 +154,51 @@ def main(argv=None):
     parser.add_argument("--curve", action="store_true", help="seven voltages a band, for the tuning-curve plot")
     arguments = parser.parse_args(argv)
     setup = spice.Setup.from_environment(Path("build/ring"))
-    table, _ = sweep(setup, volts=CURVE if arguments.curve else EDGES)
-    write_table(setup.folder / "ring_table.csv", table)
-    for band, points in sorted(table.items()):
-        print(f"* band {band:2d}: " + "  ".join(f"{volt:.2f} V {mhz:7.1f}" for volt, mhz in points))
-    print("* nan: no clock at CLK, the ring runs in weak inversion there")
+    vmid, top = window_points(setup)
+    volts = sorted(set(CURVE) | {vmid, top}) if arguments.curve else (WINDOW[0], vmid, top, WINDOW[1])
 
-    # tuning must rise with VCTRL in every band
-    falling = [band for band, points in table.items() if any(b[1] <= a[1] for a, b in zip(points, points[1:]))]
+    # every band over the window, then band 0 at the top of the pump's reach through the divider
+    points = [Point(band, volt, cycles=FLOOR_CYCLES if volt == WINDOW[0] else MEASURE_CYCLES) for band in BANDS for volt in volts
+              if volt != top or band in TRACKED or arguments.curve]
+    checks = [Point(0, PUMP_TOP, ratio, (DIVIDER_PERIODS + 2) * ratio, True) for ratio in RATIOS]
+    found = session(setup, points + checks)
+
+    table = {}
+    for point in points:
+        table.setdefault(point.band, []).append((point.vctrl, found[point]["freq_mhz"]))
+    write_table(setup.folder / "ring_table.csv", table)
+    for band, row in sorted(table.items()):
+        print(f"* band {band:2d}: " + "  ".join(f"{volt:.3f} V {mhz:7.1f}" for volt, mhz in row))
+
     lowest, highest, overlap = measure.coverage(table)
-    print(f"clock_floor_v = {measure.clock_floor(table):.3f}")
+    stopped = [band for band in BANDS if not (math.isfinite(found[Point(band, WINDOW[0], cycles=FLOOR_CYCLES)]["freq_mhz"])
+                                              and found[Point(band, WINDOW[0], cycles=FLOOR_CYCLES)]["fb_edges"] >= 2)]
+    fast, slow = measure.band_centring({band: found[Point(band, vmid)]["freq_mhz"] for band in BANDS})
+    tracking = []
+    for band in TRACKED:
+        pairs = [(point.vctrl, found[point]["vreg_v"]) for point in points if point.band == band]
+        tracking.append(measure.tracking_error(pairs, vmid, top))
+    errors = {check.ratio: found[check]["division_errors"] for check in checks}
+    falling = [band for band, row in table.items() if any(b[1] <= a[1] for a, b in zip(row, row[1:]))]
+
+    print(f"* VMID {vmid} V, tracking up to {top} V, divider checked in band 0 at VCTRL {PUMP_TOP} V")
+    for check in checks:
+        print(f"* divide by {check.ratio}: {found[check]['freq_mhz']:.1f} MHz, {errors[check.ratio]} wrong periods")
+    if stopped:
+        print(f"* bands with no CLK or FB at {WINDOW[0]} V: {stopped}")
     print(f"lowest_mhz = {lowest:.3f}")
     print(f"highest_mhz = {highest:.3f}")
     print(f"overlap_pct = {overlap:.3f}")
+    print(f"floor_stopped_bands = {len(stopped)}")
+    print(f"centring_fast_steps = {fast:.3f}")
+    print(f"centring_slow_steps = {slow:.3f}")
+    print(f"centring_steps = {min(fast, slow):.3f}")
+    print(f"tracking_mv = {1e3 * max(error for error, _ in tracking):.2f}")
+    print(f"vos_v = {tracking[0][1]:.4f}")
+    print(f"divider_errors = {sum(errors.values())}")
+    print(f"divider_mhz = {max(found[check]['freq_mhz'] for check in checks):.1f}")
+    print(f"band0_vmid_mhz = {found[Point(0, vmid)]['freq_mhz']:.1f}")
+    print(f"band15_vmid_mhz = {found[Point(15, vmid)]['freq_mhz']:.1f}")
     print(f"falling_bands = {len(falling)}")
     if falling:
         print(f"* bands whose frequency does not rise with VCTRL: {falling}", file=sys.stderr)

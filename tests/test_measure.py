@@ -210,3 +210,83 @@ def test_operating_point_prefers_the_centre():
     assert slope == pytest.approx(200 / 0.9)
     with pytest.raises(MeasureError):
         measure.operating_point(TABLE, 2000.0, 0.9)
+
+
+# band centring, VREG tracking and division
+
+def vmid_table(fast, slow, bands=16):
+    table = {band: fast * (slow / fast) ** (band / (bands - 1)) for band in range(bands)}
+    return table
+
+
+def test_centring_in_band_steps():
+    table = {0: 1100.0, 1: 900.0, 2: 700.0, 3: 480.0, 4: 440.0}
+    fast, slow = measure.band_centring(table)
+    assert fast == pytest.approx((1100 - 937.5) / 200)
+    assert slow == pytest.approx((500 - 440) / 40)
+
+
+def test_centring_is_negative_outside_the_range():
+    table = {0: 900.0, 1: 800.0, 2: 520.0, 3: 510.0}
+    fast, slow = measure.band_centring(table)
+    assert fast == pytest.approx(-37.5 / 100)
+    assert slow == pytest.approx(-10 / 10)
+
+
+def test_centring_with_bands_in_either_order():
+    table = vmid_table(1200.0, 400.0)
+    reverse = dict(reversed(list(table.items())))
+    assert measure.band_centring(table) == pytest.approx(measure.band_centring(reverse))
+
+
+@pytest.mark.parametrize("table", [{0: 1000.0}, {0: 1000.0, 1: math.nan, 2: 400.0}, {0: 900.0, 1: 1000.0, 2: 400.0}])
+def test_centring_of_a_broken_table_fails(table):
+    with pytest.raises(MeasureError):
+        measure.band_centring(table)
+
+
+def test_tracking_takes_the_offset_at_vmid():
+    points = [(0.45, 0.74), (0.9, 1.2), (1.2, 1.51), (1.35, 1.52)]
+    error, offset = measure.tracking_error(points, 0.9, 1.2)
+    assert offset == pytest.approx(0.3)
+    assert error == pytest.approx(0.01)
+
+
+def test_tracking_sees_a_sign_flip_and_either_order():
+    points = [(0.45, 0.45 + 0.32), (0.9, 1.2), (1.2, 1.2 + 0.27)]
+    error, _ = measure.tracking_error(points, 0.9, 1.2)
+    assert error == pytest.approx(0.03)
+    assert measure.tracking_error(points[::-1], 0.9, 1.2)[0] == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("points", [[], [(0.45, 0.75), (1.2, 1.5)], [(0.45, 0.75), (0.9, 1.2)], [(0.45, math.nan), (0.9, 1.2), (1.2, 1.5)]])
+def test_tracking_without_the_needed_points_fails(points):
+    with pytest.raises(MeasureError):
+        measure.tracking_error(points, 0.9, 1.2)
+
+
+def test_division_by_eight_and_fifteen_is_clean():
+    clock = np.arange(200) * 1e-9
+    for ratio in (8, 15):
+        divided = clock[::ratio] + 0.3e-9
+        assert measure.division_errors(clock, divided, ratio, 5) == 0
+
+
+def test_division_by_the_wrong_ratio_counts_every_period():
+    clock = np.arange(200) * 1e-9
+    assert measure.division_errors(clock, clock[::16] + 0.3e-9, 8, 5) == 5
+    assert measure.division_errors(clock, clock[::4] + 0.3e-9, 8, 5) == 5
+    assert measure.division_errors(clock, clock[::9] + 0.3e-9, 8, 5) == 5
+
+
+def test_a_stopped_divider_counts_its_missing_periods():
+    clock = np.arange(200) * 1e-9
+    assert measure.division_errors(clock, clock[:30:8] + 0.3e-9, 8, 5) == 2
+    assert measure.division_errors(clock, [], 8, 5) == 6
+
+
+def test_garbled_division_input_fails():
+    with pytest.raises(MeasureError):
+        measure.division_errors([0, 2e-9, 1e-9], [0.5e-9], 8, 5)
+    with pytest.raises(MeasureError):
+        measure.division_errors([0, 1e-9], [0.5e-9], 0, 5)
