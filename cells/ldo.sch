@@ -23,26 +23,26 @@ C {devices/lab_pin.sym} 180 0 0 1 {name=l6 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {1:1 mirror} 240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB3 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB3 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l10 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {long L for matching} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MB4 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MB4 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l14 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {20 uA tail} 640 40 0 0 0.2 0.2 {}
+T {20 uA tail, wide for a low vdsat} 640 40 0 0 0.2 0.2 {}
 T {error amplifier, VREG less V_OS against VCTRL} 0 280 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MA1 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MA1 L=0.5 W=32 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l17 sig_type=std_logic lab=MIRROR}
 C {devices/lab_pin.sym} -20 400 0 1 {name=l18 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l19 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {lvt pair for 0.45 V input} 40 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MA2 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {wide lvt pair near weak inversion, so the tail keeps headroom at 0.45 V} 40 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MA2 L=0.5 W=32 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l21 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 180 400 0 1 {name=l22 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l23 sig_type=std_logic lab=TAIL}

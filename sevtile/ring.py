@@ -29,6 +29,9 @@ FLOOR_CYCLES = 2 * 8 - 2
 DIVIDER_PERIODS = 3
 STEPS_PER_CYCLE = 50
 SETTLE_TIME = 4e-9
+# at the bottom of the window the ring starts slowly from its kick and the LDO recovers from the start-up droop over tens of ns
+LOW_VCTRL = 0.6
+LOW_SETTLE_TIME = 120e-9
 PROCESS_SPEED = {"ss": 0.85, "tt": 1.0, "ff": 1.25}
 PROCESS_THRESHOLD = {"ss": 0.08, "tt": 0.0, "ff": -0.06}
 
@@ -65,7 +68,8 @@ def control(setup, points, temp, folder):
     for index, point in enumerate(points):
         expected = expected_mhz(point.band, point.vctrl, process, setup.temp if temp is None else temp) * 1e6
         step = 1 / (STEPS_PER_CYCLE * expected)
-        stop = SETTLE_TIME + (SETTLE_CYCLES + point.cycles + 2) / (0.8 * expected)
+        settle = LOW_SETTLE_TIME if point.vctrl < LOW_VCTRL else SETTLE_TIME
+        stop = settle + (SETTLE_CYCLES + point.cycles + 2) / (0.6 * expected)
         bits = [(point.band >> bit) & 1 for bit in range(4)]
         code = [((point.ratio - 8) >> bit) & 1 for bit in range(3)]
         lines += [f"alter vband{bit} dc={value * setup.vdd}" for bit, value in enumerate(bits)]
@@ -94,7 +98,8 @@ def judge(setup, point, path):
     level = setup.vdd / 2
     clock = measure.crossings(time, clk, level)
     divided = measure.crossings(time, fb, level)
-    settled = clock[clock >= SETTLE_TIME][SETTLE_CYCLES:]
+    settle = LOW_SETTLE_TIME if point.vctrl < LOW_VCTRL else SETTLE_TIME
+    settled = clock[clock >= settle][SETTLE_CYCLES:]
     figures = {"fb_edges": int(divided.size), "clk_edges": int(clock.size)}
     if settled.size >= point.cycles + 1:
         edges = settled[-(point.cycles + 1):]
@@ -104,7 +109,7 @@ def judge(setup, point, path):
         figures["power_mw"] = float(-np.trapezoid(current[span], time[span]) / (edges[-1] - edges[0]) * setup.vdd * 1e3)
     else:
         figures["freq_mhz"] = math.nan
-        figures["vreg_v"] = float(np.mean(vreg[time >= SETTLE_TIME]))
+        figures["vreg_v"] = float(np.mean(vreg[time >= settle]))
     if point.divide:
         figures["division_errors"] = measure.division_errors(clock, divided, point.ratio, DIVIDER_PERIODS)
     return figures
