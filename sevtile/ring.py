@@ -28,6 +28,8 @@ MEASURE_CYCLES = 5
 FLOOR_CYCLES = 2 * 8 - 2
 DIVIDER_PERIODS = 3
 STEPS_PER_CYCLE = 50
+# the divider's TSPC edges must be resolved too, since a coarser step at a slow ring stalls the divider in simulation only
+MAX_STEP = 50e-12
 SETTLE_TIME = 4e-9
 # at the bottom of the window the ring starts slowly from its kick and the LDO recovers from the start-up droop over tens of ns
 LOW_VCTRL = 0.6
@@ -67,7 +69,7 @@ def control(setup, points, temp, folder):
     process = setup.corner[:2]
     for index, point in enumerate(points):
         expected = expected_mhz(point.band, point.vctrl, process, setup.temp if temp is None else temp) * 1e6
-        step = 1 / (STEPS_PER_CYCLE * expected)
+        step = min(1 / (STEPS_PER_CYCLE * expected), MAX_STEP)
         settle = LOW_SETTLE_TIME if point.vctrl < LOW_VCTRL else SETTLE_TIME
         stop = settle + (SETTLE_CYCLES + point.cycles + 2) / (0.6 * expected)
         bits = [(point.band >> bit) & 1 for bit in range(4)]
