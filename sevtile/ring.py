@@ -107,8 +107,9 @@ def judge(setup, point, path):
         edges = settled[-(point.cycles + 1):]
         figures["freq_mhz"] = point.cycles / (edges[-1] - edges[0]) / 1e6
         span = (time >= edges[0]) & (time <= edges[-1])
-        figures["vreg_v"] = float(np.trapezoid(vreg[span], time[span]) / (edges[-1] - edges[0]))
-        figures["power_mw"] = float(-np.trapezoid(current[span], time[span]) / (edges[-1] - edges[0]) * setup.vdd * 1e3)
+        length = time[span][-1] - time[span][0]
+        figures["vreg_v"] = float(np.trapezoid(vreg[span], time[span]) / length)
+        figures["power_mw"] = float(-np.trapezoid(current[span], time[span]) / length * setup.vdd * 1e3)
     else:
         figures["freq_mhz"] = math.nan
         figures["vreg_v"] = float(np.mean(vreg[time >= settle]))

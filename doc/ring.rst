@@ -1,0 +1,81 @@
+Ring oscillator, LDO and clock buffer
+=====================================
+
+The filter voltage VCTRL is the reference of an LDO whose output VREG supplies a three-stage inverter ring. VREG sits a fixed offset V_OS above VCTRL, so the ring runs in strong inversion over the whole window of 0.45 to 1.35 V while the gain from VCTRL to VREG stays one. A 4-bit binary bank of switched MIM loads on every stage selects one of 16 bands, and the clock buffer restores the ring's VREG swing to 1.8 V for CLK and for the divider.
+
+LDO
+---
+
+The error amplifier compares VCTRL with a feedback node that sits V_OS below VREG. Its input pair is nfet_01v8_lvt, 32 um wide so that it works near weak inversion and its tail keeps some headroom with VCTRL at 0.45 V. The mirror load is pfet_01v8_lvt, so the pair stays in saturation with VCTRL at 1.35 V. A MIM capacitor from the pass gate to VDD makes the amplifier output the dominant pole, and the pass device is a pfet_01v8_lvt of 200 um at 0.35 um.
+
+The offset is an offset current through the feedback resistor RO. A reference current, the gate-source voltage of MR1 across RREF (six res_high_po units), is mirrored five times into MR5, which sinks it through RO (two units in parallel). V_OS is then a resistor ratio times a gate-source voltage, so it does not follow VDD. MR5's gate is filtered by RF (a res_high_po of 80 um) and CF (a 20 x 20 um MIM). The noise of the offset path reaches VREG at unity gain, so it needs a jitter line of its own when the noise model is built.
+
+.. list-table:: LDO ports
+   :header-rows: 1
+
+   * - port
+     - description
+   * - VCTRL
+     - reference, the loop filter voltage
+   * - EN
+     - enable, VREG pulled low when deasserted
+   * - IB
+     - bias current from the bias cell
+   * - VREG
+     - ring supply, VCTRL + V_OS
+   * - VDD, VSS
+     - supply, ground
+
+Ring and band bank
+------------------
+
+Each stage is a pfet_01v8_lvt of 12 um at 0.35 um over an nfet_01v8_lvt of 4.5 um at 0.3 um. Every stage output carries four cap_mim_m3_1 loads of 1, 2, 4 and 8 units (a unit is 3 x 3 um, about 20 fF), each switched to ground by an nfet_01v8 driven from the 1.8 V band bit. Band 0 is the fastest band. The bank ratio between band 0 and band 15 at VMID is near 5 at ss and tt and 5.0 at ff -40 C, because the devices' own load is a larger share at the fast corner. This covers the spread of band 0 at VMID, 1230 MHz at ss 125 C to 2327 MHz at ff -40 C.
+
+Clock buffer
+------------
+
+The ring output is AC coupled through a 6 x 6 um MIM capacitor into a pfet_01v8 and nfet_01v8 inverter that is self-biased through a res_high_po feedback resistor of about 500 kohm. An inverter chain then drives CLK into 200 fF, and a separate inverter drives CLKDIV into the divider. With the offset, the ring runs at 24 MHz or more with VCTRL at 0.45 V in every band at every corner and temperature end, and the restorer passes it there.
+
+Ring bench
+----------
+
+The bench (``python3 -m sevtile.ring``) contains the bias, the LDO, the ring, the clock buffer with its 200 fF load and the real divider. All points run in one ngspice session. Band and ratio bits and VCTRL are set with ``alter`` between transient runs, and each run writes CLK, FB, VREG and the supply current to a table that the Python side reads. A run is sized in ring periods from a rough fit of the tuning curve, with at least 50 steps a period and a step of at most 50 ps, because a coarser step stalls the TSPC divider in simulation. Points below 0.6 V settle for 120 ns before their cycles are counted, and a 200 fC kick starts the ring from its metastable point.
+
+.. list-table:: Points and figures
+   :header-rows: 1
+
+   * - points
+     - figure
+   * - every band at 0.45 V, VMID and 1.35 V
+     - lowest_mhz, highest_mhz, overlap_pct, falling_bands
+   * - every band at 0.45 V, 14 ring periods with N = 8
+     - floor_stopped_bands, the bands in which CLK or FB does not toggle
+   * - every band at VMID (VDD / 2)
+     - centring_steps, the lesser margin of band 0 above 937.5 MHz and band 15 below 500 MHz, each in its own band step
+   * - bands 0, 7 and 15 from 0.45 V to VHI + 50 mV (0.68 VDD + 50 mV)
+     - tracking_mv, the largest change of VREG - VCTRL from its value at VMID, and vos_v, its value at VMID in band 0
+   * - band 0 at 1.35 V through the divider at N = 8 and N = 15
+     - divider_errors, the divided periods that do not hold exactly N clock periods
+
+Results
+-------
+
+The figures below come from the ring bench on the schematic netlists at each corner's supply (1.8 V tt, 1.71 V ss, 1.89 V ff). Each was run with the corner's model header at the stated temperature, on a machine shared with other ngspice runs.
+
+.. list-table:: Ring bench, schematic
+   :header-rows: 1
+
+   * - corner
+     - V_OS (V)
+     - band 0 at VMID (MHz)
+     - band 15 at VMID (MHz)
+     - centring (steps)
+     - tracking (mV)
+     - stopped bands at 0.45 V
+     - divider errors
+     - wall time (s)
+RESULTS
+
+K_VCO at VMID (0.9 V, tt 27 C, from VMID +-50 mV on the schematic) is 2488 MHz/V in band 0 (1699 MHz), 961 MHz/V in band 7 (555 MHz) and 541 MHz/V in band 15 (311 MHz). K_VCO / f is 1.46 to 1.74 per volt.
+
+The divider does not follow band 0 with VCTRL at 1.35 V at ss -40 C (2.70 GHz), ss 125 C (2.02 GHz) and tt 125 C, where it drops periods at N = 8 and N = 15. The ring and LDO meet their other three rows at those points.
