@@ -89,9 +89,9 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 | `pfd` | REF FB PFD_EN UP UPB DN DNB VDD VSS | Two kit dfrtp_1 flip-flops, a NOR reset path with a delay chain (tau_reset 0.32 to 0.57 ns over the corners, bench `pfd` of the sign-off run, schematic), identical input stages for REF and FB, equal-delay true and complement outputs. |
 | `pump` | UP UPB DN DNB OUT IB VDD VSS | 40 uA source and sink, each two 20 uA source-coupled half branches. `pump_amp` holds the two common-gate plus common-source regulators with MIM Miller capacitors, and `pump_buffer` is the two-stage unity-gain buffer for the idle branch. |
 | `filter` | VCTRL PRESET VMID VDD VSS | R1 3.2 kohm (res_high_po) in series with C1 85 pF, C2 1.7 pF (cap_mim_m3_1). PRESET ties VCTRL and the R1-C1 node to VMID, which a switched divider stiffens during the preset. |
-| `ldo` | VCTRL EN IB VREG VDD VSS | Low-Vt NMOS input pair, low-Vt PMOS pass device, MIM compensation. Unity gain, closed-loop pole of 94 to 178 MHz over the corners and both temperature ends (benches/ldo.sp run by `scripts/run_deck.sh`, schematic, with a kit resistor standing in for the ring's load). |
-| `ring` | VREG BAND0 BAND1 BAND2 BAND3 OSC VSS | Three inverters on VREG (low-Vt devices), each loaded by a binary bank of four MIM capacitors switched by the band bits. |
-| `clkbuf` | IN CLK CLKDIV VDD VSS | AC coupling into a self-biased inverter, then an inverter chain into CLK (200 fF) and a separate tap for the divider. |
+| `ldo` | VCTRL EN IB VREG VDD VSS | Low-Vt NMOS input pair, low-Vt PMOS pass device, MIM compensation. VREG = VCTRL + V_OS, where V_OS is a gate-source voltage scaled by a ratio of res_high_po resistors, carried by a filtered offset current through the feedback resistor, so it does not follow VDD. The ring bench reads V_OS of 0.293 to 0.314 V at VMID (schematic, ss and ff at both temperature ends). See doc/ring.rst. |
+| `ring` | VREG BAND0 BAND1 BAND2 BAND3 OSC VSS | Three inverters on VREG (low-Vt devices), each loaded by a binary bank of four MIM capacitors (unit 3 x 3 um) switched by the band bits, for a ratio near 5 between band 0 and band 15 at VMID. |
+| `clkbuf` | IN CLK CLKDIV VDD VSS | AC coupling into a self-biased inverter, then an inverter chain into CLK (200 fF) and a separate tap for the divider. It passes the ring at the lowest VREG of the window (VCTRL 0.45 V + V_OS). |
 | `div23` | CK MODIN P MODOUT OUT VDD VSS | TSPC 2/3 cell. |
 | `divider` | CLKDIV P0 P1 P2 FBPFD FB VDD VSS | Three `div23`, N = 8 + 4 P2 + 2 P1 + P0, with an edge-matched buffer into the PFD and a separate one to the logic. |
 | `bias` | EN IBPUMP IBLDO IBHI IBLO VDD VSS | Constant-gm core with start-up and enable, forcing VDD/2 across res_high_po of the filter's kind, so I_CP R1 does not follow process or temperature. |
@@ -109,10 +109,11 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 | `filter` | preset from C1 and VCTRL at 0 V | settle_ns |
 | `bias` | the bias into diode loads after a supply ramp | icp_r1_v |
 | `window` | a slow VCTRL triangle at both temperature ends | margin_mv |
-| `ring` | `python3 -m sevtile.ring`: bias, LDO, ring, clkbuf and divider load, every band at VCTRL 0.45, 0.75 and 1.35 V | lowest_mhz, highest_mhz, overlap_pct, clock_floor_v |
+| `ring` | `python3 -m sevtile.ring`: bias, LDO, ring, clkbuf and the real divider in one ngspice session, every band at VCTRL 0.45 V, VMID and 1.35 V, bands 0, 7 and 15 at VHI + 50 mV, band 0 at 1.35 V through the divider at N = 8 and 15 | lowest_mhz, highest_mhz, overlap_pct, floor_stopped_bands, centring_steps, tracking_mv, vos_v, divider_errors |
+| `ldo` | benches/ldo.sp: the LDO with the bias, loaded by a resistor drawing the ring's current near 937.5 MHz | vos_v, vos_supply_gain, ldo_pole_hz, peak_db |
 | `loop` | `python3 -m sevtile.loop`: the pump, PFD and ring benches, then the whole transistor loop at N = 15 | locked, static_phase_error_ps, phase_error_gap_ps, spur_dbc, power_mw, sim_ns, cpu_s |
 
-The ring's clock stops below about 0.6 V of VCTRL, where the ring runs in weak inversion and its swing no longer passes the clock buffer, so its figures are taken where CLK toggles. lowest_mhz is then the lowest frequency measured at the clock floor, which bounds the lowest frequency inside the window from above because every band tunes upward with VCTRL.
+With the offset the clock runs with VCTRL at 0.45 V in every band, so lowest_mhz is the slowest band's frequency at the bottom of the window. The bench, its points and its figures are described in doc/ring.rst.
 
 ### The loop bench
 
