@@ -74,8 +74,63 @@ The figures below come from the ring bench on the schematic netlists at each cor
      - stopped bands at 0.45 V
      - divider errors
      - wall time (s)
-RESULTS
+   * - tt -40 C
+     - 0.309
+     - 1883
+     - 322
+     - 2.19
+     - 23.8
+     - 0
+     - 0
+     - 402
+   * - tt 125 C
+     - 0.323
+     - 1502
+     - 301
+     - 1.97
+     - 5.6
+     - 0
+     - 8
+     - 272
+   * - ss -40 C
+     - 0.306
+     - 1440
+     - 208
+     - 1.27
+     - 21.4
+     - 0
+     - 6
+     - 560
+   * - ss 125 C
+     - 0.318
+     - 1230
+     - 212
+     - 1.08
+     - 8.4
+     - 0
+     - 6
+     - 328
+   * - ff -40 C
+     - 0.313
+     - 2327
+     - 468
+     - 1.17
+     - 20.5
+     - 0
+     - 0
+     - 362
+   * - ff 125 C
+     - 0.335
+     - 1795
+     - 416
+     - 2.92
+     - 18.0
+     - 0
+     - 8
+     - 261
 
 K_VCO at VMID (0.9 V, tt 27 C, from VMID +-50 mV on the schematic) is 2488 MHz/V in band 0 (1699 MHz), 961 MHz/V in band 7 (555 MHz) and 541 MHz/V in band 15 (311 MHz). K_VCO / f is 1.46 to 1.74 per volt.
 
-The divider does not follow band 0 with VCTRL at 1.35 V at ss -40 C (2.70 GHz), ss 125 C (2.02 GHz) and tt 125 C, where it drops periods at N = 8 and N = 15. The ring and LDO meet their other three rows at those points.
+The clock runs and the divider counts with VCTRL at 0.45 V in every band, and the bands are centred with at least 1.08 of a band step to spare, at both temperature ends of every corner. Two rows are not met. VREG - VCTRL sags by up to 23.8 mV at the bottom of the window at -40 C (tt, ss and ff), against 20 mV, because the error amplifier's loop gain falls with VCTRL near 0.45 V. The divider does not follow band 0 with VCTRL at 1.35 V at 125 C (2.02 to 2.51 GHz) and at ss -40 C (2.70 GHz), where it drops periods at N = 8 and N = 15. It divides correctly at 3.10 GHz at tt -40 C and 3.47 GHz at ff -40 C.
+
+The tt -40 C run was made with the 3 x 3 um unit and the VREG average taken over its own integration span. The other five runs were made with the same circuit, and their figures were judged again from the same waveforms with that average.
