@@ -10,19 +10,19 @@ C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=VMID}
 C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VSS}
 T {loop filter} 0 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R1 L=2.25 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R1 L=4.46 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=NC}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
-T {R1 3.2 kohm, zero at fc / 6} 30 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=C1 W=30 L=30 MF=46 model=cap_mim_m3_1 spiceprefix=X}
+T {R1 5.4 kohm, zero at fc / 6} 30 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=C1 W=30 L=30 MF=26 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l4 sig_type=std_logic lab=NC}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l5 sig_type=std_logic lab=VSS}
-T {C1 85 pF} 290 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C2 W=29 L=29 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {C1 47 pF} 290 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C2 W=23 L=23 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l6 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {C2 1.7 pF, 2 pF with wiring, pole at 7 fc} 550 40 0 0 0.2 0.2 {}
+T {C2 1.1 pF with wiring, pole at 7 fc} 550 40 0 0 0.2 0.2 {}
 T {preset gates} 0 300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l8 sig_type=std_logic lab=PRESETB}

@@ -149,11 +149,11 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 2000 0 0 {name=RF L=80 model=res_high_po
 C {devices/lab_pin.sym} 0 1970 0 0 {name=l87 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 0 2030 0 0 {name=l88 sig_type=std_logic lab=GF}
 C {devices/lab_pin.sym} -20 2000 0 1 {name=l89 sig_type=std_logic lab=VSS}
-T {about 100 kohm with CF, corner near 2 MHz} 40 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2000 0 0 {name=CF W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {about 80 kohm with CF, corner near 600 kHz} 40 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2000 0 0 {name=CF W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1970 0 0 {name=l90 sig_type=std_logic lab=GF}
 C {devices/lab_pin.sym} 200 2030 0 0 {name=l91 sig_type=std_logic lab=VSS}
-T {filter} 240 2040 0 0 0.2 0.2 {}
+T {below the loop bandwidth, settled in the bias wait} 240 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2000 0 0 {name=MR5 L=2 W=20 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 1970 0 0 {name=l92 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 380 2000 0 1 {name=l93 sig_type=std_logic lab=GF}

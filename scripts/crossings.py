@@ -23,7 +23,7 @@ from sevtile import spice  # noqa: E402
 CONFIG = ROOT / "signoff/sevtile.toml"
 NETLIST = ROOT / "build/cells.spice"
 FOLDER = ROOT / "build/crossings"
-BENCHES = ("ring", "pfd", "charge", "pump", "window", "filter", "bias")
+BENCHES = ("ring", "pfd", "charge", "pump", "ldo", "window", "filter", "bias")
 BLOCKS = {
     "bias": "bias",
     "filter": "filter",
@@ -31,6 +31,7 @@ BLOCKS = {
     "pump": "pump",
     "pfd": "PFD with the pump as load",
     "charge": "pump switching",
+    "ldo": "LDO",
     "ring": "LDO, ring, clkbuf and divider cell",
 }
 

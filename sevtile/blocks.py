@@ -34,10 +34,9 @@ def pfd(setup):
 
 
 def ldo(setup):
-    volts = setup.vdd / 2
-    figures, _, _ = spice.run(setup, (BENCHES / "ldo.sp").read_text(), "ldo", {"vctrl": f"{volts:.4f}"},
-                              expect=("pole_mhz", "vreg_v"))
-    return {"ldo_pole_hz": figures["pole_mhz"] * 1e6, "vos": figures["vreg_v"] - volts}
+    """The LDO's pole and V_OS at VMID (VDD/2) under the ring's mean current."""
+    figures, _, _ = spice.run(setup, (BENCHES / "ldo.sp").read_text(), "ldo", expect=("ldo_pole_hz", "vos_v"))
+    return {"ldo_pole_hz": figures["ldo_pole_hz"], "vos": figures["vos_v"]}
 
 
 def filter_values(setup):

@@ -39,8 +39,8 @@ LOAD_OHM_PER_UM = 995.0
 LOAD_END_OHM = 960.0
 
 GROUPS = {"xpump": "pump", "xfilter": "filter", "xbias": "bias", "xwindow": "window", "xldo": "ldo"}
-# devices of the LDO's offset path, by instance name (XROS, XMOS1 and so on)
-OFFSET_DEVICES = re.compile(r"^xldo\.x[a-z]*os\w*(\.|$)", re.IGNORECASE)
+# devices of the LDO's offset path: its reference (XMR, XRR), start-up (XMS), filter (XRF, XCF) and feedback resistors (XRO)
+OFFSET_DEVICES = re.compile(r"^xldo\.x(mr|rr|ms|rf|cf|ro)\d*(\.|$)", re.IGNORECASE)
 BENCH_PARTS = {"xload"}
 # an LDO whose VREG sits less than this above VCTRL has no offset path
 OFFSET_PRESENT = 0.1

@@ -241,8 +241,9 @@ def test_raw_file_gives_devices_and_sources(tmp_path):
 def test_offset_path_devices_form_their_own_line():
     zero = (np.zeros(1), np.zeros(1))
     one = (np.ones(1), np.zeros(1))
-    sources = noise.grouped({"xldo.xros.x0": one, "xldo.xmos1": one, "xldo.xma1": zero, "xload.x0": one})
-    assert sources["vos"][0][0] == 2 and sources["ldo"][0][0] == 0
+    sources = noise.grouped({"xldo.xro1.x0": one, "xldo.xmr5": one, "xldo.xrf.x0": one, "xldo.xma1": zero,
+                             "xldo.xmp": zero, "xload.x0": one})
+    assert sources["vos"][0][0] == 3 and sources["ldo"][0][0] == 0
     with pytest.raises(noise.NoiseError):
         noise.grouped({"xstranger.xm1": one})
 
