@@ -255,10 +255,10 @@ def document(found, rows, run):
                   [(name, settings["process"], settings["res"], f"{settings['vdd']:g} V", f"{settings['temp']:g} C")
                    for name, settings in crossings.items()])
     text += [
-        "The benches are those of the sign-off configuration, one a block. The LDO has no bench of its own there, "
-        "so it is run inside the ring bench only. The pump's switching is run by the charge bench, which is the only "
-        "switching bench of the pump there. A bench that fails or prints no figure is listed as failed, and so is a row whose figure "
-        "is missing. The mismatch row of the pump is not run, because it takes 20 fixed-seed samples.",
+        "The benches are those of the sign-off configuration, one a block. The LDO is run by its own bench and again "
+        "inside the ring bench, with the ring as its load. The pump's switching is run by the charge bench, the shorter "
+        "of its two switching benches. A bench that fails or prints no figure is listed as failed, and so is a row whose "
+        "figure is missing. The mismatch row of the pump is not run, because it takes 20 fixed-seed samples.",
         "",
         "The crossings are repeated with ``make crossings``, which runs two benches at a time with one ngspice thread each "
         "and writes this file. The headers and run folders are placed under build/crossings.",
