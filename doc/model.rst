@@ -114,117 +114,135 @@ The other sources come from .noise at the locked bias point (benches/noise_block
      - REF and FB edge jitter, sampled once a reference cycle
      - N L / (1 + L)
 
-Devices of the LDO named like XROS or XMOS1 (letters ending in OS after the X) form the V_OS line. An LDO that holds VREG less than 0.1 V above VCTRL has no offset path, and the V_OS line is then zero and says so. An LDO with an offset whose devices are not found leaves the line missing, and the jitter row is then not given.
+The offset path of the LDO forms the V_OS line: its reference (XMR and XRR devices), start-up (XMS), the gate filter of the offset current (XRF, XCF) and the feedback resistors that carry it (XRO). An LDO that holds VREG less than 0.1 V above VCTRL has no offset path, and the V_OS line is then zero and says so. An LDO with an offset whose devices are not found leaves the line missing, and the jitter row is then not given.
 
-Results at tt
--------------
+Results
+-------
 
-Bench model was run twice at tt (1.8 V, 27 C, schematic netlists) beside other benches on the shared machine, once by ``signoff sim`` in 542 s of wall time (494 s of block testbenches) and once by ``make model-case phase-noise`` in 629 s. Both fitted the same parameters and gave the same rows, and only the second printed the jitter rows, because the first ran before the V_OS line of an LDO without offset was set to zero. It fitted I_CP = 41.03 uA, a mismatch of +0.003 uA, tau_reset = 0.421 ns, R1 = 3.202 kohm, C1 = 83.70 pF, C2 = 1.733 pF and an LDO pole of 131.8 MHz. The LDO measured V_OS = 2 mV, so it has no offset path yet.
+Bench model was run once at each corner on the schematic netlists with the offset LDO, the 3 um ring bank and the filter re-centred on that ring's gain, beside other runs on the shared machine: at tt by ``make model-tt`` (386 s of wall time) and at ss and ff by ``python3 -m sevtile.loop --model`` with the corner's header (307 and 318 s). The fitted parameters were:
 
 .. list-table::
    :header-rows: 1
 
-   * - N
-     - band
-     - VCTRL (V)
-     - K_VCO (MHz/V)
-     - bandwidth (MHz)
-     - phase margin (deg)
-   * - 8
-     - 5
-     - 0.905
-     - 1540
-     - 3.949
-     - 60.7
-   * - 15
-     - 0
-     - 0.938
-     - 2505
-     - 3.446
-     - 62.1
+   * - corner
+     - I_CP (uA)
+     - tau_reset (ns)
+     - R1 (kohm)
+     - C1 (pF)
+     - C2 (pF)
+     - LDO pole (MHz)
+     - V_OS (mV)
+   * - tt, 1.8 V, 27 C
+     - 41.03
+     - 0.423
+     - 5.400
+     - 47.34
+     - 1.105
+     - 262.5
+     - 313
+   * - ss, 1.71 V, 125 C
+     - 34.01
+     - 0.569
+     - 6.264
+     - 53.12
+     - 1.240
+     - 157.6
+     - 315
+   * - ff, 1.89 V, -40 C
+     - 49.58
+     - 0.324
+     - 4.655
+     - 41.87
+     - 0.977
+     - 391.3
+     - 311
 
-The highest bandwidth of N = 8 to 15 is 4.059 MHz at N = 9, so the LDO pole sits 32.5 times above it. No band search failed at -40 or 125 C. The ramps kept 392 mV from either end of the window, least at N = 15, and the longest relock took 8.98 us.
+and the rows:
 
-The jitter estimate of the second run is given below in ps rms from 10 kHz to 31.25 MHz.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - N = 8 band, VCTRL (V), K_VCO (MHz/V)
+     - N = 15 band, VCTRL (V), K_VCO (MHz/V)
+     - bandwidth N = 8 / 15 (MHz)
+     - phase margin N = 8 / 15 (deg)
+     - LDO pole ratio
+     - jitter estimate N = 8 / 15 (ps)
+     - ramp margin from cold / hot (mV)
+   * - tt
+     - 8, 0.885, 887
+     - 3, 0.918, 1436
+     - 3.833 / 3.332
+     - 60.9 / 62.1
+     - 68.5
+     - 7.30 / 6.96
+     - 322 / 339
+   * - ss
+     - 5, 0.879, 794
+     - 1, 0.839, 1444
+     - 3.282 / 3.187
+     - 62.2 / 62.5
+     - 47.4
+     - 8.79 / 8.73
+     - 354 / 357
+   * - ff
+     - 14, 0.951, 805
+     - 6, 0.961, 1442
+     - 3.679 / 3.524
+     - 60.5 / 60.7
+     - 102.7
+     - 6.08 / 6.01
+     - 235 / 370
+
+No band search failed at -40 or 125 C at any corner, and the longest relock took 7.87 us. The jitter estimate at N = 15 splits as below, in ps rms from 10 kHz to 31.25 MHz.
 
 .. list-table::
    :header-rows: 1
 
    * - source
-     - N = 8
-     - N = 15
+     - tt
+     - ss
+     - ff
+   * - V_OS path
+     - 5.52
+     - 6.19
+     - 5.14
    * - LDO
-     - 7.42
-     - 6.65
-   * - bias
-     - 3.91
-     - 3.17
-   * - ring
-     - 3.24
-     - 3.23
-   * - filter resistor
-     - 2.56
-     - 2.34
+     - 3.03
+     - 4.58
+     - 2.13
    * - pump
-     - 2.04
-     - 1.88
-   * - window
+     - 1.85
+     - 2.58
+     - 1.40
+   * - filter resistor
+     - 1.76
+     - 2.23
+     - 1.42
+   * - ring
+     - 1.51
+     - 2.28
+     - 1.06
+   * - bias
+     - 0.22
+     - 0.40
+     - 0.15
+   * - window, reference and PFD
+     - 0.03
+     - 0.03
      - 0.02
-     - 0.02
-   * - reference and PFD
-     - 0.01
-     - 0.01
    * - total
-     - 9.57
-     - 8.58
+     - 6.96
+     - 8.73
+     - 6.01
 
-The LDO line is above its 5 ps share of the budget and the ring line well below its 8 ps. The ring's own phase noise, about -95 dBc/Hz at 1 MHz from 934 MHz when extended from the high-offset end at 20 dB a decade, is close to the best that a three-stage ring of 94 uW can reach, so the ring line is more likely low than high. doc/phase_noise.png shows the lines at N = 15.
-
-Results at ff
--------------
-
-Bench model at ff (1.89 V, -40 C, schematic netlists), run by ``signoff sim``, took 534 s of wall time beside other benches. It fitted I_CP = 49.58 uA, tau_reset = 0.318 ns, R1 = 2.771 kohm, C1 = 74.03 pF, C2 = 1.534 pF and an LDO pole of 178.7 MHz.
-
-.. list-table::
-   :header-rows: 1
-
-   * - N
-     - band
-     - VCTRL (V)
-     - K_VCO (MHz/V)
-     - bandwidth (MHz)
-     - phase margin (deg)
-     - jitter estimate (ps)
-   * - 8
-     - 12
-     - 0.947
-     - 1477
-     - 4.005
-     - 60.2
-     - 6.16
-   * - 15
-     - 2
-     - 0.929
-     - 2720
-     - 3.937
-     - 60.4
-     - 6.20
-
-The LDO pole sits 44.5 times above the highest bandwidth (4.016 MHz at N = 11). No band search failed at -40 or 125 C, the ramps kept 372 mV (from -40 C, N = 14) and 394 mV (from 125 C, N = 11), and the longest relock took 7.87 us. The LDO line is again the largest in the jitter estimate, 4.87 ps at N = 8.
-
-Results at ss
--------------
-
-Bench model at ss (1.71 V, 125 C, schematic netlists), run by ``signoff sim``, took 395 s of wall time beside other benches. It fitted I_CP = 34.01 uA, tau_reset = 0.574 ns, R1 = 3.693 kohm, C1 = 93.91 pF, C2 = 1.942 pF and an LDO pole of 92.1 MHz.
-
-Band 0 runs only 624 MHz at VMID at 125 C and 527 MHz at -40 C, so the band search fails for N = 12 to 15 at 125 C and for N = 10 to 15 at -40 C (10 failures). The fastest band counts 42 of 64 at N = 15 and 125 C. This is the ring's shortfall at VMID that the failure note on the fastest band at the slow corner describes, and the offset V_OS in the LDO is its planned cure. A failed search leaves the loop open, so N = 15 has no lock point and bench model prints no bandwidth, phase margin or jitter for it, nor the LDO pole ratio or the relock time, which need every ratio. The ramp rows give -417.6 mV, the distance of the preset VCTRL to 0.45 V, counted as lost.
-
-At N = 8 the search picks band 2, which locks at 0.887 V with K_VCO = 1411 MHz/V. The bandwidth is 3.443 MHz and the phase margin 61.7 degrees. The jitter estimate there is 14.96 ps, just inside 15 ps. Its largest lines are the LDO (11.09 ps) and the bias (7.80 ps), then the ring (4.81 ps), the filter resistor (3.06 ps) and the pump (2.72 ps). The LDO line alone is more than twice its 5 ps share, and an offset path will add its own line, so the LDO's noise must come down before the offset is added.
+The V_OS path is the largest line. Its noise is that of the reference current mirrored five times into the offset device, and it reaches VREG with a gain of about 2.5, so the gate filter of the offset device (RF with CF) must sit well below the loop bandwidth. With a 2 MHz corner the line gave 14.4 ps at tt and N = 15 and the total 15.2 ps, against 5.5 ps with the present 600 kHz corner and the filter re-centred for a 3.3 MHz bandwidth. doc/phase_noise.png shows the lines at tt and N = 15.
 
 Planted fault
 -------------
 
-The fault of bench model (tests/faults/filter_r1_length.patch) draws R1 at a tenth of its length. Bench model at tt on a patched copy fitted R1 = 1.187 kohm and gave a phase margin of 42.3 degrees at N = 8 and 40.2 at N = 15, with bandwidths of 1.91 and 1.73 MHz, so phase_margin_n15 misses its 50 degrees and the fault is caught.
+The fault of bench model (tests/faults/filter_r1_length.patch) draws R1 at a tenth of its length. On the filter before its re-centring, bench model at tt on a patched copy fitted R1 = 1.187 kohm and gave a phase margin of 42.3 degrees at N = 8 and 40.2 at N = 15, so phase_margin_n15 missed its 50 degrees. The patch now takes R1 from 5.4 to about 1.4 kohm, and sign-off's fault check runs it again.
 
 Test case
 ---------

@@ -17,6 +17,10 @@ STEP_GAP = 1
 STEP_CYCLES = 40
 STEP_SIZE = 0.5e-9
 
+# open-loop reference cycles that measure the ring at the model's lock point, and the largest correction taken
+TUNE_CYCLES = 12
+MAX_TUNE = 0.05
+
 def bench():
     return (spice.ROOT / "benches/loop.sp").read_text()
 
@@ -56,14 +60,36 @@ def stepped(body, vdd, first_edge, stop, step_time, size):
     return text
 
 
+def feedback_edges(setup, ratio, point, name, length):
+    """FB edges after START from a run with the PFD held off."""
+    band, vinit, vc1, vreg = point
+    stop = START + length
+    spice.run(setup, bench(), name, parameters(ratio, band, vinit, vc1, vreg, 0.0, stop, closed=False))
+    waves = read_waveforms(setup.folder / name / "loop.txt")
+    edges = measure.crossings(waves["time"], column(waves, "fbpfd"), setup.vdd / 2)
+    return edges[edges > START]
+
+
+def tuned(setup, ratio, point, gain_hz_per_volt):
+    """The model's lock point moved by the VCTRL error that the transistor ring shows at it, from the FB period
+    with the loop open, so that the deck starts with a phase error and no frequency error."""
+    edges = feedback_edges(setup, ratio, point, "tune", TUNE_CYCLES * PERIOD)
+    if edges.size < TUNE_CYCLES // 2:
+        raise spice.SimulationError(f"the divider gave {edges.size} feedback edges with the loop open")
+    # the first edges carry the LDO's settling from the initial condition
+    used = edges[2:]
+    frequency = ratio * (used.size - 1) / (used[-1] - used[0])
+    shift = (ratio * REF_HZ - frequency) / gain_hz_per_volt
+    if abs(shift) > MAX_TUNE:
+        raise spice.SimulationError(f"the ring runs {frequency / 1e6:.1f} MHz at the model's lock point, "
+                                    f"{shift * 1e3:.0f} mV from its target")
+    band, vinit, vc1, vreg = point
+    return (band, vinit + shift, vc1 + shift, vreg + shift), shift
+
+
 def first_feedback(setup, ratio, point):
     """A short run with the PFD held off gives the first feedback edge after the loop would close."""
-    band, vinit, vc1, vreg = point
-    stop = START + 40e-9
-    spice.run(setup, bench(), "prerun", parameters(ratio, band, vinit, vc1, vreg, 0.0, stop, closed=False))
-    waves = read_waveforms(setup.folder / "prerun/loop.txt")
-    edges = measure.crossings(waves["time"], column(waves, "fbpfd"), setup.vdd / 2)
-    edges = edges[edges > START]
+    edges = feedback_edges(setup, ratio, point, "prerun", 40e-9)
     if edges.size == 0:
         raise spice.SimulationError("the divider gave no feedback edge before the loop was closed")
     return float(edges[0])
@@ -108,11 +134,12 @@ def cut(waves, until):
 
 
 def run(setup, ratio, point, settle_cycles, model_offset, gain_hz_per_volt):
-    """One deck: the loop closes with the reference 1 ns ahead, is judged over LOCK_CYCLES once settle_cycles
+    """One deck: the ring's VCTRL is first corrected to its 937.5 MHz point with the loop open. The loop then closes with the reference 1 ns ahead, is judged over LOCK_CYCLES once settle_cycles
     have passed, and then takes a reference step whose response is compared with the model's.
 
     point is (band, VCTRL, C1 node, VREG) from the model. model_offset(t, size) is the model's FB-minus-REF
     offset t seconds after a reference step of size seconds."""
+    point, shift = tuned(setup, ratio, point, gain_hz_per_volt)
     feedback = first_feedback(setup, ratio, point)
     band, vinit, vc1, vreg = point
     first = (feedback - PHASE_ERROR) % PERIOD
@@ -138,6 +165,8 @@ def run(setup, ratio, point, settle_cycles, model_offset, gain_hz_per_volt):
     return figures | {
         "model_step_error_pct": error,
         "settle_cycles": settle_cycles,
+        "preset_correction_mv": shift * 1e3,
+        "preset_vctrl_v": vinit,
         "reference_start_ns": first * 1e9,
         "accepted_points": spice.accepted_points(log),
         "cpu_s": cpu,

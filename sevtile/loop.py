@@ -13,8 +13,9 @@ from . import blocks, decks, measure, model, spice
 
 RATIO = 15
 PUMP_POINTS = (0.45, 0.60, 0.75, 0.90, 1.05, 1.20, 1.35)
-# the deck is judged once the model's offset from a 1 ns start stays inside this bound
-SETTLE_BOUND = 20e-12
+# the deck is judged once the model's offset from a 1 ns start stays this close to its final value, because
+# the offset's slow tail from the filter zero must not spread the judged cycles
+SETTLE_BOUND = 5e-12
 MODEL_CYCLES = 256
 
 
@@ -84,7 +85,7 @@ def main(argv=None):
     print(f"* corner {setup.corner}, {setup.vdd} V, {temp:g} C; model lock point band {band}, VCTRL {vctrl:.4f} V, "
           f"VREG {vreg:.4f} V, K_VCO {gain / 1e6:.1f} MHz/V; deck judged after {cycles} cycles")
     print(f"preset_band = {band}")
-    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"model_vctrl_v = {vctrl:.4f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

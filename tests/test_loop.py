@@ -12,11 +12,11 @@ def decaying(size, tau_cycles):
 
 
 def test_settle_count_is_where_the_offset_last_leaves_the_bound(monkeypatch):
-    # 1 ns decaying by e every 10 cycles stays under 20 ps from cycle 40 on (ln 50 = 3.91)
+    # 1 ns decaying by e every 10 cycles stays under 5 ps from cycle 53 on (ln 200 = 5.30)
     monkeypatch.setattr(model, "phase_step", lambda *args, **kwargs: decaying(1e-9, 10))
-    assert loop.settle_cycles(None, 27.0) == 40
+    assert loop.settle_cycles(None, 27.0) == 53
     monkeypatch.setattr(model, "phase_step", lambda *args, **kwargs: decaying(-1e-9, 20))
-    assert loop.settle_cycles(None, 27.0) == 79
+    assert loop.settle_cycles(None, 27.0) == 106
 
 
 def test_a_model_that_never_settles_fails(monkeypatch):
@@ -52,3 +52,23 @@ def test_the_stepped_deck_needs_one_reference_source():
     assert "pwl(" in text and "pulse(" not in text
     with pytest.raises(spice.SimulationError):
         decks.stepped(body.replace("vrefsrc", "vother"), 1.8, 2e-9, 200e-9, 100e-9, 0.5e-9)
+
+
+def test_the_preset_moves_toward_the_target_frequency(monkeypatch):
+    # FB 1 % slow at N = 15 with 1 GHz/V of gain wants 9.375 mV more
+    period = PERIOD * 1.01
+    monkeypatch.setattr(decks, "feedback_edges", lambda *args: 70e-9 + period * np.arange(12))
+    point, shift = decks.tuned(None, 15, (3, 0.9, 0.9, 1.2), 1e9)
+    assert shift == pytest.approx(15 * 62.5e6 * (1 - 1 / 1.01) / 1e9, rel=1e-6)
+    assert point == pytest.approx((3, 0.9 + shift, 0.9 + shift, 1.2 + shift))
+    monkeypatch.setattr(decks, "feedback_edges", lambda *args: 70e-9 + PERIOD / 1.01 * np.arange(12))
+    assert decks.tuned(None, 15, (3, 0.9, 0.9, 1.2), 1e9)[1] < 0
+
+
+def test_a_ring_far_from_the_model_or_a_silent_divider_fails(monkeypatch):
+    monkeypatch.setattr(decks, "feedback_edges", lambda *args: 70e-9 + PERIOD * 1.2 * np.arange(12))
+    with pytest.raises(spice.SimulationError):
+        decks.tuned(None, 15, (3, 0.9, 0.9, 1.2), 1e9)
+    monkeypatch.setattr(decks, "feedback_edges", lambda *args: np.array([70e-9, 86e-9]))
+    with pytest.raises(spice.SimulationError):
+        decks.tuned(None, 15, (3, 0.9, 0.9, 1.2), 1e9)
