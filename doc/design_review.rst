@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the requirements alone. Each case below was worked through by hand, with the kit's model files and Liberty tables, and its fix was taken into the design. No limit was eased. A second reading of the plan added R1 to R4, which all concern the control logic that is not built yet.
+The plan was reviewed before design work against the requirements alone. Each case of the first table was worked out from the kit's model files and Liberty tables, and its fix was taken into the design. A second reading of the plan added R1 to R4, which concern the control logic. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -16,54 +16,134 @@ The plan was reviewed before design work against the requirements alone. Each ca
      - A counter clocked by REF sees only the beat between FB and REF, so a band 8 % fast and one 8 % slow read alike, and a target of N x W edges sends every search to band 0 and CAL_FAIL.
      - high
      - FB clocks its own counter, whose gate is synchronised into the FB domain. The count is read back after a fixed number of REF cycles, so a dead ring reads 0. The target is W = 64 and the nearer of the two bracketing bands is kept.
-     - The logic bench, not built yet (listed as ``logic`` in signoff/pending).
+     - Logic bench cases ``fb_minus_6``, ``fb_minus_1``, ``fb_on_target``, ``fb_plus_1``, ``fb_plus_6`` (count within one of W), ``calibration_fails`` and ``stuck_fb`` (CAL_FAIL in bounded time). Row ``logic_bench``.
    * - DR2
      - LOCK checked frequency only, so a loop 4 % off or pinned after a ramp read as locked, and LOCK and CAL_FAIL could be high together.
      - high
      - LOCK needs PFD_EN high, PRESET low and CAL_FAIL clear. REF and FB counts run on while the loop is closed, and LOCK rises after their difference stays within one edge for 64 cycles and drops at two.
-     - The logic bench, not built yet.
+     - Logic bench cases ``fb_minus_1`` and ``fb_plus_1`` (a loop held 1 % off, LOCK dropped), ``held_off_2_5`` (a loop pinned 2.5 % slow, LOCK dropped), ``slip_every_four_windows``, ``startup_n8`` and ``startup_n15`` (LOCK held on a settled loop). Row ``logic_bench``.
    * - DR3
      - REF arrives with a 100 ps edge through 50 ohm and FB with a sharper TSPC edge, so the input inverters alone skew the PFD by 5 to 18 ps. The kit flip-flop's own reset delay is longer than the first tau_reset budget.
      - high
      - REF and FB enter identical input stages, and the divider's PFD buffer gives FB an edge like REF's. Skew plus pump charge is budgeted at 3 ps, and tau_reset at 0.3 to 0.6 ns with the flip-flop included.
-     - Rows ``pfd_skew`` and ``tau_reset`` (bench ``pfd``) and ``pump_charge_045``, ``pump_charge_090``, ``pump_charge_135`` (bench ``charge``) at tt, ss and ff. Rows ``static_phase_error`` and ``phase_error_agreement`` of bench ``loop``.
+     - Rows ``pfd_skew`` and ``tau_reset`` (bench ``pfd``, loaded by the real pump) and ``pump_charge_045``, ``pump_charge_090``, ``pump_charge_135`` (bench ``charge``, driven by the real PFD) at tt, ss and ff. Rows ``static_phase_error`` and ``phase_error_agreement`` of bench ``loop``.
    * - DR4
      - One transistor deck that settles from cold and then takes a phase step runs 30 to 61 minutes at ss, and a time-out fails every loop row of that corner.
      - high
-     - The lock deck starts from the preset band and voltages with 1 ns of phase error, one ngspice thread a deck. The specification's two-run form stands by for a corner that would exceed 30 minutes.
-     - Bench ``loop`` prints its simulated time and CPU seconds. Row ``loop_cpu`` holds the CPU time under 1800 s at every corner and a goal records it.
+     - The loop deck starts from the model's lock point with 1 ns of phase error, one ngspice thread, and is judged after the model's own settling count, so the phase step follows in the same deck instead of a second deck started in lock (doc/failures/loop-step-start.md).
+     - Row ``loop_points`` bounds the deck's accepted time points at every corner, and a goal records its CPU seconds. The lock rows at tt, ss and ff.
    * - DR5
      - The preset tied only VCTRL, so C1 started at 0 V pulled VCTRL 0.1 to 0.17 V low for the first trials of the band search.
      - high
      - PRESET ties both VCTRL and the R1-C1 node to VMID. The sequencer waits a fixed count that covers the settling at ss.
-     - Row ``preset_settling`` (bench ``filter``, from C1 and VCTRL at 0 V) at tt, ss and ff. The cold-start case of the logic bench is not built yet.
+     - Row ``preset_settling`` (bench ``filter``, from C1 and VCTRL at 0 V) at tt, ss and ff. Logic bench case ``cold_start`` at N = 8 and 15 with C1 at 0 V, against the model's band.
    * - DR6
      - A ladder at 0.694 VDD put VHI 37.5 mV below 1.35 V at 1.89 V, leaving no room for hysteresis and offset.
      - medium
      - Taps at 0.32, 0.50 and 0.68 of VDD, hysteresis plus offset at most 20 mV, band coverage checked at the supply-scaled VMID.
-     - Row ``window_margin`` (bench ``window``) at every corner at -40 and 125 C.
+     - Row ``window_margin`` (bench ``window``) at every corner at -40 and 125 C. Row ``band_centring`` (bench ``ring``) at VMID.
    * - DR7
      - res_high_po moves R1 by x1.21 at ss 125 C and x0.83 at ff -40 C. With I_CP from a plain constant-gm reference the bandwidth leaves its budget.
      - medium
-     - I_CP is set through a res_high_po resistor like R1, so I_CP R1 stays flat. The filter is sized from the ring gain that the ring bench measures.
-     - Stretch row ``icp_r1`` (bench ``bias``) prints I_CP R1 at tt, ss and ff. The model's bandwidth and phase margin rows are not built yet.
+     - I_CP is set through a res_high_po resistor like R1, so I_CP R1 stays flat. The filter is sized from the ring gain that the ring bench measures, through the model.
+     - Stretch row ``icp_r1`` (bench ``bias``). Rows ``bandwidth_n8``, ``bandwidth_n15``, ``phase_margin_n8``, ``phase_margin_n15`` and ``ldo_pole`` of bench ``model`` at tt, ss and ff, from that corner's block benches.
    * - R1
      - A failed search sets the sticky CAL_FAIL. A later START at another ratio succeeds, but LOCK stays low because CAL_FAIL was never cleared, and STATUS still reports the old failure.
      - high
      - CAL_FAIL is cleared when START is accepted, so it reports the present calibration and LOCK follows the present run.
-     - Logic bench case with a failed calibration followed by a successful START without a write to STATUS. Not built yet (``logic-cal-fail-restart`` in signoff/pending).
+     - Logic bench case ``start_clears_cal_fail``. Row ``logic_bench``.
    * - R2
      - A RATIO write while locked reaches P at once. FB slows to 33 MHz, the pump drives VCTRL up by about 0.22 V, and CLK runs about 35 % fast while LOCK is still high.
      - high
      - RATIO is copied into an active ratio that drives P only when START is accepted, after LOCK and PFD_EN are low.
-     - Logic bench cases with a delayed START and with a RATIO write while BUSY. Not built yet (``logic-active-ratio``).
+     - Logic bench cases ``active_ratio`` and ``ratio_change``. Row ``logic_bench``.
    * - R3
      - After a slip of two cycles the edge counts keep their difference, so LOCK never returns on a relocked loop. A difference of one from sampling near coincident edges can later read two on a sound loop.
      - medium
      - A slip re-zeroes the difference, and LOCK is asserted again only after the difference has stayed within one edge for 1024 cycles, so a steady frequency error is still caught.
-     - Logic bench case with a two-cycle slip and relock. Not built yet (``logic-slip-rezero``).
+     - Logic bench case ``slip_rezeroes``. Row ``logic_bench``.
    * - R4
      - At every cold start VCTRL sits below VLO until PRESET, so LO sets the sticky DRIFT_LO before the loop ever closes, and the flags can also set while the comparators are unbiased.
      - medium
      - HI and LO set the drift flags only while LOCK is high, and their filters are held in reset otherwise.
-     - Logic bench cold-start case with LO high until the preset. Not built yet (``logic-drift-gating``).
+     - Logic bench case ``drift_gating``. Row ``logic_bench``.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was then run at tt, ss and ff and read against the requirements. RV1 to RV6 are the failing cases measured on it, and DR8 to DR12 were found in the change that answers RV1. Each stays as a row or test named below. Rows still open are listed with their best figures in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - RV1
+     - With VREG = VCTRL the ring runs near threshold. Band 0 at VMID read 497 MHz at ss -40 C and 849 MHz at tt 27 C, so a count at VMID found no band for N = 9 to 15 at ss -40 C and none for N = 15 at tt, and CLK stopped below 0.6 to 0.75 V of VCTRL, above the LO trip point.
+     - high
+     - VREG = VCTRL + V_OS in the LDO (0.306 to 0.335 V at VMID over the corners and ends), the bank unit re-sized to 3 x 3 um, the bands re-centred on the measured curves. Band 0 at VMID now reads 1230 to 2327 MHz and band 15 208 to 468 MHz (ring bench, schematic).
+     - Rows ``clock_floor`` and ``band_centring`` (bench ``ring``) at -40 and 125 C of tt, ss and ff. Row ``calibration_failures`` of bench ``model`` at tt, ss and ff.
+   * - RV2
+     - The PFD bench loaded UP, UPB, DN and DNB with 10 fF each while the pump hangs unequal switch gates on them. pfd_skew passed in the bench while UP reached the pump 9 ps after DN in the loop, and static_phase_error missed (33.4 ps tt, 38.9 ps ss).
+     - high
+     - Transmission-gate switches of a 2 um PMOS and a 1 um NMOS with half-size dummies, so each of the four lines carries 3 um of PMOS and 1.5 um of NMOS gate. The PFD bench is loaded by the real pump with OUT at 0.9 V and a 2 ps time step, and the charge bench is driven by the real PFD.
+     - Rows ``pfd_skew`` and ``tau_reset`` (bench ``pfd``), ``pump_charge_045``, ``pump_charge_090``, ``pump_charge_135`` (bench ``charge``), ``static_phase_error`` and ``phase_error_agreement`` (bench ``loop``) at tt, ss and ff.
+   * - RV3
+     - With DN pulsed 2 ns at 100 MHz with 100 ps edges, UP off and OUT held at 0.9 V (tt, schematic), the sink current peaked at 114 uA against its 41 uA level, and each pulse carried 4.1 fC more than its current times its width.
+     - high
+     - Matched complementary steering switches with half-size dummies, and the sink's source-coupled pair widened from 4 to 12 um for headroom (DR12).
+     - Bench ``glitch`` with stretch rows ``sink_glitch``, ``source_glitch``, ``sink_excess_charge`` and ``source_excess_charge`` at tt, ss and ff, and the measurement's tests.
+   * - RV4
+     - The README's set-up command failed on a stock Debian Python with externally-managed-environment.
+     - medium
+     - Every Python package goes into a virtual environment under build/venv, and CI installs python3-venv where it is missing.
+     - The clean-clone run of CI with the system Python and an empty HOME.
+   * - RV5
+     - doc/lock_transient.png showed the REF-to-FB offset on a +-1000 ps scale, so the static phase error could not be seen.
+     - medium
+     - A third panel shows the offset over the last microsecond before the phase step on a +-60 ps scale with the 30 ps limit marked.
+     - The committed plot, from ``make lock``.
+   * - RV6
+     - Sign-off sat at its time-outs. Command benches started a new ngspice process for every sweep point, two at a time, behind every other bench, and ``loop_cpu`` gated on CPU seconds, which follow the machine's load.
+     - high
+     - The ring bench runs its sweep in one ngspice session. The PFD bench runs in about 70 s a corner. Every ngspice run of a command bench shares one limit of two processes. The loop bench runs one deck from the model's lock point, judged after the model's settling count, with the phase step in the same deck and KLU. Row ``loop_points`` bounds the deck's accepted time points, a goal records its CPU seconds, and CI prints each bench's wall time.
+     - Row ``loop_points`` at tt, ss and ff. The wall times that CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - DR8
+     - With V_OS every band runs about 1.7 times faster at VMID + V_OS at ff -40 C, so band 15 runs 730 to 765 MHz, the slowest trial at N = 8 counts about 95 against 64, and the search ends in CAL_FAIL. Covering ff -40 C needs a bank ratio near 4.4 against the first cut's 2.9.
+     - high
+     - The bank unit is 3 x 3 um (doc/failures/ring-bank-ratio.md). Band 15 at VMID reads 468 MHz at ff -40 C and band 0 1230 MHz at ss 125 C (ring bench, schematic).
+     - Row ``band_centring`` (bench ``ring``) at -40 and 125 C of tt, ss and ff. Row ``calibration_failures`` (bench ``model``), which searches N = 8 to 15 at both temperature ends.
+   * - DR9
+     - With V_OS = 0.25 V, VCTRL = 0.45 V gives VREG = 0.70 V, under the 0.75 V at which the clock stopped at ss -40 C, and with 0.36 V of dropout at 1.71 V VREG followed VCTRL only to 1.11 V, under the HI trip.
+     - high
+     - V_OS of 0.306 to 0.335 V, a wide low-Vt pass device, a wider input pair and tail for headroom at 0.45 V (doc/failures/ldo-low-input.md). VREG still sags 0.5 to 3.8 mV beyond the 20 mV bound at VCTRL 0.45 V at -40 C (doc/failures/ldo-tracking-cold.md).
+     - Rows ``clock_floor`` and ``vreg_tracking`` (bench ``ring``, the ring as load) and ``ldo_offset`` (bench ``ldo``) at -40 and 125 C of tt, ss and ff. ``vreg_tracking`` is open in signoff/pending.
+   * - DR10
+     - With V_OS, band 0 passes 1.2 GHz at VCTRL 0.95 V at ss, where div23 stops, and reaches about 3 GHz at tt -40 C. A stopped divider leaves the PFD holding UP, VCTRL rises further, and only a new START recovers.
+     - high
+     - A drop of LOCK sets LOST and the sequencer reacquires by itself. div23 itself is not yet fast enough: it drops periods above 2.0 to 2.7 GHz at 125 C and at ss -40 C (doc/failures/ring-divider-headroom.md).
+     - Row ``divider_headroom`` (bench ``ring``, the real divider at N = 8 and 15 in band 0 at VCTRL 1.35 V), open in signoff/pending. Logic bench case ``fb_stops_after_lock``.
+   * - DR11
+     - An offset that follows VDD/2 puts 0.14 V/V of supply on VREG, and the offset path's own noise reaches VREG at unity gain.
+     - medium
+     - V_OS is a gate-source voltage scaled by a ratio of res_high_po resistors, so it moves only 0.035 to 0.038 V per volt of VDD. The offset current's gate is filtered below the loop bandwidth. The offset devices form their own line of the noise estimate.
+     - Rows ``ldo_offset`` and ``ldo_offset_supply`` and stretch row ``ldo_pole_design`` (bench ``ldo``) at -40 and 125 C of every corner. The ``vos`` line of the jitter estimate (bench ``model``, rows ``jitter_n8`` and ``jitter_n15``).
+   * - DR12
+     - Every buffer attempt left +0.14 to +0.21 fC at 0.45 V because the sink's common-source node dipped where its branch device had 0.14 V across it against a vdsat of 0.141 V. The charge bench, driven by kit inverters, also read +0.05 fC where the PFD's own edges gave +0.6 fC.
+     - medium
+     - The sink's source-coupled pair widened from 4 to 12 um, which leaves 0.17 V across it at 0.45 V, and the charge bench driven by the real PFD. With the real PFD the charge is now set by the switches' timing, and the rows stay open after seven recorded attempts (doc/failures/pump-charge.md).
+     - Rows ``pump_charge_045``, ``pump_charge_090`` and ``pump_charge_135`` (bench ``charge``) at tt, ss and ff, open in signoff/pending.

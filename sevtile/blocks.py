@@ -118,12 +118,14 @@ def shape_bands(middle, shapes, volts, vmid):
     return curves
 
 
-def measure(setup):
-    """The corner's fitted parameters. The PFD bench is the longest, so it runs beside all the others."""
+def measure(setup, temps=None):
+    """The corner's fitted parameters, with the ring at temps (both ends and the corner's own temperature unless
+    given). The PFD bench is the longest, so it runs beside all the others."""
+    # the corner's own temperature is measured too, since the ring's frequency is not linear in temperature
+    temps = tuple(sorted({*model.TEMPERATURES, float(setup.temp)})) if temps is None else tuple(sorted(temps))
+
     def rest():
         found = filter_values(setup) | ldo(setup) | pump(setup)
-        # the corner's own temperature is measured too, since the ring's frequency is not linear in temperature
-        temps = tuple(sorted({*model.TEMPERATURES, float(setup.temp)}))
         return found, ring_curves(setup, found["vmid"], temps)
 
     with ThreadPoolExecutor(2) as pool:

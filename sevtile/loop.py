@@ -59,7 +59,8 @@ def main(argv=None):
 
     setup = spice.Setup.from_environment(Path("build/loop"))
     started = clock.time()
-    parameters = blocks.measure(setup)
+    # the deck runs at the corner's own temperature only, so the ring is swept there alone
+    parameters = blocks.measure(setup, temps=(float(setup.temp),))
     parameters.to_json(setup.folder / "parameters.json")
     temp = parameters.temp
     band, vctrl, vc1, vreg = model.lock_point(parameters, RATIO, temp)
