@@ -12,23 +12,15 @@ import numpy as np
 from cocotb.triggers import Timer
 from cocotb.types import Logic, LogicArray
 
-from sevtile.model import Parameters, Plant, calibrate
+from sevtile.model import (BIAS_WAIT, CAL_TOLERANCE, DRIFT_FILTER, FB_TIMEOUT, LOCK_CYCLES, PRESET_WAIT, REACQUIRE,
+                           RELOCK_CYCLES, SETTLE, Parameters, Plant, calibrate)
+from sevtile.model import GATE as WINDOW
+from sevtile.model import TRIAL as TRIAL_CYCLES
 
 PERIOD_PS = 16000
 PULSE_PS = 1000
 TEMP = 27
 
-BIAS_WAIT = 64
-PRESET_WAIT = 24
-TRIAL_CYCLES = 2 + 64 + 3
-WINDOW = 64
-CAL_TOLERANCE = 8
-SETTLE = 128
-LOCK_CYCLES = 64
-RELOCK_CYCLES = 1024
-REACQUIRE = 2048
-FB_TIMEOUT = 4
-DRIFT_FILTER = 8
 HOLD_RAMP = 2048
 
 CTRL, RATIO, STATUS, BAND = range(4)
