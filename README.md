@@ -88,7 +88,7 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 |---|---|---|
 | `pfd` | REF FB PFD_EN UP UPB DN DNB VDD VSS | Two kit dfrtp_1 flip-flops, a NOR reset path with a delay chain (tau_reset 0.32 to 0.57 ns over the corners, bench `pfd` of the sign-off run, schematic), identical input stages for REF and FB, equal-delay true and complement outputs. |
 | `pump` | UP UPB DN DNB OUT IB VDD VSS | 40 uA source and sink, each two 20 uA source-coupled half branches. Every half branch is steered by a transmission gate of a 2 um PMOS and a 1 um NMOS, and a half-size dummy transmission gate with its ends shorted sits on the opposite phase at OUT and at the idle node, so UP, UPB, DN and DNB each carry 3 um of PMOS and 1.5 um of NMOS gate. The sink's source-coupled pair is 12 um wide to keep its drain headroom with OUT at 0.45 V. `pump_amp` holds the two common-gate plus common-source regulators with MIM Miller capacitors, and `pump_buffer` is the two-stage unity-gain buffer for the idle branch. |
-| `filter` | VCTRL PRESET VMID VDD VSS | R1 3.2 kohm (res_high_po) in series with C1 85 pF, C2 1.7 pF (cap_mim_m3_1). PRESET ties VCTRL and the R1-C1 node to VMID, which a switched divider stiffens during the preset. |
+| `filter` | VCTRL PRESET VMID VDD VSS | R1 5.4 kohm (res_high_po) in series with C1 47 pF, C2 1.1 pF (cap_mim_m3_1), sized through the model for a 3.3 to 3.8 MHz bandwidth on the offset ring's gain. PRESET ties VCTRL and the R1-C1 node to VMID, which a switched divider stiffens during the preset. |
 | `ldo` | VCTRL EN IB VREG VDD VSS | Low-Vt NMOS input pair, low-Vt PMOS pass device, MIM compensation. VREG = VCTRL + V_OS, where V_OS is a gate-source voltage scaled by a ratio of res_high_po resistors, carried by a filtered offset current through the feedback resistor, so it does not follow VDD. The ring bench reads V_OS of 0.306 to 0.335 V at VMID (schematic, tt, ss and ff at -40 and 125 C). See doc/ring.rst. |
 | `ring` | VREG BAND0 BAND1 BAND2 BAND3 OSC VSS | Three inverters on VREG (low-Vt devices), each loaded by a binary bank of four MIM capacitors (unit 3 x 3 um) switched by the band bits, for a ratio near 5 between band 0 and band 15 at VMID. |
 | `clkbuf` | IN CLK CLKDIV VDD VSS | AC coupling into a self-biased inverter, then an inverter chain into CLK (200 fF) and a separate tap for the divider. It passes the ring at the lowest VREG of the window (VCTRL 0.45 V + V_OS). |
