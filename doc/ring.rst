@@ -8,7 +8,7 @@ LDO
 
 The error amplifier compares VCTRL with a feedback node that sits V_OS below VREG. Its input pair is nfet_01v8_lvt, 32 um wide so that it works near weak inversion and its tail keeps some headroom with VCTRL at 0.45 V. The mirror load is pfet_01v8_lvt, so the pair stays in saturation with VCTRL at 1.35 V. A MIM capacitor from the pass gate to VDD makes the amplifier output the dominant pole, and the pass device is a pfet_01v8_lvt of 200 um at 0.35 um.
 
-The offset is an offset current through the feedback resistor RO. A reference current, the gate-source voltage of MR1 across RREF (six res_high_po units), is mirrored five times into MR5, which sinks it through RO (two units in parallel). V_OS is then a resistor ratio times a gate-source voltage, so it does not follow VDD. MR5's gate is filtered by RF (a res_high_po of 80 um) and CF (a 20 x 20 um MIM). The noise of the offset path reaches VREG at unity gain, so it needs a jitter line of its own when the noise model is built.
+The offset is an offset current through the feedback resistor RO. A reference current, the gate-source voltage of MR1 across RREF (six res_high_po units), is mirrored five times into MR5, which sinks it through RO (two units in parallel). V_OS is then a resistor ratio times a gate-source voltage, so it does not follow VDD. MR5's gate is filtered by RF (a res_high_po of 80 um) and CF (a 40 x 40 um MIM), a corner near 600 kHz, well below the loop bandwidth. The noise of the offset path reaches VREG with a gain of about 2.5 and has its own line in the jitter estimate (doc/model.rst). MR3 and MR4, the PMOS mirror of the reference, are 128 um wide at 2 um, so MR2 keeps its drain headroom at ss -40 C with the supply 50 mV low (doc/failures/ldo-offset-supply.md).
 
 .. list-table:: LDO ports
    :header-rows: 1
@@ -134,3 +134,5 @@ K_VCO at VMID (0.9 V, tt 27 C, from VMID +-50 mV on the schematic) is 2488 MHz/V
 The clock runs and the divider counts with VCTRL at 0.45 V in every band, and the bands are centred with at least 1.08 of a band step to spare, at both temperature ends of every corner. Two rows are not met. VREG - VCTRL sags by up to 23.8 mV at the bottom of the window at -40 C (tt, ss and ff), against 20 mV, because the error amplifier's loop gain falls with VCTRL near 0.45 V. The divider does not follow band 0 with VCTRL at 1.35 V at 125 C (2.02 to 2.51 GHz) and at ss -40 C (2.70 GHz), where it drops periods at N = 8 and N = 15. It divides correctly at 3.10 GHz at tt -40 C and 3.47 GHz at ff -40 C.
 
 The tt -40 C run was made with the 3 x 3 um unit and the VREG average taken over its own integration span. The other five runs were made with the same circuit, and their figures were judged again from the same waveforms with that average.
+
+These runs were made before CF grew from 20 x 20 to 40 x 40 um and MR3 and MR4 from 32 to 128 um. Neither change moves the ring's DC operating point by more than the LDO's own V_OS, which the LDO bench then read as 0.303 to 0.338 V over tt, ss and ff at -40 and 125 C, against 0.304 to 0.329 V before (LDO bench, schematic, ``signoff sim``). Sign-off's ring bench reruns every row on the present circuit.
