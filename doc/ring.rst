@@ -135,4 +135,4 @@ The clock runs and the divider counts with VCTRL at 0.45 V in every band, and th
 
 The tt -40 C run was made with the 3 x 3 um unit and the VREG average taken over its own integration span. The other five runs were made with the same circuit, and their figures were judged again from the same waveforms with that average.
 
-These runs were made before CF grew from 20 x 20 to 40 x 40 um and MR3 and MR4 from 32 to 128 um. Neither change moves the ring's DC operating point by more than the LDO's own V_OS, which the LDO bench then read as 0.303 to 0.338 V over tt, ss and ff at -40 and 125 C, against 0.304 to 0.329 V before (LDO bench, schematic, ``signoff sim``). Sign-off's ring bench reruns every row on the present circuit.
+These runs were made before CF grew from 20 x 20 to 40 x 40 um and MR3 and MR4 from 32 to 128 um. The ring bench was not rerun here after them. The LDO bench read V_OS of 0.303 to 0.338 V over tt, ss and ff at -40 and 125 C after them, against 0.304 to 0.329 V before (LDO bench, schematic, ``signoff sim``), and sign-off's ring bench reruns every row on the present circuit.
