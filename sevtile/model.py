@@ -570,17 +570,26 @@ def phase_step(parameters, ratio, temp, step, cycles=256, settle=512):
         raise ModelError(f"no lock at N = {ratio}, {temp} C")
     period = 1 / parameters.f_ref
     edges = []
+    sign = 1.0
     for index in range(settle + cycles + 2):
         # a later reference is an earlier feedback edge against the cycle's own REF edge, from the next REF edge on
         if index == settle:
-            plant.phase += step * plant.frequency() / ratio
+            # FB locks next to REF, so its phase sits next to a wrap at the cycle's end, and a step across the wrap
+            # would skip or repeat an edge; there the opposite step is taken and its response negated, the loop
+            # being linear
+            increment = step * plant.frequency() / ratio
+            if not 0 <= plant.phase - math.floor(plant.phase) + increment < 1:
+                sign = -1.0
+            plant.phase += sign * increment
         edges += [index * period + edge for edge in plant.step(True, True, False, sequencer.band, ratio).fb_edges]
     edges = np.array(edges)
-    references = np.r_[np.arange(settle - 64, settle), np.arange(settle + 1, settle + 1 + cycles)] * period
+    # an earlier FB edge first meets the next REF edge, a later one this cycle's own
+    first = settle + 1 if sign * step > 0 else settle
+    references = np.r_[np.arange(settle - 64, settle), np.arange(first, first + cycles)] * period
     offsets = edges[np.abs(edges[None, :] - references[:, None]).argmin(axis=1)] - references
     if np.any(np.abs(offsets) > period / 2):
         raise ModelError("a reference edge has no feedback edge within half a period")
-    return np.arange(cycles) * period, offsets[64:] - np.mean(offsets[:64])
+    return np.arange(cycles) * period, sign * (offsets[64:] - np.mean(offsets[:64]))
 
 
 def least(values):

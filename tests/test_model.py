@@ -319,3 +319,14 @@ def test_report_gives_the_rows_of_the_ratios_that_lock_and_counts_the_rest():
     assert figures["calibration_failures"] == 8
     assert figures["ramp_from_cold_margin_mv"] < 0 and figures["ramp_from_hot_margin_mv"] < 0
     assert any("N = 15" in note and "calibration fails" in note for note in notes)
+
+
+def test_a_reference_step_moves_the_first_offset_by_the_step_wherever_fb_locks():
+    # at tt FB locks just before REF and at ff just after it, where an earlier edge would cross the cycle's end
+    for name in ("model_tt.json", "model_ff.json"):
+        p = model.Parameters.from_json(Path(__file__).parent / "cases" / name)
+        times, later = model.phase_step(p, 15, p.temp, 0.5e-9, cycles=80)
+        assert later[0] == pytest.approx(-0.5e-9, rel=0.05)
+        assert abs(later[-1]) < 10e-12
+        _, earlier = model.phase_step(p, 15, p.temp, -0.5e-9, cycles=80)
+        assert earlier[0] == pytest.approx(0.5e-9, rel=0.05)
