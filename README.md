@@ -121,7 +121,7 @@ With the offset the clock runs with VCTRL at 0.45 V in every band, so lowest_mhz
 
 The loop bench first runs the same block benches as bench `model` at its corner, with the ring swept at the corner's own temperature only, and fits the model to them (doc/model.rst). The model's band search at N = 15 gives the band, and the model's tuning curve gives the VCTRL at 937.5 MHz, with the R1-C1 node at that VCTRL and VREG at VCTRL + V_OS. The whole transistor deck (benches/loop.sp) then runs at N = 15 from that state, with REF through 50 ohm and 100 ps edges, CLK into a 200 fF MIM load, and the band and P bits and PFD_EN from kit buffer cells. A run of 12 reference cycles with PFD_EN low first measures the FB period at that state, and VCTRL, the R1-C1 node and VREG are moved by the frequency error over the model's K_VCO (preset_correction_mv), so that the deck starts without a frequency error. A short run with PFD_EN low then finds the first feedback edge after 60 ns, and the reference is placed 1 ns ahead of it, so the loop starts with 1 ns of phase error when PFD_EN rises at 60 ns.
 
-The deck is judged once the model's own offset from that 1 ns start has stayed within 5 ps of its final value, a count of reference cycles that the model's sampled stepper gives at the corner, taken half as long again because the transistor loop's tail runs slower than the model's. One cycle after the 32 judged cycles, every later reference edge is moved 0.5 ns late, and the FB-minus-REF offset over the next 40 cycles is compared with the stepper's response to the same step from its own lock point (model_step_error_pct, the largest difference as a share of the step). The deck uses KLU, and its accepted time points, which do not follow the machine's load as CPU seconds do, are bounded by row `loop_points`. The CPU seconds are recorded by a goal.
+The deck is judged once the model's own offset from that 1 ns start has stayed within 5 ps of its final value, a count of reference cycles that the model's sampled stepper gives at the corner, taken twice because the transistor loop's tail runs slower than the model's. One cycle after the 32 judged cycles, every later reference edge is moved 0.5 ns late, and the FB-minus-REF offset over the next 40 cycles is compared with the stepper's response to the same step from its own lock point (model_step_error_pct, the largest difference as a share of the step). The deck uses KLU, and its accepted time points, which do not follow the machine's load as CPU seconds do, are bounded by row `loop_points`. The CPU seconds are recorded by a goal.
 
 The loop is **locked** when every REF rising edge of the last 32 reference cycles has an FB rising edge within 50 ps of it, both taken at the 50 % crossings on the PFD's input pins, and VCTRL stays inside 0.45 to 1.35 V over those cycles. The static phase error is the magnitude of the mean offset over those cycles, and phase_error_gap_ps compares the signed offset with -(I_source - I_sink) / I_CP x tau_reset at the locked VCTRL. The spur is the narrowband FM sideband of the VCTRL ripple at 62.5 MHz, taken over the last 32 cycles, times the ring's measured gain. Power is the mean supply power over the last 32 cycles.
 
