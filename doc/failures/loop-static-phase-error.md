@@ -9,6 +9,8 @@ The first lock at tt (loop bench, schematic netlists) settled with FB 33.4 ps ah
 1. Dummy PMOS gates (2 um) on DN and DNB to equalise the loads. DN then rose 5.5 ps after UP, but the net charge stayed at 0.6 fC a cycle, so the loop would have moved further from zero. Taken out.
 2. PFD output inverters three times wider. The net charge per cycle rose to 1.17 fC, because the sharper gate edges couple more charge through the switches. Taken out.
 
+3. Equal transmission-gate switches on UP, UPB, DN and DNB (a 2 um PMOS and a 1 um NMOS each) with half-size dummies, so every line carries the same gate, and the PFD and charge benches loaded by and driven from the real pump and PFD (doc/failures/pfd-pump-load.md). pfd_skew is now 1.0 ps at tt with the pump as load. In the first clean-clone sign-off run on the offset ring and the re-centred filter, the loop read 34.7 ps at tt, 40.7 ps at ss and 19.2 ps at ff. The pump's net charge with the real PFD is still +0.56 fC a pulse pair at 0.9 V (tt), which alone needs about 14 ps of offset, and at tt and ss the offset was still settling over the judged cycles (spreads of 16 and 9 ps).
+
 ## Status
 
-Not fixed. The row stays pending with 33.4 ps at tt. The fix to try next is at the pump's switches: equal UP and DN transmission gates with their charge cancelled (half-size dummy switches), then the PFD bench and the charge bench both loaded by the real pump.
+Not fixed after three attempts. The row stays pending with its figures from sign-off. The charge that the switches take with the real PFD's edges (doc/failures/pump-charge.md) is the part to remove next.
