@@ -76,13 +76,13 @@ C {devices/lab_pin.sym} 200 770 0 0 {name=l39 sig_type=std_logic lab=VREG}
 C {devices/lab_pin.sym} 200 830 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {small, so the output pole stays high} 240 840 0 0 0.2 0.2 {}
 T {offset current, the vgs of MR1 over RREF} 0 1080 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MR3 L=2 W=128 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MR3 L=4 W=256 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 1200 0 1 {name=l42 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l43 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {wide, long mirror, so MR2 keeps its drain headroom at ss -40 C and 1.66 V} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1200 0 0 {name=MR4 L=2 W=128 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {4 um, so G1 barely follows VDD, and wide for MR2's headroom at ss -40 C and 1.66 V} 40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1200 0 0 {name=MR4 L=4 W=256 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1170 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 1200 0 1 {name=l46 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 220 1230 0 0 {name=l47 sig_type=std_logic lab=A}
