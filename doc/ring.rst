@@ -131,8 +131,8 @@ The figures below come from the ring bench on the schematic netlists at each cor
 
 K_VCO at VMID (0.9 V, tt 27 C, from VMID +-50 mV on the schematic) is 2488 MHz/V in band 0 (1699 MHz), 961 MHz/V in band 7 (555 MHz) and 541 MHz/V in band 15 (311 MHz). K_VCO / f is 1.46 to 1.74 per volt.
 
-The clock runs and the divider counts with VCTRL at 0.45 V in every band, and the bands are centred with at least 1.08 of a band step to spare, at both temperature ends of every corner. Two rows are not met. VREG - VCTRL sags by up to 23.8 mV at the bottom of the window at -40 C (tt, ss and ff), against 20 mV, because the error amplifier's loop gain falls with VCTRL near 0.45 V. The divider does not follow band 0 with VCTRL at 1.35 V at 125 C (2.02 to 2.51 GHz) and at ss -40 C (2.70 GHz), where it drops periods at N = 8 and N = 15. It divides correctly at 3.10 GHz at tt -40 C and 3.47 GHz at ff -40 C.
+The clock runs and the divider counts with VCTRL at 0.45 V in every band, and the bands are centred with at least 1.08 of a band step to spare, at both temperature ends of every corner. Two rows are not met. VREG - VCTRL sags by up to 23.8 mV at the bottom of the window at -40 C (tt, ss and ff), against 20 mV, About 9 mV of it is the current of the offset sink MR5, which falls with its drain voltage, less than 5 mV is the error amplifier's input error, and the rest grows as the ring's current falls, so it is largest in band 15. The divider does not follow band 0 with VCTRL at 1.35 V at 125 C (2.02 to 2.51 GHz) and at ss -40 C (2.70 GHz), where it drops periods at N = 8 and N = 15. It divides correctly at 3.10 GHz at tt -40 C and 3.47 GHz at ff -40 C.
 
 The tt -40 C run was made with the 3 x 3 um unit and the VREG average taken over its own integration span. The other five runs were made with the same circuit, and their figures were judged again from the same waveforms with that average.
 
-These runs were made before CF grew from 20 x 20 to 40 x 40 um and MR3 and MR4 from 32 to 128 um. The ring bench was not rerun here after them. The LDO bench read V_OS of 0.303 to 0.338 V over tt, ss and ff at -40 and 125 C after them, against 0.304 to 0.329 V before (LDO bench, schematic, ``signoff sim``), and sign-off's ring bench reruns every row on the present circuit.
+These runs were made before CF grew from 20 x 20 to 40 x 40 um and MR3 and MR4 from 32 to 128 um and then to 256 um at 4 um. The ring bench was rerun after them at tt -40 C only, and read tracking_mv = 24.07, vos_v = 0.3135 V, no band stopped at 0.45 V and band centring 2.205 steps (``signoff sim``, schematic). The LDO bench read V_OS of 0.311 to 0.332 V over tt, ss and ff at -40 and 125 C after them, against 0.304 to 0.329 V before (LDO bench, schematic, ``signoff sim``), and sign-off's ring bench reruns every row on the present circuit.
