@@ -131,7 +131,7 @@ The figures below come from the ring bench on the schematic netlists at each cor
 
 K_VCO at VMID (0.9 V, tt 27 C, from VMID +-50 mV on the schematic) is 2488 MHz/V in band 0 (1699 MHz), 961 MHz/V in band 7 (555 MHz) and 541 MHz/V in band 15 (311 MHz). K_VCO / f is 1.46 to 1.74 per volt.
 
-The clock runs and the divider counts with VCTRL at 0.45 V in every band, and the bands are centred with at least 1.08 of a band step to spare, at both temperature ends of every corner. Two rows are not met. VREG - VCTRL sags by up to 23.8 mV at the bottom of the window at -40 C (tt, ss and ff), against 20 mV, About 9 mV of it is the current of the offset sink MR5, which falls with its drain voltage, less than 5 mV is the error amplifier's input error, and the rest grows as the ring's current falls, so it is largest in band 15. The divider does not follow band 0 with VCTRL at 1.35 V at 125 C (2.02 to 2.51 GHz) and at ss -40 C (2.70 GHz), where it drops periods at N = 8 and N = 15. It divides correctly at 3.10 GHz at tt -40 C and 3.47 GHz at ff -40 C.
+The clock runs and the divider counts with VCTRL at 0.45 V in every band, and the bands are centred with at least 1.08 of a band step to spare, at both temperature ends of every corner. Two rows are not met. VREG - VCTRL sags by up to 23.8 mV at the bottom of the window at -40 C (tt, ss and ff), against 20 mV, About 9 mV of it is the current of the offset sink MR5, which falls with its drain voltage, less than 5 mV is the error amplifier's input error, and the rest grows as the ring's current falls, so it is largest in band 15 (DC sweeps outside sign-off and the tt -40 C ring bench, schematic). The divider does not follow band 0 with VCTRL at 1.35 V at 125 C (2.02 to 2.51 GHz) and at ss -40 C (2.70 GHz), where it drops periods at N = 8 and N = 15. It divides correctly at 3.10 GHz at tt -40 C and 3.47 GHz at ff -40 C.
 
 The tt -40 C run was made with the 3 x 3 um unit and the VREG average taken over its own integration span. The other five runs were made with the same circuit, and their figures were judged again from the same waveforms with that average.
 
