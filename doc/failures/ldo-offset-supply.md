@@ -19,3 +19,5 @@ MR3 and MR4 were lengthened to 4 um at 256 um (the same W/L), which halves their
 | ff | 0.040 | 0.023 | 0.043 | 0.028 |
 
 V_OS now reads 0.311 to 0.332 V over the six corners (0.303 to 0.338 V before). The closed-loop pole (157 MHz at ss 125 C) and the peaking (2.0 to 2.7 dB at -40 C) did not change. The reference starts more slowly, with G1 within 1 % of its final value 0.17 to 0.28 us after EN instead of 0.06 to 0.09 us, and VREG within 3 mV after 1.71 to 2.11 us instead of 1.62 to 2.00 us (scratch transient outside sign-off with a resistive load, tt -40 C and ss at both temperatures, schematic). Note that VREG was already outside 3 mV at the end of the 1.02 us bias wait before this change, because the RF and CF filter sets that settling.
+
+In the crossing with ss transistors and low passives at 125 C the row reads 0.049 V/V (0.068 V/V before) and V_OS 0.349 V (0.346 V before), close to its 0.35 V bound (scratch runs outside sign-off with the crossing headers, schematic). The other crossings read 0.023 to 0.038 V/V.
