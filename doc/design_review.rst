@@ -130,7 +130,7 @@ The first loop on transistors was then run at tt, ss and ff and read against the
    * - DR9
      - With V_OS = 0.25 V, VCTRL = 0.45 V gives VREG = 0.70 V, under the 0.75 V at which the clock stopped at ss -40 C, and with 0.36 V of dropout at 1.71 V VREG followed VCTRL only to 1.11 V, under the HI trip.
      - high
-     - V_OS of 0.306 to 0.335 V, a wide low-Vt pass device, a wider input pair and tail for headroom at 0.45 V (doc/failures/ldo-low-input.md). VREG still sags 0.5 to 3.8 mV beyond the 20 mV bound at VCTRL 0.45 V at -40 C (doc/failures/ldo-tracking-cold.md).
+     - V_OS of 0.306 to 0.335 V, a wide low-Vt pass device, a wider input pair and tail for headroom at 0.45 V (doc/failures/ldo-low-input.md). VREG still sags 0.5 to 4.1 mV beyond the 20 mV bound at VCTRL 0.45 V at -40 C after three attempts (doc/failures/ldo-tracking-cold.md).
      - Rows ``clock_floor`` and ``vreg_tracking`` (bench ``ring``, the ring as load) and ``ldo_offset`` (bench ``ldo``) at -40 and 125 C of tt, ss and ff. ``vreg_tracking`` is open in signoff/pending.
    * - DR10
      - With V_OS, band 0 passes 1.2 GHz at VCTRL 0.95 V at ss, where div23 stops, and reaches about 3 GHz at tt -40 C. A stopped divider leaves the PFD holding UP, VCTRL rises further, and only a new START recovers.
@@ -140,7 +140,7 @@ The first loop on transistors was then run at tt, ss and ff and read against the
    * - DR11
      - An offset that follows VDD/2 puts 0.14 V/V of supply on VREG, and the offset path's own noise reaches VREG at unity gain.
      - medium
-     - V_OS is a gate-source voltage scaled by a ratio of res_high_po resistors, so it moves only 0.035 to 0.038 V per volt of VDD. The offset current's gate is filtered below the loop bandwidth. The offset devices form their own line of the noise estimate.
+     - V_OS is a gate-source voltage scaled by a ratio of res_high_po resistors, and the reference's PMOS mirror is 256 um at 4 um so that its follower keeps headroom, so V_OS moves 0.023 to 0.038 V per volt of VDD (ldo bench, schematic, tt, ss and ff at -40 and 125 C). The offset current's gate is filtered below the loop bandwidth. The offset devices form their own line of the noise estimate.
      - Rows ``ldo_offset`` and ``ldo_offset_supply`` and stretch row ``ldo_pole_design`` (bench ``ldo``) at -40 and 125 C of every corner. The ``vos`` line of the jitter estimate (bench ``model``, rows ``jitter_n8`` and ``jitter_n15``).
    * - DR12
      - Every buffer attempt left +0.14 to +0.21 fC at 0.45 V because the sink's common-source node dipped where its branch device had 0.14 V across it against a vdsat of 0.141 V. The charge bench, driven by kit inverters, also read +0.05 fC where the PFD's own edges gave +0.6 fC.
