@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} 40 -1000 0 0 {name=p1 lab=CK}
-C {devices/ipin.sym} 40 -960 0 0 {name=p2 lab=MODIN}
+C {devices/ipin.sym} 40 -960 0 0 {name=p2 lab=MODIN_B}
 C {devices/ipin.sym} 40 -920 0 0 {name=p3 lab=P}
-C {devices/opin.sym} 240 -1000 0 0 {name=p4 lab=MODOUT}
+C {devices/opin.sym} 240 -1000 0 0 {name=p4 lab=MODOUT_B}
 C {devices/opin.sym} 240 -960 0 0 {name=p5 lab=OUT}
 C {devices/iopin.sym} 440 -1000 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} 440 -960 0 0 {name=p7 lab=VSS}
@@ -82,10 +82,10 @@ C {devices/lab_pin.sym} 760 -310 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 760 -340 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MB1 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l53 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 80 0 0 0 {name=l54 sig_type=std_logic lab=modin_b}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l54 sig_type=std_logic lab=MODIN_B}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {three-high stack on the modin path} 145 -50 0 0 0.2 0.2 {}
+T {three-high stack, the active-low modulus enters here with no inverter} 145 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 120 0 0 {name=MB2 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 150 0 1 {name=l57 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 80 120 0 0 {name=l58 sig_type=std_logic lab=q_b}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 120 240 0 1 {name=l64 sig_type=std_logic lab=VDD}
 T {clock next to the node, no charge sharing} 145 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 360 0 0 {name=MB4 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 330 0 1 {name=l65 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 80 360 0 0 {name=l66 sig_type=std_logic lab=modin_b}
+C {devices/lab_pin.sym} 80 360 0 0 {name=l66 sig_type=std_logic lab=MODIN_B}
 C {devices/lab_pin.sym} 120 390 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 360 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 260 360 0 0 {name=MB5 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -139,17 +139,6 @@ C {devices/lab_pin.sym} 760 330 0 1 {name=l93 sig_type=std_logic lab=b5}
 C {devices/lab_pin.sym} 720 360 0 0 {name=l94 sig_type=std_logic lab=yb}
 C {devices/lab_pin.sym} 760 390 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 760 360 0 1 {name=l96 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -520 0 0 {name=MC1 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -490 0 1 {name=l97 sig_type=std_logic lab=modin_b}
-C {devices/lab_pin.sym} 980 -520 0 0 {name=l98 sig_type=std_logic lab=MODIN}
-C {devices/lab_pin.sym} 1020 -550 0 1 {name=l99 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 -520 0 1 {name=l100 sig_type=std_logic lab=VDD}
-T {fast, modin is the critical loop} 1045 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=MC2 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -430 0 1 {name=l101 sig_type=std_logic lab=modin_b}
-C {devices/lab_pin.sym} 980 -400 0 0 {name=l102 sig_type=std_logic lab=MODIN}
-C {devices/lab_pin.sym} 1020 -370 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 -400 0 1 {name=l104 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -520 0 0 {name=MC3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -490 0 1 {name=l105 sig_type=std_logic lab=q_b}
 C {devices/lab_pin.sym} 1220 -520 0 0 {name=l106 sig_type=std_logic lab=q}
@@ -163,34 +152,23 @@ C {devices/lab_pin.sym} 1260 -370 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 -400 0 1 {name=l112 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -520 0 0 {name=MC5 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -490 0 1 {name=l113 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1460 -520 0 0 {name=l114 sig_type=std_logic lab=q_b}
+C {devices/lab_pin.sym} 1460 -520 0 0 {name=l114 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1500 -550 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1500 -520 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {drives the next cell's clock} 1525 -570 0 0 0.2 0.2 {}
+T {next cell clocks on the fall of q, so its modulus has two input periods to return} 1525 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 -400 0 0 {name=MC6 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -430 0 1 {name=l117 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1460 -400 0 0 {name=l118 sig_type=std_logic lab=q_b}
+C {devices/lab_pin.sym} 1460 -400 0 0 {name=l118 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1500 -370 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1500 -400 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 -520 0 0 {name=MC7 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1740 -490 0 1 {name=l121 sig_type=std_logic lab=m_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -520 0 0 {name=MC7 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 -490 0 1 {name=l121 sig_type=std_logic lab=MODOUT_B}
 C {devices/lab_pin.sym} 1700 -520 0 0 {name=l122 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 1740 -550 0 1 {name=l123 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1740 -520 0 1 {name=l124 sig_type=std_logic lab=VDD}
-T {minimum, light load on m} 1765 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 -400 0 0 {name=MC8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1740 -430 0 1 {name=l125 sig_type=std_logic lab=m_b}
+T {drives the previous cell's modulus input, active low, so no buffer sits in the modulus loop} 1765 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 -400 0 0 {name=MC8 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 -430 0 1 {name=l125 sig_type=std_logic lab=MODOUT_B}
 C {devices/lab_pin.sym} 1700 -400 0 0 {name=l126 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 1740 -370 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1740 -400 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1960 -520 0 0 {name=MC9 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1980 -490 0 1 {name=l129 sig_type=std_logic lab=MODOUT}
-C {devices/lab_pin.sym} 1940 -520 0 0 {name=l130 sig_type=std_logic lab=m_b}
-C {devices/lab_pin.sym} 1980 -550 0 1 {name=l131 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1980 -520 0 1 {name=l132 sig_type=std_logic lab=VDD}
-T {drives the next modin over a wire} 2005 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 -400 0 0 {name=MC10 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1980 -430 0 1 {name=l133 sig_type=std_logic lab=MODOUT}
-C {devices/lab_pin.sym} 1940 -400 0 0 {name=l134 sig_type=std_logic lab=m_b}
-C {devices/lab_pin.sym} 1980 -370 0 1 {name=l135 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1980 -400 0 1 {name=l136 sig_type=std_logic lab=VSS}

@@ -1,7 +1,11 @@
 .subckt divider CLKDIV P0 P1 P2 FBPFD FB VDD VSS
-xcell0 CLKDIV mod1 P0 mod0 out0 VDD VSS div23
-xcell1 out0 mod2 P1 mod1 out1 VDD VSS div23
-xcell2 out1 VDD P2 mod2 out2 VDD VSS div23
+xcell0 CLKDIV mod1_b P0 mod0_b out0 VDD VSS div23
+xcell1 out0 mod2_b P1 mod1_b out1 VDD VSS div23
+xcell2 out1 VSS P2 mod2_b out2 VDD VSS div23
+
+* the modulus chain runs active low, so one inverter restores the pulse for both feeds
+xmod0n mod0 mod0_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmod0p mod0 mod0_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * pfd feed
 * the pull-up is sized so that the rising edge at the pfd pin is near the reference's 100 ps (10-90 %)
@@ -20,9 +24,9 @@ xfb2p FB fb_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd
 cwire_out0 out0 VSS 3f
 cwire_out1 out1 VSS 3f
 cwire_out2 out2 VSS 1f
-cwire_mod0 mod0 VSS 3f
-cwire_mod1 mod1 VSS 2f
-cwire_mod2 mod2 VSS 2f
+cwire_mod0 mod0_b VSS 3f
+cwire_mod1 mod1_b VSS 2f
+cwire_mod2 mod2_b VSS 2f
 cwire_fbpfd FBPFD VSS 3f
 cwire_fb FB VSS 3f
 .ends

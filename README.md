@@ -92,7 +92,7 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 | `ldo` | VCTRL EN IB VREG VDD VSS | Low-Vt NMOS input pair, low-Vt PMOS pass device, MIM compensation. VREG = VCTRL + V_OS, where V_OS is a gate-source voltage scaled by a ratio of res_high_po resistors, carried by a filtered offset current through the feedback resistor, so it does not follow VDD. The ring bench reads V_OS of 0.306 to 0.335 V at VMID (schematic, tt, ss and ff at -40 and 125 C). See doc/ring.rst. |
 | `ring` | VREG BAND0 BAND1 BAND2 BAND3 OSC VSS | Three inverters on VREG (low-Vt devices), each loaded by a binary bank of four MIM capacitors (unit 3 x 3 um) switched by the band bits, for a ratio near 5 between band 0 and band 15 at VMID. |
 | `clkbuf` | IN CLK CLKDIV VDD VSS | AC coupling into a self-biased inverter, then an inverter chain into CLK (200 fF) and a separate tap for the divider. It passes the ring at the lowest VREG of the window (VCTRL 0.45 V + V_OS). |
-| `div23` | CK MODIN P MODOUT OUT VDD VSS | TSPC 2/3 cell. |
+| `div23` | CK MODIN_B P MODOUT_B OUT VDD VSS | TSPC 2/3 cell with an active-low modulus chain. OUT is the inverse of the cell state. |
 | `divider` | CLKDIV P0 P1 P2 FBPFD FB VDD VSS | Three `div23`, N = 8 + 4 P2 + 2 P1 + P0, with an edge-matched buffer into the PFD and a separate one to the logic. |
 | `bias` | EN IBPUMP IBLDO IBHI IBLO VDD VSS | Constant-gm core with start-up and enable, forcing VDD/2 across res_high_po of the filter's kind, so I_CP R1 does not follow process or temperature. |
 | `comparator` | INP INN IB OUT VDD VSS | Continuous-time comparator with both input pairs and a small hysteresis. |
