@@ -7,3 +7,5 @@ The loop that limits the cell runs from one clock edge of a cell, through the ne
 ## Status
 
 937.5 MHz, the highest frequency in use, is met at every corner with 28 % margin (1.2 GHz at ss). The 1.5 GHz aim is not met. Taking the modulus input without an inverter, by changing the cell to active-low modulus signals, would remove two stages from the loop.
+
+The modulus inputs and outputs are now active low and each cell clocks the next on the fall of its state, which lets the chain divide up to 2.9 GHz at ss -40 C and 3.3 GHz at ss 125 C in a scratch check of the schematic. The cause and the attempts are in the note on the divider at the top of band 0.
