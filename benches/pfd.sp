@@ -1,6 +1,6 @@
 sevtile pfd testbench
 .include ../spice/divider.spice
-.param ref_clean=100n ref_lead=100n ref_align=100n stop_time=28n
+.param ref_clean=100n ref_lead=100n ref_align=100n stop_time=45n
 vdd vdd 0 {vdd}
 ven pfd_en 0 pwl(0 0 3n 0 3.1n {vdd})
 vp vdd_p 0 {vdd}
@@ -31,10 +31,11 @@ vout out 0 0.9
 .tran 1p {stop_time} 0 2p
 
 * the first pass finds the divider's edges, the second places the reference on them
+* the divider's first period after start-up is short, so the steady period starts at its second edge
 .control
 run
-meas tran fb_first when v(fb)={vdd/2} rise=1
-meas tran fb_second when v(fb)={vdd/2} rise=2
+meas tran fb_first when v(fb)={vdd/2} rise=2
+meas tran fb_second when v(fb)={vdd/2} rise=3
 let period = fb_second - fb_first
 let clean = fb_first + 5e-9 - 62.5e-12
 let lead = fb_second - 3e-9 - 62.5e-12
