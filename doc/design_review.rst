@@ -135,8 +135,8 @@ The first loop on transistors was then run at tt, ss and ff and read against the
    * - DR10
      - With V_OS, band 0 passes 1.2 GHz at VCTRL 0.95 V at ss, where div23 stops, and reaches about 3 GHz at tt -40 C. A stopped divider leaves the PFD holding UP, VCTRL rises further, and only a new START recovers.
      - high
-     - A drop of LOCK sets LOST and the sequencer reacquires by itself. div23 itself is not yet fast enough: it drops periods above 2.0 to 2.7 GHz at 125 C and at ss -40 C (doc/failures/ring-divider-headroom.md).
-     - Row ``divider_headroom`` (bench ``ring``, the real divider at N = 8 and 15 in band 0 at VCTRL 1.35 V), open in signoff/pending. Logic bench case ``fb_stops_after_lock``.
+     - A drop of LOCK sets LOST and the sequencer reacquires by itself. div23 missed the next cell's modulus when its return took about one input period, so FB stopped in a band of frequencies. Its modulus signals are now active low and each cell clocks the next on the fall of its state, which gives the modulus two input periods (doc/failures/ring-divider-headroom.md). The chain then divides band 0 at 2.03 GHz at ss 125 C and 2.70 GHz at ss -40 C with no wrong period (ring bench, schematic).
+     - Row ``divider_headroom`` (bench ``ring``, the real divider at N = 8 and 15 in band 0 at VCTRL 1.35 V) at -40 and 125 C of tt, ss and ff. Logic bench case ``fb_stops_after_lock``.
    * - DR11
      - An offset that follows VDD/2 puts 0.14 V/V of supply on VREG, and the offset path's own noise reaches VREG at unity gain.
      - medium
