@@ -20,28 +20,28 @@ Run: `signoff run signoff/sevtile.toml`, table from build/signoff/sevtile/spec/v
 
 | row | limit | worst | unit | where | source | status |
 |---|---|---|---|---|---|---|
-| range_low | at most 500 | 174.4 | MHz | ff temp=125 | transistors, schematic netlists | met |
+| range_low | at most 500 | 171.9 | MHz | ff temp=125 | transistors, schematic netlists | met |
 | range_high | at least 937.5 | 2018 | MHz | ss temp=125 | transistors, schematic netlists | met |
-| band_overlap | at least 20 | 89.4 | % | ff temp=125 | transistors, schematic netlists | met |
+| band_overlap | at least 20 | 89.52 | % | ff temp=125 | transistors, schematic netlists | met |
 | pump_mismatch | at most 1 | 0.4792 | % | ss | transistors, schematic netlists | met |
 | pump_mismatch_spread | at most 3 | 8.507 | % | tt sample 17 | transistors, schematic netlists | stretch |
 | window_margin | at least 50 | 63.13 | mV | ff temp=125 | transistors, schematic netlists | met |
 | lock_typical | at least 1 | 1 |  | tt | transistors, schematic netlists | met |
 | lock_corners | at least 1 | 1 |  | tt | transistors, schematic netlists | met |
-| static_phase_error | at most 30 | 36.71 | ps | ss | transistors, schematic netlists | missed |
-| phase_error_agreement | at most 5 | 36.85 | ps | ss | transistors, schematic netlists | missed |
-| reference_spur | at most -35 | -56.99 | dBc | ss | estimate | met |
-| power | at most 14 | 3.157 | mW | tt | transistors, schematic netlists | met |
-| model_agreement | at most 20 | 4.458 | % | ss | model against transistors | met |
-| bandwidth_n8 | 2.5 to 6.25 | 3.28 | MHz | ss | model | met |
+| static_phase_error | at most 30 | 36.75 | ps | ss | transistors, schematic netlists | missed |
+| phase_error_agreement | at most 5 | 36.89 | ps | ss | transistors, schematic netlists | missed |
+| reference_spur | at most -35 | -56.92 | dBc | ss | estimate | met |
+| power | at most 14 | 3.152 | mW | tt | transistors, schematic netlists | met |
+| model_agreement | at most 20 | 4.484 | % | ss | model against transistors | met |
+| bandwidth_n8 | 2.5 to 6.25 | 3.279 | MHz | ss | model | met |
 | bandwidth_n15 | 2.5 to 6.25 | 3.192 | MHz | ss | model | met |
-| phase_margin_n8 | at least 50 | 60.51 | deg | ff | model | met |
+| phase_margin_n8 | at least 50 | 60.49 | deg | ff | model | met |
 | phase_margin_n15 | at least 50 | 60.68 | deg | ff | model | met |
-| ldo_pole | at least 10 | 47.26 |  | ss | model | met |
-| jitter_n8 | at most 15 | 8.961 | ps | ss | estimate | met |
-| jitter_n15 | at most 15 | 8.899 | ps | ss | estimate | met |
-| ramp_from_cold | at least 0 | 328.7 | mV | tt | model | met |
-| ramp_from_hot | at least 0 | 338.6 | mV | tt | model | met |
+| ldo_pole | at least 10 | 47.25 |  | ss | model | met |
+| jitter_n8 | at most 15 | 8.853 | ps | ss | estimate | met |
+| jitter_n15 | at most 15 | 8.792 | ps | ss | estimate | met |
+| ramp_from_cold | at least 0 | 325.4 | mV | tt | model | met |
+| ramp_from_hot | at least 0 | 334.5 | mV | tt | model | met |
 | relock | at most 10 | 7.872 | us | tt | model | stretch |
 | logic_bench | at most 0 | 0 |  | tt | logic | met |
 | logic_reset | at most 0 | 0 |  | tt | logic | met |
@@ -51,14 +51,14 @@ Run: `signoff run signoff/sevtile.toml`, table from build/signoff/sevtile/spec/v
 | setup_fast | at least 0 | not measured | ns | | logic | open |
 | hold_fast | at least 0 | not measured | ns | | logic | open |
 | clock_floor | at most 0 | 0 |  | tt temp=-40 | transistors, schematic netlists | met |
-| band_centring | at least 0.5 | 1.102 |  | ss temp=125 | transistors, schematic netlists | met |
-| vreg_tracking | at most 20 | 24.12 | mV | tt temp=-40 | transistors, schematic netlists | missed |
-| divider_headroom | at most 0 | 8 |  | tt temp=125 | transistors, schematic netlists | missed |
-| ldo_offset | 0.25 to 0.35 | 0.3377 | V | ff temp=125 | transistors, schematic netlists | met |
-| ldo_offset_supply | at most 0.05 | 0.05821 | V/V | ss temp=-40 | transistors, schematic netlists | missed |
+| band_centring | at least 0.5 | 1.076 |  | ff temp=-40 | transistors, schematic netlists | met |
+| vreg_tracking | at most 20 | 24.07 | mV | tt temp=-40 | transistors, schematic netlists | missed |
+| divider_headroom | at most 0 | 0 |  | tt temp=-40 | transistors, schematic netlists | met |
+| ldo_offset | 0.25 to 0.35 | 0.3316 | V | ff temp=125 | transistors, schematic netlists | met |
+| ldo_offset_supply | at most 0.05 | 0.03801 | V/V | ss temp=-40 | transistors, schematic netlists | met |
 | ldo_pole_design | at least 7.5e+07 | 1.572e+08 | Hz | ss temp=125 | transistors, schematic netlists | stretch |
 | pfd_skew | -2 to 2 | 1.01 | ps | tt | transistors, schematic netlists | met |
-| tau_reset | 0.3 to 0.6 | 0.3244 | ns | ff | transistors, schematic netlists | met |
+| tau_reset | 0.3 to 0.6 | 0.3245 | ns | ff | transistors, schematic netlists | met |
 | pump_charge_045 | -0.08 to 0.08 | -0.4204 | fC | ff | transistors, schematic netlists | missed |
 | pump_charge_090 | -0.08 to 0.08 | 0.5644 | fC | tt | transistors, schematic netlists | missed |
 | pump_charge_135 | -0.08 to 0.08 | -0.626 | fC | ss | transistors, schematic netlists | missed |
@@ -68,8 +68,8 @@ Run: `signoff run signoff/sevtile.toml`, table from build/signoff/sevtile/spec/v
 | source_excess_charge | printed | 2.606 | fC | tt | transistors, schematic netlists | stretch |
 | preset_settling | at most 300 | 132.7 | ns | ss | transistors, schematic netlists | met |
 | icp_r1 | printed | 0.1127 | V | tt | transistors, schematic netlists | stretch |
-| loop_points | at most 400000 | 1.735e+05 |  | ss | ngspice | met |
-| loop_cpu | printed | 607.2 | s | tt | ngspice | stretch |
+| loop_points | at most 400000 | 1.737e+05 |  | ss | ngspice | met |
+| loop_cpu | printed | 789.2 | s | tt | ngspice | stretch |
 | calibration_failures | at most 0 | 0 |  | tt | model | met |
 <!-- end of results -->
 
@@ -78,24 +78,24 @@ The loop bench's own figures from the same run (schematic netlists, N = 15), cop
 | figure | tt | ss | ff |
 |---|---|---|---|
 | preset_band | 3 | 1 | 6 |
-| model_vctrl_v | 0.9146 | 0.8342 | 0.9587 |
-| preset_correction_mv | -2.021 | 1.959 | -0.8229 |
-| vctrl_locked_v | 0.9114 | 0.8321 | 0.9575 |
-| kvco_mhz_per_v | 1434 | 1446 | 1436 |
+| model_vctrl_v | 0.9137 | 0.8343 | 0.9584 |
+| preset_correction_mv | -1.891 | 2.043 | -0.9862 |
+| vctrl_locked_v | 0.9105 | 0.8322 | 0.957 |
+| kvco_mhz_per_v | 1435 | 1446 | 1439 |
 | settle_cycles | 112 | 136 | 84 |
-| lock_time_ns | 749.7 | 1709 | 445.9 |
-| static_phase_error_ps | 24.45 | 36.71 | 18.7 |
-| phase_error_ps | -24.45 | -36.71 | -18.7 |
+| lock_time_ns | 722 | 1714 | 450.2 |
+| static_phase_error_ps | 24.82 | 36.75 | 18.71 |
+| phase_error_ps | -24.82 | -36.75 | -18.71 |
 | predicted_phase_error_ps | -0.02682 | 0.1404 | 0.03061 |
-| offset_spread_ps | 0.4623 | 3.192 | 0.6566 |
-| model_step_error_pct | 2.899 | 4.458 | 3.721 |
-| ripple_vctrl_mv | 0.06073 | 0.1223 | 0.02931 |
-| spur_dbc | -63.14 | -56.99 | -69.45 |
-| power_mw | 3.157 | 2.641 | 3.803 |
-| sim_ns | 3034 | 3417 | 2586 |
-| accepted_points | 1.568e+05 | 1.735e+05 | 1.352e+05 |
-| cpu_s | 607.2 | 650.3 | 583.8 |
-| wall_s | 996.2 | 1029 | 1006 |
+| offset_spread_ps | 0.8183 | 3.385 | 1.81 |
+| model_step_error_pct | 2.864 | 4.484 | 3.406 |
+| ripple_vctrl_mv | 0.06138 | 0.1232 | 0.02643 |
+| spur_dbc | -63.04 | -56.92 | -70.34 |
+| power_mw | 3.152 | 2.637 | 3.796 |
+| sim_ns | 3038 | 3422 | 2590 |
+| accepted_points | 1.57e+05 | 1.737e+05 | 1.355e+05 |
+| cpu_s | 789.2 | 782.3 | 735.4 |
+| wall_s | 1148 | 1110 | 1123 |
 
 ## Blocks
 
