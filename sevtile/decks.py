@@ -1,6 +1,7 @@
 """Whole-loop transistor deck: lock from the model's lock point, then a reference phase step once locked."""
 
 import re
+
 import numpy as np
 
 from . import measure, spice, step
@@ -20,6 +21,7 @@ STEP_SIZE = 0.5e-9
 # open-loop reference cycles that measure the ring at the model's lock point, and the largest correction taken
 TUNE_CYCLES = 12
 MAX_TUNE = 0.05
+
 
 def bench():
     return (spice.ROOT / "benches/loop.sp").read_text()
@@ -134,8 +136,9 @@ def cut(waves, until):
 
 
 def run(setup, ratio, point, settle_cycles, model_offset, gain_hz_per_volt):
-    """One deck: the ring's VCTRL is first corrected to its 937.5 MHz point with the loop open. The loop then closes with the reference 1 ns ahead, is judged over LOCK_CYCLES once settle_cycles
-    have passed, and then takes a reference step whose response is compared with the model's.
+    """One deck: the ring's VCTRL is first corrected to its 937.5 MHz point with the loop open. The loop then
+    closes with the reference 1 ns ahead, is judged over LOCK_CYCLES once settle_cycles have passed, and then
+    takes a reference step whose response is compared with the model's.
 
     point is (band, VCTRL, C1 node, VREG) from the model. model_offset(t, size) is the model's FB-minus-REF
     offset t seconds after a reference step of size seconds."""
