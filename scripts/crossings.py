@@ -278,7 +278,7 @@ def document(found, rows, run):
     text += [f"Benches: {benches}.", ""]
     for name in found:
         settings = crossings[name]
-        title = f"{name}: {settings['process']}, {settings['vdd']:g} V, {settings['temp']:g} C, passives {settings["res"]}"
+        title = f"{name}: {settings['process']}, {settings['vdd']:g} V, {settings['temp']:g} C, passives {settings['res']}"
         lines = verdicts(rows, found[name], settings["temp"])
         missed = sum(verdict.failed for verdict in lines)
         text += [title, "-" * len(title), ""]
