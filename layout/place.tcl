@@ -84,3 +84,22 @@ proc mos {name model w l nf x y {options {}}} {
         ring [list [expr {$x + [tcl::mathfunc::min {*}$xs]}] [expr {$y + [tcl::mathfunc::min {*}$ys]}] \
                    [expr {$x + [tcl::mathfunc::max {*}$xs]}] [expr {$y + [tcl::mathfunc::max {*}$ys]}]]]
 }
+
+# start a cell afresh, so that a drawing left from an earlier run is never painted over
+proc new_cell {name} {
+    file delete -force $name.mag
+    load $name -silent
+    box 0 0 0 0
+}
+
+# magic's full rule deck on the edit cell; prints every rule broken and returns the count
+proc drc_report {} {
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set count [drc list count total]
+    puts "drc: $count"
+    foreach {why boxes} [drc listall why] { puts "drc: $why at [lrange $boxes 0 3]" }
+    return $count
+}
