@@ -1,6 +1,7 @@
 CELLS := pfd pump filter ldo ring clkbuf div23 bias comparator
 CORNERS := tt ss ff
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 VENV := build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
@@ -11,9 +12,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 HEADERS := $(CORNERS:%=build/header/%.spice)
 
-.PHONY: all setup netlist clean
+.PHONY: all setup netlist layout clean
 
-all: netlist
+all: netlist layout
 
 # the system Python may refuse installs, so every package goes into build/venv
 setup: $(VENV)/installed
@@ -44,6 +45,14 @@ build/cells.spice: $(NETLISTS) build/netlist/kitcells.spice
 build/header/%.spice: scripts/header.py | setup
 	$(PYTHON) scripts/header.py $* -o $@
 
+# magic writes every generated device cell into its working folder, so each run starts from an empty one
+layout: build/layout/pump.mag
+
+build/layout/pump.mag: $(wildcard layout/*.tcl)
+	rm -rf build/layout && mkdir -p build/layout $(XSCHEM_HOME)
+	cd build/layout && HOME=$(XSCHEM_HOME) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pump.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ && test -s build/layout/pump.gds || { echo "magic wrote no pump layout, see build/layout/magic.log"; exit 1; }
+
 # the environment survives a clean, since it takes a network to rebuild
 clean:
 	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} + 2>/dev/null || true
@@ -54,7 +63,7 @@ clean:
 logic: setup
 	$(PYTHON) -m sevtile.logic_bench
 
-test: setup netlist
+test: setup netlist layout
 	$(PYTHON) -m pytest -q tests
 	scripts/signoff_all.sh
 
@@ -83,3 +92,8 @@ model-case: model-tt
 
 phase-noise: model-tt
 	$(PYTHON) scripts/plot_phase_noise.py build/model/tt/noise_n15.json doc/phase_noise.png
+
+# the pump's drawing, through the klayout module of the kit tools' python
+.PHONY: layout-plot
+layout-plot: layout
+	$${PYTHON_EXE:?the kit tools' python with klayout} scripts/plot_layout.py build/layout/pump.gds doc/pump_layout.png
