@@ -1,0 +1,202 @@
+new_cell pump_amp
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# kit mim cap with its origin at (x, y); returns the capm rectangle
+proc mim {name w l x y} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch \
+        {*}[dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+    set def [instance list celldef scratch]
+    select cell scratch
+    delete
+    box [iu $x] [iu $y] [iu $x] [iu $y]
+    getcell $def child 0 0
+    identify $name
+    select clear
+    writeall force $def
+    set xs {}; set ys {}
+    foreach r [cell_rects $def mimcap] { lappend xs [lindex $r 0] [lindex $r 2]; lappend ys [lindex $r 1] [lindex $r 3] }
+    return [list [expr {$x + [tcl::mathfunc::min {*}$xs]}] [expr {$y + [tcl::mathfunc::min {*}$ys]}] \
+                 [expr {$x + [tcl::mathfunc::max {*}$xs]}] [expr {$y + [tcl::mathfunc::max {*}$ys]}]]
+}
+
+# metal2 strap at height y joining the columns at xs, stretched to x1 and x2
+proc strap {y xs {x1 {}} {x2 {}}} {
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+    if {$x1 ne {}} { set left $x1 }
+    if {$x2 ne {}} { set right $x2 }
+    rect metal2 $left [expr {$y - 0.13}] $right [expr {$y + 0.13}]
+    foreach x $xs { via1 $x $y }
+}
+
+proc vline {x y1 y2} {
+    rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
+}
+
+proc hline {y x1 x2} {
+    rect metal1 [expr {min($x1, $x2)}] [expr {$y - 0.13}] [expr {max($x1, $x2)}] [expr {$y + 0.13}]
+}
+
+# metal1 bar over the gate pads first..last; returns its centre height
+proc gate_bar {pads first last} {
+    set a [lindex $pads $first]; set b [lindex $pads $last]
+    rect metal1 [lindex $a 0] [expr {[lindex $a 1] - 0.03}] [lindex $b 2] [expr {[lindex $a 3] + 0.03}]
+    expr {([lindex $a 1] + [lindex $a 3]) / 2.0}
+}
+
+# shorted dummy: its pad joined to the outer column beside it
+proc dummy_tie {pad x ydiff} {
+    set yb [expr {([lindex $pad 1] + [lindex $pad 3]) / 2.0}]
+    rect metal1 [expr {min($x - 0.115, [lindex $pad 0])}] [expr {$yb - 0.115}] \
+                [expr {max($x + 0.115, [lindex $pad 2])}] [expr {$yb + 0.115}]
+    rect metal1 [expr {$x - 0.115}] [expr {min($yb, $ydiff)}] [expr {$x + 0.115}] [expr {max($yb, $ydiff)}]
+}
+
+proc col {g k} { lindex [dict get $g columns] $k }
+
+# floorplan
+set width 29.45
+set vss_top 0.9
+set yn 2.35
+set yp 17.35
+set ycap 9.5
+set vdd_bottom [expr {$yp + 2.55}]
+set height [expr {$vdd_bottom + 0.9}]
+
+# the generators shift the diffusion away from the single pad row
+set ndiff_low [expr {$yn - 0.655}]
+set ndiff_high [expr {$yn + 0.345}]
+set pdiff_low [expr {$yp - 1.32}]
+set pdiff_high [expr {$yp + 1.68}]
+
+set strap_low [expr {$yn - 0.355}]
+set strap_high [expr {$yn + 0.045}]
+set t1 [expr {$yp + 1.2}]
+set t2 [expr {$yp + 0.6}]
+set t3 [expr {$yp + 0.0}]
+set nch1 [expr {$yn + 1.6}]
+set nch2 [expr {$yn + 2.1}]
+set pch1 [expr {$yp - 2.6}]
+set pch2 [expr {$yp - 3.1}]
+
+set x_a1n 3.69
+set x_gn 13.84
+set x_a1p 18.69
+set x_gp 28.84
+
+# rows: sink amplifier left, source amplifier right, pmos above the caps and nmos below
+set m3 [mos xm3 pfet_01v8 3 0.5 2 1.695 $yp {topc 0}]
+set mp [mos xm2m5 pfet_01v8 3 1 6 8.765 $yp {topc 0}]
+set m9 [mos xm9 pfet_01v8 3 0.5 2 16.695 $yp {topc 0}]
+set m6 [mos xm6 pfet_01v8 3 0.5 2 20.685 $yp {topc 0}]
+set m1 [mos xm1 nfet_01v8 1 0.5 2 1.695 $yn {botc 0}]
+set m4 [mos xm4 nfet_01v8 1 0.5 2 5.685 $yn {botc 0}]
+set m8 [mos xm8 nfet_01v8 1 0.5 2 16.695 $yn {botc 0}]
+set mn [mos xm7m10 nfet_01v8 1 1 6 23.765 $yn {botc 0}]
+
+set c1 [mim xc1 12 12 7.23 $ycap]
+set c2 [mim xc2 12 12 22.28 $ycap]
+
+rect nwell 0.07 [expr {$yp - 2.42}] 22.31 [expr {$yp + 2.42}]
+
+# rails and ring ties
+rect metal1 0 0 $width $vss_top
+rect metal1 0 $vdd_bottom $width $height
+foreach g [list $m1 $m4 $m8 $mn] {
+    lassign [dict get $g ring] x1 y1 x2 y2
+    rect metal1 $x1 $vss_top [expr {$x1 + 0.17}] [expr {($y1 + $y2) / 2}]
+    rect metal1 [expr {$x2 - 0.17}] $vss_top $x2 [expr {($y1 + $y2) / 2}]
+}
+foreach g [list $m3 $mp $m9 $m6] {
+    lassign [dict get $g ring] x1 y1 x2 y2
+    rect metal1 $x1 [expr {($y1 + $y2) / 2}] [expr {$x1 + 0.17}] $vdd_bottom
+    rect metal1 [expr {$x2 - 0.17}] [expr {($y1 + $y2) / 2}] $x2 $vdd_bottom
+}
+foreach x [list [col $mp 2] [col $mp 4] [col $m9 0] [col $m9 2]] {
+    rect metal1 [expr {$x - 0.115}] $pdiff_high [expr {$x + 0.115}] $vdd_bottom
+}
+foreach x [list [col $m4 0] [col $m4 2] [col $mn 2] [col $mn 4]] {
+    rect metal1 [expr {$x - 0.115}] $vss_top [expr {$x + 0.115}] $ndiff_low
+}
+
+# current source pairs, common centroid: cascode-side fingers outside, output-side inside, dummies tied to the cascode node
+foreach k {0 5} c {0 6} { dummy_tie [lindex [dict get $mp bottom_pads] $k] [col $mp $c] $pdiff_low }
+foreach k {0 5} c {0 6} { dummy_tie [lindex [dict get $mn top_pads] $k] [col $mn $c] $ndiff_high }
+
+# sink amplifier, pmos row
+strap $t1 [list [col $m3 0] [col $m3 2] [col $mp 0] [col $mp 1] [col $mp 5] [col $mp 6]]
+strap $t2 [list [col $m3 1] $x_a1n]
+strap $t2 [list [col $mp 3] $x_gn]
+set y [gate_bar [dict get $mp bottom_pads] 1 4]
+vline [col $mp 3] $y $pch1
+strap $pch1 [list [col $mp 3]] 0
+set y [gate_bar [dict get $m3 bottom_pads] 0 1]
+vline [col $m3 1] $y $pch2
+strap $pch2 [list [col $m3 1] [col $m6 1]] {} $width
+
+# source amplifier, pmos row
+strap $t1 [list [col $m6 0] [col $m6 2]] {} $width
+strap $t2 [list [col $m6 1] $x_a1p]
+strap $t3 [list [col $m9 1] $x_gp]
+set y [gate_bar [dict get $m9 bottom_pads] 0 1]
+vline [col $m9 1] $y $pch1
+hline $pch1 [col $m9 1] $x_a1p
+set y [gate_bar [dict get $m6 bottom_pads] 0 1]
+vline [col $m6 1] $y $pch2
+
+# sink amplifier, nmos row
+strap $strap_low [list [col $m1 0] [col $m1 2]] 0
+strap $strap_high [list [col $m1 1] $x_a1n]
+strap $strap_low [list [col $m4 1] $x_gn]
+set y [gate_bar [dict get $m4 top_pads] 0 1]
+vline [col $m4 1] $y $nch1
+hline $nch1 [col $m4 1] $x_a1n
+set y [gate_bar [dict get $m1 top_pads] 0 1]
+vline [col $m1 1] $y $nch2
+strap $nch2 [list [col $m1 1] [col $m8 1]] 0
+
+# source amplifier, nmos row
+strap $strap_low [list [col $m8 0] [col $m8 2] [col $mn 0] [col $mn 1] [col $mn 5] [col $mn 6]]
+strap $strap_high [list [col $m8 1] $x_a1p]
+strap $strap_high [list [col $mn 3] $x_gp]
+set y [gate_bar [dict get $m8 top_pads] 0 1]
+vline [col $m8 1] $y $nch2
+set y [gate_bar [dict get $mn top_pads] 1 4]
+vline [col $mn 3] $y $nch2
+strap $nch2 [list [col $mn 3]] {} $width
+
+# verticals between the rows
+vline $x_a1n $strap_high $t2
+vline $x_gn $strap_low $t2
+vline $x_a1p $strap_high $t2
+vline $x_gp $strap_high $t3
+
+# miller caps: top plates up to the pmos row, bottom plates down on their right margins
+foreach cap [list $c1 $c2] x [list $x_a1n $x_a1p] {
+    rect metal4 [expr {$x - 0.25}] [expr {[lindex $cap 3] - 0.4}] [expr {$x + 0.25}] [expr {$t2 + 0.25}]
+    via3 $x $t2
+    via2 $x $t2
+}
+set ymid $ycap
+strap $ymid [list $x_gn] 0
+via2 $x_gn $ymid
+strap $ymid [list $x_gp] {} $width
+via2 $x_gp $ymid
+
+# ports
+pin CMN metal2 0 [expr {$strap_low - 0.13}] 0.4 [expr {$strap_low + 0.13}]
+pin VCN metal2 0 [expr {$nch2 - 0.13}] 0.4 [expr {$nch2 + 0.13}]
+pin GN metal2 0 [expr {$ymid - 0.13}] 0.4 [expr {$ymid + 0.13}]
+pin VBP metal2 0 [expr {$pch1 - 0.13}] 0.4 [expr {$pch1 + 0.13}]
+pin VBN metal2 [expr {$width - 0.4}] [expr {$nch2 - 0.13}] $width [expr {$nch2 + 0.13}]
+pin GP metal2 [expr {$width - 0.4}] [expr {$ymid - 0.13}] $width [expr {$ymid + 0.13}]
+pin VCP metal2 [expr {$width - 0.4}] [expr {$pch2 - 0.13}] $width [expr {$pch2 + 0.13}]
+pin CMP metal2 [expr {$width - 0.4}] [expr {$t1 - 0.13}] $width [expr {$t1 + 0.13}]
+pin VDD metal1 0 $vdd_bottom $width $height
+pin VSS metal1 0 0 $width $vss_top
