@@ -125,7 +125,7 @@ foreach x [list [col $m4 0] [col $m4 2] [col $mn 2] [col $mn 4]] {
     rect metal1 [expr {$x - 0.115}] $vss_top [expr {$x + 0.115}] $ndiff_low
 }
 
-# current source pairs, common centroid: cascode-side fingers outside, output-side inside, dummies tied to the cascode node
+# current source pairs in common centroid, dummies on the cascode node
 foreach k {0 5} c {0 6} { dummy_tie [lindex [dict get $mp bottom_pads] $k] [col $mp $c] $pdiff_low }
 foreach k {0 5} c {0 6} { dummy_tie [lindex [dict get $mn top_pads] $k] [col $mn $c] $ndiff_high }
 
@@ -177,7 +177,8 @@ vline $x_gn $strap_low $t2
 vline $x_a1p $strap_high $t2
 vline $x_gp $strap_high $t3
 
-# miller caps: top plates up to the pmos row, bottom plates down on their right margins
+# miller caps
+# the top plates come down in the pmos row gaps because other metal3 must keep 1.34 um from a capm.
 foreach cap [list $c1 $c2] x [list $x_a1n $x_a1p] {
     rect metal4 [expr {$x - 0.25}] [expr {[lindex $cap 3] - 0.4}] [expr {$x + 0.25}] [expr {$t2 + 0.25}]
     via3 $x $t2
