@@ -5,9 +5,10 @@ set v1s {}; set v2s {}; set v3s {}; set taps [dict create]
 # vias are painted last, over the straps and trunks that they join
 proc v1 {x y} { lappend ::v1s [list $x $y] }
 
-proc tap {net x y} { lappend ::v2s [list $x $y]; dict lappend ::taps "$net $x" $y }
+# trunks are keyed by net and x rounded to the grid, so that computed and typed columns meet
+proc tap {net x y} { lappend ::v2s [list $x $y]; reach $net $x $y }
 
-proc reach {net x y} { dict lappend ::taps "$net $x" $y }
+proc reach {net x y} { dict lappend ::taps "$net [format %.3f $x]" $y }
 
 proc hbar {layer y x1 x2 {half 0.15}} { rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
 
