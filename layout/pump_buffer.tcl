@@ -212,7 +212,7 @@ vbar metal2 $xg $yg $yvbp
 foreach f {0 1} { lassign [padcentre $m1 top $f] xg yg; v1 $xg $yg }
 foreach f {0 1 2 3 4 5 6 7 8} { lassign [padcentre $m15 top $f] xg yg; v1 $xg $yg }
 
-# m25: vcasn source
+# m25: vcasn bias current
 lefttie $m25 0 [expr {$yP1 + 0.6}]
 v1 [col $m25 1] [expr {$yP1 - 0.6}]
 vbar metal2 [col $m25 1] [expr {$yP1 - 0.6}] [expr {$yP1 + 0.3}]
@@ -290,8 +290,7 @@ tap TN 6.1 $yN2
 tap PSUM 7.0 [expr {$yN2 + 0.6}]
 tap PB 8.0 [expr {$yN2 - 0.6}]
 
-# nmos cascodes on vcasn
-# m22 and m24 take their source trunk on the right, clear of the loads' gate and strap vias
+# nmos cascodes on vcasn; m22 and m24 take their source trunk on the right, clear of the loads' gate and strap vias
 set ncasc [list $m21 SN1 NSUM 21.045 1 $m22 SN2 NB 24.335 -1 $m23 SN3 PSUM 27.625 1 $m24 SN4 X 30.915 -1]
 foreach {dev s d c k} $ncasc {
     straps $dev [list $s $d $s] [list $s 0.6 $d -0.6]
@@ -321,7 +320,7 @@ foreach f {0 1} { lassign [padcentre $m10 bottom $f] xg yg; v1 $xg $yg }
 hbar metal2 $yvbn 0 [expr {[ringside $m10 right] - 0.4}] 0.13
 pin VBN metal2 0 [expr {$yvbn - 0.2}] 0.8 [expr {$yvbn + 0.2}]
 
-# m26: vcasn diode, long so that vcasn sits a threshold above its drain current
+# m26: vcasn diode
 lefttie $m26 0 $yN1
 lassign [padcentre $m26 top 0] xg yg
 v1 13.0 $yg
@@ -391,7 +390,7 @@ pin IN metal2 0 10.8 0.8 11.2
 tap IN 0.5 11.0
 jog IN 11.6 0.5 1.55
 
-# vertical metal3 trunks, one a net and column
+# metal3 trunks, one for each net and column
 dict for {key ys} $taps {
     lassign $key net x
     set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
