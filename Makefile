@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 HEADERS := $(CORNERS:%=build/header/%.spice)
 
-.PHONY: all setup netlist clean
+.PHONY: all setup netlist netlist-reference clean
 
 all: netlist
 
@@ -26,6 +26,11 @@ $(VENV)/installed: requirements.txt
 include mk/behavioural.mk
 
 netlist: $(NETLISTS) build/cells.spice $(HEADERS)
+	$(PYTHON) scripts/netlist_check.py tests/cases/netlists $(NETLISTS)
+
+# after a deliberate change of a drawing only, committed with it
+netlist-reference: $(NETLISTS) | setup
+	$(PYTHON) scripts/netlist_check.py --renew tests/cases/netlists $(NETLISTS)
 
 # xschem exits 0 even where a symbol is missing, so the netlist is checked
 build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
