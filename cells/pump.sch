@@ -4,237 +4,321 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=UP}
-C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=UPB}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=DN}
-C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=DNB}
-C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=OUT}
-C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=IB}
-C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VDD}
-C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=VSS}
-T {input mirror and cascode references} 0 -180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=24 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {20 uA from bias, 4 fingers of 5 uA} 30 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 L=0.5 W=24 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 280 0 0 1 {name=l6 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {holds M1 at the tail's vds} 330 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=1 W=24 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 580 0 0 1 {name=l10 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=XC}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {copy of M1 for the sink reference} 630 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4 L=0.5 W=24 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=XC}
-C {devices/lab_pin.sym} 880 0 0 1 {name=l14 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=VGN}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {as M2} 930 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 L=1 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 0 0 1 {name=l18 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {5 uA into the VCN diode} 1230 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M6 L=2 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1480 0 0 1 {name=l22 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {weak diode, puts XP about 0.2 V below VDD} 1530 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M7 L=1 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l25 sig_type=std_logic lab=YN}
-C {devices/lab_pin.sym} -20 400 0 1 {name=l26 sig_type=std_logic lab=VGN}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {sink reference, 4 fingers of 5 uA} 30 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M8 L=0.5 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 370 0 0 {name=l29 sig_type=std_logic lab=VGN}
-C {devices/lab_pin.sym} 280 400 0 1 {name=l30 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 320 430 0 0 {name=l31 sig_type=std_logic lab=YN}
-C {devices/lab_pin.sym} 320 400 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {holds M7 at the tail's vds} 330 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M9 L=2 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 370 0 0 {name=l33 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 580 400 0 1 {name=l34 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 620 430 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 400 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {weak diode, puts YN about 0.2 V up} 630 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M10 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 370 0 0 {name=l37 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 880 400 0 1 {name=l38 sig_type=std_logic lab=VGN}
-C {devices/lab_pin.sym} 920 430 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 400 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {5 uA out of the VCP diode} 930 440 0 0 0.2 0.2 {}
-T {source, two 20 uA half branches} 0 620 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M11 L=1 W=54 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l41 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 800 0 1 {name=l42 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l43 sig_type=std_logic lab=CMP}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {45 uA, 40 out and 5 for the amplifier} 30 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=M12 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 770 0 0 {name=l45 sig_type=std_logic lab=CMP}
-C {devices/lab_pin.sym} 280 800 0 1 {name=l46 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 320 830 0 0 {name=l47 sig_type=std_logic lab=UP1}
-C {devices/lab_pin.sym} 320 800 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {wide, may enter triode at 1.35 V} 330 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M13 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 770 0 0 {name=l49 sig_type=std_logic lab=CMP}
-C {devices/lab_pin.sym} 580 800 0 1 {name=l50 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 620 830 0 0 {name=l51 sig_type=std_logic lab=UP2}
-C {devices/lab_pin.sym} 620 800 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {as M12} 630 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 900 800 0 0 {name=R1 L=1 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 770 0 0 {name=l53 sig_type=std_logic lab=UP1}
-C {devices/lab_pin.sym} 900 830 0 0 {name=l54 sig_type=std_logic lab=UP2}
-C {devices/lab_pin.sym} 880 800 0 1 {name=l55 sig_type=std_logic lab=VSS}
-T {ties the half branches, small drop for headroom} 910 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 770 0 0 {name=l56 sig_type=std_logic lab=UP1}
-C {devices/lab_pin.sym} 1180 800 0 1 {name=l57 sig_type=std_logic lab=UPB}
-C {devices/lab_pin.sym} 1220 830 0 0 {name=l58 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1220 800 0 0 {name=l59 sig_type=std_logic lab=VDD}
-T {the four lines see equal gates} 1230 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 770 0 0 {name=l60 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1480 800 0 1 {name=l61 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 1520 830 0 0 {name=l62 sig_type=std_logic lab=UP1}
-C {devices/lab_pin.sym} 1520 800 0 0 {name=l63 sig_type=std_logic lab=VSS}
-T {half of M14, as mobility} 1530 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 770 0 0 {name=l64 sig_type=std_logic lab=UP2}
-C {devices/lab_pin.sym} 1780 800 0 1 {name=l65 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 1820 830 0 0 {name=l66 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 1820 800 0 0 {name=l67 sig_type=std_logic lab=VDD}
-T {idle switch, as M14} 1830 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 770 0 0 {name=l68 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 2080 800 0 1 {name=l69 sig_type=std_logic lab=UPB}
-C {devices/lab_pin.sym} 2120 830 0 0 {name=l70 sig_type=std_logic lab=UP2}
-C {devices/lab_pin.sym} 2120 800 0 0 {name=l71 sig_type=std_logic lab=VSS}
-T {as M15} 2130 840 0 0 0.2 0.2 {}
-T {sink, two 20 uA half branches} 0 1020 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M18 L=1 W=18 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l72 sig_type=std_logic lab=CMN}
-C {devices/lab_pin.sym} -20 1200 0 1 {name=l73 sig_type=std_logic lab=VGN}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l74 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 1200 0 0 {name=l75 sig_type=std_logic lab=VSS}
-T {45 uA, 40 out and 5 for the amplifier} 30 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=M19 L=0.5 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1170 0 0 {name=l76 sig_type=std_logic lab=DN1}
-C {devices/lab_pin.sym} 280 1200 0 1 {name=l77 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 320 1230 0 0 {name=l78 sig_type=std_logic lab=CMN}
-C {devices/lab_pin.sym} 320 1200 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {wide for drain headroom at 0.45 V} 330 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=M20 L=0.5 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1170 0 0 {name=l80 sig_type=std_logic lab=DN2}
-C {devices/lab_pin.sym} 580 1200 0 1 {name=l81 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 620 1230 0 0 {name=l82 sig_type=std_logic lab=CMN}
-C {devices/lab_pin.sym} 620 1200 0 0 {name=l83 sig_type=std_logic lab=VSS}
-T {as M19} 630 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 900 1200 0 0 {name=R2 L=1 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 1170 0 0 {name=l84 sig_type=std_logic lab=DN1}
-C {devices/lab_pin.sym} 900 1230 0 0 {name=l85 sig_type=std_logic lab=DN2}
-C {devices/lab_pin.sym} 880 1200 0 1 {name=l86 sig_type=std_logic lab=VSS}
-T {as R1} 910 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1170 0 0 {name=l87 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1180 1200 0 1 {name=l88 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 1220 1230 0 0 {name=l89 sig_type=std_logic lab=DN1}
-C {devices/lab_pin.sym} 1220 1200 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {as M14} 1230 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1170 0 0 {name=l91 sig_type=std_logic lab=DN1}
-C {devices/lab_pin.sym} 1480 1200 0 1 {name=l92 sig_type=std_logic lab=DNB}
-C {devices/lab_pin.sym} 1520 1230 0 0 {name=l93 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1520 1200 0 0 {name=l94 sig_type=std_logic lab=VDD}
-T {as M14} 1530 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1170 0 0 {name=l95 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 1780 1200 0 1 {name=l96 sig_type=std_logic lab=DNB}
-C {devices/lab_pin.sym} 1820 1230 0 0 {name=l97 sig_type=std_logic lab=DN2}
-C {devices/lab_pin.sym} 1820 1200 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {idle switch, as M14} 1830 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=M24 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1170 0 0 {name=l99 sig_type=std_logic lab=DN2}
-C {devices/lab_pin.sym} 2080 1200 0 1 {name=l100 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 2120 1230 0 0 {name=l101 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 2120 1200 0 0 {name=l102 sig_type=std_logic lab=VDD}
-T {as M14} 2130 1240 0 0 0.2 0.2 {}
-T {regulators and idle-node buffer} 0 1540 0 0 0.4 0.4 {}
-C {pump_amp.sym} 200 1700 0 0 {name=x1}
-C {devices/lab_pin.sym} 120 1610 0 0 {name=l103 sig_type=std_logic lab=CMN}
-C {devices/lab_pin.sym} 120 1630 0 0 {name=l104 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 120 1650 0 0 {name=l105 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 120 1670 0 0 {name=l106 sig_type=std_logic lab=CMP}
-C {devices/lab_pin.sym} 120 1690 0 0 {name=l107 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 120 1710 0 0 {name=l108 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 120 1730 0 0 {name=l109 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 120 1750 0 0 {name=l110 sig_type=std_logic lab=VGN}
-C {devices/lab_pin.sym} 120 1770 0 0 {name=l111 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 120 1790 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {pump_buffer.sym} 800 1700 0 0 {name=x2}
-C {devices/lab_pin.sym} 720 1650 0 0 {name=l113 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 720 1670 0 0 {name=l114 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 720 1690 0 0 {name=l115 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 720 1710 0 0 {name=l116 sig_type=std_logic lab=VGN}
-C {devices/lab_pin.sym} 720 1730 0 0 {name=l117 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 1750 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {half-size dummies, shorted, on the opposite phase} 1200 900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 970 0 0 {name=l200 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1180 1000 0 1 {name=l201 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 1220 1030 0 0 {name=l202 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1220 1000 0 0 {name=l203 sig_type=std_logic lab=VDD}
-T {takes the charge M14 leaves on OUT} 1230 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M26 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 970 0 0 {name=l204 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1480 1000 0 1 {name=l205 sig_type=std_logic lab=UPB}
-C {devices/lab_pin.sym} 1520 1030 0 0 {name=l206 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1520 1000 0 0 {name=l207 sig_type=std_logic lab=VSS}
-T {takes the charge M15 leaves on OUT} 1530 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 970 0 0 {name=l208 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 1780 1000 0 1 {name=l209 sig_type=std_logic lab=UPB}
-C {devices/lab_pin.sym} 1820 1030 0 0 {name=l210 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 1820 1000 0 0 {name=l211 sig_type=std_logic lab=VDD}
-T {as M25, for M16 on REF} 1830 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=M28 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 970 0 0 {name=l212 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 2080 1000 0 1 {name=l213 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 2120 1030 0 0 {name=l214 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 2120 1000 0 0 {name=l215 sig_type=std_logic lab=VSS}
-T {as M26, for M17 on REF} 2130 1040 0 0 0.2 0.2 {}
-T {half-size dummies, shorted, on the opposite phase} 1200 1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M29 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1370 0 0 {name=l216 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1180 1400 0 1 {name=l217 sig_type=std_logic lab=DNB}
-C {devices/lab_pin.sym} 1220 1430 0 0 {name=l218 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1220 1400 0 0 {name=l219 sig_type=std_logic lab=VSS}
-T {takes the charge M21 leaves on OUT} 1230 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1400 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1370 0 0 {name=l220 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1480 1400 0 1 {name=l221 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 1520 1430 0 0 {name=l222 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1520 1400 0 0 {name=l223 sig_type=std_logic lab=VDD}
-T {takes the charge M22 leaves on OUT} 1530 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=M31 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1370 0 0 {name=l224 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 1780 1400 0 1 {name=l225 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 1820 1430 0 0 {name=l226 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 1820 1400 0 0 {name=l227 sig_type=std_logic lab=VSS}
-T {as M29, for M23 on REF} 1830 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1400 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1370 0 0 {name=l228 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 2080 1400 0 1 {name=l229 sig_type=std_logic lab=DNB}
-C {devices/lab_pin.sym} 2120 1430 0 0 {name=l230 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 2120 1400 0 0 {name=l231 sig_type=std_logic lab=VDD}
-T {as M30, for M24 on REF} 2130 1440 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -1600 -300 0 0 {name=p1 lab=UP}
+C {devices/ipin.sym} -1600 -260 0 0 {name=p2 lab=UPB}
+C {devices/ipin.sym} -1600 -220 0 0 {name=p3 lab=DN}
+C {devices/ipin.sym} -1600 -180 0 0 {name=p4 lab=DNB}
+C {devices/iopin.sym} -1600 -140 0 0 {name=p5 lab=OUT}
+C {devices/iopin.sym} -1600 -100 0 0 {name=p6 lab=IB}
+C {devices/iopin.sym} -1600 -60 0 0 {name=p7 lab=VDD}
+C {devices/iopin.sym} -1600 -20 0 0 {name=p8 lab=VSS}
+T {input mirror and cascode references} -1160 -520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1120 -300 0 0 {name=M1 L=1 W=24 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1140 -300 0 0 {name=l1 sig_type=std_logic lab=IB}
+N -1100 -330 -1100 -300 {}
+N -1100 -330 -1100 -400 {}
+T {20 uA from bias, 4 fingers of 5 uA} -1095 -268 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1120 -160 0 0 {name=M2 L=0.5 W=24 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1140 -160 0 0 {name=l2 sig_type=std_logic lab=VCP}
+N -1100 -160 -1020 -160 {}
+C {devices/lab_pin.sym} -1020 -160 0 1 {name=l3 sig_type=std_logic lab=VDD}
+T {holds M1 at the tail's vds} -1095 -128 0 0 0.15 0.15 {}
+N -1100 -270 -1100 -190 {}
+C {devices/lab_wire.sym} -1100 -230 0 0 {name=l4 sig_type=std_logic lab=XP}
+N -1100 -130 -1100 -60 {}
+C {devices/lab_pin.sym} -1100 -60 0 0 {name=l5 sig_type=std_logic lab=IB}
+C {sky130_fd_pr/pfet_01v8.sym} -820 -300 0 0 {name=M3 L=1 W=24 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -840 -300 0 0 {name=l6 sig_type=std_logic lab=IB}
+N -800 -330 -800 -300 {}
+N -800 -330 -800 -400 {}
+T {copy of M1 for the sink reference} -795 -268 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -820 -160 0 0 {name=M4 L=0.5 W=24 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -840 -160 0 0 {name=l7 sig_type=std_logic lab=VCP}
+N -800 -160 -720 -160 {}
+C {devices/lab_pin.sym} -720 -160 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {as M2} -795 -128 0 0 0.15 0.15 {}
+N -800 -270 -800 -190 {}
+C {devices/lab_wire.sym} -800 -230 0 0 {name=l9 sig_type=std_logic lab=XC}
+C {sky130_fd_pr/pfet_01v8.sym} -520 -300 0 0 {name=M5 L=1 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -540 -300 0 0 {name=l10 sig_type=std_logic lab=IB}
+N -500 -330 -500 -300 {}
+N -500 -330 -500 -400 {}
+T {5 uA into the VCN diode} -495 -268 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -220 -300 0 0 {name=M6 L=2 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N -200 -330 -200 -300 {}
+N -200 -330 -200 -400 {}
+T {weak diode, puts XP about 0.2 V below VDD} -195 -268 0 0 0.15 0.15 {}
+N -240 -300 -240 -220 {}
+N -240 -220 -200 -220 {}
+C {sky130_fd_pr/nfet_01v8.sym} -820 600 0 0 {name=M7 L=1 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -840 600 0 0 {name=l11 sig_type=std_logic lab=VGN}
+N -800 630 -800 600 {}
+N -800 630 -800 700 {}
+T {sink reference, 4 fingers of 5 uA} -795 632 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -820 460 0 0 {name=M8 L=0.5 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -840 460 0 0 {name=l12 sig_type=std_logic lab=VCN}
+N -800 460 -720 460 {}
+C {devices/lab_pin.sym} -720 460 0 1 {name=l13 sig_type=std_logic lab=VSS}
+T {holds M7 at the tail's vds} -795 492 0 0 0.15 0.15 {}
+N -800 490 -800 570 {}
+C {devices/lab_wire.sym} -800 530 0 0 {name=l14 sig_type=std_logic lab=YN}
+N -800 -130 -800 150 {}
+N -800 150 -800 430 {}
+N -800 150 -740 150 {}
+C {devices/lab_pin.sym} -740 150 0 1 {name=l15 sig_type=std_logic lab=VGN}
+C {sky130_fd_pr/nfet_01v8.sym} -520 600 0 0 {name=M9 L=2 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -500 630 -500 600 {}
+N -500 630 -500 700 {}
+T {weak diode, puts YN about 0.2 V up} -495 632 0 0 0.15 0.15 {}
+N -540 600 -540 520 {}
+N -540 520 -500 520 {}
+N -500 -270 -500 150 {}
+N -500 150 -500 520 {}
+N -500 520 -500 570 {}
+N -500 150 -440 150 {}
+C {devices/lab_pin.sym} -440 150 0 1 {name=l16 sig_type=std_logic lab=VCN}
+C {sky130_fd_pr/nfet_01v8.sym} -220 600 0 0 {name=M10 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -240 600 0 0 {name=l17 sig_type=std_logic lab=VGN}
+N -200 630 -200 600 {}
+N -200 630 -200 700 {}
+T {5 uA out of the VCP diode} -195 632 0 0 0.15 0.15 {}
+N -200 -270 -200 -220 {}
+N -200 -220 -200 150 {}
+N -200 150 -200 570 {}
+N -200 150 -140 150 {}
+C {devices/lab_pin.sym} -140 150 0 1 {name=l18 sig_type=std_logic lab=VCP}
+T {source, two 20 uA half branches} 1400 -520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M11 L=1 W=54 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 -300 0 0 {name=l19 sig_type=std_logic lab=IB}
+N 1820 -330 1820 -300 {}
+N 1820 -330 1820 -400 {}
+T {45 uA, 40 out and 5 for the amplifier} 1825 -268 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -160 0 1 {name=M12 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1620 -160 1540 -160 {}
+C {devices/lab_pin.sym} 1540 -160 0 0 {name=l20 sig_type=std_logic lab=VDD}
+T {wide, may enter triode at 1.35 V} 1440 -128 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -160 0 0 {name=M13 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2020 -160 2100 -160 {}
+C {devices/lab_pin.sym} 2100 -160 0 1 {name=l21 sig_type=std_logic lab=VDD}
+T {as M12} 2025 -128 0 0 0.15 0.15 {}
+N 1820 -270 1820 -230 {}
+N 1620 -230 1820 -230 {}
+N 1820 -230 2020 -230 {}
+N 2020 -230 2120 -230 {}
+C {devices/lab_pin.sym} 2120 -230 0 1 {name=l22 sig_type=std_logic lab=CMP}
+N 1620 -190 1620 -230 {}
+N 2020 -190 2020 -230 {}
+N 1660 -160 1820 -160 {}
+N 1820 -160 1980 -160 {}
+N 1820 -160 1820 -190 {}
+C {devices/lab_pin.sym} 1820 -190 0 1 {name=l23 sig_type=std_logic lab=GP}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1820 -60 3 0 {name=R1 L=1 model=res_high_po_1p41 spiceprefix=X mult=1}
+N 1820 -40 1820 -20 {}
+C {devices/lab_pin.sym} 1820 -20 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {ties the half branches, small drop for headroom} 1660 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 40 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 40 0 0 {name=l25 sig_type=std_logic lab=UPB}
+N 1620 40 1700 40 {}
+C {devices/lab_pin.sym} 1700 40 0 1 {name=l26 sig_type=std_logic lab=VDD}
+T {the four lines see equal gates} 1625 72 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 40 2 1 {name=M15 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 40 0 0 {name=l27 sig_type=std_logic lab=UP}
+N 1320 40 1400 40 {}
+C {devices/lab_pin.sym} 1400 40 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {half of M14, as mobility} 1325 72 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 40 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 40 0 0 {name=l29 sig_type=std_logic lab=UP}
+N 2020 40 2100 40 {}
+C {devices/lab_pin.sym} 2100 40 0 1 {name=l30 sig_type=std_logic lab=VDD}
+T {idle switch, as M14} 2025 72 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 40 2 1 {name=M17 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 40 0 0 {name=l31 sig_type=std_logic lab=UPB}
+N 2320 40 2400 40 {}
+C {devices/lab_pin.sym} 2400 40 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {as M15} 2325 72 0 0 0.15 0.15 {}
+N 1620 -130 1620 -60 {}
+N 1620 -60 1620 -20 {}
+N 1620 -20 1620 10 {}
+N 1620 -60 1790 -60 {}
+N 2020 -130 2020 -60 {}
+N 2020 -60 2020 -20 {}
+N 2020 -20 2020 10 {}
+N 1850 -60 2020 -60 {}
+N 1320 10 1320 -20 {}
+N 1320 -20 1620 -20 {}
+N 2320 10 2320 -20 {}
+N 2320 -20 2020 -20 {}
+C {devices/lab_wire.sym} 1620 -100 0 0 {name=l33 sig_type=std_logic lab=UP1}
+C {devices/lab_wire.sym} 2020 -100 0 0 {name=l34 sig_type=std_logic lab=UP2}
+N 1320 70 1320 100 {}
+N 1320 100 1620 100 {}
+N 2320 70 2320 100 {}
+N 2320 100 2020 100 {}
+T {sink, two 20 uA half branches} 1400 820 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M18 L=1 W=18 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l35 sig_type=std_logic lab=VGN}
+N 1820 630 1820 600 {}
+N 1820 630 1820 700 {}
+T {45 uA, 40 out and 5 for the amplifier} 1825 632 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 460 0 1 {name=M19 L=0.5 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1620 460 1540 460 {}
+C {devices/lab_pin.sym} 1540 460 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {wide for drain headroom at 0.45 V} 1440 492 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 460 0 0 {name=M20 L=0.5 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2020 460 2100 460 {}
+C {devices/lab_pin.sym} 2100 460 0 1 {name=l37 sig_type=std_logic lab=VSS}
+T {as M19} 2025 492 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1820 360 3 0 {name=R2 L=1 model=res_high_po_1p41 spiceprefix=X mult=1}
+N 1820 380 1820 400 {}
+C {devices/lab_pin.sym} 1820 400 0 0 {name=l38 sig_type=std_logic lab=VSS}
+T {as R1} 1835 392 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 260 0 0 {name=l39 sig_type=std_logic lab=DN}
+N 1620 260 1700 260 {}
+C {devices/lab_pin.sym} 1700 260 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {as M15} 1625 292 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 260 2 1 {name=M22 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 260 0 0 {name=l41 sig_type=std_logic lab=DNB}
+N 1320 260 1400 260 {}
+C {devices/lab_pin.sym} 1400 260 0 1 {name=l42 sig_type=std_logic lab=VDD}
+T {as M14} 1325 292 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 260 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 260 0 0 {name=l43 sig_type=std_logic lab=DNB}
+N 2020 260 2100 260 {}
+C {devices/lab_pin.sym} 2100 260 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {idle switch, as M15} 2025 292 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 260 2 1 {name=M24 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 260 0 0 {name=l45 sig_type=std_logic lab=DN}
+N 2320 260 2400 260 {}
+C {devices/lab_pin.sym} 2400 260 0 1 {name=l46 sig_type=std_logic lab=VDD}
+T {as M14} 2325 292 0 0 0.15 0.15 {}
+N 1820 570 1820 530 {}
+N 1620 530 1820 530 {}
+N 1820 530 2020 530 {}
+N 2020 530 2120 530 {}
+C {devices/lab_pin.sym} 2120 530 0 1 {name=l47 sig_type=std_logic lab=CMN}
+N 1620 490 1620 530 {}
+N 2020 490 2020 530 {}
+N 1660 460 1820 460 {}
+N 1820 460 1980 460 {}
+N 1820 460 1820 495 {}
+C {devices/lab_pin.sym} 1820 495 0 1 {name=l48 sig_type=std_logic lab=GN}
+N 1620 290 1620 320 {}
+N 1620 320 1620 360 {}
+N 1620 360 1620 430 {}
+N 1790 360 1620 360 {}
+N 2020 290 2020 320 {}
+N 2020 320 2020 360 {}
+N 2020 360 2020 430 {}
+N 1850 360 2020 360 {}
+N 1320 290 1320 320 {}
+N 1320 320 1620 320 {}
+N 2320 290 2320 320 {}
+N 2320 320 2020 320 {}
+C {devices/lab_wire.sym} 1620 400 0 0 {name=l49 sig_type=std_logic lab=DN1}
+C {devices/lab_wire.sym} 2020 400 0 0 {name=l50 sig_type=std_logic lab=DN2}
+N 1320 230 1320 200 {}
+N 1320 200 1620 200 {}
+N 2320 230 2320 200 {}
+N 2320 200 2020 200 {}
+N 1620 70 1620 100 {}
+N 1620 100 1620 150 {}
+N 1620 150 1620 200 {}
+N 1620 200 1620 230 {}
+N 2020 70 2020 100 {}
+N 2020 100 2020 150 {}
+N 2020 150 2020 200 {}
+N 2020 200 2020 230 {}
+T {regulators and idle-node buffer} -1160 900 0 0 0.4 0.4 {}
+C {pump_amp.sym} -800 1100 0 0 {name=x1}
+C {devices/lab_pin.sym} -880 1010 0 0 {name=l51 sig_type=std_logic lab=CMN}
+C {devices/lab_pin.sym} -880 1030 0 0 {name=l52 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} -880 1050 0 0 {name=l53 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} -880 1070 0 0 {name=l54 sig_type=std_logic lab=CMP}
+C {devices/lab_pin.sym} -880 1090 0 0 {name=l55 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} -880 1110 0 0 {name=l56 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} -880 1130 0 0 {name=l57 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} -880 1150 0 0 {name=l58 sig_type=std_logic lab=VGN}
+C {devices/lab_pin.sym} -880 1170 0 0 {name=l59 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -880 1190 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {pump_buffer.sym} -300 1100 0 0 {name=x2}
+C {devices/lab_pin.sym} -380 1050 0 0 {name=l61 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} -380 1070 0 0 {name=l62 sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} -380 1090 0 0 {name=l63 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} -380 1110 0 0 {name=l64 sig_type=std_logic lab=VGN}
+C {devices/lab_pin.sym} -380 1130 0 0 {name=l65 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -380 1150 0 0 {name=l66 sig_type=std_logic lab=VSS}
+T {half-size dummies, shorted, on the opposite phase} 150 90 0 0 0.3 0.3 {}
+N 1620 150 150 150 {}
+C {devices/lab_pin.sym} 150 150 0 0 {name=l67 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/pfet_01v8.sym} 1030 180 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1010 180 0 0 {name=l68 sig_type=std_logic lab=UP}
+N 1050 180 1130 180 {}
+C {devices/lab_pin.sym} 1130 180 0 1 {name=l69 sig_type=std_logic lab=VDD}
+N 1050 210 1050 240 {}
+N 1050 240 1160 240 {}
+N 1160 240 1160 150 {}
+T {takes the charge M14 leaves on OUT} 1055 255 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 180 0 0 {name=M26 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 180 0 0 {name=l70 sig_type=std_logic lab=UPB}
+N 800 180 880 180 {}
+C {devices/lab_pin.sym} 880 180 0 1 {name=l71 sig_type=std_logic lab=VSS}
+N 800 210 800 240 {}
+N 800 240 910 240 {}
+N 910 240 910 150 {}
+T {takes the charge M15 leaves on OUT} 805 255 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2480 180 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2460 180 0 0 {name=l72 sig_type=std_logic lab=UPB}
+N 2500 180 2580 180 {}
+C {devices/lab_pin.sym} 2580 180 0 1 {name=l73 sig_type=std_logic lab=VDD}
+N 2500 210 2500 240 {}
+N 2500 240 2610 240 {}
+N 2610 240 2610 150 {}
+T {as M25, for M16 on REF} 2505 255 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2730 180 0 0 {name=M28 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2710 180 0 0 {name=l74 sig_type=std_logic lab=UP}
+N 2750 180 2830 180 {}
+C {devices/lab_pin.sym} 2830 180 0 1 {name=l75 sig_type=std_logic lab=VSS}
+N 2750 210 2750 240 {}
+N 2750 240 2860 240 {}
+N 2860 240 2860 150 {}
+T {as M26, for M17 on REF} 2755 255 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 530 180 0 0 {name=M29 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 510 180 0 0 {name=l76 sig_type=std_logic lab=DNB}
+N 550 180 630 180 {}
+C {devices/lab_pin.sym} 630 180 0 1 {name=l77 sig_type=std_logic lab=VSS}
+N 550 210 550 240 {}
+N 550 240 660 240 {}
+N 660 240 660 150 {}
+T {takes the charge M21 leaves on OUT} 555 255 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 280 180 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 180 0 0 {name=l78 sig_type=std_logic lab=DN}
+N 300 180 380 180 {}
+C {devices/lab_pin.sym} 380 180 0 1 {name=l79 sig_type=std_logic lab=VDD}
+N 300 210 300 240 {}
+N 300 240 410 240 {}
+N 410 240 410 150 {}
+T {takes the charge M22 leaves on OUT} 305 255 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 180 0 0 {name=M31 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2960 180 0 0 {name=l80 sig_type=std_logic lab=DN}
+N 3000 180 3080 180 {}
+C {devices/lab_pin.sym} 3080 180 0 1 {name=l81 sig_type=std_logic lab=VSS}
+N 3000 210 3000 240 {}
+N 3000 240 3110 240 {}
+N 3110 240 3110 150 {}
+T {as M29, for M23 on REF} 3005 255 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3230 180 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3210 180 0 0 {name=l82 sig_type=std_logic lab=DNB}
+N 3250 180 3330 180 {}
+C {devices/lab_pin.sym} 3330 180 0 1 {name=l83 sig_type=std_logic lab=VDD}
+N 3250 210 3250 240 {}
+N 3250 240 3360 240 {}
+N 3360 240 3360 150 {}
+T {as M30, for M24 on REF} 3255 255 0 0 0.15 0.15 {}
+N 2020 150 3400 150 {}
+C {devices/lab_pin.sym} 3400 150 0 1 {name=l84 sig_type=std_logic lab=REF}
+T {half-size dummies, shorted, on the opposite phase} 2400 90 0 0 0.3 0.3 {}
+N -1160 -400 2400 -400 {}
+C {devices/lab_pin.sym} -1160 -400 0 0 {name=l85 sig_type=std_logic lab=VDD}
+N -1160 700 2400 700 {}
+C {devices/lab_pin.sym} -1160 700 0 0 {name=l86 sig_type=std_logic lab=VSS}
