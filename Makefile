@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 HEADERS := $(CORNERS:%=build/header/%.spice)
 
-.PHONY: all setup netlist layout clean
+.PHONY: all setup netlist netlist-reference layout clean
 
 all: netlist layout
 
@@ -27,6 +27,11 @@ $(VENV)/installed: requirements.txt
 include mk/behavioural.mk
 
 netlist: $(NETLISTS) build/cells.spice $(HEADERS)
+	$(PYTHON) scripts/netlist_check.py tests/cases/netlists $(NETLISTS)
+
+# after a deliberate change of a drawing only, committed with it
+netlist-reference: $(NETLISTS) | setup
+	$(PYTHON) scripts/netlist_check.py --renew tests/cases/netlists $(NETLISTS)
 
 # xschem exits 0 even where a symbol is missing, so the netlist is checked
 build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
