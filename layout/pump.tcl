@@ -1,6 +1,12 @@
 set here [file dirname [info script]]
 source $here/place.tcl
 
+# the subcells are drawn first and saved, so that their pins can be read back
+foreach cell {pump_amp pump_buffer} {
+    source $here/$cell.tcl
+    writeall force $cell
+}
+
 set straps {}
 
 proc hline {layer x1 x2 y h} {
@@ -102,6 +108,40 @@ proc source_tie {g col y} {
     hline metal1 $rx $cx $y 0.29
 }
 
+# pins of a saved cell, name -> {x1 y1 x2 y2} in um
+proc ports {cell} {
+    set found {}
+    set file [open $cell.mag]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^flabel \S+ (\S+) (\S+) (\S+) (\S+) .* (\S+)$} $line -> x1 y1 x2 y2 name]} {
+            dict set found $name [list [um $x1] [um $y1] [um $x2] [um $y2]]
+        }
+    }
+    close $file
+    return $found
+}
+
+proc place_cell {cell name x y} {
+    box [iu $x] [iu $y] [iu $x] [iu $y]
+    getcell $cell child 0 0
+    identify $name
+    select clear
+}
+
+# a metal2 run from (x1, y1) to a metal3 riser at xm, and on at y2 to x2
+proc jog {x1 y1 xm y2 x2} {
+    hline metal2 $x1 $xm $y1 0.26
+    via2 $xm $y1
+    vline metal3 $xm [expr {$y1 - 0.165}] [expr {$y2 + ($y2 > $y1 ? 0.165 : -0.165)}] 0.33
+    via2 $xm $y2
+    hline metal2 $xm $x2 $y2 0.26
+}
+
+proc pin_y {pins name} {
+    set r [dict get $pins $name]
+    expr {([lindex $r 1] + [lindex $r 3]) / 2}
+}
+
 new_cell pump
 
 # source mirrors on IB: unit fingers 3/1, drains interdigitated about XM5
@@ -118,14 +158,10 @@ via1 [expr {[lindex $ring 2] - 0.085}] -1.0
 hline metal2 [lindex $ring 0] [lindex $ring 2] -1.0 0.26
 
 # supply rail and the line below the mirrors
-set x_left -27.0
-set x_right 27.0
 set y_vdd 3.6
-hline metal1 $x_left $x_right $y_vdd 0.8
-hline metal2 $x_left $x_right $y_vdd 0.8
 ring_tie $mirror_p $y_vdd
 set y_vdd2 -3.2
-hline metal2 $x_left $x_right $y_vdd2 0.4
+hline metal2 -27.0 27.0 $y_vdd2 0.4
 ring_tie $mirror_p $y_vdd2
 
 # source band: half branches, XR1, cascodes, XM6
@@ -211,7 +247,7 @@ foreach net {UP UPB DN DNB} x {-24.0 -24.8 -25.6 -26.4} {
 }
 
 # sink band: half branches, XR2, XM8, XM9
-set y5 -28.1
+set y5 -28.7
 set half_n [row xm19 nfet_01v8 3 0.5 $x_half $y5 \
     {CMN CMN DN1 CMN DN2 CMN DN2 CMN DN1 CMN CMN} {CMN GN GN GN GN GN GN GN GN CMN} \
     {CMN 0 DN1 -1.0 DN2 1.0}]
@@ -224,23 +260,21 @@ source_tie $diode_n 0 $y5
 set cx [lindex [dict get $diode_n columns] 1]
 via1 $cx $ybar_vcn
 strap VCN $ybar_vcn [expr {$cx - 0.16}] [expr {$cx + 0.16}]
-set y_vss5 -31.1
+set y_vss5 -31.7
 hline metal2 -22.0 14.0 $y_vss5 0.4
 ring_tie $half_n $y_vss4
 foreach g [list $half_n $casc_n $diode_n] { ring_tie $g $y_vss5 }
 
 # sink mirrors on VGN: unit fingers 2/1, XM7 and XM18 interleaved
-set y6 -33.5
+set y6 -34.1
 set mirror_n [row xm18 nfet_01v8 2 1 -8.0 $y6 \
     {CMN CMN VSS CMN VSS YN VSS CMN VSS CMN VSS YN VSS CMN VSS VCP VCP} \
     [concat CMN [lrepeat 14 VGN] VCP] {VSS -0.6 YN -0.2 CMN 0.2 VCP 0.6}]
-gate_bar $mirror_n VGN
+set ybar_vgn [gate_bar $mirror_n VGN]
 set ring [dict get $mirror_n ring]
 via1 [expr {[lindex $ring 0] + 0.085}] [expr {$y6 - 0.6}]
 hline metal2 [lindex $ring 0] [lindex [dict get $mirror_n columns] 2] [expr {$y6 - 0.6}] 0.26
-set y_vss -36.4
-hline metal1 $x_left $x_right $y_vss 0.8
-hline metal2 $x_left $x_right $y_vss 0.8
+set y_vss -37.0
 ring_tie $mirror_n $y_vss5
 ring_tie $mirror_n $y_vss
 
@@ -269,10 +303,70 @@ strap DN2.r [expr {$y5 + 1.0}] -6.66 -6.34
 strap DN1.r [expr {$y5 - 1.0}] -6.66 -6.34
 
 # output and reference lines between the switch rows
-hline metal2 [expr {$x_sw - 0.4}] $x_right $y_out 0.6
-hline metal2 [expr {$x_sw + 2 * $pitch_sw - 0.4}] $x_right $y_ref 0.4
-dict lappend straps OUT.line [list $y_out [expr {$x_sw - 0.4}] $x_right]
-dict lappend straps REF.line [list $y_ref [expr {$x_sw + 2 * $pitch_sw - 0.4}] $x_right]
+set buf_x 28.4
+set x_ref 25.6
+hline metal2 [expr {$x_sw - 0.4}] [expr {$buf_x + 0.3}] $y_out 0.6
+hline metal2 [expr {$x_sw + 2 * $pitch_sw - 0.4}] [expr {$x_ref + 0.2}] $y_ref 0.4
+dict lappend straps OUT.line [list $y_out [expr {$x_sw - 0.4}] $buf_x]
+dict lappend straps REF.line [list $y_ref [expr {$x_sw + 2 * $pitch_sw - 0.4}] $x_ref]
+
+# subcells: pump_amp left of the core, near the half branches, and pump_buffer right of it
+set amp [ports pump_amp]
+set amp_w [lindex [dict get $amp VDD] 2]
+set amp_h [lindex [dict get $amp VDD] 3]
+set amp_x [expr {-29.6 - $amp_w}]
+set amp_y [expr {$y_vdd + 0.4 - $amp_h}]
+place_cell pump_amp x1 $amp_x $amp_y
+set buf [ports pump_buffer]
+set buf_w [lindex [dict get $buf VDD] 2]
+set buf_h [lindex [dict get $buf VDD] 3]
+set buf_y [expr {$y_out - [pin_y $buf IN]}]
+place_cell pump_buffer x2 $buf_x $buf_y
+set edge_left [expr {$amp_x - 4.2}]
+set edge_right [expr {$buf_x + $buf_w + 1.4}]
+proc amp_pin {name} { global amp amp_y; expr {$amp_y + [pin_y $amp $name]} }
+proc buf_pin {name} { global buf buf_y; expr {$buf_y + [pin_y $buf $name]} }
+
+# amplifier, right side
+set ax [expr {$amp_x + $amp_w}]
+jog $ax [amp_pin CMP] -29.15 -3.75 [expr {$x_half + 0.3}]
+dict lappend straps CMP [list -3.75 -29.15 [expr {$x_half + 0.3}]]
+jog $ax [amp_pin VCP] -28.45 $ybar_vcp -3.0
+jog $ax [amp_pin GP] -27.75 $ybar_gp [lindex [dict get $straps GP] 0 2]
+jog $ax [amp_pin VBN] -27.05 -10.05 5.7
+dict lappend straps VGN [list -10.05 -27.05 5.7]
+
+# amplifier, left side
+jog $amp_x [amp_pin VBP] [expr {$amp_x - 1.6}] 4.8 27.0
+hline metal2 $edge_left [expr {$amp_x - 1.6}] 4.8 0.26
+dict lappend straps IB [list 4.8 -1.2 -0.8]
+jog $amp_x [amp_pin VCN] [expr {$amp_x - 2.3}] 5.6 12.7
+dict lappend straps VCN [list 5.6 12.3 12.7]
+jog $amp_x [amp_pin GN] [expr {$amp_x - 3.0}] $ybar_gn [lindex [dict get $straps GN] 0 2]
+jog $amp_x [amp_pin CMN] [expr {$amp_x - 3.7}] -25.75 [expr {$x_half + 0.3}]
+dict lappend straps CMN [list -25.75 [expr {$amp_x - 3.7}] [expr {$x_half + 0.3}]]
+
+# buffer: bias, input, and the reference brought back round its lower edge
+jog 27.0 4.8 27.0 [buf_pin VBP] [expr {$buf_x + 0.3}]
+jog 5.5 $ybar_vgn 27.7 [buf_pin VBN] [expr {$buf_x + 0.3}]
+set x_back [expr {$buf_x + $buf_w + 0.7}]
+jog $x_ref $y_ref $x_ref -35.6 $x_back
+jog $x_back -35.6 $x_back [buf_pin OUT] [expr {$buf_x + $buf_w - 0.3}]
+jog 26.3 $y_out 26.3 1.5 $edge_right
+hline metal2 26.3 $edge_right 1.5 1.0
+
+# rails, joined to the subcells' own rails by metal1 straps
+hline metal1 $edge_left $edge_right $y_vdd 0.8
+hline metal2 $edge_left $edge_right $y_vdd 0.8
+hline metal1 $edge_left $edge_right $y_vss 0.8
+hline metal2 $edge_left $edge_right $y_vss 0.8
+foreach x [list [expr {$amp_x + 0.5}] [expr {$ax - 2.5}]] {
+    rect metal1 $x $y_vss [expr {$x + 2.0}] [expr {$amp_y + 0.5}]
+}
+foreach x [list $buf_x [expr {$buf_x + $buf_w - 2.0}]] {
+    rect metal1 $x $y_vss [expr {$x + 2.0}] [expr {$buf_y + 0.5}]
+    rect metal1 $x [expr {$buf_y + $buf_h - 0.5}] [expr {$x + 2.0}] $y_vdd
+}
 
 # trunks
 foreach k {0 1 2 3} near {UP1 DN1 UP2 DN2} far {OUT OUT REF REF} {
@@ -291,3 +385,19 @@ trunk CMN $x_half
 trunk VCP 4.0
 trunk VGN 5.5
 trunk YN 0.4
+
+# ports
+foreach net {UP UPB DN DNB} x {-24.0 -24.8 -25.6 -26.4} {
+    set y [dict get $zones bottom $net]
+    hline metal2 $edge_left $x $y 0.26
+    pin $net metal2 $edge_left [expr {$y - 0.13}] [expr {$edge_left + 0.4}] [expr {$y + 0.13}]
+}
+pin IB metal2 $edge_left 4.67 [expr {$edge_left + 0.4}] 4.93
+pin OUT metal2 [expr {$edge_right - 0.6}] 1.0 $edge_right 2.0
+pin VDD metal1 $edge_left [expr {$y_vdd - 0.4}] $edge_right [expr {$y_vdd + 0.4}]
+pin VSS metal1 $edge_left [expr {$y_vss - 0.4}] $edge_right [expr {$y_vss + 0.4}]
+
+drc_report
+writeall force
+gds write pump.gds
+quit -noprompt
