@@ -64,7 +64,6 @@ proc row {name model w l x y cols gates levels {options {}}} {
     }
     dict set g cols $cols
     dict set g gates $gates
-    dict set g y $y
     return $g
 }
 
@@ -171,11 +170,11 @@ set half_p [row xm12 pfet_01v8 4 0.5 $x_half $y2 \
     {CMP CMP UP1 CMP UP2 CMP UP2 CMP UP1 CMP CMP} {CMP GP GP GP GP GP GP GP GP CMP} \
     {CMP 0 UP1 -1.2 UP2 1.2}]
 set ybar_gp [gate_bar $half_p GP]
-set casc_a [row xm2 pfet_01v8 3 0.5 0 $y2 {XP IB XP IB XP IB XP IB XP} [lrepeat 8 VCP] {XP -0.6 IB 0.6}]
+set casc_a [row xm2 pfet_01v8 3 0.5 0 $y2 {XP XP IB XP IB XP IB XP IB XP XP} [concat XP [lrepeat 8 VCP] XP] {XP -0.6 IB 0.6}]
 set ybar_vcp [gate_bar $casc_a VCP]
-set casc_b [row xm4 pfet_01v8 3 0.5 9.5 $y2 {XC VGN XC VGN XC VGN XC VGN XC} [lrepeat 8 VCP] {XC -0.6 VGN 0.6}]
+set casc_b [row xm4 pfet_01v8 3 0.5 11.0 $y2 {XC XC VGN XC VGN XC VGN XC VGN XC XC} [concat XC [lrepeat 8 VCP] XC] {XC -0.6 VGN 0.6}]
 gate_bar $casc_b VCP
-set diode_p [row xm6 pfet_01v8 3 2 17 $y2 {VDD VCP} {VCP} {}]
+set diode_p [row xm6 pfet_01v8 3 2 19.8 $y2 {VDD VCP} {VCP} {}]
 gate_bar $diode_p ""
 source_tie $diode_p 0 $y2
 via1 [lindex [dict get $diode_p columns] 1] $ybar_vcp
