@@ -143,8 +143,9 @@ proc pin_y {pins name} {
 
 new_cell pump
 
-# source mirrors on IB: unit fingers 3/1, drains interdigitated about XM5
-set drains {XP CMP XC CMP XP CMP XC CMP VCN CMP XC CMP XP CMP XC CMP XP CMP}
+# source mirrors on IB: unit fingers 3/1, drains interdigitated so that XM1, XM3
+# and XM11 share one centroid
+set drains {XP CMP XC CMP XP CMP XC CMP VCN CMP CMP XC CMP XP CMP XC CMP XP}
 set cols {VDD VDD}
 foreach d $drains { lappend cols $d VDD }
 lappend cols VDD
