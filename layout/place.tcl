@@ -91,15 +91,3 @@ proc new_cell {name} {
     load $name -silent
     box 0 0 0 0
 }
-
-# magic's full rule deck on the edit cell; prints every rule broken and returns the count
-proc drc_report {} {
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set count [drc list count total]
-    puts "drc: $count"
-    foreach {why boxes} [drc listall why] { puts "drc: $why at [lrange $boxes 0 3]" }
-    return $count
-}

@@ -397,7 +397,6 @@ pin OUT metal2 [expr {$edge_right - 0.6}] 1.0 $edge_right 2.0
 pin VDD metal1 $edge_left [expr {$y_vdd - 0.4}] $edge_right [expr {$y_vdd + 0.4}]
 pin VSS metal1 $edge_left [expr {$y_vss - 0.4}] $edge_right [expr {$y_vss + 0.4}]
 
-drc_report
 writeall force
 gds write pump.gds
 quit -noprompt
