@@ -63,27 +63,28 @@ proc col {g k} { lindex [dict get $g columns] $k }
 # floorplan
 set width 29.45
 set vss_top 0.9
-set yn 2.35
-set yp 17.35
-set ycap 9.5
-set vdd_bottom [expr {$yp + 2.55}]
+set yn 2.85
+set yp 19.85
+set ycap 10.5
+set vdd_bottom [expr {$yp + 4.05}]
 set height [expr {$vdd_bottom + 0.9}]
 
 # the generators shift the diffusion away from the single pad row
-set ndiff_low [expr {$yn - 0.655}]
-set ndiff_high [expr {$yn + 0.345}]
-set pdiff_low [expr {$yp - 1.32}]
-set pdiff_high [expr {$yp + 1.68}]
+set ndiff_low [expr {$yn - 1.155}]
+set ndiff_high [expr {$yn + 0.845}]
+set pdiff_low [expr {$yp - 2.82}]
+set pdiff_high [expr {$yp + 3.18}]
 
 set strap_low [expr {$yn - 0.355}]
 set strap_high [expr {$yn + 0.045}]
 set t1 [expr {$yp + 1.2}]
 set t2 [expr {$yp + 0.6}]
 set t3 [expr {$yp + 0.0}]
-set nch1 [expr {$yn + 1.6}]
-set nch2 [expr {$yn + 2.1}]
-set pch1 [expr {$yp - 2.6}]
-set pch2 [expr {$yp - 3.1}]
+set nch1 [expr {$yn + 2.1}]
+set nch2 [expr {$yn + 2.6}]
+# the VCP strap sits lower than its pitch asks, so its jog in the pump clears the cascode gate bar
+set pch1 [expr {$yp - 4.1}]
+set pch2 [expr {$yp - 4.8}]
 
 set x_a1n 3.69
 set x_gn 13.84
@@ -91,19 +92,28 @@ set x_a1p 18.69
 set x_gp 28.84
 
 # rows: sink amplifier left, source amplifier right, pmos above the caps and nmos below
-set m3 [mos xm3 pfet_01v8 3 0.5 2 1.695 $yp {topc 0}]
-set mp [mos xm2m5 pfet_01v8 3 1 6 8.765 $yp {topc 0}]
-set m9 [mos xm9 pfet_01v8 3 0.5 2 16.695 $yp {topc 0}]
-set m6 [mos xm6 pfet_01v8 3 0.5 2 20.685 $yp {topc 0}]
-set m1 [mos xm1 nfet_01v8 1 0.5 2 1.695 $yn {botc 0}]
-set m4 [mos xm4 nfet_01v8 1 0.5 2 5.685 $yn {botc 0}]
-set m8 [mos xm8 nfet_01v8 1 0.5 2 16.695 $yn {botc 0}]
-set mn [mos xm7m10 nfet_01v8 1 1 6 23.765 $yn {botc 0}]
+# every device is drawn with its schematic finger width, because the models bin on the width of one finger
+set x_m3 1.695
+set x_mp 8.765
+set x_m9 16.695
+set x_m6 20.685
+set x_m1 1.695
+set x_m4 5.685
+set x_m8 16.695
+set x_mn 23.765
+set m3 [mos xm3 pfet_01v8 6 0.5 1 $x_m3 $yp {topc 0}]
+set mp [mos xm2m5 pfet_01v8 6 1 4 $x_mp $yp {topc 0}]
+set m9 [mos xm9 pfet_01v8 6 0.5 1 $x_m9 $yp {topc 0}]
+set m6 [mos xm6 pfet_01v8 6 0.5 1 $x_m6 $yp {topc 0}]
+set m1 [mos xm1 nfet_01v8 2 0.5 1 $x_m1 $yn {botc 0}]
+set m4 [mos xm4 nfet_01v8 2 0.5 1 $x_m4 $yn {botc 0}]
+set m8 [mos xm8 nfet_01v8 2 0.5 1 $x_m8 $yn {botc 0}]
+set mn [mos xm7m10 nfet_01v8 2 1 4 $x_mn $yn {botc 0}]
 
 set c1 [mim xc1 12 12 7.23 $ycap]
 set c2 [mim xc2 12 12 22.28 $ycap]
 
-rect nwell 0.07 [expr {$yp - 2.42}] 22.31 [expr {$yp + 2.42}]
+rect nwell 0.07 [expr {$yp - 3.92}] 22.31 [expr {$yp + 3.92}]
 
 # rails and ring ties
 rect metal1 0 0 $width $vss_top
@@ -118,58 +128,58 @@ foreach g [list $m3 $mp $m9 $m6] {
     rect metal1 $x1 [expr {($y1 + $y2) / 2}] [expr {$x1 + 0.17}] $vdd_bottom
     rect metal1 [expr {$x2 - 0.17}] [expr {($y1 + $y2) / 2}] $x2 $vdd_bottom
 }
-foreach x [list [col $mp 2] [col $mp 4] [col $m9 0] [col $m9 2]] {
+foreach x [list [col $mp 2] [col $m9 0]] {
     rect metal1 [expr {$x - 0.115}] $pdiff_high [expr {$x + 0.115}] $vdd_bottom
 }
-foreach x [list [col $m4 0] [col $m4 2] [col $mn 2] [col $mn 4]] {
+foreach x [list [col $m4 0] [col $mn 2]] {
     rect metal1 [expr {$x - 0.115}] $vss_top [expr {$x + 0.115}] $ndiff_low
 }
 
-# current source pairs in common centroid, dummies on the cascode node
-foreach k {0 5} c {0 6} { dummy_tie [lindex [dict get $mp bottom_pads] $k] [col $mp $c] $pdiff_low }
-foreach k {0 5} c {0 6} { dummy_tie [lindex [dict get $mn top_pads] $k] [col $mn $c] $ndiff_high }
+# matched pairs side by side with their sources joined in the middle column, so each end dummy sits on its neighbour's drain
+foreach k {0 3} c {0 4} { dummy_tie [lindex [dict get $mp bottom_pads] $k] [col $mp $c] $pdiff_low }
+foreach k {0 3} c {0 4} { dummy_tie [lindex [dict get $mn top_pads] $k] [col $mn $c] $ndiff_high }
 
 # sink amplifier, pmos row
-strap $t1 [list [col $m3 0] [col $m3 2] [col $mp 0] [col $mp 1] [col $mp 5] [col $mp 6]]
+strap $t1 [list [col $m3 0] [col $mp 0] [col $mp 1]]
 strap $t2 [list [col $m3 1] $x_a1n]
-strap $t2 [list [col $mp 3] $x_gn]
-set y [gate_bar [dict get $mp bottom_pads] 1 4]
-vline [col $mp 3] $y $pch1
-strap $pch1 [list [col $mp 3]] 0
-set y [gate_bar [dict get $m3 bottom_pads] 0 1]
-vline [col $m3 1] $y $pch2
-strap $pch2 [list [col $m3 1] [col $m6 1]] {} $width
+strap $t2 [list [col $mp 3] [col $mp 4] $x_gn]
+set y [gate_bar [dict get $mp bottom_pads] 1 2]
+vline $x_mp $y $pch1
+strap $pch1 [list $x_mp] 0
+set y [gate_bar [dict get $m3 bottom_pads] 0 0]
+vline $x_m3 $y $pch2
+strap $pch2 [list $x_m3 $x_m6] {} $width
 
 # source amplifier, pmos row
-strap $t1 [list [col $m6 0] [col $m6 2]] {} $width
-strap $t2 [list [col $m6 1] $x_a1p]
+strap $t1 [list [col $m6 1]] {} $width
+strap $t2 [list [col $m6 0] $x_a1p]
 strap $t3 [list [col $m9 1] $x_gp]
-set y [gate_bar [dict get $m9 bottom_pads] 0 1]
-vline [col $m9 1] $y $pch1
-hline $pch1 [col $m9 1] $x_a1p
-set y [gate_bar [dict get $m6 bottom_pads] 0 1]
-vline [col $m6 1] $y $pch2
+set y [gate_bar [dict get $m9 bottom_pads] 0 0]
+vline $x_m9 $y $pch1
+hline $pch1 $x_m9 $x_a1p
+set y [gate_bar [dict get $m6 bottom_pads] 0 0]
+vline $x_m6 $y $pch2
 
 # sink amplifier, nmos row
-strap $strap_low [list [col $m1 0] [col $m1 2]] 0
+strap $strap_low [list [col $m1 0]] 0
 strap $strap_high [list [col $m1 1] $x_a1n]
 strap $strap_low [list [col $m4 1] $x_gn]
-set y [gate_bar [dict get $m4 top_pads] 0 1]
-vline [col $m4 1] $y $nch1
-hline $nch1 [col $m4 1] $x_a1n
-set y [gate_bar [dict get $m1 top_pads] 0 1]
-vline [col $m1 1] $y $nch2
-strap $nch2 [list [col $m1 1] [col $m8 1]] 0
+set y [gate_bar [dict get $m4 top_pads] 0 0]
+vline $x_m4 $y $nch1
+hline $nch1 $x_m4 $x_a1n
+set y [gate_bar [dict get $m1 top_pads] 0 0]
+vline $x_m1 $y $nch2
+strap $nch2 [list $x_m1 $x_m8] 0
 
 # source amplifier, nmos row
-strap $strap_low [list [col $m8 0] [col $m8 2] [col $mn 0] [col $mn 1] [col $mn 5] [col $mn 6]]
+strap $strap_low [list [col $m8 0] [col $mn 0] [col $mn 1]]
 strap $strap_high [list [col $m8 1] $x_a1p]
-strap $strap_high [list [col $mn 3] $x_gp]
-set y [gate_bar [dict get $m8 top_pads] 0 1]
-vline [col $m8 1] $y $nch2
-set y [gate_bar [dict get $mn top_pads] 1 4]
-vline [col $mn 3] $y $nch2
-strap $nch2 [list [col $mn 3]] {} $width
+strap $strap_high [list [col $mn 3] [col $mn 4] $x_gp]
+set y [gate_bar [dict get $m8 top_pads] 0 0]
+vline $x_m8 $y $nch2
+set y [gate_bar [dict get $mn top_pads] 1 2]
+vline $x_mn $y $nch2
+strap $nch2 [list $x_mn] {} $width
 
 # verticals between the rows
 vline $x_a1n $strap_high $t2
