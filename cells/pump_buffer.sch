@@ -4,193 +4,253 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=IN}
-C {devices/opin.sym} -400 40 0 0 {name=p2 lab=OUT}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=VBP}
-C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=VBN}
-C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
-T {first stage, both input pairs folded into X} 0 -180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {10 uA tail} 30 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 280 0 0 1 {name=l6 sig_type=std_logic lab=PSUM}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=SP1}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {lvt, low vsg keeps the nmos pair saturated at 1.35 V} 330 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M3 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 580 0 0 1 {name=l10 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=SP2}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {as M2} 630 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M4 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 0 0 1 {name=l14 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=SP3}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {1:1 fold} 930 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M5 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 0 0 1 {name=l18 sig_type=std_logic lab=PSUM}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=SP4}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {1:1 into X} 1230 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=M17 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 270 0 0 {name=l21 sig_type=std_logic lab=SP1}
-C {devices/lab_pin.sym} 280 300 0 1 {name=l22 sig_type=std_logic lab=VCASP}
-C {devices/lab_pin.sym} 320 330 0 0 {name=l23 sig_type=std_logic lab=PSUM}
-C {devices/lab_pin.sym} 320 300 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {cascode, all four mirrors see the same vds} 330 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M18 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 270 0 0 {name=l25 sig_type=std_logic lab=SP2}
-C {devices/lab_pin.sym} 580 300 0 1 {name=l26 sig_type=std_logic lab=VCASP}
-C {devices/lab_pin.sym} 620 330 0 0 {name=l27 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 620 300 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {as M17} 630 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 300 0 0 {name=M19 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 270 0 0 {name=l29 sig_type=std_logic lab=SP3}
-C {devices/lab_pin.sym} 880 300 0 1 {name=l30 sig_type=std_logic lab=VCASP}
-C {devices/lab_pin.sym} 920 330 0 0 {name=l31 sig_type=std_logic lab=NSUM}
-C {devices/lab_pin.sym} 920 300 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {as M17} 930 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=M20 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 270 0 0 {name=l33 sig_type=std_logic lab=SP4}
-C {devices/lab_pin.sym} 1180 300 0 1 {name=l34 sig_type=std_logic lab=VCASP}
-C {devices/lab_pin.sym} 1220 330 0 0 {name=l35 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1220 300 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {as M17} 1230 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M6 L=0.5 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l37 sig_type=std_logic lab=PSUM}
-C {devices/lab_pin.sym} -20 600 0 1 {name=l38 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l39 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {standard vt, keeps the tail low at 1.35 V} 30 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M7 L=0.5 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 570 0 0 {name=l41 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 280 600 0 1 {name=l42 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 320 630 0 0 {name=l43 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 320 600 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {as M6} 330 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=M8 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 570 0 0 {name=l45 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 580 600 0 1 {name=l46 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 620 630 0 0 {name=l47 sig_type=std_logic lab=NSUM}
-C {devices/lab_pin.sym} 620 600 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {lvt, carries the low end} 630 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=M9 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 570 0 0 {name=l49 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 880 600 0 1 {name=l50 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 920 630 0 0 {name=l51 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 920 600 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {as M8} 930 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M21 L=0.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 870 0 0 {name=l53 sig_type=std_logic lab=NSUM}
-C {devices/lab_pin.sym} 280 900 0 1 {name=l54 sig_type=std_logic lab=VCASN}
-C {devices/lab_pin.sym} 320 930 0 0 {name=l55 sig_type=std_logic lab=SN1}
-C {devices/lab_pin.sym} 320 900 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {cascode, all four mirrors see the same vds} 330 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M22 L=0.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 870 0 0 {name=l57 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 580 900 0 1 {name=l58 sig_type=std_logic lab=VCASN}
-C {devices/lab_pin.sym} 620 930 0 0 {name=l59 sig_type=std_logic lab=SN2}
-C {devices/lab_pin.sym} 620 900 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {as M21} 630 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M23 L=0.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 870 0 0 {name=l61 sig_type=std_logic lab=PSUM}
-C {devices/lab_pin.sym} 880 900 0 1 {name=l62 sig_type=std_logic lab=VCASN}
-C {devices/lab_pin.sym} 920 930 0 0 {name=l63 sig_type=std_logic lab=SN3}
-C {devices/lab_pin.sym} 920 900 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {as M21} 930 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M24 L=0.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 870 0 0 {name=l65 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1180 900 0 1 {name=l66 sig_type=std_logic lab=VCASN}
-C {devices/lab_pin.sym} 1220 930 0 0 {name=l67 sig_type=std_logic lab=SN4}
-C {devices/lab_pin.sym} 1220 900 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {as M21} 1230 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M10 L=1 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l69 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} -20 1200 0 1 {name=l70 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 1200 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {10 uA tail} 30 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=M11 L=1 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1170 0 0 {name=l73 sig_type=std_logic lab=SN1}
-C {devices/lab_pin.sym} 280 1200 0 1 {name=l74 sig_type=std_logic lab=NSUM}
-C {devices/lab_pin.sym} 320 1230 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 1200 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {diode of the sink sum} 330 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=M12 L=1 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1170 0 0 {name=l77 sig_type=std_logic lab=SN2}
-C {devices/lab_pin.sym} 580 1200 0 1 {name=l78 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 620 1230 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 1200 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {as M11} 630 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=M13 L=1 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1170 0 0 {name=l81 sig_type=std_logic lab=SN3}
-C {devices/lab_pin.sym} 880 1200 0 1 {name=l82 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 920 1230 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 1200 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {1:1 fold} 930 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M14 L=1 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1170 0 0 {name=l85 sig_type=std_logic lab=SN4}
-C {devices/lab_pin.sym} 1180 1200 0 1 {name=l86 sig_type=std_logic lab=NSUM}
-C {devices/lab_pin.sym} 1220 1230 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 1200 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {1:1 out of X} 1230 1240 0 0 0.2 0.2 {}
-T {cascode bias} 0 1420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M25 L=1 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1570 0 0 {name=l89 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 1600 0 1 {name=l90 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 1630 0 0 {name=l91 sig_type=std_logic lab=VCASN}
-C {devices/lab_pin.sym} 20 1600 0 0 {name=l92 sig_type=std_logic lab=VDD}
-T {2.5 uA} 30 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=M26 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1570 0 0 {name=l93 sig_type=std_logic lab=VCASN}
-C {devices/lab_pin.sym} 280 1600 0 1 {name=l94 sig_type=std_logic lab=VCASN}
-C {devices/lab_pin.sym} 320 1630 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 1600 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {weak diode, about 0.3 V across M11} 330 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=M27 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1570 0 0 {name=l97 sig_type=std_logic lab=VCASP}
-C {devices/lab_pin.sym} 580 1600 0 1 {name=l98 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 620 1630 0 0 {name=l99 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 1600 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {2.5 uA} 630 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1600 0 0 {name=M28 L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 1570 0 0 {name=l101 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 1600 0 1 {name=l102 sig_type=std_logic lab=VCASP}
-C {devices/lab_pin.sym} 920 1630 0 0 {name=l103 sig_type=std_logic lab=VCASP}
-C {devices/lab_pin.sym} 920 1600 0 0 {name=l104 sig_type=std_logic lab=VDD}
-T {weak diode, about 0.4 V across M2} 930 1640 0 0 0.2 0.2 {}
-T {second stage, class A} 0 1820 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M15 L=1 W=54 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1970 0 0 {name=l105 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 2000 0 1 {name=l106 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 2030 0 0 {name=l107 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 20 2000 0 0 {name=l108 sig_type=std_logic lab=VDD}
-T {45 uA, above the 40 uA an idle branch can push in} 30 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2000 0 0 {name=M16 L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1970 0 0 {name=l109 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 280 2000 0 1 {name=l110 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 320 2030 0 0 {name=l111 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 2000 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {common source, 5 to 85 uA} 330 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2000 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 1970 0 0 {name=l113 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 600 2030 0 0 {name=l114 sig_type=std_logic lab=Z}
-T {miller, about 0.5 pF} 610 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 2000 0 0 {name=R1 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 1970 0 0 {name=l115 sig_type=std_logic lab=Z}
-C {devices/lab_pin.sym} 900 2030 0 0 {name=l116 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 880 2000 0 1 {name=l117 sig_type=std_logic lab=VSS}
-T {nulling resistor, about 1/gm of M16} 910 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2000 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1970 0 0 {name=l118 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1200 2030 0 0 {name=l119 sig_type=std_logic lab=VSS}
-T {holds the idle node through switch edges} 1210 2040 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -2400 -300 0 0 {name=p1 lab=IN}
+C {devices/opin.sym} -2400 -260 0 0 {name=p2 lab=OUT}
+C {devices/ipin.sym} -2400 -220 0 0 {name=p3 lab=VBP}
+C {devices/ipin.sym} -2400 -180 0 0 {name=p4 lab=VBN}
+C {devices/iopin.sym} -2400 -140 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -2400 -100 0 0 {name=p6 lab=VSS}
+T {cascode bias} -1960 -520 0 0 0.4 0.4 {}
+T {first stage, both input pairs folded into X} -1160 -520 0 0 0.4 0.4 {}
+T {second stage, class A} 1960 -520 0 0 0.4 0.4 {}
+N -2000 -400 2440 -400 {lab=VDD}
+C {devices/lab_pin.sym} -2000 -400 0 0 {name=l1 sig_type=std_logic lab=VDD}
+N -2000 400 2640 400 {lab=VSS}
+C {devices/lab_pin.sym} -2000 400 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -920 -300 0 0 {name=M1 L=1 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -940 -300 0 0 {name=l3 sig_type=std_logic lab=VBP}
+N -900 -400 -900 -330 {}
+N -900 -330 -900 -300 {}
+N -900 -270 -900 -220 {lab=TP}
+N -1100 -220 -700 -220 {lab=TP}
+C {devices/lab_wire.sym} -1000 -220 0 0 {name=l4 sig_type=std_logic lab=TP}
+T {10 uA tail} -875 -268 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -300 0 0 {name=M2 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 1200 -400 1200 -330 {}
+N 1200 -330 1200 -300 {}
+N 1200 -270 1200 -190 {lab=SP1}
+C {devices/lab_wire.sym} 1200 -230 0 0 {name=l5 sig_type=std_logic lab=SP1}
+T {lvt, low vsg keeps the nmos pair saturated at 1.35 V} 1225 -268 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 -300 0 1 {name=M3 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 0 -400 0 -330 {}
+N 0 -330 0 -300 {}
+N 0 -270 0 -190 {lab=SP2}
+C {devices/lab_wire.sym} 0 -230 0 0 {name=l6 sig_type=std_logic lab=SP2}
+T {as M2} -25 -268 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -300 0 0 {name=M4 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 400 -400 400 -330 {}
+N 400 -330 400 -300 {}
+N 400 -270 400 -190 {lab=SP3}
+C {devices/lab_wire.sym} 400 -230 0 0 {name=l7 sig_type=std_logic lab=SP3}
+T {1:1 fold} 425 -268 0 0 0.15 0.15 {}
+N 40 -300 200 -300 {lab=PB}
+N 200 -300 360 -300 {lab=PB}
+N 200 -300 200 -100 {lab=PB}
+N 0 -100 200 -100 {lab=PB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -300 0 1 {name=M5 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 800 -400 800 -330 {}
+N 800 -330 800 -300 {}
+N 800 -270 800 -190 {lab=SP4}
+C {devices/lab_wire.sym} 800 -230 0 0 {name=l8 sig_type=std_logic lab=SP4}
+T {1:1 into X} 775 -268 0 1 0.15 0.15 {}
+N 840 -300 1000 -300 {lab=PSUM}
+N 1000 -300 1160 -300 {lab=PSUM}
+N 1000 -300 1000 -100 {lab=PSUM}
+N 1000 -100 1200 -100 {lab=PSUM}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -160 0 0 {name=M17 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1160 -160 0 0 {name=l9 sig_type=std_logic lab=VCASP}
+N 1200 -160 1280 -160 {}
+C {devices/lab_pin.sym} 1280 -160 0 1 {name=l10 sig_type=std_logic lab=VDD}
+N 1200 -130 1200 -100 {lab=PSUM}
+N 1200 -100 1200 0 {lab=PSUM}
+N 1200 0 1200 130 {lab=PSUM}
+N 1200 0 1260 0 {lab=PSUM}
+C {devices/lab_pin.sym} 1260 0 0 1 {name=l11 sig_type=std_logic lab=PSUM}
+T {cascode, all four mirrors see the same vds} 1225 -128 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 -160 0 1 {name=M18 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 40 -160 0 1 {name=l12 sig_type=std_logic lab=VCASP}
+N 0 -160 -80 -160 {}
+C {devices/lab_pin.sym} -80 -160 0 0 {name=l13 sig_type=std_logic lab=VDD}
+N 0 -130 0 -100 {lab=PB}
+N 0 -100 0 0 {lab=PB}
+C {devices/lab_pin.sym} 0 0 0 0 {name=l14 sig_type=std_logic lab=PB}
+T {as M17} -25 -128 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -160 0 0 {name=M19 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 360 -160 0 0 {name=l15 sig_type=std_logic lab=VCASP}
+N 400 -160 480 -160 {}
+C {devices/lab_pin.sym} 480 -160 0 1 {name=l16 sig_type=std_logic lab=VDD}
+N 400 -130 400 0 {lab=NSUM}
+N 400 0 400 100 {lab=NSUM}
+N 400 100 400 130 {lab=NSUM}
+N 400 0 460 0 {lab=NSUM}
+C {devices/lab_pin.sym} 460 0 0 1 {name=l17 sig_type=std_logic lab=NSUM}
+T {as M17} 425 -128 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -160 0 1 {name=M20 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 840 -160 0 1 {name=l18 sig_type=std_logic lab=VCASP}
+N 800 -160 720 -160 {}
+C {devices/lab_pin.sym} 720 -160 0 0 {name=l19 sig_type=std_logic lab=VDD}
+N 800 -130 800 0 {lab=X}
+N 800 0 800 130 {lab=X}
+N 800 0 860 0 {lab=X}
+C {devices/lab_pin.sym} 860 0 0 1 {name=l20 sig_type=std_logic lab=X}
+T {as M17} 775 -128 0 1 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -680 190 0 1 {name=M6 L=0.5 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+N -700 190 -760 190 {}
+C {devices/lab_pin.sym} -760 190 0 0 {name=l21 sig_type=std_logic lab=VSS}
+N -700 160 -700 100 {lab=PSUM}
+C {devices/lab_pin.sym} -700 100 0 0 {name=l22 sig_type=std_logic lab=PSUM}
+T {standard vt, keeps the tail low at 1.35 V} -645 210 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1120 190 0 0 {name=M7 L=0.5 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+N -1100 190 -1040 190 {}
+C {devices/lab_pin.sym} -1040 190 0 1 {name=l23 sig_type=std_logic lab=VSS}
+N -1100 160 -1100 100 {lab=PB}
+C {devices/lab_pin.sym} -1100 100 0 1 {name=l24 sig_type=std_logic lab=PB}
+T {as M6} -1165 210 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -680 -190 0 1 {name=M8 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N -700 -190 -760 -190 {}
+C {devices/lab_pin.sym} -760 -190 0 0 {name=l25 sig_type=std_logic lab=VDD}
+N -700 -160 -700 -100 {lab=NSUM}
+C {devices/lab_pin.sym} -700 -100 0 0 {name=l26 sig_type=std_logic lab=NSUM}
+T {lvt, carries the low end} -645 -230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1120 -190 0 0 {name=M9 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N -1100 -190 -1040 -190 {}
+C {devices/lab_pin.sym} -1040 -190 0 1 {name=l27 sig_type=std_logic lab=VDD}
+N -1100 -160 -1100 -100 {lab=NB}
+C {devices/lab_pin.sym} -1100 -100 0 1 {name=l28 sig_type=std_logic lab=NB}
+T {as M8} -1165 -230 0 1 0.15 0.15 {}
+N -1140 -190 -1140 0 {lab=IN}
+N -1140 0 -1140 190 {lab=IN}
+N -1220 0 -1140 0 {lab=IN}
+C {devices/lab_pin.sym} -1220 0 0 0 {name=l29 sig_type=std_logic lab=IN}
+N -660 -190 -660 0 {lab=OUT}
+N -660 0 -660 190 {lab=OUT}
+N -660 0 -580 0 {lab=OUT}
+C {devices/lab_pin.sym} -580 0 0 1 {name=l30 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/nfet_01v8.sym} 420 160 0 1 {name=M21 L=0.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 160 0 1 {name=l31 sig_type=std_logic lab=VCASN}
+N 400 160 320 160 {}
+C {devices/lab_pin.sym} 320 160 0 0 {name=l32 sig_type=std_logic lab=VSS}
+N 400 190 400 270 {lab=SN1}
+C {devices/lab_wire.sym} 400 230 0 0 {name=l33 sig_type=std_logic lab=SN1}
+T {cascode, all four mirrors see the same vds} 375 192 0 1 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 160 0 0 {name=M22 L=0.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 160 0 0 {name=l34 sig_type=std_logic lab=VCASN}
+N 1600 160 1680 160 {}
+C {devices/lab_pin.sym} 1680 160 0 1 {name=l35 sig_type=std_logic lab=VSS}
+N 1600 0 1600 100 {lab=NB}
+N 1600 100 1600 130 {lab=NB}
+C {devices/lab_pin.sym} 1600 0 0 1 {name=l36 sig_type=std_logic lab=NB}
+N 1600 190 1600 270 {lab=SN2}
+C {devices/lab_wire.sym} 1600 230 0 0 {name=l37 sig_type=std_logic lab=SN2}
+T {as M21} 1625 192 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 160 0 1 {name=M23 L=0.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 160 0 1 {name=l38 sig_type=std_logic lab=VCASN}
+N 1200 160 1120 160 {}
+C {devices/lab_pin.sym} 1120 160 0 0 {name=l39 sig_type=std_logic lab=VSS}
+N 1200 190 1200 270 {lab=SN3}
+C {devices/lab_wire.sym} 1200 230 0 0 {name=l40 sig_type=std_logic lab=SN3}
+T {as M21} 1175 192 0 1 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 160 0 0 {name=M24 L=0.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 160 0 0 {name=l41 sig_type=std_logic lab=VCASN}
+N 800 160 880 160 {}
+C {devices/lab_pin.sym} 880 160 0 1 {name=l42 sig_type=std_logic lab=VSS}
+N 800 190 800 270 {lab=SN4}
+C {devices/lab_wire.sym} 800 230 0 0 {name=l43 sig_type=std_logic lab=SN4}
+T {as M21} 825 192 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -920 300 0 0 {name=M10 L=1 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -940 300 0 0 {name=l44 sig_type=std_logic lab=VBN}
+N -900 330 -900 400 {}
+N -900 300 -900 330 {}
+N -900 270 -900 220 {lab=TN}
+N -1100 220 -700 220 {lab=TN}
+C {devices/lab_wire.sym} -1000 220 0 0 {name=l45 sig_type=std_logic lab=TN}
+T {10 uA tail} -875 332 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 300 0 1 {name=M11 L=1 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+N 400 330 400 400 {}
+N 400 300 400 330 {}
+T {diode of the sink sum} 375 332 0 1 0.15 0.15 {}
+N 440 300 600 300 {lab=NSUM}
+N 600 300 760 300 {lab=NSUM}
+N 600 300 600 100 {lab=NSUM}
+N 400 100 600 100 {lab=NSUM}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 300 0 0 {name=M12 L=1 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1600 330 1600 400 {}
+N 1600 300 1600 330 {}
+T {as M11} 1625 332 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 300 0 1 {name=M13 L=1 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1200 330 1200 400 {}
+N 1200 300 1200 330 {}
+T {1:1 fold} 1175 332 0 1 0.15 0.15 {}
+N 1240 300 1400 300 {lab=NB}
+N 1400 300 1560 300 {lab=NB}
+N 1400 300 1400 100 {lab=NB}
+N 1400 100 1600 100 {lab=NB}
+C {sky130_fd_pr/nfet_01v8.sym} 780 300 0 0 {name=M14 L=1 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+N 800 330 800 400 {}
+N 800 300 800 330 {}
+T {1:1 out of X} 825 332 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1920 -300 0 0 {name=M25 L=1 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1940 -300 0 0 {name=l46 sig_type=std_logic lab=VBP}
+N -1900 -400 -1900 -330 {}
+N -1900 -330 -1900 -300 {}
+T {2.5 uA} -1875 -268 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1920 300 0 0 {name=M26 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -1900 330 -1900 400 {}
+N -1900 300 -1900 330 {}
+N -1940 300 -1940 220 {lab=VCASN}
+N -1940 220 -1900 220 {lab=VCASN}
+N -1900 -270 -1900 0 {lab=VCASN}
+N -1900 0 -1900 220 {lab=VCASN}
+N -1900 220 -1900 270 {lab=VCASN}
+N -1900 0 -1840 0 {lab=VCASN}
+C {devices/lab_pin.sym} -1840 0 0 1 {name=l47 sig_type=std_logic lab=VCASN}
+T {weak diode, about 0.3 V across M11} -1875 332 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1620 300 0 0 {name=M27 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1640 300 0 0 {name=l48 sig_type=std_logic lab=VBN}
+N -1600 330 -1600 400 {}
+N -1600 300 -1600 330 {}
+T {2.5 uA} -1575 332 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1620 -300 0 0 {name=M28 L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N -1600 -400 -1600 -330 {}
+N -1600 -330 -1600 -300 {}
+N -1640 -300 -1640 -220 {lab=VCASP}
+N -1640 -220 -1600 -220 {lab=VCASP}
+N -1600 -270 -1600 -220 {lab=VCASP}
+N -1600 -220 -1600 0 {lab=VCASP}
+N -1600 0 -1600 270 {lab=VCASP}
+N -1600 0 -1540 0 {lab=VCASP}
+C {devices/lab_pin.sym} -1540 0 0 1 {name=l49 sig_type=std_logic lab=VCASP}
+T {weak diode, about 0.4 V across M2} -1575 -268 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 -300 0 0 {name=M15 L=1 W=54 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 -300 0 0 {name=l50 sig_type=std_logic lab=VBP}
+N 2400 -400 2400 -330 {}
+N 2400 -330 2400 -300 {}
+N 2400 -270 2400 0 {lab=OUT}
+N 2400 0 2400 150 {lab=OUT}
+N 2400 150 2400 270 {lab=OUT}
+T {45 uA, above the 40 uA an idle branch can push in} 2425 -268 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 300 0 0 {name=M16 L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2400 330 2400 400 {}
+N 2400 300 2400 330 {}
+N 1960 300 2040 300 {lab=X}
+N 2040 300 2360 300 {lab=X}
+C {devices/lab_pin.sym} 1960 300 0 0 {name=l51 sig_type=std_logic lab=X}
+T {common source, 5 to 85 uA} 2425 332 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 150 3 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+N 2040 300 2040 150 {lab=X}
+N 2040 150 2090 150 {lab=X}
+N 2150 150 2210 150 {lab=Z}
+C {devices/lab_wire.sym} 2180 150 0 0 {name=l52 sig_type=std_logic lab=Z}
+T {miller, about 0.5 pF} 2060 100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2240 150 3 0 {name=R1 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 2270 150 2400 150 {lab=OUT}
+N 2240 170 2240 210 {}
+C {devices/lab_pin.sym} 2240 210 0 1 {name=l53 sig_type=std_logic lab=VSS}
+T {nulling resistor, about 1/gm of M16} 2200 230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 100 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+N 2400 0 2600 0 {lab=OUT}
+N 2600 0 2600 70 {lab=OUT}
+N 2600 130 2600 400 {lab=VSS}
+N 2600 0 2720 0 {lab=OUT}
+C {devices/lab_pin.sym} 2720 0 0 1 {name=l54 sig_type=std_logic lab=OUT}
+T {holds the idle node through switch edges} 2615 110 0 0 0.15 0.15 {}
