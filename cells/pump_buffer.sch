@@ -4,27 +4,27 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -2400 -300 0 0 {name=p1 lab=IN}
-C {devices/opin.sym} -2400 -260 0 0 {name=p2 lab=OUT}
-C {devices/ipin.sym} -2400 -220 0 0 {name=p3 lab=VBP}
-C {devices/ipin.sym} -2400 -180 0 0 {name=p4 lab=VBN}
-C {devices/iopin.sym} -2400 -140 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -2400 -100 0 0 {name=p6 lab=VSS}
-T {cascode bias} -1960 -520 0 0 0.4 0.4 {}
-T {first stage, both input pairs folded into X} -1160 -520 0 0 0.4 0.4 {}
+C {devices/ipin.sym} -1950 -300 0 0 {name=p1 lab=IN}
+C {devices/opin.sym} -1950 -260 0 0 {name=p2 lab=OUT}
+C {devices/ipin.sym} -1950 -220 0 0 {name=p3 lab=VBP}
+C {devices/ipin.sym} -1950 -180 0 0 {name=p4 lab=VBN}
+C {devices/iopin.sym} -1950 -140 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -1950 -100 0 0 {name=p6 lab=VSS}
+T {cascode bias} -1610 -520 0 0 0.4 0.4 {}
+T {first stage, both input pairs folded into X} -910 -520 0 0 0.4 0.4 {}
 T {second stage, class A} 1960 -520 0 0 0.4 0.4 {}
-N -2000 -400 2440 -400 {lab=VDD}
-C {devices/lab_pin.sym} -2000 -400 0 0 {name=l1 sig_type=std_logic lab=VDD}
-N -2000 400 2640 400 {lab=VSS}
-C {devices/lab_pin.sym} -2000 400 0 0 {name=l2 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -920 -300 0 0 {name=M1 L=1 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -940 -300 0 0 {name=l3 sig_type=std_logic lab=VBP}
-N -900 -400 -900 -330 {}
-N -900 -330 -900 -300 {}
-N -900 -270 -900 -220 {lab=TP}
-N -1100 -220 -700 -220 {lab=TP}
-C {devices/lab_wire.sym} -1000 -220 0 0 {name=l4 sig_type=std_logic lab=TP}
-T {10 uA tail} -875 -268 0 0 0.15 0.15 {}
+N -1650 -400 2440 -400 {lab=VDD}
+C {devices/lab_pin.sym} -1650 -400 0 0 {name=l1 sig_type=std_logic lab=VDD}
+N -1650 400 2640 400 {lab=VSS}
+C {devices/lab_pin.sym} -1650 400 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -670 -300 0 0 {name=M1 L=1 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -690 -300 0 0 {name=l3 sig_type=std_logic lab=VBP}
+N -650 -400 -650 -330 {}
+N -650 -330 -650 -300 {}
+N -650 -270 -650 -220 {lab=TP}
+N -850 -220 -450 -220 {lab=TP}
+C {devices/lab_wire.sym} -750 -220 0 0 {name=l4 sig_type=std_logic lab=TP}
+T {10 uA tail} -625 -268 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -300 0 0 {name=M2 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 1200 -400 1200 -330 {}
 N 1200 -330 1200 -300 {}
@@ -94,38 +94,38 @@ N 800 0 800 130 {lab=X}
 N 800 0 860 0 {lab=X}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l20 sig_type=std_logic lab=X}
 T {as M17} 775 -128 0 1 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -680 190 0 1 {name=M6 L=0.5 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-N -700 190 -760 190 {}
-C {devices/lab_pin.sym} -760 190 0 0 {name=l21 sig_type=std_logic lab=VSS}
-N -700 160 -700 100 {lab=PSUM}
-C {devices/lab_pin.sym} -700 100 0 0 {name=l22 sig_type=std_logic lab=PSUM}
-T {standard vt, keeps the tail low at 1.35 V} -645 210 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1120 190 0 0 {name=M7 L=0.5 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-N -1100 190 -1040 190 {}
-C {devices/lab_pin.sym} -1040 190 0 1 {name=l23 sig_type=std_logic lab=VSS}
-N -1100 160 -1100 100 {lab=PB}
-C {devices/lab_pin.sym} -1100 100 0 1 {name=l24 sig_type=std_logic lab=PB}
-T {as M6} -1165 210 0 1 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -680 -190 0 1 {name=M8 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-N -700 -190 -760 -190 {}
-C {devices/lab_pin.sym} -760 -190 0 0 {name=l25 sig_type=std_logic lab=VDD}
-N -700 -160 -700 -100 {lab=NSUM}
-C {devices/lab_pin.sym} -700 -100 0 0 {name=l26 sig_type=std_logic lab=NSUM}
-T {lvt, carries the low end} -645 -230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1120 -190 0 0 {name=M9 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-N -1100 -190 -1040 -190 {}
-C {devices/lab_pin.sym} -1040 -190 0 1 {name=l27 sig_type=std_logic lab=VDD}
-N -1100 -160 -1100 -100 {lab=NB}
-C {devices/lab_pin.sym} -1100 -100 0 1 {name=l28 sig_type=std_logic lab=NB}
-T {as M8} -1165 -230 0 1 0.15 0.15 {}
-N -1140 -190 -1140 0 {lab=IN}
-N -1140 0 -1140 190 {lab=IN}
-N -1220 0 -1140 0 {lab=IN}
-C {devices/lab_pin.sym} -1220 0 0 0 {name=l29 sig_type=std_logic lab=IN}
-N -660 -190 -660 0 {lab=OUT}
-N -660 0 -660 190 {lab=OUT}
-N -660 0 -580 0 {lab=OUT}
-C {devices/lab_pin.sym} -580 0 0 1 {name=l30 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/nfet_01v8.sym} -430 190 0 1 {name=M6 L=0.5 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+N -450 190 -510 190 {}
+C {devices/lab_pin.sym} -510 190 0 0 {name=l21 sig_type=std_logic lab=VSS}
+N -450 160 -450 100 {lab=PSUM}
+C {devices/lab_pin.sym} -450 100 0 0 {name=l22 sig_type=std_logic lab=PSUM}
+T {standard vt, keeps the tail low at 1.35 V} -395 210 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -870 190 0 0 {name=M7 L=0.5 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+N -850 190 -790 190 {}
+C {devices/lab_pin.sym} -790 190 0 1 {name=l23 sig_type=std_logic lab=VSS}
+N -850 160 -850 100 {lab=PB}
+C {devices/lab_pin.sym} -850 100 0 1 {name=l24 sig_type=std_logic lab=PB}
+T {as M6} -915 210 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -430 -190 0 1 {name=M8 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N -450 -190 -510 -190 {}
+C {devices/lab_pin.sym} -510 -190 0 0 {name=l25 sig_type=std_logic lab=VDD}
+N -450 -160 -450 -100 {lab=NSUM}
+C {devices/lab_pin.sym} -450 -100 0 0 {name=l26 sig_type=std_logic lab=NSUM}
+T {lvt, carries the low end} -395 -230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -870 -190 0 0 {name=M9 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N -850 -190 -790 -190 {}
+C {devices/lab_pin.sym} -790 -190 0 1 {name=l27 sig_type=std_logic lab=VDD}
+N -850 -160 -850 -100 {lab=NB}
+C {devices/lab_pin.sym} -850 -100 0 1 {name=l28 sig_type=std_logic lab=NB}
+T {as M8} -915 -230 0 1 0.15 0.15 {}
+N -890 -190 -890 0 {lab=IN}
+N -890 0 -890 190 {lab=IN}
+N -970 0 -890 0 {lab=IN}
+C {devices/lab_pin.sym} -970 0 0 0 {name=l29 sig_type=std_logic lab=IN}
+N -410 -190 -410 0 {lab=OUT}
+N -410 0 -410 190 {lab=OUT}
+N -410 0 -330 0 {lab=OUT}
+C {devices/lab_pin.sym} -330 0 0 1 {name=l30 sig_type=std_logic lab=OUT}
 C {sky130_fd_pr/nfet_01v8.sym} 420 160 0 1 {name=M21 L=0.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 160 0 1 {name=l31 sig_type=std_logic lab=VCASN}
 N 400 160 320 160 {}
@@ -157,14 +157,14 @@ C {devices/lab_pin.sym} 880 160 0 1 {name=l42 sig_type=std_logic lab=VSS}
 N 800 190 800 270 {lab=SN4}
 C {devices/lab_wire.sym} 800 230 0 0 {name=l43 sig_type=std_logic lab=SN4}
 T {as M21} 825 192 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -920 300 0 0 {name=M10 L=1 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -940 300 0 0 {name=l44 sig_type=std_logic lab=VBN}
-N -900 330 -900 400 {}
-N -900 300 -900 330 {}
-N -900 270 -900 220 {lab=TN}
-N -1100 220 -700 220 {lab=TN}
-C {devices/lab_wire.sym} -1000 220 0 0 {name=l45 sig_type=std_logic lab=TN}
-T {10 uA tail} -875 332 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -670 300 0 0 {name=M10 L=1 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -690 300 0 0 {name=l44 sig_type=std_logic lab=VBN}
+N -650 330 -650 400 {}
+N -650 300 -650 330 {}
+N -650 270 -650 220 {lab=TN}
+N -850 220 -450 220 {lab=TN}
+C {devices/lab_wire.sym} -750 220 0 0 {name=l45 sig_type=std_logic lab=TN}
+T {10 uA tail} -625 332 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 300 0 1 {name=M11 L=1 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N 400 330 400 400 {}
 N 400 300 400 330 {}
@@ -189,38 +189,38 @@ C {sky130_fd_pr/nfet_01v8.sym} 780 300 0 0 {name=M14 L=1 W=6 nf=2 mult=1 model=n
 N 800 330 800 400 {}
 N 800 300 800 330 {}
 T {1:1 out of X} 825 332 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1920 -300 0 0 {name=M25 L=1 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1940 -300 0 0 {name=l46 sig_type=std_logic lab=VBP}
-N -1900 -400 -1900 -330 {}
-N -1900 -330 -1900 -300 {}
-T {2.5 uA} -1875 -268 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1920 300 0 0 {name=M26 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N -1900 330 -1900 400 {}
-N -1900 300 -1900 330 {}
-N -1940 300 -1940 220 {lab=VCASN}
-N -1940 220 -1900 220 {lab=VCASN}
-N -1900 -270 -1900 0 {lab=VCASN}
-N -1900 0 -1900 220 {lab=VCASN}
-N -1900 220 -1900 270 {lab=VCASN}
-N -1900 0 -1840 0 {lab=VCASN}
-C {devices/lab_pin.sym} -1840 0 0 1 {name=l47 sig_type=std_logic lab=VCASN}
-T {weak diode, about 0.3 V across M11} -1875 332 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1620 300 0 0 {name=M27 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1640 300 0 0 {name=l48 sig_type=std_logic lab=VBN}
-N -1600 330 -1600 400 {}
-N -1600 300 -1600 330 {}
-T {2.5 uA} -1575 332 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1620 -300 0 0 {name=M28 L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-N -1600 -400 -1600 -330 {}
-N -1600 -330 -1600 -300 {}
-N -1640 -300 -1640 -220 {lab=VCASP}
-N -1640 -220 -1600 -220 {lab=VCASP}
-N -1600 -270 -1600 -220 {lab=VCASP}
-N -1600 -220 -1600 0 {lab=VCASP}
-N -1600 0 -1600 270 {lab=VCASP}
-N -1600 0 -1540 0 {lab=VCASP}
-C {devices/lab_pin.sym} -1540 0 0 1 {name=l49 sig_type=std_logic lab=VCASP}
-T {weak diode, about 0.4 V across M2} -1575 -268 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1570 -300 0 0 {name=M25 L=1 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1590 -300 0 0 {name=l46 sig_type=std_logic lab=VBP}
+N -1550 -400 -1550 -330 {}
+N -1550 -330 -1550 -300 {}
+T {2.5 uA} -1525 -268 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1570 300 0 0 {name=M26 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -1550 330 -1550 400 {}
+N -1550 300 -1550 330 {}
+N -1590 300 -1590 220 {lab=VCASN}
+N -1590 220 -1550 220 {lab=VCASN}
+N -1550 -270 -1550 0 {lab=VCASN}
+N -1550 0 -1550 220 {lab=VCASN}
+N -1550 220 -1550 270 {lab=VCASN}
+N -1550 0 -1490 0 {lab=VCASN}
+C {devices/lab_pin.sym} -1490 0 0 1 {name=l47 sig_type=std_logic lab=VCASN}
+T {weak diode, about 0.3 V across M11} -1525 332 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1270 300 0 0 {name=M27 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1290 300 0 0 {name=l48 sig_type=std_logic lab=VBN}
+N -1250 330 -1250 400 {}
+N -1250 300 -1250 330 {}
+T {2.5 uA} -1225 332 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1270 -300 0 0 {name=M28 L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N -1250 -400 -1250 -330 {}
+N -1250 -330 -1250 -300 {}
+N -1290 -300 -1290 -220 {lab=VCASP}
+N -1290 -220 -1250 -220 {lab=VCASP}
+N -1250 -270 -1250 -220 {lab=VCASP}
+N -1250 -220 -1250 0 {lab=VCASP}
+N -1250 0 -1250 270 {lab=VCASP}
+N -1250 0 -1190 0 {lab=VCASP}
+C {devices/lab_pin.sym} -1190 0 0 1 {name=l49 sig_type=std_logic lab=VCASP}
+T {weak diode, about 0.4 V across M2} -1225 -268 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2380 -300 0 0 {name=M15 L=1 W=54 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2360 -300 0 0 {name=l50 sig_type=std_logic lab=VBP}
 N 2400 -400 2400 -330 {}
@@ -232,25 +232,25 @@ T {45 uA, above the 40 uA an idle branch can push in} 2425 -268 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2380 300 0 0 {name=M16 L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2400 330 2400 400 {}
 N 2400 300 2400 330 {}
-N 1960 300 2040 300 {lab=X}
-N 2040 300 2360 300 {lab=X}
-C {devices/lab_pin.sym} 1960 300 0 0 {name=l51 sig_type=std_logic lab=X}
+N 1900 300 2150 300 {lab=X}
+N 2150 300 2360 300 {lab=X}
+C {devices/lab_pin.sym} 1900 300 0 0 {name=l51 sig_type=std_logic lab=X}
 T {common source, 5 to 85 uA} 2425 332 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 150 3 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-N 2040 300 2040 150 {lab=X}
-N 2040 150 2090 150 {lab=X}
-N 2150 150 2210 150 {lab=Z}
-C {devices/lab_wire.sym} 2180 150 0 0 {name=l52 sig_type=std_logic lab=Z}
-T {miller, about 0.5 pF} 2060 100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2240 150 3 0 {name=R1 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 2270 150 2400 150 {lab=OUT}
-N 2240 170 2240 210 {}
-C {devices/lab_pin.sym} 2240 210 0 1 {name=l53 sig_type=std_logic lab=VSS}
-T {nulling resistor, about 1/gm of M16} 2200 230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 220 2 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+N 2150 300 2150 250 {lab=X}
+N 2150 190 2150 140 {lab=Z}
+C {devices/lab_wire.sym} 2150 165 0 0 {name=l52 sig_type=std_logic lab=Z}
+T {miller, about 0.5 pF} 2175 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2150 110 2 0 {name=R1 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 2150 80 2150 0 {lab=OUT}
+N 2150 0 2400 0 {lab=OUT}
+N 2170 110 2220 110 {}
+C {devices/lab_pin.sym} 2220 110 0 1 {name=l53 sig_type=std_logic lab=VSS}
+T {nulling resistor, about 1/gm of M16} 2175 130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 100 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 N 2400 0 2600 0 {lab=OUT}
 N 2600 0 2600 70 {lab=OUT}
 N 2600 130 2600 400 {lab=VSS}
 N 2600 0 2720 0 {lab=OUT}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=l54 sig_type=std_logic lab=OUT}
-T {holds the idle node through switch edges} 2615 110 0 0 0.15 0.15 {}
+T {holds the idle node through switch edges} 2615 160 0 0 0.15 0.15 {}
