@@ -12,6 +12,9 @@ VDN DN 0 {(1 - sourcing)*vdd}
 VDNB DNB 0 {sourcing*vdd}
 VOUT OUT 0 0.9
 
+* default tolerances left isolated sweep points 2.5 % off at ss, -40 C, so the regulators' nodes are solved tightly
+.option reltol=1e-6 abstol=1e-15 vntol=1e-10 klu
+
 .control
 dc VOUT 0.44 1.36 0.01
 let source = i(vout)*1e6

@@ -87,6 +87,14 @@ N -200 -220 -200 150 {}
 N -200 150 -200 570 {}
 N -200 150 -140 150 {}
 C {devices/lab_pin.sym} -140 150 0 1 {name=l18 sig_type=std_logic lab=VCP}
+C {sky130_fd_pr/nfet_01v8.sym} 80 600 0 0 {name=M33 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 100 630 100 600 {}
+N 100 630 100 700 {}
+N 60 600 60 520 {}
+N 60 520 100 520 {}
+N 100 520 100 570 {}
+N -200 520 60 520 {}
+T {start-up, pulls VCP down so the cascodes never sit off} 105 632 0 0 0.15 0.15 {}
 T {source, two 20 uA half branches} 1400 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M11 L=1 W=54 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l19 sig_type=std_logic lab=IB}
