@@ -143,114 +143,133 @@ proc pin_y {pins name} {
 
 new_cell pump
 
-# source mirrors on IB: unit fingers 3/1, drains interdigitated so that XM1, XM3
-# and XM11 share one centroid
-set drains {XP CMP XC CMP XP CMP XC CMP VCN CMP CMP XC CMP XP CMP XC CMP XP}
-set cols {VDD VDD}
+# source mirrors on IB: unit fingers 6/1 as drawn in the schematic, XM1 and XM3 on one
+# centroid with XM11; XM11 and XM5 have odd counts, so each takes an end column whose
+# outer dummy is tied to its drain
+set y_m 3.2
+set drains {XP CMP XC CMP CMP XC CMP XP}
+set cols {CMP CMP VDD}
 foreach d $drains { lappend cols $d VDD }
-lappend cols VDD
-set gates [concat VDD [lrepeat 36 IB] VDD]
-set mirror_p [row xm1 pfet_01v8 3 1 0 0 $cols $gates {VDD -1.0 XP -0.5 XC 0 VCN 0.5 CMP 1.0}]
+lappend cols VCN VCN
+set gates [concat CMP [lrepeat 18 IB] VCN]
+set mirror_p [row xm1 pfet_01v8 6 1 0 $y_m $cols $gates {VDD -1.0 XP -0.5 XC 0 VCN 0.5 CMP 1.0}]
 set ybar_ib [gate_bar $mirror_p IB]
 set ring [dict get $mirror_p ring]
-via1 [expr {[lindex $ring 0] + 0.085}] -1.0
-via1 [expr {[lindex $ring 2] - 0.085}] -1.0
-hline metal2 [lindex $ring 0] [lindex $ring 2] -1.0 0.26
+via1 [expr {[lindex $ring 0] + 0.085}] [expr {$y_m - 1.0}]
+via1 [expr {[lindex $ring 2] - 0.085}] [expr {$y_m - 1.0}]
+hline metal2 [lindex $ring 0] [lindex $ring 2] [expr {$y_m - 1.0}] 0.26
 
 # supply rail and the line below the mirrors
-set y_vdd 3.6
+set y_vdd 8.3
 ring_tie $mirror_p $y_vdd
-set y_vdd2 -3.2
-hline metal2 -27.0 27.0 $y_vdd2 0.4
+set y_vdd2 -1.5
+hline metal2 -20.6 21.8 $y_vdd2 0.4
 ring_tie $mirror_p $y_vdd2
 
 # source band: half branches, XR1, cascodes, XM6
-set y2 -7.0
+set y2 -6.0
 set x_half -15.75
 set half_p [row xm12 pfet_01v8 4 0.5 $x_half $y2 \
     {CMP CMP UP1 CMP UP2 CMP UP2 CMP UP1 CMP CMP} {CMP GP GP GP GP GP GP GP GP CMP} \
     {CMP 0 UP1 -1.2 UP2 1.2}]
 set ybar_gp [gate_bar $half_p GP]
-set casc_a [row xm2 pfet_01v8 3 0.5 0 $y2 {XP XP IB XP IB XP IB XP IB XP XP} [concat XP [lrepeat 8 VCP] XP] {XP -0.6 IB 0.6}]
+set casc_a [row xm2 pfet_01v8 6 0.5 0 $y2 {XP XP IB XP IB XP XP} [concat XP [lrepeat 4 VCP] XP] {XP -0.6 IB 0.6}]
 set ybar_vcp [gate_bar $casc_a VCP]
-set casc_b [row xm4 pfet_01v8 3 0.5 11.0 $y2 {XC XC VGN XC VGN XC VGN XC VGN XC XC} [concat XC [lrepeat 8 VCP] XC] {XC -0.6 VGN 0.6}]
+set casc_b [row xm4 pfet_01v8 6 0.5 11.0 $y2 {XC XC VGN XC VGN XC XC} [concat XC [lrepeat 4 VCP] XC] {XC -0.6 VGN 0.6}]
 gate_bar $casc_b VCP
 set diode_p [row xm6 pfet_01v8 3 2 19.8 $y2 {VDD VCP} {VCP} {}]
-gate_bar $diode_p ""
+set ybar_m6 [gate_bar $diode_p ""]
 source_tie $diode_p 0 $y2
+vline metal1 [lindex [dict get $diode_p columns] 1] $ybar_m6 $ybar_vcp 0.23
 via1 [lindex [dict get $diode_p columns] 1] $ybar_vcp
 hline metal2 -3.0 [lindex [dict get $diode_p columns] 1] $ybar_vcp 0.26
 set y3 -10.6
-hline metal2 -24.2 -7.0 $y3 0.4
+hline metal2 -24.2 -5.0 $y3 0.4
 foreach g [list $half_p $casc_a $casc_b $diode_p] { ring_tie $g $y_vdd2 }
-ring_tie $half_p $y3
 
-# steering switches: the half-size dummy sits between the two halves of its switch
-proc steer {name model w x y near far gate dummy} {
+# the cascodes' well joined to the mirror's, since the gap between them is under the well spacing
+rect nwell [expr {[lindex [dict get $casc_a ring] 0] - 0.18}] [lindex [dict get $casc_a ring] 3] \
+    [expr {[lindex [dict get $casc_b ring] 2] + 0.18}] [lindex [dict get $mirror_p ring] 1]
+ring_tie $half_p $y3 {2}
+
+# steering switches: each is one finger of the schematic's width, with its half-width
+# dummy in a ring of its own on the far side
+proc steer {name model w x y near far gate dummy tie side zone} {
     global zones
-    set g [row $name $model $w 0.15 $x $y [list $near $far $far $near] [list $gate $dummy $gate] {}]
-    set xs [dict get $g columns]
-    via1 [lindex $xs 1] $y
-    via1 [lindex $xs 2] $y
-    strap $far.[string index $name end] $y [expr {[lindex $xs 1] - 0.16}] [expr {[lindex $xs 2] + 0.16}]
-    foreach col {0 3} part {a b} {
-        via1 [lindex $xs $col] $y
-        strap $near.$part $y [expr {[lindex $xs $col] - 0.16}] [expr {[lindex $xs $col] + 0.16}]
+    set switch [row $name $model $w 0.15 [expr {$x - 1.025}] $y [list $near $far] [list $gate] {}]
+    set half [row ${name}d $model [expr {$w / 2.0}] 0.15 [expr {$x + 1.025}] $y [list $far $far] [list $dummy] {}]
+    set xs [dict get $switch columns]
+    set xd [dict get $half columns]
+
+    # the two columns of one finger are too close for vias side by side, so they are staggered
+    via1 [lindex $xs 0] [expr {$y + 0.25}]
+    strap $near.a [expr {$y + 0.25}] [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs 0] + 0.16}]
+    via1 [lindex $xs 1] [expr {$y - 0.25}]
+    foreach cx $xd { via1 $cx $y }
+    rect metal2 [expr {[lindex $xd 0] - 0.16}] [expr {$y - 0.38}] [expr {[lindex $xd 1] + 0.16}] [expr {$y + 0.13}]
+    strap $far.[string index $name end] [expr {$y - 0.25}] [expr {[lindex $xs 1] - 0.16}] [expr {[lindex $xd 1] + 0.16}]
+
+    # one gate contact a finger, on the side away from the other row
+    foreach g [list $switch $half] net [list $gate $dummy] {
+        set p [lindex [dict get $g ${side}_pads] 0]
+        set px [expr {([lindex $p 0] + [lindex $p 2]) / 2}]
+        set py [expr {([lindex $p 1] + [lindex $p 3]) / 2}]
+        set ly [dict get $zones $zone $net]
+        vline metal1 $px $py $ly 0.23
+        via1 $px $ly
+        dict lappend zones $zone.$net $px
+        ring_tie $g $tie
+
+        # the unused contact at the other end needs more metal1 for the area rule
+        set q [lindex [dict get $g [expr {$side eq "top" ? "bottom" : "top"}]_pads] 0]
+        set qy [expr {$side eq "top" ? [lindex $q 3] : [lindex $q 1]}]
+        set out [expr {$side eq "top" ? -0.3 : 0.3}]
+        rect metal1 [expr {$px - 0.115}] [expr {min($qy, $qy + $out)}] [expr {$px + 0.115}] [expr {max($qy, $qy + $out)}]
     }
-    foreach side {top bottom} {
-        foreach p [dict get $g ${side}_pads] {
-            set px [expr {([lindex $p 0] + [lindex $p 2]) / 2}]
-            set py [expr {([lindex $p 1] + [lindex $p 3]) / 2}]
-            set k [expr {int(floor(($px - [lindex $xs 0]) / ([lindex $xs 1] - [lindex $xs 0])))}]
-            set net [lindex [list $gate $dummy $gate] $k]
-            set zone [lindex [dict get $zones $name] [expr {$side eq "top" ? 0 : 1}]]
-            set ly [dict get $zones $zone $net]
-            vline metal1 $px $py $ly 0.23
-            via1 $px $ly
-            dict lappend zones $zone.$net $px
-        }
-    }
-    return $g
+    set ring [dict get $switch ring]
+    set outer [dict get $half ring]
+    return [dict replace $switch ring [list [lindex $ring 0] [lindex $ring 1] [lindex $outer 2] [lindex $ring 3]]]
 }
 
-set y_b3 -14.6
-set y_b4 -21.42
+set y_b3 -15.1
+set y_b4 -20.47
 set zones [dict create \
     top {UP -11.2 DN -11.7 UPB -12.2 DNB -12.7} \
-    middle {UP -16.6 UPB -17.1 DN -17.6 DNB -18.1} \
-    bottom {UP -23.6 DN -24.1 UPB -24.6 DNB -25.1}]
-set y_out -18.8
-set y_ref -19.6
-set x_sw -22.5
-set pitch_sw 4.5
+    bottom {UP -22.9 DN -23.4 UPB -23.9 DNB -24.4}]
+set y_out -17.8
+set y_ref -18.6
+set y_vss4 -22.25
+set x_sw -21.8
+set pitch_sw 4.8
 foreach k {0 1 2 3} near {UP1 DN1 UP2 DN2} far {OUT OUT REF REF} \
         pgate {UPB DNB UP DN} pdummy {UP DN UPB DNB} ngate {UP DN UPB DNB} ndummy {UPB DNB UP DN} {
     set x [expr {$x_sw + $k * $pitch_sw}]
-    dict set zones sp$k {top middle}
-    dict set zones sn$k {middle bottom}
-    set sp($k) [steer sp$k pfet_01v8 1 $x $y_b3 $near $far $pgate $pdummy]
-    set sn($k) [steer sn$k nfet_01v8 0.5 $x $y_b4 $near $far $ngate $ndummy]
-    ring_tie $sp($k) $y3
+    set sp($k) [steer sp$k pfet_01v8 2 $x $y_b3 $near $far $pgate $pdummy $y3 top top]
+    set sn($k) [steer sn$k nfet_01v8 1 $x $y_b4 $near $far $ngate $ndummy $y_vss4 bottom bottom]
 }
-set y_vss4 -22.95
-hline metal2 -24.2 -7.0 $y_vss4 0.4
-foreach k {0 1 2 3} { ring_tie $sn($k) $y_vss4 }
+
+# one well under the switch row, since the rings stand closer than the well spacing
+set left [dict get $sp(0) ring]
+set right [dict get $sp(3) ring]
+rect nwell [expr {[lindex $left 0] - 0.18}] [expr {[lindex $left 1] - 0.18}] [expr {[lindex $right 2] + 0.18}] [expr {[lindex $left 3] + 0.18}]
+hline metal2 -24.2 -5.0 $y_vss4 0.4
 
 # gate lines of the switches, one trunk a net at the left
 foreach net {UP UPB DN DNB} x {-24.0 -24.8 -25.6 -26.4} {
-    foreach zone {top middle bottom} {
+    foreach zone {top bottom} {
         set xs [dict get $zones $zone.$net]
         set y [dict get $zones $zone $net]
         strap $net.$zone $y [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
     }
-    trunk [list $net.top $net.middle $net.bottom] $x
+    trunk [list $net.top $net.bottom] $x
 }
 
-# sink band: half branches, XR2, XM8, XM9
-set y5 -28.7
-set half_n [row xm19 nfet_01v8 3 0.5 $x_half $y5 \
-    {CMN CMN DN1 CMN DN2 CMN DN2 CMN DN1 CMN CMN} {CMN GN GN GN GN GN GN GN GN CMN} \
-    {CMN 0 DN1 -1.0 DN2 1.0}]
+# sink band: half branches, XR2, XM8, XM9; three drain columns each, so the
+# half branches share a centroid only to a third of a finger
+set y5 -27.5
+set half_n [row xm19 nfet_01v8 2 0.5 $x_half $y5 \
+    {CMN CMN DN1 CMN DN2 CMN DN2 CMN DN1 CMN DN2 CMN DN1 CMN CMN} [concat CMN [lrepeat 12 GN] CMN] \
+    {CMN 0 DN1 -0.7 DN2 0.7}]
 set ybar_gn [gate_bar $half_n GN]
 set casc_n [row xm8 nfet_01v8 2 0.5 2 $y5 {YN VGN YN VGN YN} [lrepeat 4 VCN] {YN -0.5 VGN 0.5}]
 gate_bar $casc_n VCN
@@ -260,13 +279,13 @@ source_tie $diode_n 0 $y5
 set cx [lindex [dict get $diode_n columns] 1]
 via1 $cx $ybar_vcn
 strap VCN $ybar_vcn [expr {$cx - 0.16}] [expr {$cx + 0.16}]
-set y_vss5 -31.7
+set y_vss5 -30.0
 hline metal2 -22.0 14.0 $y_vss5 0.4
-ring_tie $half_n $y_vss4
+ring_tie $half_n $y_vss4 {2}
 foreach g [list $half_n $casc_n $diode_n] { ring_tie $g $y_vss5 }
 
 # sink mirrors on VGN: unit fingers 2/1, XM7 and XM18 interleaved
-set y6 -34.1
+set y6 -32.5
 set mirror_n [row xm18 nfet_01v8 2 1 -8.0 $y6 \
     {CMN CMN VSS CMN VSS YN VSS CMN VSS CMN VSS YN VSS CMN VSS VCP VCP} \
     [concat CMN [lrepeat 14 VGN] VCP] {VSS -0.6 YN -0.2 CMN 0.2 VCP 0.6}]
@@ -274,7 +293,7 @@ set ybar_vgn [gate_bar $mirror_n VGN]
 set ring [dict get $mirror_n ring]
 via1 [expr {[lindex $ring 0] + 0.085}] [expr {$y6 - 0.6}]
 hline metal2 [lindex $ring 0] [lindex [dict get $mirror_n columns] 2] [expr {$y6 - 0.6}] 0.26
-set y_vss -37.0
+set y_vss -35.4
 ring_tie $mirror_n $y_vss5
 ring_tie $mirror_n $y_vss
 
@@ -297,10 +316,10 @@ via1 -6.5 [expr {$y2 - 1.2}]
 strap UP2.r [expr {$y2 + 1.2}] -6.66 -6.34
 strap UP1.r [expr {$y2 - 1.2}] -6.66 -6.34
 resistor xr2 -6.5 $y5
-via1 -6.5 [expr {$y5 + 1.0}]
-via1 -6.5 [expr {$y5 - 1.0}]
-strap DN2.r [expr {$y5 + 1.0}] -6.66 -6.34
-strap DN1.r [expr {$y5 - 1.0}] -6.66 -6.34
+via1 -6.5 [expr {$y5 + 0.7}]
+via1 -6.5 [expr {$y5 - 0.7}]
+strap DN2.r [expr {$y5 + 0.7}] -6.66 -6.34
+strap DN1.r [expr {$y5 - 0.7}] -6.66 -6.34
 
 # output and reference lines between the switch rows
 set buf_x 28.4
@@ -329,29 +348,29 @@ proc buf_pin {name} { global buf buf_y; expr {$buf_y + [pin_y $buf $name]} }
 
 # amplifier, right side
 set ax [expr {$amp_x + $amp_w}]
-jog $ax [amp_pin CMP] -29.15 -3.75 [expr {$x_half + 0.3}]
-dict lappend straps CMP [list -3.75 -29.15 [expr {$x_half + 0.3}]]
+jog $ax [amp_pin CMP] -29.15 [expr {$y_m + 1.0}] [expr {$x_half + 0.3}]
+dict lappend straps CMP [list [expr {$y_m + 1.0}] -29.15 [expr {$x_half + 0.3}]]
 jog $ax [amp_pin VCP] -28.45 $ybar_vcp -3.0
 jog $ax [amp_pin GP] -27.75 $ybar_gp [lindex [dict get $straps GP] 0 2]
 jog $ax [amp_pin VBN] -27.05 -10.05 5.7
 dict lappend straps VGN [list -10.05 -27.05 5.7]
 
 # amplifier, left side
-jog $amp_x [amp_pin VBP] [expr {$amp_x - 1.6}] 4.8 27.0
-hline metal2 $edge_left [expr {$amp_x - 1.6}] 4.8 0.26
-dict lappend straps IB [list 4.8 -1.2 -0.8]
-jog $amp_x [amp_pin VCN] [expr {$amp_x - 2.3}] 5.6 12.7
-dict lappend straps VCN [list 5.6 12.3 12.7]
+jog $amp_x [amp_pin VBP] [expr {$amp_x - 1.6}] 9.5 27.0
+hline metal2 $edge_left [expr {$amp_x - 1.6}] 9.5 0.26
+dict lappend straps IB [list 9.5 -1.2 -0.8]
+jog $amp_x [amp_pin VCN] [expr {$amp_x - 2.3}] 10.3 12.7
+dict lappend straps VCN [list 10.3 12.3 12.7]
 jog $amp_x [amp_pin GN] [expr {$amp_x - 3.0}] $ybar_gn [lindex [dict get $straps GN] 0 2]
-jog $amp_x [amp_pin CMN] [expr {$amp_x - 3.7}] -25.75 [expr {$x_half + 0.3}]
-dict lappend straps CMN [list -25.75 [expr {$amp_x - 3.7}] [expr {$x_half + 0.3}]]
+jog $amp_x [amp_pin CMN] [expr {$amp_x - 3.7}] -25.05 [expr {$x_half + 0.3}]
+dict lappend straps CMN [list -25.05 [expr {$amp_x - 3.7}] [expr {$x_half + 0.3}]]
 
 # buffer: bias, input, and the reference brought back round its lower edge
-jog 27.0 4.8 27.0 [buf_pin VBP] [expr {$buf_x + 0.3}]
+jog 27.0 9.5 27.0 [buf_pin VBP] [expr {$buf_x + 0.3}]
 jog 5.5 $ybar_vgn 27.7 [buf_pin VBN] [expr {$buf_x + 0.3}]
 set x_back [expr {$buf_x + $buf_w + 0.7}]
-jog $x_ref $y_ref $x_ref -35.6 $x_back
-jog $x_back -35.6 $x_back [buf_pin OUT] [expr {$buf_x + $buf_w - 0.3}]
+jog $x_ref $y_ref $x_ref -34.0 $x_back
+jog $x_back -34.0 $x_back [buf_pin OUT] [expr {$buf_x + $buf_w - 0.3}]
 jog 26.3 $y_out 26.3 1.5 $edge_right
 hline metal2 26.3 $edge_right 1.5 1.0
 
@@ -372,8 +391,7 @@ foreach x [list $buf_x [expr {$buf_x + $buf_w - 2.0}]] {
 foreach k {0 1 2 3} near {UP1 DN1 UP2 DN2} far {OUT OUT REF REF} {
     set xs [dict get $sp($k) columns]
     set x [expr {$x_sw + $k * $pitch_sw}]
-    trunk [list $near $near.a] [lindex $xs 0]
-    trunk [list $near $near.b $near.r] [lindex $xs 3]
+    trunk [list $near $near.a $near.r] [lindex $xs 0]
     trunk [list $far.$k $far.line] $x
 }
 trunk XP -2.0
@@ -392,7 +410,7 @@ foreach net {UP UPB DN DNB} x {-24.0 -24.8 -25.6 -26.4} {
     hline metal2 $edge_left $x $y 0.26
     pin $net metal2 $edge_left [expr {$y - 0.13}] [expr {$edge_left + 0.4}] [expr {$y + 0.13}]
 }
-pin IB metal2 $edge_left 4.67 [expr {$edge_left + 0.4}] 4.93
+pin IB metal2 $edge_left 9.37 [expr {$edge_left + 0.4}] 9.63
 pin OUT metal2 [expr {$edge_right - 0.6}] 1.0 $edge_right 2.0
 pin VDD metal1 $edge_left [expr {$y_vdd - 0.4}] $edge_right [expr {$y_vdd + 0.4}]
 pin VSS metal1 $edge_left [expr {$y_vss - 0.4}] $edge_right [expr {$y_vss + 0.4}]
