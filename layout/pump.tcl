@@ -163,7 +163,7 @@ hline metal2 [lindex $ring 0] [lindex $ring 2] [expr {$y_m - 1.0}] 0.26
 set y_vdd 8.3
 ring_tie $mirror_p $y_vdd
 set y_vdd2 -1.5
-hline metal2 -20.6 21.8 $y_vdd2 0.4
+hline metal2 -20.6 14.5 $y_vdd2 0.4
 ring_tie $mirror_p $y_vdd2
 
 # source band: half branches, XR1, cascodes, XM6
@@ -177,7 +177,7 @@ set casc_a [row xm2 pfet_01v8 6 0.5 0 $y2 {XP XP IB XP IB XP XP} [concat XP [lre
 set ybar_vcp [gate_bar $casc_a VCP]
 set casc_b [row xm4 pfet_01v8 6 0.5 11.0 $y2 {XC XC VGN XC VGN XC XC} [concat XC [lrepeat 4 VCP] XC] {XC -0.6 VGN 0.6}]
 gate_bar $casc_b VCP
-set diode_p [row xm6 pfet_01v8 3 2 19.8 $y2 {VDD VCP} {VCP} {}]
+set diode_p [row xm6 pfet_01v8 3 2 5.5 $y2 {VDD VCP} {VCP} {}]
 set ybar_m6 [gate_bar $diode_p ""]
 source_tie $diode_p 0 $y2
 vline metal1 [lindex [dict get $diode_p columns] 1] $ybar_m6 $ybar_vcp 0.23
@@ -187,8 +187,9 @@ set y3 -10.6
 hline metal2 -24.2 -5.0 $y3 0.4
 foreach g [list $half_p $casc_a $casc_b $diode_p] { ring_tie $g $y_vdd2 }
 
-# the cascodes' well joined to the mirror's, since the gap between them is under the well spacing
-rect nwell [expr {[lindex [dict get $casc_a ring] 0] - 0.18}] [lindex [dict get $casc_a ring] 3] \
+# one well from the cascodes up to the mirror, since XM6 between the cascodes and the gap
+# below the mirror are closer than the well spacing
+rect nwell [expr {[lindex [dict get $casc_a ring] 0] - 0.18}] [lindex [dict get $casc_a ring] 1] \
     [expr {[lindex [dict get $casc_b ring] 2] + 0.18}] [lindex [dict get $mirror_p ring] 1]
 ring_tie $half_p $y3 {2}
 
@@ -322,8 +323,8 @@ strap DN2.r [expr {$y5 + 0.7}] -6.66 -6.34
 strap DN1.r [expr {$y5 - 0.7}] -6.66 -6.34
 
 # output and reference lines between the switch rows
-set buf_x 28.4
-set x_ref 25.6
+set buf_x 21.4
+set x_ref 18.6
 hline metal2 [expr {$x_sw - 0.4}] [expr {$buf_x + 0.3}] $y_out 0.6
 hline metal2 [expr {$x_sw + 2 * $pitch_sw - 0.4}] [expr {$x_ref + 0.2}] $y_ref 0.4
 dict lappend straps OUT.line [list $y_out [expr {$x_sw - 0.4}] $buf_x]
@@ -356,7 +357,7 @@ jog $ax [amp_pin VBN] -27.05 -10.05 5.7
 dict lappend straps VGN [list -10.05 -27.05 5.7]
 
 # amplifier, left side
-jog $amp_x [amp_pin VBP] [expr {$amp_x - 1.6}] 9.5 27.0
+jog $amp_x [amp_pin VBP] [expr {$amp_x - 1.6}] 9.5 20.0
 hline metal2 $edge_left [expr {$amp_x - 1.6}] 9.5 0.26
 dict lappend straps IB [list 9.5 -1.2 -0.8]
 jog $amp_x [amp_pin VCN] [expr {$amp_x - 2.3}] 10.3 12.7
@@ -366,13 +367,13 @@ jog $amp_x [amp_pin CMN] [expr {$amp_x - 3.7}] -25.05 [expr {$x_half + 0.3}]
 dict lappend straps CMN [list -25.05 [expr {$amp_x - 3.7}] [expr {$x_half + 0.3}]]
 
 # buffer: bias, input, and the reference brought back round its lower edge
-jog 27.0 9.5 27.0 [buf_pin VBP] [expr {$buf_x + 0.3}]
-jog 5.5 $ybar_vgn 27.7 [buf_pin VBN] [expr {$buf_x + 0.3}]
+jog 20.0 9.5 20.0 [buf_pin VBP] [expr {$buf_x + 0.3}]
+jog 5.5 $ybar_vgn 20.7 [buf_pin VBN] [expr {$buf_x + 0.3}]
 set x_back [expr {$buf_x + $buf_w + 0.7}]
 jog $x_ref $y_ref $x_ref -34.0 $x_back
 jog $x_back -34.0 $x_back [buf_pin OUT] [expr {$buf_x + $buf_w - 0.3}]
-jog 26.3 $y_out 26.3 1.5 $edge_right
-hline metal2 26.3 $edge_right 1.5 1.0
+jog 19.3 $y_out 19.3 1.5 $edge_right
+hline metal2 19.3 $edge_right 1.5 1.0
 
 # rails, joined to the subcells' own rails by metal1 straps
 hline metal1 $edge_left $edge_right $y_vdd 0.8
