@@ -143,9 +143,8 @@ proc pin_y {pins name} {
 
 new_cell pump
 
-# source mirrors on IB: unit fingers 6/1 as drawn in the schematic, XM1 and XM3 on one
-# centroid with XM11; XM11 and XM5 have odd counts, so each takes an end column whose
-# outer dummy is tied to its drain
+# source mirrors on IB: unit fingers 6/1, XM1 and XM3 on one centroid with XM11.
+# XM11 and XM5 have odd counts, so each takes an end column whose outer dummy is tied to its drain
 set y_m 3.2
 set drains {XP CMP XC CMP CMP XC CMP XP}
 set cols {CMP CMP VDD}
@@ -265,8 +264,8 @@ foreach net {UP UPB DN DNB} x {-24.0 -24.8 -25.6 -26.4} {
     trunk [list $net.top $net.bottom] $x
 }
 
-# sink band: half branches, XR2, XM8, XM9; three drain columns each, so the
-# half branches share a centroid only to a third of a finger
+# sink band: half branches, XR2, XM8, XM9. The half branches have three drain columns
+# each, so they share a centroid only to within a third of a finger
 set y5 -27.5
 set half_n [row xm19 nfet_01v8 2 0.5 $x_half $y5 \
     {CMN CMN DN1 CMN DN2 CMN DN2 CMN DN1 CMN DN2 CMN DN1 CMN CMN} [concat CMN [lrepeat 12 GN] CMN] \
