@@ -297,6 +297,16 @@ set y_vss -35.4
 ring_tie $mirror_n $y_vss5
 ring_tie $mirror_n $y_vss
 
+# start-up diode on VCP beside the sink mirrors, its gate bar level with their VCP strap
+set diode_su [row xm33 nfet_01v8 1 2 8.0 [expr {$y6 - 0.22}] {VSS VCP} {VCP} {}]
+set ybar_su [gate_bar $diode_su ""]
+source_tie $diode_su 0 [expr {$y6 - 0.22}]
+set cx [lindex [dict get $diode_su columns] 1]
+via1 $cx $ybar_su
+strap VCP $ybar_su [expr {$cx - 0.16}] [expr {$cx + 0.16}]
+ring_tie $diode_su $y_vss5
+ring_tie $diode_su $y_vss
+
 # resistors beside their half branches
 proc resistor {name x y} {
     set params [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] {l 1 guard 0}]
