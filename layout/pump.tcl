@@ -233,9 +233,11 @@ proc steer {name model w x y near far gate dummy tie side zone} {
 
 set y_b3 -15.1
 set y_b4 -20.47
+# UP and DN switch together and against UPB and DNB, so each line has exactly one
+# neighbour of the other phase, and UP and DN see equal loads at the PFD
 set zones [dict create \
-    top {UP -11.2 DN -11.7 UPB -12.2 DNB -12.7} \
-    bottom {UP -22.9 DN -23.4 UPB -23.9 DNB -24.4}]
+    top {UP -11.2 UPB -11.7 DNB -12.2 DN -12.7} \
+    bottom {UP -22.9 UPB -23.4 DNB -23.9 DN -24.4}]
 set y_out -17.8
 set y_ref -18.6
 set y_vss4 -22.25
@@ -254,12 +256,29 @@ set right [dict get $sp(3) ring]
 rect nwell [expr {[lindex $left 0] - 0.18}] [expr {[lindex $left 1] - 0.18}] [expr {[lindex $right 2] + 0.18}] [expr {[lindex $left 3] + 0.18}]
 hline metal2 -24.2 -5.0 $y_vss4 0.4
 
-# gate lines of the switches, one trunk a net at the left
-foreach net {UP UPB DN DNB} x {-24.0 -24.8 -25.6 -26.4} {
+# gate lines of the switches, one trunk a net at the left, all four lines of a row
+# as long as the longest so that their wiring loads are equal
+foreach zone {top bottom} {
+    set reach($zone) {}
+    foreach net {UP UPB DN DNB} { lappend reach($zone) {*}[dict get $zones $zone.$net] }
+    set reach($zone) [expr {[tcl::mathfunc::max {*}$reach($zone)] + 0.16}]
+}
+# a supply line on each side of both rows of gate lines, at the spacing of the existing one,
+# so that the outer lines UP and DN see the same surroundings
+hline metal2 -24.2 -5.0 -13.3 0.4
+via2 -5.2 -13.3
+via2 -5.2 $y3
+vline metal3 -5.2 -13.3 $y3 0.33
+hline metal2 -24.2 -5.0 -25.05 0.4
+via2 -5.2 -25.05
+via2 -5.2 $y_vss4
+vline metal3 -5.2 -25.05 $y_vss4 0.33
+
+foreach net {UP UPB DNB DN} x {-24.0 -24.8 -25.6 -26.4} {
     foreach zone {top bottom} {
         set xs [dict get $zones $zone.$net]
         set y [dict get $zones $zone $net]
-        strap $net.$zone $y [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+        strap $net.$zone $y [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] $reach($zone)
     }
     trunk [list $net.top $net.bottom] $x
 }
@@ -372,8 +391,16 @@ dict lappend straps IB [list 9.5 -1.2 -0.8]
 jog $amp_x [amp_pin VCN] [expr {$amp_x - 2.3}] 10.3 12.7
 dict lappend straps VCN [list 10.3 12.3 12.7]
 jog $amp_x [amp_pin GN] [expr {$amp_x - 3.0}] $ybar_gn [lindex [dict get $straps GN] 0 2]
-jog $amp_x [amp_pin CMN] [expr {$amp_x - 3.7}] -25.05 [expr {$x_half + 0.3}]
-dict lappend straps CMN [list -25.05 [expr {$amp_x - 3.7}] [expr {$x_half + 0.3}]]
+# CMN runs under the switches' gate lines, so it crosses in metal4 to keep their kicks off it
+set xm [expr {$amp_x - 3.7}]
+set y [amp_pin CMN]
+hline metal2 $amp_x $xm $y 0.26
+via2 $xm $y
+vline metal3 $xm $y -25.05 0.33
+via3 $xm -25.05
+hline metal4 $xm $x_half -25.05 0.4
+via3 $x_half -25.05
+vline metal3 $x_half -25.05 -27.5 0.33
 
 # buffer: bias, input, and the reference brought back round its lower edge
 jog 20.0 9.5 20.0 [buf_pin VBP] [expr {$buf_x + 0.3}]
@@ -415,7 +442,7 @@ trunk VGN 5.5
 trunk YN 0.4
 
 # ports
-foreach net {UP UPB DN DNB} x {-24.0 -24.8 -25.6 -26.4} {
+foreach net {UP UPB DNB DN} x {-24.0 -24.8 -25.6 -26.4} {
     set y [dict get $zones bottom $net]
     hline metal2 $edge_left $x $y 0.26
     pin $net metal2 $edge_left [expr {$y - 0.13}] [expr {$edge_left + 0.4}] [expr {$y + 0.13}]
