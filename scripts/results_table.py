@@ -17,6 +17,20 @@ def rows():
     return found
 
 
+def drawn_cells(config):
+    """Cells with a layout in the configuration, by the benches that hold them."""
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    holds = {}
+    for bench in config.get("bench", []):
+        if "deck" in bench:
+            deck = (ROOT / bench["deck"]).read_text().lower().split()
+            cells = [cell for cell in drawn if cell in deck]
+        else:
+            cells = [cell for cell in bench.get("cell", []) if cell in drawn]
+        holds[bench["name"]] = sorted(cells)
+    return holds
+
+
 def margin(row, value):
     bars = [value - row["min"]] if "min" in row else []
     bars += [row["max"] - value] if "max" in row else []
@@ -30,6 +44,7 @@ def limit(row):
 
 
 def table(values_csv):
+    holds = drawn_cells(tomllib.loads((ROOT / "signoff/sevtile.toml").read_text()))
     values = {}
     with open(values_csv) as stream:
         for entry in csv.DictReader(stream):
@@ -43,7 +58,11 @@ def table(values_csv):
             continue
         value, where, netlist = min(found, key=lambda item: margin(row, item[0]))
         status = "stretch" if row.get("stretch") else "met" if margin(row, value) >= 0 else "missed"
-        source += ", schematic netlists" * (netlist in ("schematic", "configured") and source == "transistors")
+        drawn = holds.get(row["figure"].split(".")[0], [])
+        if source == "transistors" and drawn:
+            source += f", {' and '.join(drawn)} from the extracted layout, the rest from schematics"
+        elif source == "transistors" and netlist in ("schematic", "configured"):
+            source += ", schematic netlists"
         lines.append(f"| {row['name']} | {limit(row)} | {value:.4g} | {row.get('unit', '')} | {where} | {source} | {status} |")
     return "\n".join(lines)
 
