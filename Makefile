@@ -101,4 +101,4 @@ phase-noise: model-tt
 # the pump's drawing, through the klayout module of the kit tools' python
 .PHONY: layout-plot
 layout-plot: layout
-	$${PYTHON_EXE:?the kit tools' python with klayout} scripts/plot_layout.py build/layout/pump.gds doc/pump_layout.png
+	$${PYTHON_EXE:?names the python that has the klayout module} scripts/plot_layout.py build/layout/pump.gds doc/pump_layout.png
