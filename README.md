@@ -104,7 +104,7 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 | cell | ports | design |
 |---|---|---|
 | `pfd` | REF FB PFD_EN UP UPB DN DNB VDD VSS | Two kit dfrtp_1 flip-flops, a NOR reset path with a delay chain (tau_reset 0.32 to 0.57 ns over the corners, bench `pfd` of the sign-off run, schematic), identical input stages for REF and FB, equal-delay true and complement outputs. |
-| `pump` | UP UPB DN DNB OUT IB VDD VSS | 40 uA source and sink, each two 20 uA source-coupled half branches. Every half branch is steered by a transmission gate of a 2 um PMOS and a 1 um NMOS, and a half-size dummy transmission gate with its ends shorted sits on the opposite phase at OUT and at the idle node, so UP, UPB, DN and DNB each carry 3 um of PMOS and 1.5 um of NMOS gate. The sink's source-coupled pair is 12 um wide to keep its drain headroom with OUT at 0.45 V. `pump_amp` holds the two common-gate plus common-source regulators with MIM Miller capacitors, and `pump_buffer` is the two-stage unity-gain buffer for the idle branch. |
+| `pump` | UP UPB DN DNB OUT IB VDD VSS | 40 uA source and sink, each two 20 uA source-coupled half branches. Every half branch is steered by a transmission gate of a 2 um PMOS and a 1 um NMOS, and a half-size dummy transmission gate with its ends shorted sits on the opposite phase at OUT and at the idle node, so UP, UPB, DN and DNB each carry 3 um of PMOS and 1.5 um of NMOS gate. The sink's source-coupled pair is 12 um wide to keep its drain headroom with OUT at 0.45 V. An NMOS diode on the cascode gate VCP keeps the bias mirrors out of their zero-current state. `pump_amp` holds the two common-gate plus common-source regulators with MIM Miller capacitors, and `pump_buffer` is the two-stage unity-gain buffer for the idle branch. |
 | `filter` | VCTRL PRESET VMID VDD VSS | R1 5.4 kohm (res_high_po) in series with C1 47 pF, C2 1.1 pF (cap_mim_m3_1), sized through the model for a 3.3 to 3.8 MHz bandwidth on the offset ring's gain. PRESET ties VCTRL and the R1-C1 node to VMID, which a switched divider stiffens during the preset. |
 | `ldo` | VCTRL EN IB VREG VDD VSS | Low-Vt NMOS input pair, low-Vt PMOS pass device, MIM compensation. VREG = VCTRL + V_OS, where V_OS is a gate-source voltage scaled by a ratio of res_high_po resistors, carried by a filtered offset current through the feedback resistor, so it does not follow VDD. The ring bench reads V_OS of 0.306 to 0.335 V at VMID (schematic, tt, ss and ff at -40 and 125 C). See doc/ring.rst. |
 | `ring` | VREG BAND0 BAND1 BAND2 BAND3 OSC VSS | Three inverters on VREG (low-Vt devices), each loaded by a binary bank of four MIM capacitors (unit 3 x 3 um) switched by the band bits, for a ratio near 5 between band 0 and band 15 at VMID. |
@@ -115,6 +115,26 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 | `comparator` | INP INN IB OUT VDD VSS | Continuous-time comparator with both input pairs and a small hysteresis. |
 | `window` | VCTRL IBHI IBLO HI LO VMID VDD VSS | res_high_po ladder with taps at 0.32, 0.50 and 0.68 of VDD and two comparators. |
 | `sevtile` | REF EN PFD_EN PRESET BAND0..3 P0..2 CLK FB HI LO VDD VSS | The analog top. |
+
+## Layout
+
+The charge pump is the one drawn block. layout/pump.tcl draws it in Magic with the kit's own device generators, and `make layout` runs it into build/layout (pump.mag with its subcells, and pump.gds). It sources layout/place.tcl (placement and drawing procs), layout/pump_amp.tcl and layout/pump_buffer.tcl, which draw the two subcells. doc/pump_layout.png is drawn from the GDS by scripts/plot_layout.py (`make layout-plot`, through the Python in $PYTHON_EXE, which has the klayout module).
+
+![pump layout](doc/pump_layout.png)
+
+The cell is 156.5 x 46.3 um. The source side is at the top and the sink side at the bottom, with OUT and REF running between the two switch rows, pump_amp on the left next to CMP, CMN, GP and GN, and pump_buffer on the right next to OUT and REF.
+
+| group | arrangement |
+|---|---|
+| source mirrors on IB (M1, M3, M5, M11) | one row of 18 fingers of 6/1 um, M1 and M3 on one centroid with M11, shorted dummies at the ends |
+| source half branches (M12, M13) | one row, fingers A A B B B B A A, a shorted dummy at each end |
+| sink half branches (M19, M20) | one row of 12 fingers of 2/0.5 um, on one centroid to within a third of a finger |
+| sink mirrors on VGN (M7, M10, M18) | one row of 2/1 um fingers, M7 interleaved with M18, M10 at the end |
+| cascodes (M2, M4) | side by side, with M6 between them |
+| steering switches | one finger each at the schematic's width, the half-width dummy in its own ring beside it |
+| amplifiers, buffer | each pair common-centroid with end dummies, each Miller capacitor beside its output stage |
+
+Every matched group has its own guard ring, and every transistor is drawn with the schematic's finger width and count, because the models bin by the width of one finger. The switch gate lines are ordered and shielded so that UP and DN load the PFD alike (doc/failures/pump-layout-gate-lines.md). The extraction is capacitance only. signoff/pump.toml signs off the drawn pump on its own (drc, lvs, pex and the row pump_mismatch at both temperature ends), with the bias block from its schematic, and in signoff/sevtile.toml the pump's `layout` key makes every bench that holds the pump simulate its extracted netlist. No estimated load stood for wiring inside the pump, so none was removed, and the estimated loads on the nets between blocks stay.
 
 ## Benches
 
@@ -146,7 +166,7 @@ The behavioural loop (benches/behavioural/loop.sp, `make behavioural`) closes th
 
 ## Running it
 
-The project needs ngspice, xschem, Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, a Python 3 with its venv module (Debian's python3-venv), and `signoff`, the sign-off command installed on the design machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending. `make setup` puts numpy, scipy, control, matplotlib, pytest and cocotb (requirements.txt) into a virtual environment under build/venv, so the system Python is never written to, and every make target uses that environment.
+The project needs ngspice, xschem, Magic, Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, a Python 3 with its venv module (Debian's python3-venv), and `signoff`, the sign-off command installed on the design machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending. `make setup` puts numpy, scipy, control, matplotlib, pytest and cocotb (requirements.txt) into a virtual environment under build/venv, so the system Python is never written to, and every make target uses that environment.
 
 Set up, netlist and lock the loop at the typical corner, print its figures and write the lock transient plot (doc/lock_transient.png):
 
