@@ -95,46 +95,46 @@ C {devices/lab_pin.sym} 120 -470 0 1 {name=l49 sig_type=std_logic lab=q_up_1}
 C {devices/lab_pin.sym} 80 -440 0 0 {name=l50 sig_type=std_logic lab=q_up}
 C {devices/lab_pin.sym} 120 -410 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 -440 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -660 0 0 {name=MU3 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -660 0 0 {name=MU3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -630 0 1 {name=l53 sig_type=std_logic lab=q_up_2}
 C {devices/lab_pin.sym} 380 -660 0 0 {name=l54 sig_type=std_logic lab=q_up_1}
 C {devices/lab_pin.sym} 420 -690 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 -660 0 1 {name=l56 sig_type=std_logic lab=VDD}
 T {sized to match the pass gate delay} 445 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -540 0 0 {name=MU4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -540 0 0 {name=MU4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -570 0 1 {name=l57 sig_type=std_logic lab=q_up_2}
 C {devices/lab_pin.sym} 380 -540 0 0 {name=l58 sig_type=std_logic lab=q_up_1}
 C {devices/lab_pin.sym} 420 -510 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 -540 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MU5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MU5 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l61 sig_type=std_logic lab=q_up_1}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l62 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l63 sig_type=std_logic lab=q_up_3}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {always-on pass gate, delay twin of the inverter} 445 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -280 0 0 {name=MU6 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -280 0 0 {name=MU6 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -250 0 1 {name=l65 sig_type=std_logic lab=q_up_3}
 C {devices/lab_pin.sym} 380 -280 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 -310 0 1 {name=l67 sig_type=std_logic lab=q_up_1}
 C {devices/lab_pin.sym} 420 -280 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -660 0 0 {name=MU7 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -660 0 0 {name=MU7 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -630 0 1 {name=l69 sig_type=std_logic lab=UPB}
 C {devices/lab_pin.sym} 680 -660 0 0 {name=l70 sig_type=std_logic lab=q_up_2}
 C {devices/lab_pin.sym} 720 -690 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 -660 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {drives the pump switch gates} 745 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -540 0 0 {name=MU8 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives the drawn pump's switch lines, about 20 fF each} 745 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -540 0 0 {name=MU8 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -570 0 1 {name=l73 sig_type=std_logic lab=UPB}
 C {devices/lab_pin.sym} 680 -540 0 0 {name=l74 sig_type=std_logic lab=q_up_2}
 C {devices/lab_pin.sym} 720 -510 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -540 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MU9 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MU9 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -370 0 1 {name=l77 sig_type=std_logic lab=UP}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l78 sig_type=std_logic lab=q_up_3}
 C {devices/lab_pin.sym} 720 -430 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l80 sig_type=std_logic lab=VDD}
-T {drives the pump switch gates} 745 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -280 0 0 {name=MU10 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives the drawn pump's switch lines, about 20 fF each} 745 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -280 0 0 {name=MU10 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -310 0 1 {name=l81 sig_type=std_logic lab=UP}
 C {devices/lab_pin.sym} 680 -280 0 0 {name=l82 sig_type=std_logic lab=q_up_3}
 C {devices/lab_pin.sym} 720 -250 0 1 {name=l83 sig_type=std_logic lab=VSS}
@@ -150,46 +150,46 @@ C {devices/lab_pin.sym} 120 30 0 1 {name=l89 sig_type=std_logic lab=q_dn_1}
 C {devices/lab_pin.sym} 80 60 0 0 {name=l90 sig_type=std_logic lab=q_dn}
 C {devices/lab_pin.sym} 120 90 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 60 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -160 0 0 {name=MD3 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -160 0 0 {name=MD3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l93 sig_type=std_logic lab=q_dn_2}
 C {devices/lab_pin.sym} 380 -160 0 0 {name=l94 sig_type=std_logic lab=q_dn_1}
 C {devices/lab_pin.sym} 420 -190 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 -160 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {sized to match the pass gate delay} 445 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -40 0 0 {name=MD4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -40 0 0 {name=MD4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l97 sig_type=std_logic lab=q_dn_2}
 C {devices/lab_pin.sym} 380 -40 0 0 {name=l98 sig_type=std_logic lab=q_dn_1}
 C {devices/lab_pin.sym} 420 -10 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 -40 0 1 {name=l100 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MD5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MD5 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l101 sig_type=std_logic lab=q_dn_1}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l102 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l103 sig_type=std_logic lab=q_dn_3}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l104 sig_type=std_logic lab=VSS}
 T {always-on pass gate, delay twin of the inverter} 445 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 220 0 0 {name=MD6 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 220 0 0 {name=MD6 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l105 sig_type=std_logic lab=q_dn_3}
 C {devices/lab_pin.sym} 380 220 0 0 {name=l106 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 190 0 1 {name=l107 sig_type=std_logic lab=q_dn_1}
 C {devices/lab_pin.sym} 420 220 0 1 {name=l108 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -160 0 0 {name=MD7 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -160 0 0 {name=MD7 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l109 sig_type=std_logic lab=DNB}
 C {devices/lab_pin.sym} 680 -160 0 0 {name=l110 sig_type=std_logic lab=q_dn_2}
 C {devices/lab_pin.sym} 720 -190 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 -160 0 1 {name=l112 sig_type=std_logic lab=VDD}
-T {drives the pump switch gates} 745 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -40 0 0 {name=MD8 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives the drawn pump's switch lines, about 20 fF each} 745 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -40 0 0 {name=MD8 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l113 sig_type=std_logic lab=DNB}
 C {devices/lab_pin.sym} 680 -40 0 0 {name=l114 sig_type=std_logic lab=q_dn_2}
 C {devices/lab_pin.sym} 720 -10 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -40 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=MD9 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=MD9 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l117 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l118 sig_type=std_logic lab=q_dn_3}
 C {devices/lab_pin.sym} 720 70 0 1 {name=l119 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 100 0 1 {name=l120 sig_type=std_logic lab=VDD}
-T {drives the pump switch gates} 745 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 220 0 0 {name=MD10 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives the drawn pump's switch lines, about 20 fF each} 745 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 220 0 0 {name=MD10 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 190 0 1 {name=l121 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 680 220 0 0 {name=l122 sig_type=std_logic lab=q_dn_3}
 C {devices/lab_pin.sym} 720 250 0 1 {name=l123 sig_type=std_logic lab=VSS}

@@ -11,3 +11,5 @@ A split of the extracted capacitances at tt and 0.9 V (charge testbench, scratch
 The lines are ordered UP, UPB, DNB, DN in both rows, so each line has exactly one neighbour of the other phase. A supply line sits at the same spacing on both sides of each row, all four lines of a row are drawn to the same length, and CMN crosses under the rows in metal4. pfd_skew is then -0.63 ps at tt and the charge reads -1.53, +3.62 and -0.12 fC (schematic blocks with the extracted pump, signoff sim at tt).
 
 Pairing the lines by phase and swapping the pairs between the rows (UP, DN, UPB, DNB above and DN, UP, DNB, UPB below) gave +0.88, +2.09 and +0.86 fC but a skew of 15.1 ps, because UP's opposite neighbour then ran longer than DN's, and it was not kept. The charge rows stay open, and the next step is to shorten UP1, UP2, DN1 and DN2 by placing each switch pair directly under its half branch.
+
+The whole loop at tt on the extracted pump then held a static phase error of 64.5 ps and never met the 50 ps lock window (signoff sim of bench loop at tt). The edges of the four lines were the larger part of the charge, so the PFD's last two stages and its always-on pass gates were doubled in width (2.6/1.3 um output inverters). The charge testbench at tt then reads +0.52, +1.13 and -0.57 fC with pfd_skew at -0.15 ps and tau_reset at 0.41 ns (same form of run). Of eleven sizings tried on a scratch copy (output stage 1.5 to 4 times, the stage before it and the pass gate 1.25 to 3 times), doubling all three gave the lowest charge at 0.9 V, and sizings that changed the ratio of the inverter to the pass gate were worse.
