@@ -64,3 +64,13 @@ The charge testbench's 5 ps step was checked against a 1 ps step at tt (-0.254, 
 | pump supply, idle at 0.9 V (mW) | 0.379 | 0.297 | 0.486 |
 | buffer loop gain (dB, at 0.45 / 0.9 / 1.35 V) | 87 / 94 / 92 | 84 / 90 / 88 | 90 / 97 / 96 |
 | buffer phase margin (degrees) | 75 / 63 / 62 | 71 / 62 / 65 | 75 / 61 / 62 |
+
+## On the extracted layout
+
+The rows were tried again with the drawn pump in the charge testbench (schematic PFD and bias, extracted pump, signoff sim at tt). The first extraction read -1.48, +0.40 and -3.32 fC at 0.45, 0.9 and 1.35 V.
+
+8. The four switch gate lines were reordered so that each has one neighbour of the other phase, shielded on both sides and drawn to equal lengths, and CMN was moved off them into metal4: -1.53, +3.62 and -0.12 fC, with pfd_skew back at -0.63 ps.
+9. The lines paired by phase and swapped between the rows: +0.88, +2.09 and +0.86 fC, but a skew of 15.1 ps, so not kept.
+10. The PFD's last two stages and pass gates doubled for the lines' 20 fF: +0.52, +1.13 and -0.57 fC, kept.
+
+The causes and the split of the extracted capacitances are in doc/failures/pump-layout-gate-lines.md. The rows stay unmet. The remaining part on the layout comes from the wiring of UP1, UP2, DN1 and DN2 between the half branches and the switch rows, about 8 fF each.
