@@ -47,13 +47,11 @@ proc cell_rects {def layers} {
     return $found
 }
 
-# one kit transistor centred at (x, y), gates contacted above and below, guard ring tied by metal1;
-# returns the drawn geometry in the parent's um: columns (source and drain x), diffusion and pad rows, ring
-proc mos {name model w l nf x y {options {}}} {
-    set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
-        [list w $w l $l nf $nf guard 1 topc 1 botc 1 viagb 0 viagt 0 viagl 100 viagr 100] $options]
+# a cell of magic's sky130 generators with its origin at (x, y), saved so that its paint can be read
+proc kit_cell {name device x y params} {
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model scratch {*}$params
+    magic::gencell sky130::sky130_fd_pr__$device scratch \
+        {*}[dict merge [sky130::sky130_fd_pr__${device}_defaults] $params]
     set def [instance list celldef scratch]
     select cell scratch
     delete
@@ -62,6 +60,14 @@ proc mos {name model w l nf x y {options {}}} {
     identify $name
     select clear
     writeall force $def
+    return $def
+}
+
+# one kit transistor centred at (x, y), gates contacted above and below, guard ring tied by metal1;
+# returns the drawn geometry in the parent's um: columns (source and drain x), diffusion and pad rows, ring
+proc mos {name model w l nf x y {options {}}} {
+    set def [kit_cell $name $model $x $y [dict merge \
+        [list w $w l $l nf $nf guard 1 topc 1 botc 1 viagb 0 viagt 0 viagl 100 viagr 100] $options]]
 
     set columns {}
     foreach r [cell_rects $def {ndiffc pdiffc}] {

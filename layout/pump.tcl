@@ -327,18 +327,7 @@ ring_tie $diode_su $y_vss5
 ring_tie $diode_su $y_vss
 
 # resistors beside their half branches
-proc resistor {name x y} {
-    set params [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] {l 1 guard 0}]
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 scratch {*}$params
-    set def [instance list celldef scratch]
-    select cell scratch
-    delete
-    box [iu $x] [iu $y] [iu $x] [iu $y]
-    getcell $def child 0 0
-    identify $name
-    select clear
-}
+proc resistor {name x y} { kit_cell $name res_high_po_1p41 $x $y {l 1 guard 0} }
 resistor xr1 -6.5 $y2
 via1 -6.5 [expr {$y2 + 1.2}]
 via1 -6.5 [expr {$y2 - 1.2}]

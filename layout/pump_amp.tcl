@@ -8,17 +8,7 @@ proc via3 {x y} {
 
 # kit mim cap with its origin at (x, y); returns the capm rectangle
 proc mim {name w l x y} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch \
-        {*}[dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
-    set def [instance list celldef scratch]
-    select cell scratch
-    delete
-    box [iu $x] [iu $y] [iu $x] [iu $y]
-    getcell $def child 0 0
-    identify $name
-    select clear
-    writeall force $def
+    set def [kit_cell $name cap_mim_m3_1 $x $y [list w $w l $l]]
     set xs {}; set ys {}
     foreach r [cell_rects $def mimcap] { lappend xs [lindex $r 0] [lindex $r 2]; lappend ys [lindex $r 1] [lindex $r 3] }
     return [list [expr {$x + [tcl::mathfunc::min {*}$xs]}] [expr {$y + [tcl::mathfunc::min {*}$ys]}] \

@@ -120,17 +120,7 @@ proc dummyvia {dev finger column} {
 
 proc col {dev k} { lindex [dict get $dev columns] $k }
 
-proc part {name gen x y params} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$gen scratch {*}[dict merge [sky130::sky130_fd_pr__${gen}_defaults] $params]
-    set def [instance list celldef scratch]
-    select cell scratch
-    delete
-    box [iu $x] [iu $y] [iu $x] [iu $y]
-    getcell $def child 0 0
-    identify $name
-    select clear
-}
+proc part {name gen x y params} { kit_cell $name $gen $x $y $params }
 
 # rows and outline
 set width 70.4
