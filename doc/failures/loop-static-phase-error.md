@@ -14,3 +14,7 @@ The first lock at tt (loop bench, schematic netlists) settled with FB 33.4 ps ah
 ## Status
 
 Not fixed after three attempts. The row stays pending with its figures from sign-off. The charge that the switches take with the real PFD's edges (doc/failures/pump-charge.md) is the part to remove next.
+
+## On the extracted pump
+
+With the pump's extracted layout in the loop, the static phase error rose to 64.5 ps at tt and the loop missed its 50 ps lock window (signoff sim of bench loop at tt), because the switch gate lines and branch nodes of the drawn pump raised the net charge per pulse pair to +3.6 fC at 0.9 V. After the gate lines were reordered and shielded and the PFD's output stages were doubled (doc/failures/pump-layout-gate-lines.md), the clean-clone sign-off run locked at every corner with 38.3, 45.4 and 34.2 ps at tt, ss and ff. The row, met at tt and ff on the schematic pump, is missed at all three corners on the drawn pump. The next step is the switch placement that shortens UP1, UP2, DN1 and DN2.

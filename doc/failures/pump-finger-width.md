@@ -18,3 +18,5 @@ The pump testbench on the extracted layout with capacitances (sign-off simulatio
 | ss, 125 C | 33.89 | 0.222 |
 | ff, -40 C | 49.78 | 0.018 |
 | ff, 125 C | 47.16 | 0.056 |
+
+The clean-clone sign-off run of signoff/pump.toml, after the start-up diode M33 and with the tight tolerances of the pump testbench, reads 0.055, 0.038, 0.144, 0.318, 0.018 and 0.042 % in the order of the table.
