@@ -1,6 +1,8 @@
-"""Whole-loop transistor deck: lock from the model's lock point, then a reference phase step once locked."""
+"""Whole-loop transistor decks: lock from the model's lock point, then a reference phase step once locked, and the
+power by block beside it."""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -21,6 +23,19 @@ STEP_SIZE = 0.5e-9
 # open-loop reference cycles that measure the ring at the model's lock point, and the largest correction taken
 TUNE_CYCLES = 12
 MAX_TUNE = 0.05
+
+# power deck: closed reference cycles after START, of which the last are averaged
+POWER_CYCLES = 24
+POWER_AVERAGED = 16
+REF_EDGE = 100e-12
+# blocks by the supply each group is printed for; the ring runs from VREG, so the LDO's supply carries it
+POWER_GROUPS = {
+    "ring_ldo": ("ldo",),
+    "clkbuf": ("clkbuf",),
+    "divider": ("divider",),
+    "pfd_pump": ("pfd", "pump"),
+    "bias_window": ("bias", "window", "filter"),
+}
 
 
 def bench():
@@ -130,6 +145,28 @@ def judge_lock(setup, waves, gain_hz_per_volt):
     }, (edges, offsets)
 
 
+def block_power(setup, ratio, point, feedback):
+    """Mean supply power of each block group in the power deck, closed from the tuned point with REF on FB.
+
+    REF's 50 % crossing is placed on the first feedback edge, so the loop starts with no phase error and
+    holds its 937.5 MHz lock while POWER_CYCLES pass."""
+    band, vinit, vc1, vreg = point
+    first = (feedback - REF_EDGE / 2) % PERIOD
+    stop = first + (START // PERIOD + 1 + POWER_CYCLES) * PERIOD
+    _, log, cpu = spice.run(setup, (spice.ROOT / "benches/power.sp").read_text(), "power",
+                            parameters(ratio, band, vinit, vc1, vreg, first, stop))
+    waves = read_waveforms(setup.folder / "power/power.txt")
+    time = waves["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise spice.SimulationError(f"the power deck stopped at {time[-1] * 1e9:.1f} ns of {stop * 1e9:.1f}")
+    start = time[-1] - POWER_AVERAGED * PERIOD
+    figures = {f"power_{group}_mw": measure.supply_power(time, waves, [f"vdd_{block}" for block in blocks],
+                                                          start, time[-1]) * 1e3
+               for group, blocks in POWER_GROUPS.items()}
+    return figures | {"power_blocks_mw": sum(figures.values()), "power_deck_points": spice.accepted_points(log),
+                      "power_deck_cpu_s": cpu}
+
+
 def cut(waves, until):
     kept = waves["time"] <= until
     return {name: values[kept] for name, values in waves.items()}
@@ -139,6 +176,8 @@ def run(setup, ratio, point, settle_cycles, model_offset, gain_hz_per_volt):
     """One deck: the ring's VCTRL is first corrected to its 937.5 MHz point with the loop open. The loop then
     closes with the reference 1 ns ahead, is judged over LOCK_CYCLES once settle_cycles have passed, and then
     takes a reference step whose response is compared with the model's.
+
+    The power deck runs beside it from the same corrected point.
 
     point is (band, VCTRL, C1 node, VREG) from the model. model_offset(t, size) is the model's FB-minus-REF
     offset t seconds after a reference step of size seconds."""
@@ -150,7 +189,12 @@ def run(setup, ratio, point, settle_cycles, model_offset, gain_hz_per_volt):
     step_time = lock_end + (STEP_GAP - 0.5) * PERIOD
     stop = lock_end + (STEP_GAP + STEP_CYCLES) * PERIOD
     body = stepped(bench(), setup.vdd, first, stop, step_time, STEP_SIZE)
-    _, log, cpu = spice.run(setup, body, "lock", parameters(ratio, band, vinit, vc1, vreg, first, stop))
+
+    # the power deck runs beside the lock deck, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        split = pool.submit(block_power, setup, ratio, point, feedback)
+        _, log, cpu = spice.run(setup, body, "lock", parameters(ratio, band, vinit, vc1, vreg, first, stop))
+        powers = split.result()
     waves = read_waveforms(setup.folder / "lock/loop.txt")
 
     # lock window, up to the step
@@ -165,7 +209,9 @@ def run(setup, ratio, point, settle_cycles, model_offset, gain_hz_per_volt):
     np.savetxt(setup.folder / "step_offsets.txt", np.column_stack([step_edges, step_offsets]),
                header="reference_edge_s offset_s")
 
-    return figures | {
+    powers["power_gap_pct"] = (powers["power_blocks_mw"] / figures["power_mw"] - 1) * 100
+
+    return figures | powers | {
         "model_step_error_pct": error,
         "settle_cycles": settle_cycles,
         "preset_correction_mv": shift * 1e3,

@@ -149,7 +149,7 @@ Every matched group has its own guard ring, and every transistor is drawn with t
 | `window` | a slow VCTRL triangle at both temperature ends | margin_mv |
 | `ring` | `python3 -m sevtile.ring`: bias, LDO, ring, clkbuf and the real divider in one ngspice session, every band at VCTRL 0.45 V, VMID and 1.35 V, bands 0, 7 and 15 at VHI + 50 mV, band 0 at 1.35 V through the divider at N = 8 and 15 | lowest_mhz, highest_mhz, overlap_pct, floor_stopped_bands, centring_steps, tracking_mv, vos_v, divider_errors |
 | `ldo` | benches/ldo.sp: the LDO with the bias, loaded by a resistor drawing the ring's current near 937.5 MHz | vos_v, vos_supply_gain, ldo_pole_hz, peak_db |
-| `loop` | `python3 -m sevtile.loop`: the model's block benches and its lock point, then the whole transistor loop at N = 15 locking and taking a reference phase step | locked, static_phase_error_ps, phase_error_gap_ps, model_step_error_pct, spur_dbc, power_mw, accepted_points, cpu_s |
+| `loop` | `python3 -m sevtile.loop`: the model's block benches and its lock point, then the whole transistor loop at N = 15 locking and taking a reference phase step, and beside it the power deck | locked, static_phase_error_ps, phase_error_gap_ps, model_step_error_pct, spur_dbc, power_mw, accepted_points, cpu_s, power by block (power_ring_ldo_mw, power_clkbuf_mw, power_divider_mw, power_pfd_pump_mw, power_bias_window_mw), power_blocks_mw, power_gap_pct |
 | `model` | `python3 -m sevtile.loop --model`: the pump, PFD, LDO, filter and ring benches at the corner (the ring at -40 C, 125 C and the corner temperature), the phase-domain model, and the noise runs at the lock points of N = 8 and 15 (doc/model.rst) | bandwidth, phase margin, LDO pole ratio, calibration failures, ramp margins, relock time, jitter estimate |
 
 With the offset the clock runs with VCTRL at 0.45 V in every band, so lowest_mhz is the slowest band's frequency at the bottom of the window. The bench, its points and its figures are described in doc/ring.rst.
@@ -161,6 +161,18 @@ The loop bench first runs the same block benches as bench `model` at its corner,
 The deck is judged once the model's own offset from that 1 ns start has stayed within 5 ps of its final value, a count of reference cycles that the model's sampled stepper gives at the corner, taken twice because the transistor loop's tail runs slower than the model's. One cycle after the 32 judged cycles, every later reference edge is moved 0.5 ns late, and the FB-minus-REF offset over the next 40 cycles is compared with the stepper's response to the same step from its own lock point (model_step_error_pct, the largest difference as a share of the step). The deck uses KLU, and its accepted time points, which do not follow the machine's load as CPU seconds do, are bounded by row `loop_points`. The CPU seconds are recorded by a goal.
 
 The loop is **locked** when every REF rising edge of the last 32 reference cycles has an FB rising edge within 50 ps of it, both taken at the 50 % crossings on the PFD's input pins, and VCTRL stays inside 0.45 to 1.35 V over those cycles. The static phase error is the magnitude of the mean offset over those cycles, and phase_error_gap_ps compares the signed offset with -(I_source - I_sink) / I_CP x tau_reset at the locked VCTRL. The spur is the narrowband FM sideband of the VCTRL ripple at 62.5 MHz, taken over the last 32 cycles, times the ring's measured gain. Power is the mean supply power over the last 32 cycles.
+
+The power by block comes from a second deck (benches/power.sp), which runs beside the lock deck on its own ngspice thread and ends well before it. It holds the same bench and the same blocks, wired as the analog top wires them with the same wire loads, except that each block's VDD pin is fed by its own supply source from VDD. A test compares its top with spice/sevtile.spice line by line, so the two cannot drift apart. The deck starts from the corrected state with REF's 50 % crossing on the first feedback edge, closes the loop at 60 ns with no phase error, and runs 24 reference cycles, of which the last 16 are averaged. The groups are shown below.
+
+| figure | supplies |
+|---|---|
+| power_ring_ldo_mw | the LDO, which carries the ring through VREG |
+| power_clkbuf_mw | the clkbuf, with the 200 fF CLK load |
+| power_divider_mw | the divider, with the FB load |
+| power_pfd_pump_mw | the PFD and the pump |
+| power_bias_window_mw | the bias, the window comparators and the filter |
+
+power_blocks_mw is their sum, and power_gap_pct compares it with the lock deck's power_mw. The kit buffers that drive the controls stay on the bench's own supply in both decks, so they are counted in power_mw alone, where they draw about 1 nW.
 
 The behavioural loop (benches/behavioural/loop.sp, `make behavioural`) closes the same loop with ideal blocks. It stands by as the settling run of the two-run form for a corner where the whole transistor loop would take more than 30 minutes.
 
