@@ -24,11 +24,11 @@ STEP_SIZE = 0.5e-9
 TUNE_CYCLES = 12
 MAX_TUNE = 0.05
 
-# power deck: closed reference cycles after START, of which the last are averaged
+# closed reference cycles of the power deck after START, and the last ones averaged
 POWER_CYCLES = 24
 POWER_AVERAGED = 16
 REF_EDGE = 100e-12
-# blocks by the supply each group is printed for; the ring runs from VREG, so the LDO's supply carries it
+# supplies of each printed group, where the LDO's carries the ring through VREG
 POWER_GROUPS = {
     "ring_ldo": ("ldo",),
     "clkbuf": ("clkbuf",),
