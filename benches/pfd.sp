@@ -1,6 +1,6 @@
 sevtile pfd testbench
 .include ../spice/divider.spice
-.param ref_clean=100n ref_lead=100n ref_align=100n stop_time=45n
+.param ref_clean=100n ref_lead=100n ref_align=100n stop_time=45n max_step=5p
 vdd vdd 0 {vdd}
 ven pfd_en 0 pwl(0 0 3n 0 3.1n {vdd})
 vp vdd_p 0 {vdd}
@@ -27,10 +27,10 @@ vout out 0 0.9
 
 .option method=trap
 
-* the step is held at 2 ps because 20 ps steps misread the skew by 3.5 ps at tt
-.tran 1p {stop_time} 0 2p
+* the measured pass holds the step at 2 ps because 20 ps steps misread the skew by 3.5 ps at tt
+.tran 1p {stop_time} 0 {max_step}
 
-* the first pass finds the divider's edges, the second places the reference on them
+* the first pass finds the divider's edges at a coarse step, the second places the reference on them
 * the divider's first period after start-up is short, so the steady period starts at its second edge
 .control
 run
@@ -47,6 +47,7 @@ alterparam ref_clean = $&clean
 alterparam ref_lead = $&lead
 alterparam ref_align = $&align
 alterparam stop_time = $&stop
+alterparam max_step = 2p
 set window_time = $&window
 set align_time = $&align_window
 reset

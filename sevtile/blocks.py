@@ -85,15 +85,13 @@ def ring_sweep(setup, temp, bands, volts):
     return table
 
 
-def ring_curves(setup, vmid, temps=model.TEMPERATURES):
-    """{temp: {band: (volts, Hz)}}: every band at VMID, and the shape in VCTRL taken from bands 0 and 15."""
-    curves = {}
-    for temp in temps:
-        volts = tuple(sorted({round(vmid, 3), *SHAPE_VOLTS}))
-        table = ring_sweep(setup, temp, model.BANDS, (round(vmid, 3),))
-        shapes = ring_sweep(setup, temp, SHAPE_BANDS, tuple(v for v in volts if v != round(vmid, 3)))
-        curves[temp] = shape_bands(table, shapes, volts, round(vmid, 3))
-    return curves
+def ring_curve(setup, vmid, temp):
+    """{band: (volts, Hz)} at one temperature: every band at VMID, and the shape in VCTRL taken from bands 0 and 15."""
+    middle = round(vmid, 3)
+    volts = tuple(sorted({middle, *SHAPE_VOLTS}))
+    table = ring_sweep(setup, temp, model.BANDS, (middle,))
+    shapes = ring_sweep(setup, temp, SHAPE_BANDS, tuple(v for v in volts if v != middle))
+    return shape_bands(table, shapes, volts, middle)
 
 
 def shape_bands(middle, shapes, volts, vmid):
@@ -120,18 +118,17 @@ def shape_bands(middle, shapes, volts, vmid):
 
 def measure(setup, temps=None):
     """The corner's fitted parameters, with the ring at temps (both ends and the corner's own temperature unless
-    given). The PFD bench is the longest, so it runs beside all the others."""
+    given). Every bench runs beside the others, one ngspice thread each, so the PFD bench sets the time."""
     # the corner's own temperature is measured too, since the ring's frequency is not linear in temperature
     temps = tuple(sorted({*model.TEMPERATURES, float(setup.temp)})) if temps is None else tuple(sorted(temps))
+    found = filter_values(setup)
 
-    def rest():
-        found = filter_values(setup) | ldo(setup) | pump(setup)
-        return found, ring_curves(setup, found["vmid"], temps)
-
-    with ThreadPoolExecutor(2) as pool:
-        timing = pool.submit(pfd, setup)
-        found, curves = pool.submit(rest).result()
-        found |= timing.result()
+    with ThreadPoolExecutor(3 + len(temps)) as pool:
+        blocks = [pool.submit(block, setup) for block in (pfd, ldo, pump)]
+        rings = {temp: pool.submit(ring_curve, setup, found["vmid"], temp) for temp in temps}
+        for future in blocks:
+            found |= future.result()
+        curves = {temp: future.result() for temp, future in rings.items()}
     return model.Parameters(curves=curves, vdd=setup.vdd, corner=setup.corner, temp=setup.temp, **found)
 
 
