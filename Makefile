@@ -98,6 +98,16 @@ model-case: model-tt
 phase-noise: model-tt
 	$(PYTHON) scripts/plot_phase_noise.py build/model/tt/noise_n15.json doc/phase_noise.png
 
+# the README's results table, the datasheet and the lock and noise plots, all from one sign-off run
+.PHONY: datasheet
+RUN ?= build/signoff
+datasheet: setup
+	$(PYTHON) scripts/results_table.py $(RUN)/sevtile/spec/values.csv
+	$(PYTHON) scripts/datasheet.py $(RUN)/sevtile/spec/values.csv --pump-report $(RUN)/pump/report.json \
+	  --run "$${RUN_NAME:?names the run that made the figures}"
+	$(PYTHON) scripts/plot_lock.py $(RUN)/sevtile/spec/loop/tt doc/lock_transient.png "pump extracted, bench loop"
+	$(PYTHON) scripts/plot_phase_noise.py $(RUN)/sevtile/spec/model/tt/noise_n15.json doc/phase_noise.png "pump extracted"
+
 # the pump's drawing, through the klayout module of the kit tools' python
 .PHONY: layout-plot
 layout-plot: layout

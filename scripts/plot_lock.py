@@ -18,6 +18,7 @@ STATIC_LIMIT_PS = 30
 
 def main():
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
+    run = sys.argv[3] if len(sys.argv) > 3 else "schematic, make lock"
     waves = read_waveforms(folder / "lock/loop.txt")
     edges, offsets = np.loadtxt(folder / "offsets.txt", unpack=True)
     every_edge, every_offset = np.loadtxt(folder / "step_offsets.txt", unpack=True)
@@ -41,7 +42,7 @@ def main():
     tail.set_xlabel("time (us)")
     for axis in (top, bottom, tail):
         axis.grid(alpha=0.3)
-    top.set_title(f"lock and 0.5 ns step, N = 15, schematic, {folder.name} (make lock)", fontsize=10)
+    top.set_title(f"lock and 0.5 ns step, N = 15, {folder.name}, {run}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -17,6 +17,7 @@ LABELS = {"ring": "ring", "ldo": "LDO", "vos": "V_OS path", "pump": "pump", "fil
 
 def main():
     record_path, output = Path(sys.argv[1]), Path(sys.argv[2])
+    run = sys.argv[3] if len(sys.argv) > 3 else "schematic netlists, make phase-noise"
     record = json.loads(record_path.read_text())
     freq = np.asarray(record["freq"])
     figure, axis = plt.subplots(figsize=(6.4, 4.4), dpi=100)
@@ -33,8 +34,8 @@ def main():
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="lower left")
     axis.set_title(f"CLK phase noise by source, N = {record['ratio']}, band {record['band']}, bench model at "
-                   f"{record['corner']}, {record['temp']:g} C, {record['vdd']:g} V, schematic netlists\n"
-                   f"estimate from simulated sensitivities and device noise (make phase-noise)", fontsize=8)
+                   f"{record['corner']}, {record['temp']:g} C, {record['vdd']:g} V, {run}\n"
+                   f"estimate from simulated sensitivities and device noise", fontsize=8)
     if record.get("notes"):
         axis.text(0.99, 0.99, "\n".join(record["notes"]), transform=axis.transAxes, ha="right", va="top", fontsize=6, wrap=True)
     figure.tight_layout()
