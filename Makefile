@@ -63,10 +63,15 @@ clean:
 	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} + 2>/dev/null || true
 
 # benches and sign-off
-.PHONY: test lock ring-curves plots behavioural logic crossings
+.PHONY: test lock ring-curves plots behavioural logic flow crossings
 
 logic: setup
 	$(PYTHON) -m sevtile.logic_bench
+
+# the logic through the stock OpenROAD flow into build/flow, then its figures
+flow: setup
+	flow/run.sh
+	$(PYTHON) -m sevtile.flow --read build/flow
 
 test: setup netlist layout
 	$(PYTHON) -m pytest -q tests

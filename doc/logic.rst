@@ -17,7 +17,7 @@ Ports
      - REF, 62.5 MHz, the clock of all registers but the FB counters
    * - ``rst_n``
      - in
-     - asynchronous reset, active low
+     - reset, active low, asserted at any time and released after a rising REF edge like a bus input
    * - ``addr[1:0]``, ``write``, ``wdata[7:0]``
      - in
      - register bus, sampled on the rising REF edge
@@ -90,7 +90,7 @@ Start-up begins with a write of EN and START. EN rises at once and the sequencer
 
 A write with EN clear stops the sequence in that cycle, wherever it is. EN, PFD_EN, LOCK and BUSY fall and PRESET rises. BAND, P[2:0] and the sticky flags keep their values, and LOST is not set, because the loss of lock was asked for. The next write that sets EN waits BIAS_WAIT cycles again. A START also drops LOCK without setting LOST.
 
-The band search is binary, most significant bit first, starting at band 8. Each trial sets the band, clears the FB counter for TRIAL_SETTLE cycles, opens its gate for WINDOW cycles and reads the count READBACK cycles after the gate closes. The counter is clocked by FB. Its gate passes through a two-flop synchroniser clocked by FB, and it is cleared asynchronously from the REF domain, so a ring that does not run reads zero and the search still ends. The count is kept in Gray code and is frozen by the time it is read for any ring faster than 2/3 of the target, so it is read without a synchroniser. A count above the target WINDOW means the band is too fast, and the bit is kept. Where every trial was slow, a fifth trial runs at band 0. The last fast and last slow trials bracket the target, and the band whose count is nearer to WINDOW is chosen, the faster one on a tie.
+The band search is binary, most significant bit first, starting at band 8. Each trial sets the band, clears the FB counter for TRIAL_SETTLE cycles, opens its gate for WINDOW cycles and reads the count READBACK cycles after the gate closes. The counter is clocked by FB. Its gate passes through a two-flop synchroniser clocked by FB, and it is cleared asynchronously from the REF domain, so a ring that does not run reads zero and the search still ends. The count saturates at 511 and is kept in Gray code. It is frozen by the time it is read for any ring faster than 2/3 of the target, so it is read without a synchroniser. A count above the target WINDOW means the band is too fast, and the bit is kept. Where every trial was slow, a fifth trial runs at band 0. The last fast and last slow trials bracket the target, and the band whose count is nearer to WINDOW is chosen, the faster one on a tie.
 
 Calibration fails when the chosen count is more than CAL_TOLERANCE away from WINDOW. CAL_FAIL is then set, the best band is kept on BAND, PRESET stays high and PFD_EN low, and BUSY falls. Otherwise PRESET falls and PFD_EN rises in the cycle after the last trial.
 
@@ -152,6 +152,67 @@ The constants are parameters of ``sevtile_ctrl`` and are counted in reference cy
    * - DRIFT_FILTER
      - 8
      - consecutive HI or LO samples that set a drift flag
+
+Implementation
+--------------
+
+``make flow`` (flow/run.sh, with flow/config.mk and flow/sevtile_ctrl.sdc) takes the RTL through the stock OpenROAD flow on sky130hd, reading the SystemVerilog through Yosys's slang front end, and bench ``flow`` of the sign-off configuration runs the same script. The flow works in build/flow, or in the bench's own folder under sign-off. The flow repairs and reports timing at two corners, and a 5 % derate (0.95 early, 1.05 late) applies to both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Liberty
+     - reason
+   * - slow
+     - ``sky130_fd_sc_hd__ss_n40C_1v60``
+     - 110 mV below the 1.71 V floor. At 1.60 V the ss cells are slower at -40 C than at 100 C, and the kit has no 125 C view.
+   * - fast
+     - ``sky130_fd_sc_hd__ff_n40C_1v95``
+     - above 1.89 V and at the cold end, the fastest view
+
+The constraints follow the clocks and crossings of the RTL. The clock uncertainty is 0.1 ns on both clocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - paths
+     - constraint
+     - reason
+   * - REF (``refclk``)
+     - 16 ns
+     - 62.5 MHz reference
+   * - FB (``fb``)
+     - 3.1 ns
+     - Band 0 at VMID runs at 2336.8 MHz at ff and -40 C (ring bench, clean-clone sign-off run), so FB reaches 292.1 MHz at N = 8 during the search. 3.1 ns is 10 % faster.
+   * - ``rst_n``, ``addr``, ``write``, ``wdata``
+     - input delay 3.2 ns against REF, driven by a buf_2
+     - a fifth of the period for the tile's register master
+   * - ``rdata``, ``lock``, ``en``, ``pfd_en``, ``preset``, ``band``, ``p``
+     - output delay 3.2 ns against REF, 10 fF
+     - the same budget for the register master and the analog controls
+   * - ``hi``, ``lo`` into ``hi_sync[0]``, ``lo_sync[0]``
+     - input delay 0 against REF, no hold check
+     - asynchronous comparator outputs into two-flop synchronisers
+   * - FB edge count (``fb_gray``) into ``fb_gray_meta``
+     - 3.1 ns without clock latency, no hold check
+     - Gray bus into a two-flop synchroniser. Its bits must arrive within one FB period of each other, so that every sample is one of two neighbouring counts.
+   * - trial count (``trial_gray``) into REF
+     - 16 ns without clock latency, no hold check
+     - read READBACK cycles after the gate closes, when it is frozen
+   * - ``gate`` into ``gate_fb[0]``
+     - 3.1 ns without clock latency, no hold check
+     - two-flop synchroniser in FB
+   * - ``trial_clear`` into the clears of the FB counter
+     - 16 ns without clock latency, no removal check
+     - released one REF cycle before the gate opens, while every FB register holds its clear value
+   * - ``rst_n`` into the FB edge counter
+     - 16 ns without clock latency, no removal check
+     - The counter leaves reset at any phase of FB, and the lock detector reads only differences of its count, from SETTLE cycles after the loop is closed.
+
+The band search's counter is built for FB's 3.1 ns at the slow corner. It runs in three groups of three bits, with registered flags for each lower group at 7 and for the whole count at 511, so that a carry passes at most one group in a cycle. Each Gray bit toggles where the carry stops. The counter counts exactly as a plain 9-bit binary counter with its Gray image does.
+
+Bench ``flow`` prints the violations left after detailed routing (``route_violations``, the router's count, which its DRC report must list) and the worst setup and hold slack at each corner (``setup_slack_slow_ns``, ``hold_slack_slow_ns``, ``setup_slack_fast_ns``, ``hold_slack_fast_ns``), read by ``sevtile.flow`` from the summary that flow/corner_slack.tcl writes after the flow's final report, on the extracted parasitics of the routed block. The least slack over the two corners must equal the flow's own final metric. A report that is missing or not in its form stops the bench with no figure. It also prints the cell count and the areas.
 
 Testbench
 ---------

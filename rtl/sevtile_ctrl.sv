@@ -39,10 +39,6 @@ module sevtile_ctrl #(
 
   typedef enum logic [2:0] {OFF, BIAS, IDLE, OPEN, SEARCH, SETTLING, TRACK} state_t;
 
-  function automatic logic [COUNT_BITS-1:0] to_gray(input logic [COUNT_BITS-1:0] value);
-    return value ^ (value >> 1);
-  endfunction
-
   function automatic logic [COUNT_BITS-1:0] from_gray(input logic [COUNT_BITS-1:0] gray);
     logic [COUNT_BITS-1:0] value;
     value[COUNT_BITS-1] = gray[COUNT_BITS-1];
@@ -75,7 +71,23 @@ module sevtile_ctrl #(
 
   // counter of the band search, clocked by FB
   logic [1:0] gate_fb;
-  logic [COUNT_BITS-1:0] trial_count, trial_gray;
+  logic [COUNT_BITS-1:0] trial_count, trial_gray, trial_carry;
+  logic [2:0] group_carry;
+  logic [1:0] group_full;
+  logic trial_full, trial_step;
+
+  // The count runs in three groups of three bits, and registers flag each lower group at 7 and the
+  // whole count at its top, so that no carry ripples through more than one group within an FB
+  // period at the slow corner.
+  always_comb begin
+    trial_step = gate_fb[1] && !trial_full;
+    group_carry = {trial_step && group_full[0] && group_full[1], trial_step && group_full[0], trial_step};
+    for (int group = 0; group < 3; group++) begin
+      trial_carry[3*group] = group_carry[group];
+      trial_carry[3*group+1] = group_carry[group] && trial_count[3*group];
+      trial_carry[3*group+2] = group_carry[group] && trial_count[3*group] && trial_count[3*group+1];
+    end
+  end
 
   // trial_clear is set by reset, so it also clears this domain
   always_ff @(posedge fb or posedge trial_clear) begin
@@ -83,12 +95,18 @@ module sevtile_ctrl #(
       gate_fb <= '0;
       trial_count <= '0;
       trial_gray <= '0;
+      group_full <= '0;
+      trial_full <= 1'b0;
     end else begin
       gate_fb <= {gate_fb[0], gate};
-      if (gate_fb[1] && trial_count != '1) begin
-        trial_count <= trial_count + 1'b1;
-        trial_gray <= to_gray(trial_count + 1'b1);
-      end
+      trial_count <= trial_count ^ trial_carry;
+
+      // a Gray bit changes where the carry stops, and the top bit with its binary bit
+      trial_gray <= trial_gray ^ (trial_carry & ~{1'b0, trial_count[COUNT_BITS-2:0]});
+
+      if (trial_step) group_full[0] <= trial_count[2:0] == 3'd6;
+      if (trial_step && group_full[0]) group_full[1] <= trial_count[5:3] == 3'd6;
+      if (trial_step && group_full[1] && trial_count[8:6] == 3'd7 && trial_count[2:0] == 3'd6) trial_full <= 1'b1;
     end
   end
 
