@@ -38,7 +38,8 @@ set_max_delay -ignore_clock_latency $fb_period -from [get_clocks FB] -to $fb_poi
 set_false_path -hold -from [get_clocks FB] -to $fb_pointer_sync
 
 # The trial count is read in REF without a synchroniser, because it is frozen READBACK REF cycles
-# after the gate closes. Synthesis merges its top Gray bit with the binary count's.
+# after the gate closes. The binary count is named too, because synthesis can merge the top Gray bit
+# with the binary count's.
 set trial_counter [get_cells {trial_gray* trial_count*}]
 set_max_delay -ignore_clock_latency $ref_period -from $trial_counter -to [get_clocks REF]
 set_false_path -hold -from $trial_counter -to [get_clocks REF]

@@ -136,6 +136,10 @@ The cell is 156.5 x 46.3 um. The source side is at the top and the sink side at 
 
 Every matched group has its own guard ring, and every transistor is drawn with the schematic's finger width and count, because the models bin by the width of one finger. The switch gate lines are ordered and shielded so that UP and DN load the PFD alike (doc/failures/pump-layout-gate-lines.md). The extraction is capacitance only. signoff/pump.toml signs off the drawn pump on its own (drc, lvs, pex and the row pump_mismatch at both temperature ends), with the bias block from its schematic, and in signoff/sevtile.toml the pump's `layout` key makes every bench that holds the pump simulate its extracted netlist. No estimated load stood for wiring inside the pump, so none was removed, and the estimated loads on the nets between blocks stay.
 
+## Control logic
+
+`sevtile_ctrl` (rtl/sevtile_ctrl.sv) holds the registers, the start-up sequence, the band search and the lock and drift detectors, and doc/logic.rst gives its rules, its constraints and its bench. `make flow` takes it through the stock OpenROAD flow on sky130hd (flow/run.sh) with slow and fast corners and a 5 % derate, and bench `flow` runs the same script under sign-off. In the flow's final report from the run of bench `flow` by `signoff sim` on commit d8969dc, the routed block holds 1196 cells (265 of them taps, 162 registers, fill not counted) with 9484 um2 of cell area on a core of 19526 um2.
+
 ## Benches
 
 | bench | what it runs | figures |
@@ -151,6 +155,7 @@ Every matched group has its own guard ring, and every transistor is drawn with t
 | `ldo` | benches/ldo.sp: the LDO with the bias, loaded by a resistor drawing the ring's current near 937.5 MHz | vos_v, vos_supply_gain, ldo_pole_hz, peak_db |
 | `loop` | `python3 -m sevtile.loop`: the model's block benches and its lock point, then the whole transistor loop at N = 15 locking and taking a reference phase step | locked, static_phase_error_ps, phase_error_gap_ps, model_step_error_pct, spur_dbc, power_mw, accepted_points, cpu_s |
 | `model` | `python3 -m sevtile.loop --model`: the pump, PFD, LDO, filter and ring benches at the corner (the ring at -40 C, 125 C and the corner temperature), the phase-domain model, and the noise runs at the lock points of N = 8 and 15 (doc/model.rst) | bandwidth, phase margin, LDO pole ratio, calibration failures, ramp margins, relock time, jitter estimate |
+| `flow` | `python3 -m sevtile.flow`: flow/run.sh through the stock OpenROAD flow, then the router's metric and DRC report and the per-corner slack summary after the final report | route_violations, setup and hold slack at the slow and fast corners, cell_count, core_area_um2 |
 
 With the offset the clock runs with VCTRL at 0.45 V in every band, so lowest_mhz is the slowest band's frequency at the bottom of the window. The bench, its points and its figures are described in doc/ring.rst.
 
@@ -166,7 +171,7 @@ The behavioural loop (benches/behavioural/loop.sp, `make behavioural`) closes th
 
 ## Running it
 
-The project needs ngspice, xschem, Magic, Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, a Python 3 with its venv module (Debian's python3-venv), and `signoff`, the sign-off command installed on the design machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending. `make setup` puts numpy, scipy, control, matplotlib, pytest and cocotb (requirements.txt) into a virtual environment under build/venv, so the system Python is never written to, and every make target uses that environment.
+The project needs ngspice, xschem, Magic, Icarus Verilog, Yosys (with its built-in slang front end), OpenROAD and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, a Python 3 with its venv module (Debian's python3-venv), and `signoff`, the sign-off command installed on the design machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending. `make setup` puts numpy, scipy, control, matplotlib, pytest and cocotb (requirements.txt) into a virtual environment under build/venv, so the system Python is never written to, and every make target uses that environment.
 
 Set up, netlist and lock the loop at the typical corner, print its figures and write the lock transient plot (doc/lock_transient.png):
 
