@@ -5,7 +5,7 @@ work=${FLOW_WORK:-$root/build/flow}
 : "${FLOW_HOME:?names the flow folder of OpenROAD-flow-scripts}"
 : "${PDK_ROOT:?names the folder that holds sky130A}"
 
-# the flow's folders live under build/flow, never in FLOW_HOME
+# the flow's folders live in the work folder, never in FLOW_HOME
 rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
