@@ -109,6 +109,7 @@ RUN ?= build/signoff
 datasheet: setup
 	$(PYTHON) scripts/results_table.py $(RUN)/sevtile/spec/values.csv
 	$(PYTHON) scripts/datasheet.py $(RUN)/sevtile/spec/values.csv --pump-report $(RUN)/pump/report.json \
+	  --flow-log $(RUN)/sevtile/spec/flow/tt/command.log \
 	  --run "$${RUN_NAME:?names the run that made the figures}"
 	$(PYTHON) scripts/plot_lock.py $(RUN)/sevtile/spec/loop/tt doc/lock_transient.png "pump extracted, bench loop"
 	$(PYTHON) scripts/plot_phase_noise.py $(RUN)/sevtile/spec/model/tt/noise_n15.json doc/phase_noise.png "pump extracted"

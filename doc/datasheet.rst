@@ -216,6 +216,14 @@ The supply power in lock at 937.5 MHz (N = 15), split by block in a testbench th
 .. begin generated power
 .. end generated power
 
+Control logic
+-------------
+
+``sevtile_ctrl`` is taken through the PDK's stock OpenROAD flow on sky130hd (flow/run.sh). It is timed at the slow Liberty corner (ss, 1.60 V, -40 C) and the fast one (ff, 1.95 V, -40 C), each with a 5 % derate. REF is constrained at 62.5 MHz and FB at a 3.1 ns period, 10 % above band 0 at VMID at ff and -40 C divided by 8, which is the fastest FB that the logic counts. The figures are those of the same run's flow testbench.
+
+.. begin generated logic
+.. end generated logic
+
 Tuning curves
 -------------
 

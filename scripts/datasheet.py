@@ -5,6 +5,7 @@ import argparse
 import csv
 import json
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -154,6 +155,24 @@ def layout_block(report_path):
             "checks of the drawing:\n\n" + simple_table(["check", "status", "result"], lines))
 
 
+def logic_block(flow_log):
+    """The routed control logic's size and worst slacks, from the flow bench's printed figures."""
+    printed = {match[1]: float(match[2]) for match in
+               re.finditer(r"^(\w+) = ([-+0-9.eE]+)$", Path(flow_log).read_text(), re.MULTILINE)}
+    names = ("cell_count", "cell_area_um2", "core_area_um2", "route_violations", "setup_slack_slow_ns",
+             "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns")
+    if missing := [name for name in names if name not in printed]:
+        raise ValueError(f"{flow_log} printed no {', '.join(missing)}")
+    lines = [["standard cells, taps included", f"{printed['cell_count']:.0f}"],
+             ["cell area", f"{printed['cell_area_um2']:.0f} um2"],
+             ["core area", f"{printed['core_area_um2']:.0f} um2"],
+             ["violations after detailed routing", f"{printed['route_violations']:.0f}"]]
+    for corner in ("slow", "fast"):
+        for check in ("setup", "hold"):
+            lines.append([f"worst {check} slack, {corner} corner", f"{printed[f'{check}_slack_{corner}_ns']:+.3f} ns"])
+    return simple_table(["routed control logic", "value"], lines)
+
+
 def fill(text, name, block):
     begin, end = f".. begin generated {name}", f".. end generated {name}"
     if text.count(begin) != 1 or text.count(end) != 1:
@@ -163,7 +182,7 @@ def fill(text, name, block):
     return f"{head}{begin}\n\n{block}\n\n{end}{tail}"
 
 
-def write(datasheet, values_csv, pending, run, pump_report):
+def write(datasheet, values_csv, pending, run, pump_report, flow_log):
     rows = results_table.rows()
     values = read_values(values_csv)
     holds = results_table.drawn_cells(tomllib.loads((ROOT / "signoff/sevtile.toml").read_text()))
@@ -173,6 +192,7 @@ def write(datasheet, values_csv, pending, run, pump_report):
     text = fill(text, "power", power_block(values))
     text = fill(text, "open", open_block(rows, values, read_pending(pending)))
     text = fill(text, "layout", layout_block(pump_report))
+    text = fill(text, "logic", logic_block(flow_log))
     Path(datasheet).write_text(text)
 
 
@@ -182,10 +202,12 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run that made the figures, as the datasheet names it")
     parser.add_argument("--datasheet", type=Path, default=ROOT / "doc/datasheet.rst")
     parser.add_argument("--pending", type=Path, default=ROOT / "signoff/pending")
+    parser.add_argument("--flow-log", type=Path, required=True, help="the printed figures of the same run's bench flow")
     parser.add_argument("--pump-report", type=Path, required=True, help="report.json of the same run of signoff/pump.toml")
     arguments = parser.parse_args(argv)
     try:
-        write(arguments.datasheet, arguments.values, arguments.pending, arguments.run, arguments.pump_report)
+        write(arguments.datasheet, arguments.values, arguments.pending, arguments.run, arguments.pump_report,
+              arguments.flow_log)
     except (OSError, ValueError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -94,4 +94,20 @@ def test_a_missing_run_fails(tmp_path):
     sheet = tmp_path / "datasheet.rst"
     sheet.write_text("")
     assert datasheet.main([str(tmp_path / "absent.csv"), "--run", "x", "--datasheet", str(sheet),
-                           "--pump-report", str(REPORT)]) == 1
+                           "--pump-report", str(REPORT), "--flow-log", str(tmp_path / "absent.log")]) == 1
+
+
+def test_logic_block_reads_the_flow_figures(tmp_path):
+    log = tmp_path / "command.log"
+    figures = ("cell_count = 1196\ncell_area_um2 = 9484.2\ncore_area_um2 = 19526.0\nroute_violations = 0\n"
+               "setup_slack_slow_ns = 0.3911\nhold_slack_slow_ns = 0.5886\nsetup_slack_fast_ns = 2.2394\n"
+               "hold_slack_fast_ns = -0.1048\n")
+    log.write_text("flow finished\n" + figures)
+    text = datasheet.logic_block(log)
+    assert "1196" in text and "19526 um2" in text and "-0.105 ns" in text and "+0.391 ns" in text
+    log.write_text(figures.replace("cell_count = 1196", "cell_count = many"))
+    with pytest.raises(ValueError):
+        datasheet.logic_block(log)
+    log.write_text(figures.replace("hold_slack_fast_ns = -0.1048\n", ""))
+    with pytest.raises(ValueError):
+        datasheet.logic_block(log)
