@@ -147,3 +147,11 @@ def test_a_short_or_incomplete_power_deck_fails(tmp_path, monkeypatch, share, dr
     monkeypatch.setattr(spice, "run", fake_run(CURRENTS, share, drop))
     with pytest.raises((spice.SimulationError, decks.measure.MeasureError)):
         decks.block_power(spice.Setup(tmp_path / "h", tmp_path / "n", tmp_path), 15, (3, 0.9, 0.9, 1.2), 62.96e-9)
+
+
+@pytest.mark.parametrize("feedback", [62.96e-9, 70.123e-9, 61.234e-9])
+def test_a_deck_that_ends_at_its_written_stop_passes(tmp_path, monkeypatch, feedback):
+    # the stop time reaches the deck at four digits, which can round it down
+    monkeypatch.setattr(spice, "run", fake_run(CURRENTS))
+    figures = decks.block_power(spice.Setup(tmp_path / "h", tmp_path / "n", tmp_path), 15, (3, 0.9, 0.9, 1.2), feedback)
+    assert figures["power_blocks_mw"] == pytest.approx(1.8 * sum(CURRENTS.values()))
