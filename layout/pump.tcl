@@ -143,27 +143,40 @@ proc pin_y {pins name} {
 
 new_cell pump
 
-# source mirrors on IB: unit fingers 6/1, XM1 and XM3 on one centroid with XM11.
-# XM11 and XM5 have odd counts, so each takes an end column whose outer dummy is tied to its drain
-set y_m 3.2
-set drains {XP CMP XC CMP CMP XC CMP XP}
+# source mirrors on IB: unit fingers 12/2, XM1, XM3 and XM11 on one centroid.
+# XM11 and XM3 have odd counts, so each takes an end column whose outer dummy is tied to its drain.
+# The row runs on over the buffer and clears the output line at 1.5 um
+set y_m 9.3
+set drains {XP XC CMP XC CMP CMP XC CMP XC XP}
 set cols {CMP CMP VDD}
 foreach d $drains { lappend cols $d VDD }
-lappend cols VCN VCN
-set gates [concat CMP [lrepeat 18 IB] VCN]
-set mirror_p [row xm1 pfet_01v8 6 1 0 $y_m $cols $gates {VDD -1.0 XP -0.5 XC 0 VCN 0.5 CMP 1.0}]
+lappend cols XC XC
+set gates [concat CMP [lrepeat 22 IB] XC]
+set mirror_p [row xm1 pfet_01v8 12 2 14.6 $y_m $cols $gates {VDD -1.0 XP -0.5 XC 0 CMP 1.0}]
 set ybar_ib [gate_bar $mirror_p IB]
 set ring [dict get $mirror_p ring]
 via1 [expr {[lindex $ring 0] + 0.085}] [expr {$y_m - 1.0}]
 via1 [expr {[lindex $ring 2] - 0.085}] [expr {$y_m - 1.0}]
 hline metal2 [lindex $ring 0] [lindex $ring 2] [expr {$y_m - 1.0}] 0.26
 
+# XM5 beside the row, level with its gate bar; its VCN strap crosses the row at a level of its own
+set x_m5 [expr {[lindex $ring 2] + 2.2}]
+set bias_p [row xm5 pfet_01v8 6 1 $x_m5 [expr {$y_m + 3.0}] {VDD VCN} {IB} {VCN -2.5}]
+gate_bar $bias_p IB
+source_tie $bias_p 0 [expr {$y_m + 3.0}]
+set ring_m5 [dict get $bias_p ring]
+rect nwell [expr {[lindex $ring 2] - 0.5}] [expr {[lindex $ring_m5 1] - 0.18}] \
+    [expr {[lindex $ring_m5 0] + 0.5}] [expr {[lindex $ring_m5 3] + 0.18}]
+
 # supply rail and the line below the mirrors
-set y_vdd 8.3
+set y_vdd [expr {[lindex $ring 3] + 1.2}]
 ring_tie $mirror_p $y_vdd
+ring_tie $bias_p $y_vdd
 set y_vdd2 -1.5
 hline metal2 -20.6 14.5 $y_vdd2 0.4
-ring_tie $mirror_p $y_vdd2
+ring_tie $mirror_p $y_vdd2 {0}
+set y_ib [expr {$y_vdd + 1.2}]
+set y_vcn [expr {$y_vdd + 2.0}]
 
 # source band: half branches, XR1, cascodes, XM6
 set y2 -6.0
@@ -174,7 +187,8 @@ set half_p [row xm12 pfet_01v8 4 0.5 $x_half $y2 \
 set ybar_gp [gate_bar $half_p GP]
 set casc_a [row xm2 pfet_01v8 6 0.5 0 $y2 {XP XP IB XP IB XP XP} [concat XP [lrepeat 4 VCP] XP] {XP -0.6 IB 0.6}]
 set ybar_vcp [gate_bar $casc_a VCP]
-set casc_b [row xm4 pfet_01v8 6 0.5 11.0 $y2 {XC XC VGN XC VGN XC XC} [concat XC [lrepeat 4 VCP] XC] {XC -0.6 VGN 0.6}]
+set casc_b [row xm4 pfet_01v8 6 0.5 12.95 $y2 {XC XC VGN XC VGN XC VGN XC VGN XC VGN VGN} \
+    [concat XC [lrepeat 9 VCP] VGN] {XC -0.6 VGN 0.6}]
 gate_bar $casc_b VCP
 set diode_p [row xm6 pfet_01v8 3 2 5.5 $y2 {VDD VCP} {VCP} {}]
 set ybar_m6 [gate_bar $diode_p ""]
@@ -290,7 +304,7 @@ set half_n [row xm19 nfet_01v8 2 0.5 $x_half $y5 \
     {CMN CMN DN1 CMN DN2 CMN DN2 CMN DN1 CMN DN2 CMN DN1 CMN CMN} [concat CMN [lrepeat 12 GN] CMN] \
     {CMN 0 DN1 -0.7 DN2 0.7}]
 set ybar_gn [gate_bar $half_n GN]
-set casc_n [row xm8 nfet_01v8 2 0.5 2 $y5 {YN VGN YN VGN YN} [lrepeat 4 VCN] {YN -0.5 VGN 0.5}]
+set casc_n [row xm8 nfet_01v8 2 0.5 0.5 $y5 {YN VGN YN VGN YN VGN YN VGN YN VGN} [lrepeat 9 VCN] {YN -0.5 VGN 0.5}]
 gate_bar $casc_n VCN
 set diode_n [row xm9 nfet_01v8 0.6 2 11.355 $y5 {VSS VCN} {VCN} {}]
 set ybar_vcn [gate_bar $diode_n ""]
@@ -303,28 +317,33 @@ hline metal2 -22.0 14.0 $y_vss5 0.4
 ring_tie $half_n $y_vss4 {2}
 foreach g [list $half_n $casc_n $diode_n] { ring_tie $g $y_vss5 }
 
-# sink mirrors on VGN: unit fingers 2/1, XM7 and XM18 interleaved
-set y6 -32.5
-set mirror_n [row xm18 nfet_01v8 2 1 -8.0 $y6 \
-    {CMN CMN VSS CMN VSS YN VSS CMN VSS CMN VSS YN VSS CMN VSS VCP VCP} \
-    [concat CMN [lrepeat 14 VGN] VCP] {VSS -0.6 YN -0.2 CMN 0.2 VCP 0.6}]
+# sink mirrors on VGN: unit fingers 4/2, XM7 and XM18 interleaved, each odd count taking one end
+set y6 -33.5
+set mirror_n [row xm18 nfet_01v8 4 2 -5.7 $y6 \
+    {CMN CMN VSS CMN VSS YN VSS CMN VSS YN VSS YN VSS CMN VSS YN VSS CMN VSS YN YN} \
+    [concat CMN [lrepeat 18 VGN] YN] {VSS -1.2 YN -0.4 CMN 0.4}]
 set ybar_vgn [gate_bar $mirror_n VGN]
 set ring [dict get $mirror_n ring]
-via1 [expr {[lindex $ring 0] + 0.085}] [expr {$y6 - 0.6}]
-hline metal2 [lindex $ring 0] [lindex [dict get $mirror_n columns] 2] [expr {$y6 - 0.6}] 0.26
-set y_vss -35.4
+via1 [expr {[lindex $ring 0] + 0.085}] [expr {$y6 - 1.2}]
+hline metal2 [lindex $ring 0] [lindex [dict get $mirror_n columns] 2] [expr {$y6 - 1.2}] 0.26
+set y_vss [expr {[lindex $ring 1] - 1.0}]
 ring_tie $mirror_n $y_vss5
 ring_tie $mirror_n $y_vss
 
-# start-up diode on VCP beside the sink mirrors, its gate bar level with their VCP strap
-set diode_su [row xm33 nfet_01v8 1 2 8.0 [expr {$y6 - 0.22}] {VSS VCP} {VCP} {}]
-set ybar_su [gate_bar $diode_su ""]
-source_tie $diode_su 0 [expr {$y6 - 0.22}]
-set cx [lindex [dict get $diode_su columns] 1]
-via1 $cx $ybar_su
-strap VCP $ybar_su [expr {$cx - 0.16}] [expr {$cx + 0.16}]
-ring_tie $diode_su $y_vss5
-ring_tie $diode_su $y_vss
+# XM10 and the start-up diode left of the row, their VCP columns strapped level with a free
+# height of the row, and the gate bar of XM10 level with the row's
+set x_m10 [expr {[lindex $ring 0] - 2.1}]
+set bias_n [row xm10 nfet_01v8 2 1 $x_m10 [expr {$y6 + 1.0}] {VSS VCP} {VGN} {VCP 0.2}]
+gate_bar $bias_n VGN
+source_tie $bias_n 0 [expr {$y6 + 1.0}]
+set diode_su [row xm33 nfet_01v8 1 2 [expr {$x_m10 - 3.9}] [expr {$y6 + 1.2}] {VSS VCP} {VCP} {VCP 0}]
+gate_bar $diode_su ""
+source_tie $diode_su 0 [expr {$y6 + 1.2}]
+foreach g [list $bias_n $diode_su] {
+    ring_tie $g $y_vss5
+    ring_tie $g $y_vss
+}
+hline metal2 [expr {[lindex [dict get $diode_su ring] 0] - 0.2}] [expr {[lindex $ring 2] + 0.2}] $y_vss5 0.4
 
 # resistors beside their half branches
 proc resistor {name x y} { kit_cell $name res_high_po_1p41 $x $y {l 1 guard 0} }
@@ -374,11 +393,11 @@ jog $ax [amp_pin VBN] -27.05 -10.05 5.7
 dict lappend straps VGN [list -10.05 -27.05 5.7]
 
 # amplifier, left side
-jog $amp_x [amp_pin VBP] [expr {$amp_x - 1.6}] 9.5 20.0
-hline metal2 $edge_left [expr {$amp_x - 1.6}] 9.5 0.26
-dict lappend straps IB [list 9.5 -1.2 -0.8]
-jog $amp_x [amp_pin VCN] [expr {$amp_x - 2.3}] 10.3 12.7
-dict lappend straps VCN [list 10.3 12.3 12.7]
+jog $amp_x [amp_pin VBP] [expr {$amp_x - 1.6}] $y_ib 20.0
+hline metal2 $edge_left [expr {$amp_x - 1.6}] $y_ib 0.26
+dict lappend straps IB [list $y_ib -1.2 -0.8]
+jog $amp_x [amp_pin VCN] [expr {$amp_x - 2.3}] $y_vcn 12.7
+dict lappend straps VCN [list $y_vcn 12.3 12.7]
 jog $amp_x [amp_pin GN] [expr {$amp_x - 3.0}] $ybar_gn [lindex [dict get $straps GN] 0 2]
 # CMN runs under the switches' gate lines, so it crosses in metal4 to keep their kicks off it
 set xm [expr {$amp_x - 3.7}]
@@ -392,7 +411,7 @@ via3 $x_half -25.05
 vline metal3 $x_half -25.05 -27.5 0.33
 
 # buffer: bias, input, and the reference brought back round its lower edge
-jog 20.0 9.5 20.0 [buf_pin VBP] [expr {$buf_x + 0.3}]
+jog 20.0 $y_ib 20.0 [buf_pin VBP] [expr {$buf_x + 0.3}]
 jog 5.5 $ybar_vgn 20.7 [buf_pin VBN] [expr {$buf_x + 0.3}]
 set x_back [expr {$buf_x + $buf_w + 0.7}]
 jog $x_ref $y_ref $x_ref -34.0 $x_back
@@ -405,11 +424,14 @@ hline metal1 $edge_left $edge_right $y_vdd 0.8
 hline metal2 $edge_left $edge_right $y_vdd 0.8
 hline metal1 $edge_left $edge_right $y_vss 0.8
 hline metal2 $edge_left $edge_right $y_vss 0.8
-foreach x [list [expr {$amp_x + 0.5}] [expr {$ax - 2.5}]] {
+foreach x [list [expr {$amp_x + 0.5}] [expr {$ax - 14.5}]] {
     rect metal1 $x $y_vss [expr {$x + 2.0}] [expr {$amp_y + 0.5}]
 }
 foreach x [list $buf_x [expr {$buf_x + $buf_w - 2.0}]] {
     rect metal1 $x $y_vss [expr {$x + 2.0}] [expr {$buf_y + 0.5}]
+}
+# the source mirror row stands over the buffer's left end, so its supply strap is beside XM5
+foreach x [list [expr {[lindex $ring_m5 2] + 1.0}] [expr {$buf_x + $buf_w - 2.0}]] {
     rect metal1 $x [expr {$buf_y + $buf_h - 0.5}] [expr {$x + 2.0}] $y_vdd
 }
 
@@ -436,7 +458,7 @@ foreach net {UP UPB DNB DN} x {-24.0 -24.8 -25.6 -26.4} {
     hline metal2 $edge_left $x $y 0.26
     pin $net metal2 $edge_left [expr {$y - 0.13}] [expr {$edge_left + 0.4}] [expr {$y + 0.13}]
 }
-pin IB metal2 $edge_left 9.37 [expr {$edge_left + 0.4}] 9.63
+pin IB metal2 $edge_left [expr {$y_ib - 0.13}] [expr {$edge_left + 0.4}] [expr {$y_ib + 0.13}]
 pin OUT metal2 [expr {$edge_right - 0.6}] 1.0 $edge_right 2.0
 pin VDD metal1 $edge_left [expr {$y_vdd - 0.4}] $edge_right [expr {$y_vdd + 0.4}]
 pin VSS metal1 $edge_left [expr {$y_vss - 0.4}] $edge_right [expr {$y_vss + 0.4}]
