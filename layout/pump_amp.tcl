@@ -1,6 +1,6 @@
 new_cell pump_amp
 
-proc via3 {x y} {
+proc amp_via3 {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -16,7 +16,7 @@ proc mim {name w l x y} {
 }
 
 # metal2 strap at height y joining the columns at xs, stretched to x1 and x2
-proc strap {y xs {x1 {}} {x2 {}}} {
+proc amp_strap {y xs {x1 {}} {x2 {}}} {
     set left [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
     set right [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
     if {$x1 ne {}} { set left $x1 }
@@ -25,16 +25,16 @@ proc strap {y xs {x1 {}} {x2 {}}} {
     foreach x $xs { via1 $x $y }
 }
 
-proc vline {x y1 y2} {
+proc amp_vline {x y1 y2} {
     rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
 }
 
-proc hline {y x1 x2} {
+proc amp_hline {y x1 x2} {
     rect metal1 [expr {min($x1, $x2)}] [expr {$y - 0.13}] [expr {max($x1, $x2)}] [expr {$y + 0.13}]
 }
 
 # metal1 bar over the gate pads first..last; returns its centre height
-proc gate_bar {pads first last} {
+proc amp_gate_bar {pads first last} {
     set a [lindex $pads $first]; set b [lindex $pads $last]
     rect metal1 [lindex $a 0] [expr {[lindex $a 1] - 0.03}] [lindex $b 2] [expr {[lindex $a 3] + 0.03}]
     expr {([lindex $a 1] + [lindex $a 3]) / 2.0}
@@ -47,8 +47,6 @@ proc dummy_tie {pad x ydiff} {
                 [expr {max($x + 0.115, [lindex $pad 2])}] [expr {$yb + 0.115}]
     rect metal1 [expr {$x - 0.115}] [expr {min($yb, $ydiff)}] [expr {$x + 0.115}] [expr {max($yb, $ydiff)}]
 }
-
-proc col {g k} { lindex [dict get $g columns] $k }
 
 # floorplan
 set width 29.45
@@ -130,64 +128,64 @@ foreach k {0 3} c {0 4} { dummy_tie [lindex [dict get $mp bottom_pads] $k] [col 
 foreach k {0 3} c {0 4} { dummy_tie [lindex [dict get $mn top_pads] $k] [col $mn $c] $ndiff_high }
 
 # sink amplifier, pmos row
-strap $t1 [list [col $m3 0] [col $mp 0] [col $mp 1]]
-strap $t2 [list [col $m3 1] $x_a1n]
-strap $t2 [list [col $mp 3] [col $mp 4] $x_gn]
-set y [gate_bar [dict get $mp bottom_pads] 1 2]
-vline $x_mp $y $pch1
-strap $pch1 [list $x_mp] 0
-set y [gate_bar [dict get $m3 bottom_pads] 0 0]
-vline $x_m3 $y $pch2
-strap $pch2 [list $x_m3 $x_m6] {} $width
+amp_strap $t1 [list [col $m3 0] [col $mp 0] [col $mp 1]]
+amp_strap $t2 [list [col $m3 1] $x_a1n]
+amp_strap $t2 [list [col $mp 3] [col $mp 4] $x_gn]
+set y [amp_gate_bar [dict get $mp bottom_pads] 1 2]
+amp_vline $x_mp $y $pch1
+amp_strap $pch1 [list $x_mp] 0
+set y [amp_gate_bar [dict get $m3 bottom_pads] 0 0]
+amp_vline $x_m3 $y $pch2
+amp_strap $pch2 [list $x_m3 $x_m6] {} $width
 
 # source amplifier, pmos row
-strap $t1 [list [col $m6 1]] {} $width
-strap $t2 [list [col $m6 0] $x_a1p]
-strap $t3 [list [col $m9 1] $x_gp]
-set y [gate_bar [dict get $m9 bottom_pads] 0 0]
-vline $x_m9 $y $pch1
-hline $pch1 $x_m9 $x_a1p
-set y [gate_bar [dict get $m6 bottom_pads] 0 0]
-vline $x_m6 $y $pch2
+amp_strap $t1 [list [col $m6 1]] {} $width
+amp_strap $t2 [list [col $m6 0] $x_a1p]
+amp_strap $t3 [list [col $m9 1] $x_gp]
+set y [amp_gate_bar [dict get $m9 bottom_pads] 0 0]
+amp_vline $x_m9 $y $pch1
+amp_hline $pch1 $x_m9 $x_a1p
+set y [amp_gate_bar [dict get $m6 bottom_pads] 0 0]
+amp_vline $x_m6 $y $pch2
 
 # sink amplifier, nmos row
-strap $strap_low [list [col $m1 0]] 0
-strap $strap_high [list [col $m1 1] $x_a1n]
-strap $strap_low [list [col $m4 1] $x_gn]
-set y [gate_bar [dict get $m4 top_pads] 0 0]
-vline $x_m4 $y $nch1
-hline $nch1 $x_m4 $x_a1n
-set y [gate_bar [dict get $m1 top_pads] 0 0]
-vline $x_m1 $y $nch2
-strap $nch2 [list $x_m1 $x_m8] 0
+amp_strap $strap_low [list [col $m1 0]] 0
+amp_strap $strap_high [list [col $m1 1] $x_a1n]
+amp_strap $strap_low [list [col $m4 1] $x_gn]
+set y [amp_gate_bar [dict get $m4 top_pads] 0 0]
+amp_vline $x_m4 $y $nch1
+amp_hline $nch1 $x_m4 $x_a1n
+set y [amp_gate_bar [dict get $m1 top_pads] 0 0]
+amp_vline $x_m1 $y $nch2
+amp_strap $nch2 [list $x_m1 $x_m8] 0
 
 # source amplifier, nmos row
-strap $strap_low [list [col $m8 0] [col $mn 0] [col $mn 1]]
-strap $strap_high [list [col $m8 1] $x_a1p]
-strap $strap_high [list [col $mn 3] [col $mn 4] $x_gp]
-set y [gate_bar [dict get $m8 top_pads] 0 0]
-vline $x_m8 $y $nch2
-set y [gate_bar [dict get $mn top_pads] 1 2]
-vline $x_mn $y $nch2
-strap $nch2 [list $x_mn] {} $width
+amp_strap $strap_low [list [col $m8 0] [col $mn 0] [col $mn 1]]
+amp_strap $strap_high [list [col $m8 1] $x_a1p]
+amp_strap $strap_high [list [col $mn 3] [col $mn 4] $x_gp]
+set y [amp_gate_bar [dict get $m8 top_pads] 0 0]
+amp_vline $x_m8 $y $nch2
+set y [amp_gate_bar [dict get $mn top_pads] 1 2]
+amp_vline $x_mn $y $nch2
+amp_strap $nch2 [list $x_mn] {} $width
 
 # verticals between the rows
-vline $x_a1n $strap_high $t2
-vline $x_gn $strap_low $t2
-vline $x_a1p $strap_high $t2
-vline $x_gp $strap_high $t3
+amp_vline $x_a1n $strap_high $t2
+amp_vline $x_gn $strap_low $t2
+amp_vline $x_a1p $strap_high $t2
+amp_vline $x_gp $strap_high $t3
 
 # miller caps
 # the top plates come down in the pmos row gaps because other metal3 must keep 1.34 um from a capm.
 foreach cap [list $c1 $c2] x [list $x_a1n $x_a1p] {
     rect metal4 [expr {$x - 0.25}] [expr {[lindex $cap 3] - 0.4}] [expr {$x + 0.25}] [expr {$t2 + 0.25}]
-    via3 $x $t2
+    amp_via3 $x $t2
     via2 $x $t2
 }
 set ymid $ycap
-strap $ymid [list $x_gn] 0
+amp_strap $ymid [list $x_gn] 0
 via2 $x_gn $ymid
-strap $ymid [list $x_gp] {} $width
+amp_strap $ymid [list $x_gp] {} $width
 via2 $x_gp $ymid
 
 # ports

@@ -14,14 +14,8 @@ proc hbar {layer y x1 x2 {half 0.15}} { rect $layer $x1 [expr {$y - $half}] $x2 
 
 proc vbar {layer x y1 y2 {half 0.15}} { rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
 
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 # metal4 run between two metal3 trunks
-proc jog {net y xa xb} {
+proc buffer_jog {net y xa xb} {
     reach $net $xa $y; reach $net $xb $y
     hbar metal4 $y [expr {min($xa, $xb) - 0.165}] [expr {max($xa, $xb) + 0.165}] 0.165
     lappend ::v3s [list $xa $y] [list $xb $y]
@@ -118,8 +112,6 @@ proc dummyvia {dev finger column} {
     hbar metal2 $yp [expr {min($x, $xp)}] [expr {max($x, $xp)}] 0.13
 }
 
-proc col {dev k} { lindex [dict get $dev columns] $k }
-
 proc part {name gen x y params} { kit_cell $name $gen $x $y $params }
 
 # rows and outline
@@ -207,7 +199,7 @@ lefttie $m25 0 [expr {$yP1 + 0.6}]
 v1 [col $m25 1] [expr {$yP1 - 0.6}]
 vbar metal2 [col $m25 1] [expr {$yP1 - 0.6}] [expr {$yP1 + 0.3}]
 tap VCASN [col $m25 1] [expr {$yP1 + 0.3}]
-jog VCASN [expr {$yP1 - 0.3}] [col $m25 1] 12.0
+buffer_jog VCASN [expr {$yP1 - 0.3}] [col $m25 1] 12.0
 
 # m1: tail of the pmos pair
 straps $m1 {VDD TP VDD} {VDD 1.5 TP -1.5}
@@ -264,7 +256,7 @@ set yvcasp [expr {$yP2 + 2.32}]
 foreach {dev s d c} $pcasc { gatebar $dev top {0 1 2 3} }
 hbar metal2 $yvcasp 15.75 [expr {[ringside $m20 right] - 0.4}] 0.13
 tap VCASP 15.9 $yvcasp
-jog VCASP [expr {$yvcasp + 0.55}] 4.045 15.9
+buffer_jog VCASP [expr {$yvcasp + 0.55}] 4.045 15.9
 
 # nmos input pair, a b b a with dummies: m6 (OUT) and m7 (IN) on tn
 set nets {TN TN PSUM TN PB TN PB TN PSUM TN TN}
@@ -368,17 +360,17 @@ plate OUT 15.4 5.1 [expr {$c2x - 6.0}]
 reach OUT 9.8 15.4; lappend v3s {9.8 15.4}
 
 # jogs between the pairs and the cascodes
-jog PSUM 12.6 7.0 28.02
+buffer_jog PSUM 12.6 7.0 28.02
 reach PSUM 18.34 12.6; lappend v3s {18.34 12.6}
-jog PB 13.3 8.0 23.21
-jog NSUM 14.0 6.3 28.08
+buffer_jog PB 13.3 8.0 23.21
+buffer_jog NSUM 14.0 6.3 28.08
 reach NSUM 21.44 14.0; lappend v3s {21.44 14.0}
-jog NB 14.7 8.5 23.94
+buffer_jog NB 14.7 8.5 23.94
 
 # in: left port up to the pair trunk
 pin IN metal2 0 10.8 0.8 11.2
 tap IN 0.5 11.0
-jog IN 11.6 0.5 1.55
+buffer_jog IN 11.6 0.5 1.55
 
 # metal3 trunks, one for each net and column
 dict for {key ys} $taps {
