@@ -13,11 +13,11 @@ C {devices/iopin.sym} -1600 -100 0 0 {name=p6 lab=IB}
 C {devices/iopin.sym} -1600 -60 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -1600 -20 0 0 {name=p8 lab=VSS}
 T {input mirror and cascode references} -1160 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1120 -300 0 0 {name=M1 L=2 W=48 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1120 -300 0 0 {name=M1 L=1 W=24 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1140 -300 0 0 {name=l1 sig_type=std_logic lab=IB}
 N -1100 -330 -1100 -300 {}
 N -1100 -330 -1100 -400 {}
-T {20 uA from bias, 4 fingers of 5 uA, L = 2 for matching} -1095 -268 0 0 0.15 0.15 {}
+T {20 uA from bias, 4 fingers of 5 uA} -1095 -268 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1120 -160 0 0 {name=M2 L=0.5 W=24 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1140 -160 0 0 {name=l2 sig_type=std_logic lab=VCP}
 N -1100 -160 -1020 -160 {}
@@ -27,7 +27,7 @@ N -1100 -270 -1100 -190 {}
 C {devices/lab_wire.sym} -1100 -230 0 0 {name=l4 sig_type=std_logic lab=XP}
 N -1100 -130 -1100 -60 {}
 C {devices/lab_pin.sym} -1100 -60 0 0 {name=l5 sig_type=std_logic lab=IB}
-C {sky130_fd_pr/pfet_01v8.sym} -820 -300 0 0 {name=M3 L=2 W=108 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -820 -300 0 0 {name=M3 L=2 W=139.5 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -840 -300 0 0 {name=l6 sig_type=std_logic lab=IB}
 N -800 -330 -800 -300 {}
 N -800 -330 -800 -400 {}
@@ -50,7 +50,7 @@ N -200 -330 -200 -400 {}
 T {weak diode, puts XP about 0.2 V below VDD} -195 -268 0 0 0.15 0.15 {}
 N -240 -300 -240 -220 {}
 N -240 -220 -200 -220 {}
-C {sky130_fd_pr/nfet_01v8.sym} -820 600 0 0 {name=M7 L=2 W=36 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -820 600 0 0 {name=M7 L=2 W=27 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -840 600 0 0 {name=l11 sig_type=std_logic lab=VGN}
 N -800 630 -800 600 {}
 N -800 630 -800 700 {}
@@ -96,11 +96,12 @@ N 100 520 100 570 {}
 N -200 520 60 520 {}
 T {start-up, pulls VCP down so the cascodes never sit off} 105 632 0 0 0.15 0.15 {}
 T {source, two 20 uA half branches} 1400 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M11 L=2 W=108 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M11 L=2 W=139.5 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l19 sig_type=std_logic lab=IB}
 N 1820 -330 1820 -300 {}
 N 1820 -330 1820 -400 {}
 T {45 uA, 40 out and 5 for the amplifier} 1825 -268 0 0 0.15 0.15 {}
+T {L = 2 for matching, width trimmed to M1's gate voltage} 1825 -248 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 -160 0 1 {name=M12 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1620 -160 1540 -160 {}
 C {devices/lab_pin.sym} 1540 -160 0 0 {name=l20 sig_type=std_logic lab=VDD}
@@ -163,11 +164,12 @@ N 1320 100 1620 100 {}
 N 2320 70 2320 100 {}
 N 2320 100 2020 100 {}
 T {sink, two 20 uA half branches} 1400 820 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M18 L=2 W=36 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M18 L=2 W=27 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l35 sig_type=std_logic lab=VGN}
 N 1820 630 1820 600 {}
 N 1820 630 1820 700 {}
 T {45 uA, 40 out and 5 for the amplifier} 1825 632 0 0 0.15 0.15 {}
+T {L = 2 for matching, width keeps VGN for the L = 1 copies} 1825 652 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 460 0 1 {name=M19 L=0.5 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1620 460 1540 460 {}
 C {devices/lab_pin.sym} 1540 460 0 0 {name=l36 sig_type=std_logic lab=VSS}

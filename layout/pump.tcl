@@ -143,35 +143,36 @@ proc pin_y {pins name} {
 
 new_cell pump
 
-# source mirrors on IB: unit fingers 12/2, XM1, XM3 and XM11 on one centroid.
-# XM11 and XM3 have odd counts, so each takes an end column whose outer dummy is tied to its drain.
-# The row runs on over the buffer and clears the output line at 1.5 um
-set y_m 9.3
-set drains {XP XC CMP XC CMP CMP XC CMP XC XP}
-set cols {CMP CMP VDD}
-foreach d $drains { lappend cols $d VDD }
-lappend cols XC XC
-set gates [concat CMP [lrepeat 22 IB] XC]
-set mirror_p [row xm1 pfet_01v8 12 2 14.6 $y_m $cols $gates {VDD -1.0 XP -0.5 XC 0 CMP 1.0}]
+# source mirrors on IB: XM3 and XM11 in one row of unit fingers 7.75/2 on a common centroid
+# (to a ninth of a column), XM1 and XM5 in an L = 1 row beside it, their gate bars level.
+# The rows run on over the buffer and clear the output line at 1.5 um
+set y_m 7.4
+set cols {VDD VDD}
+foreach d [split ABBAABBAABBAABBAAB ""] { lappend cols [expr {$d eq "A" ? "XC" : "CMP"}] VDD }
+lappend cols VDD
+set gates [concat VDD [lrepeat 36 IB] VDD]
+set mirror_p [row xm3 pfet_01v8 7.75 2 30.65 $y_m $cols $gates {VDD -1.0 XC 0 CMP 1.0}]
 set ybar_ib [gate_bar $mirror_p IB]
 set ring [dict get $mirror_p ring]
-via1 [expr {[lindex $ring 0] + 0.085}] [expr {$y_m - 1.0}]
-via1 [expr {[lindex $ring 2] - 0.085}] [expr {$y_m - 1.0}]
+set y_m1 [expr {$y_m + (7.75 - 6) / 2}]
+set x_m1 [expr {[lindex $ring 2] + 8.15}]
+set ref_p [row xm1 pfet_01v8 6 1 $x_m1 $y_m1 {VCN VCN VDD XP VDD XP VDD VDD} {VCN IB IB IB IB IB VDD} \
+    [dict create VDD [expr {$y_m - 1.0 - $y_m1}] XP [expr {$y_m - 0.5 - $y_m1}] VCN [expr {$y_m + 0.5 - $y_m1}]]]
+gate_bar $ref_p IB
+set ring_m1 [dict get $ref_p ring]
+foreach x [list [expr {[lindex $ring 0] + 0.085}] [expr {[lindex $ring 2] - 0.085}] \
+        [expr {[lindex $ring_m1 0] + 0.085}] [expr {[lindex $ring_m1 2] - 0.085}]] {
+    via1 $x [expr {$y_m - 1.0}]
+}
 hline metal2 [lindex $ring 0] [lindex $ring 2] [expr {$y_m - 1.0}] 0.26
-
-# XM5 beside the row, level with its gate bar; its VCN strap crosses the row at a level of its own
-set x_m5 [expr {[lindex $ring 2] + 2.2}]
-set bias_p [row xm5 pfet_01v8 6 1 $x_m5 [expr {$y_m + 3.0}] {VDD VCN} {IB} {VCN -2.5}]
-gate_bar $bias_p IB
-source_tie $bias_p 0 [expr {$y_m + 3.0}]
-set ring_m5 [dict get $bias_p ring]
-rect nwell [expr {[lindex $ring 2] - 0.5}] [expr {[lindex $ring_m5 1] - 0.18}] \
-    [expr {[lindex $ring_m5 0] + 0.5}] [expr {[lindex $ring_m5 3] + 0.18}]
+hline metal2 [lindex $ring_m1 0] [lindex $ring_m1 2] [expr {$y_m - 1.0}] 0.26
+rect nwell [expr {[lindex $ring 2] - 0.5}] [expr {[lindex $ring_m1 1] - 0.18}] \
+    [expr {[lindex $ring_m1 0] + 0.5}] [expr {[lindex $ring_m1 3] + 0.18}]
 
 # supply rail and the line below the mirrors
 set y_vdd [expr {[lindex $ring 3] + 1.2}]
 ring_tie $mirror_p $y_vdd
-ring_tie $bias_p $y_vdd
+ring_tie $ref_p $y_vdd
 set y_vdd2 -1.5
 hline metal2 -20.6 14.5 $y_vdd2 0.4
 ring_tie $mirror_p $y_vdd2 {0}
@@ -317,9 +318,9 @@ hline metal2 -22.0 14.0 $y_vss5 0.4
 ring_tie $half_n $y_vss4 {2}
 foreach g [list $half_n $casc_n $diode_n] { ring_tie $g $y_vss5 }
 
-# sink mirrors on VGN: unit fingers 4/2, XM7 and XM18 interleaved, each odd count taking one end
+# sink mirrors on VGN: unit fingers 3/2, XM7 and XM18 interleaved, each odd count taking one end
 set y6 -33.5
-set mirror_n [row xm18 nfet_01v8 4 2 -5.7 $y6 \
+set mirror_n [row xm18 nfet_01v8 3 2 -5.7 $y6 \
     {CMN CMN VSS CMN VSS YN VSS CMN VSS YN VSS YN VSS CMN VSS YN VSS CMN VSS YN YN} \
     [concat CMN [lrepeat 18 VGN] YN] {VSS -1.2 YN -0.4 CMN 0.4}]
 set ybar_vgn [gate_bar $mirror_n VGN]
@@ -333,9 +334,9 @@ ring_tie $mirror_n $y_vss
 # XM10 and the start-up diode left of the row, their VCP columns strapped level with a free
 # height of the row, and the gate bar of XM10 level with the row's
 set x_m10 [expr {[lindex $ring 0] - 2.1}]
-set bias_n [row xm10 nfet_01v8 2 1 $x_m10 [expr {$y6 + 1.0}] {VSS VCP} {VGN} {VCP 0.2}]
+set bias_n [row xm10 nfet_01v8 2 1 $x_m10 [expr {$y6 + 0.5}] {VSS VCP} {VGN} {VCP 0.7}]
 gate_bar $bias_n VGN
-source_tie $bias_n 0 [expr {$y6 + 1.0}]
+source_tie $bias_n 0 [expr {$y6 + 0.5}]
 set diode_su [row xm33 nfet_01v8 1 2 [expr {$x_m10 - 3.9}] [expr {$y6 + 1.2}] {VSS VCP} {VCP} {VCP 0}]
 gate_bar $diode_su ""
 source_tie $diode_su 0 [expr {$y6 + 1.2}]
@@ -430,10 +431,11 @@ foreach x [list [expr {$amp_x + 0.5}] [expr {$ax - 14.5}]] {
 foreach x [list $buf_x [expr {$buf_x + $buf_w - 2.0}]] {
     rect metal1 $x $y_vss [expr {$x + 2.0}] [expr {$buf_y + 0.5}]
 }
-# the source mirror row stands over the buffer's left end, so its supply strap is beside XM5
-foreach x [list [expr {[lindex $ring_m5 2] + 1.0}] [expr {$buf_x + $buf_w - 2.0}]] {
-    rect metal1 $x [expr {$buf_y + $buf_h - 0.5}] [expr {$x + 2.0}] $y_vdd
-}
+# the source mirror rows stand over the buffer, so one supply strap comes up between them
+rect metal1 [expr {[lindex [dict get $mirror_p ring] 2] + 0.5}] [expr {$buf_y + $buf_h - 0.5}] \
+    [expr {[lindex $ring_m1 0] - 0.5}] $y_vdd
+set x [expr {$buf_x + $buf_w - 2.0}]
+rect metal1 $x [expr {$buf_y + $buf_h - 0.5}] [expr {$x + 2.0}] $y_vdd
 
 # trunks
 foreach k {0 1 2 3} near {UP1 DN1 UP2 DN2} far {OUT OUT REF REF} {
