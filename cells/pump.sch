@@ -50,7 +50,7 @@ N -200 -330 -200 -400 {}
 T {weak diode, puts XP about 0.2 V below VDD} -195 -268 0 0 0.15 0.15 {}
 N -240 -300 -240 -220 {}
 N -240 -220 -200 -220 {}
-C {sky130_fd_pr/nfet_01v8.sym} -820 600 0 0 {name=M7 L=2 W=27 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -820 600 0 0 {name=M7 L=4 W=42.75 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -840 600 0 0 {name=l11 sig_type=std_logic lab=VGN}
 N -800 630 -800 600 {}
 N -800 630 -800 700 {}
@@ -164,12 +164,12 @@ N 1320 100 1620 100 {}
 N 2320 70 2320 100 {}
 N 2320 100 2020 100 {}
 T {sink, two 20 uA half branches} 1400 820 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M18 L=2 W=27 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M18 L=4 W=42.75 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l35 sig_type=std_logic lab=VGN}
 N 1820 630 1820 600 {}
 N 1820 630 1820 700 {}
 T {45 uA, 40 out and 5 for the amplifier} 1825 632 0 0 0.15 0.15 {}
-T {L = 2 for matching, width keeps VGN for the L = 1 copies} 1825 652 0 0 0.15 0.15 {}
+T {L = 4 for matching, width keeps VGN for the L = 1 copies} 1825 652 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 460 0 1 {name=M19 L=0.5 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1620 460 1540 460 {}
 C {devices/lab_pin.sym} 1540 460 0 0 {name=l36 sig_type=std_logic lab=VSS}

@@ -318,9 +318,11 @@ hline metal2 -22.0 14.0 $y_vss5 0.4
 ring_tie $half_n $y_vss4 {2}
 foreach g [list $half_n $casc_n $diode_n] { ring_tie $g $y_vss5 }
 
-# sink mirrors on VGN: unit fingers 3/2, XM7 and XM18 interleaved, each odd count taking one end
-set y6 -33.5
-set mirror_n [row xm18 nfet_01v8 3 2 -5.7 $y6 \
+# sink mirrors on VGN: unit fingers of 4 um length, XM7 and XM18 interleaved, each odd count
+# taking one end. The row runs on under the buffer, so the reference returns above it
+set w_n 4.75
+set y6 [expr {-30.63 - $w_n / 2 - 0.87}]
+set mirror_n [row xm18 nfet_01v8 $w_n 4 14.25 $y6 \
     {CMN CMN VSS CMN VSS YN VSS CMN VSS YN VSS YN VSS CMN VSS YN VSS CMN VSS YN YN} \
     [concat CMN [lrepeat 18 VGN] YN] {VSS -1.2 YN -0.4 CMN 0.4}]
 set ybar_vgn [gate_bar $mirror_n VGN]
@@ -328,15 +330,16 @@ set ring [dict get $mirror_n ring]
 via1 [expr {[lindex $ring 0] + 0.085}] [expr {$y6 - 1.2}]
 hline metal2 [lindex $ring 0] [lindex [dict get $mirror_n columns] 2] [expr {$y6 - 1.2}] 0.26
 set y_vss [expr {[lindex $ring 1] - 1.0}]
-ring_tie $mirror_n $y_vss5
+ring_tie $mirror_n $y_vss5 {0}
 ring_tie $mirror_n $y_vss
 
 # XM10 and the start-up diode left of the row, their VCP columns strapped level with a free
 # height of the row, and the gate bar of XM10 level with the row's
 set x_m10 [expr {[lindex $ring 0] - 2.1}]
-set bias_n [row xm10 nfet_01v8 2 1 $x_m10 [expr {$y6 + 0.5}] {VSS VCP} {VGN} {VCP 0.7}]
+set y_m10 [expr {$y6 + $w_n / 2 - 1.0}]
+set bias_n [row xm10 nfet_01v8 2 1 $x_m10 $y_m10 {VSS VCP} {VGN} [list VCP [expr {$y6 + 1.2 - $y_m10}]]]
 gate_bar $bias_n VGN
-source_tie $bias_n 0 [expr {$y6 + 0.5}]
+source_tie $bias_n 0 $y_m10
 set diode_su [row xm33 nfet_01v8 1 2 [expr {$x_m10 - 3.9}] [expr {$y6 + 1.2}] {VSS VCP} {VCP} {VCP 0}]
 gate_bar $diode_su ""
 source_tie $diode_su 0 [expr {$y6 + 1.2}]
@@ -344,7 +347,7 @@ foreach g [list $bias_n $diode_su] {
     ring_tie $g $y_vss5
     ring_tie $g $y_vss
 }
-hline metal2 [expr {[lindex [dict get $diode_su ring] 0] - 0.2}] [expr {[lindex $ring 2] + 0.2}] $y_vss5 0.4
+hline metal2 [expr {[lindex [dict get $diode_su ring] 0] - 0.2}] -22.0 $y_vss5 0.4
 
 # resistors beside their half branches
 proc resistor {name x y} { kit_cell $name res_high_po_1p41 $x $y {l 1 guard 0} }
@@ -415,8 +418,8 @@ vline metal3 $x_half -25.05 -27.5 0.33
 jog 20.0 $y_ib 20.0 [buf_pin VBP] [expr {$buf_x + 0.3}]
 jog 5.5 $ybar_vgn 20.7 [buf_pin VBN] [expr {$buf_x + 0.3}]
 set x_back [expr {$buf_x + $buf_w + 0.7}]
-jog $x_ref $y_ref $x_ref -34.0 $x_back
-jog $x_back -34.0 $x_back [buf_pin OUT] [expr {$buf_x + $buf_w - 0.3}]
+jog $x_ref $y_ref $x_ref $y_vss5 $x_back
+jog $x_back $y_vss5 $x_back [buf_pin OUT] [expr {$buf_x + $buf_w - 0.3}]
 jog 19.3 $y_out 19.3 1.5 $edge_right
 hline metal2 19.3 $edge_right 1.5 1.0
 
@@ -428,7 +431,7 @@ hline metal2 $edge_left $edge_right $y_vss 0.8
 foreach x [list [expr {$amp_x + 0.5}] [expr {$ax - 14.5}]] {
     rect metal1 $x $y_vss [expr {$x + 2.0}] [expr {$amp_y + 0.5}]
 }
-foreach x [list $buf_x [expr {$buf_x + $buf_w - 2.0}]] {
+foreach x [list [expr {[lindex [dict get $mirror_n ring] 2] + 1.0}] [expr {$buf_x + $buf_w - 2.0}]] {
     rect metal1 $x $y_vss [expr {$x + 2.0}] [expr {$buf_y + 0.5}]
 }
 # the source mirror rows stand over the buffer, so one supply strap comes up between them
