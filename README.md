@@ -122,14 +122,14 @@ The charge pump is the one drawn block. layout/pump.tcl draws it in Magic with t
 
 ![pump layout](doc/pump_layout.png)
 
-The cell is 156.5 x 46.3 um. The source side is at the top and the sink side at the bottom, with OUT and REF running between the two switch rows, pump_amp on the left next to CMP, CMN, GP and GN, and pump_buffer on the right next to OUT and REF.
+The cell is 156.5 x 54.1 um. The source side is at the top and the sink side at the bottom, with OUT and REF running between the two switch rows, pump_amp on the left next to CMP, CMN, GP and GN, and pump_buffer on the right next to OUT and REF.
 
 | group | arrangement |
 |---|---|
-| source mirrors on IB (M1, M3, M5, M11) | one row of 18 fingers of 6/1 um, M1 and M3 on one centroid with M11, shorted dummies at the ends |
+| source mirrors on IB (M1, M3, M5, M11) | M3 and M11 in one row of 36 fingers of 7.75/2 um over the buffer, on one centroid by drain columns (A B B A groups), shorted dummies at the ends, and M1 and M5 in a row of 6/1 um fingers beside it |
 | source half branches (M12, M13) | one row, fingers A A B B B B A A, a shorted dummy at each end |
 | sink half branches (M19, M20) | one row of 12 fingers of 2/0.5 um, on one centroid to within a third of a finger |
-| sink mirrors on VGN (M7, M10, M18) | one row of 2/1 um fingers, M7 interleaved with M18, M10 at the end |
+| sink mirrors on VGN (M7, M10, M18) | one row of 18 fingers of 4.75/4 um that runs on under the buffer, M7 interleaved with M18, and M10 and the start-up diode M33 in their own rings at its left end |
 | cascodes (M2, M4) | side by side, with M6 between them |
 | steering switches | one finger each at the schematic's width, the half-width dummy in its own ring beside it |
 | amplifiers, buffer | each pair common-centroid with end dummies, each Miller capacitor beside its output stage |
