@@ -23,11 +23,11 @@ C {devices/lab_pin.sym} 100 100 0 1 {name=l2 sig_type=std_logic lab=VSS}
 N 20 130 20 170 {}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l3 sig_type=std_logic lab=CMN}
 T {common gate, density of the reference cascode} 45 125 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -180 0 0 {name=M2 L=1 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -180 0 0 {name=M2 L=2 W=15.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -180 0 0 {name=l4 sig_type=std_logic lab=VBP}
 N 20 -210 20 -180 {}
 N 20 -210 20 -280 {}
-T {5 uA, one reference finger} 45 -155 0 0 0.15 0.15 {}
+T {5 uA, two fingers of the source tail's unit} 45 -155 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=M3 L=0.5 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l5 sig_type=std_logic lab=VCP}
 N 20 -40 100 -40 {}
@@ -39,11 +39,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 480 100 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1 model=
 N 500 130 500 100 {}
 N 500 130 500 260 {}
 T {common source} 525 125 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 -180 0 0 {name=M5 L=1 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -180 0 0 {name=M5 L=2 W=15.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -180 0 0 {name=l8 sig_type=std_logic lab=VBP}
 N 500 -210 500 -180 {}
 N 500 -210 500 -280 {}
-T {5 uA load} 525 -155 0 0 0.15 0.15 {}
+T {5 uA load, as M2} 525 -155 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 330 0 2 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 T {miller, about 0.3 pF} 270 50 0 0 0.15 0.15 {}
 N 20 -10 20 30 {lab=A1N}
@@ -64,11 +64,11 @@ C {devices/lab_pin.sym} 800 -180 0 1 {name=l12 sig_type=std_logic lab=VDD}
 N 720 -210 720 -250 {}
 C {devices/lab_pin.sym} 720 -250 0 0 {name=l13 sig_type=std_logic lab=CMP}
 T {common gate, density of the reference cascode} 745 -155 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 180 0 0 {name=M7 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 180 0 0 {name=M7 L=4 W=4.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 180 0 0 {name=l14 sig_type=std_logic lab=VBN}
 N 720 210 720 180 {}
 N 720 210 720 260 {}
-T {5 uA, one reference finger} 745 205 0 0 0.15 0.15 {}
+T {5 uA, one finger of the sink tail's unit} 745 205 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 40 0 0 {name=M8 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 40 0 0 {name=l15 sig_type=std_logic lab=VCN}
 N 720 40 800 40 {}

@@ -151,7 +151,7 @@ set cols {VDD VDD}
 foreach d [split ABBAABBAABBAABBAAB ""] { lappend cols [expr {$d eq "A" ? "XC" : "CMP"}] VDD }
 lappend cols VDD
 set gates [concat VDD [lrepeat 36 IB] VDD]
-set mirror_p [row xm3 pfet_01v8 7.75 2 30.65 $y_m $cols $gates {VDD -1.0 XC 0 CMP 1.0}]
+set mirror_p [row xm3 pfet_01v8 7.75 2 30.65 $y_m $cols $gates {VDD -1.0 XC 0 CMP 2.0}]
 set ybar_ib [gate_bar $mirror_p IB]
 set ring [dict get $mirror_p ring]
 set y_m1 [expr {$y_m + (7.75 - 6) / 2}]
@@ -389,8 +389,8 @@ proc buf_pin {name} { global buf buf_y; expr {$buf_y + [pin_y $buf $name]} }
 
 # amplifier, right side
 set ax [expr {$amp_x + $amp_w}]
-jog $ax [amp_pin CMP] -29.15 [expr {$y_m + 1.0}] [expr {$x_half + 0.3}]
-dict lappend straps CMP [list [expr {$y_m + 1.0}] -29.15 [expr {$x_half + 0.3}]]
+jog $ax [amp_pin CMP] -29.15 [expr {$y_m + 2.0}] [expr {$x_half + 0.3}]
+dict lappend straps CMP [list [expr {$y_m + 2.0}] -29.15 [expr {$x_half + 0.3}]]
 jog $ax [amp_pin VCP] -28.45 $ybar_vcp -3.0
 jog $ax [amp_pin GP] -27.75 $ybar_gp [lindex [dict get $straps GP] 0 2]
 jog $ax [amp_pin VBN] -27.05 -10.05 5.7

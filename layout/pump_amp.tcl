@@ -40,27 +40,17 @@ proc amp_gate_bar {pads first last} {
     expr {([lindex $a 1] + [lindex $a 3]) / 2.0}
 }
 
-# shorted dummy: its pad joined to the outer column beside it
-proc dummy_tie {pad x ydiff} {
-    set yb [expr {([lindex $pad 1] + [lindex $pad 3]) / 2.0}]
-    rect metal1 [expr {min($x - 0.115, [lindex $pad 0])}] [expr {$yb - 0.115}] \
-                [expr {max($x + 0.115, [lindex $pad 2])}] [expr {$yb + 0.115}]
-    rect metal1 [expr {$x - 0.115}] [expr {min($yb, $ydiff)}] [expr {$x + 0.115}] [expr {max($yb, $ydiff)}]
-}
-
 # floorplan
-set width 29.45
+set width 33.45
 set vss_top 0.9
 set yn 2.85
 set yp 19.85
 set ycap 10.5
-set vdd_bottom [expr {$yp + 4.05}]
+set vdd_bottom [expr {$yp + 5.25}]
 set height [expr {$vdd_bottom + 0.9}]
 
 # the generators shift the diffusion away from the single pad row
 set ndiff_low [expr {$yn - 1.155}]
-set ndiff_high [expr {$yn + 0.845}]
-set pdiff_low [expr {$yp - 2.82}]
 set pdiff_high [expr {$yp + 3.18}]
 
 set strap_low [expr {$yn - 0.355}]
@@ -75,38 +65,42 @@ set pch1 [expr {$yp - 4.1}]
 set pch2 [expr {$yp - 4.8}]
 
 set x_a1n 3.69
-set x_gn 13.84
-set x_a1p 18.69
-set x_gp 28.84
+set x_gn 17.84
+set x_a1p 22.69
+set x_gp 32.84
 
 # rows: sink amplifier left, source amplifier right, pmos above the caps and nmos below
-# every device is drawn with its schematic finger width, because the models bin on the width of one finger
+# every device is drawn with its schematic finger width, because the models bin on the width of one finger.
+# XM2, XM5 and XM7 are fingers of the pump's tail units, so that their currents follow the tails';
+# the taller ones keep their pad rows level with the others
 set x_m3 1.695
-set x_mp 8.765
-set x_m9 16.695
-set x_m6 20.685
+set x_mp 10.765
+set x_m9 20.695
+set x_m6 24.685
 set x_m1 1.695
 set x_m4 5.685
-set x_m8 16.695
-set x_mn 23.765
+set x_m8 20.695
+set x_m7 26.0
+set x_m10 30.7
 set m3 [mos xm3 pfet_01v8 6 0.5 1 $x_m3 $yp {topc 0}]
-set mp [mos xm2m5 pfet_01v8 6 1 4 $x_mp $yp {topc 0}]
+set mp [mos xm2m5 pfet_01v8 7.75 2 4 $x_mp [expr {$yp + 0.875}] {topc 0}]
 set m9 [mos xm9 pfet_01v8 6 0.5 1 $x_m9 $yp {topc 0}]
 set m6 [mos xm6 pfet_01v8 6 0.5 1 $x_m6 $yp {topc 0}]
 set m1 [mos xm1 nfet_01v8 2 0.5 1 $x_m1 $yn {botc 0}]
 set m4 [mos xm4 nfet_01v8 2 0.5 1 $x_m4 $yn {botc 0}]
 set m8 [mos xm8 nfet_01v8 2 0.5 1 $x_m8 $yn {botc 0}]
-set mn [mos xm7m10 nfet_01v8 2 1 4 $x_mn $yn {botc 0}]
+set m7 [mos xm7 nfet_01v8 4.75 4 1 $x_m7 [expr {$yn + 1.375}] {botc 0}]
+set m10 [mos xm10 nfet_01v8 2 1 1 $x_m10 $yn {botc 0}]
 
 set c1 [mim xc1 12 12 7.23 $ycap]
-set c2 [mim xc2 12 12 22.28 $ycap]
+set c2 [mim xc2 12 12 26.28 $ycap]
 
-rect nwell 0.07 [expr {$yp - 3.92}] 22.31 [expr {$yp + 3.92}]
+rect nwell 0.07 [expr {$yp - 3.92}] 26.31 [expr {$yp + 3.92}]
 
 # rails and ring ties
 rect metal1 0 0 $width $vss_top
 rect metal1 0 $vdd_bottom $width $height
-foreach g [list $m1 $m4 $m8 $mn] {
+foreach g [list $m1 $m4 $m8 $m7 $m10] {
     lassign [dict get $g ring] x1 y1 x2 y2
     rect metal1 $x1 $vss_top [expr {$x1 + 0.17}] [expr {($y1 + $y2) / 2}]
     rect metal1 [expr {$x2 - 0.17}] $vss_top $x2 [expr {($y1 + $y2) / 2}]
@@ -116,22 +110,20 @@ foreach g [list $m3 $mp $m9 $m6] {
     rect metal1 $x1 [expr {($y1 + $y2) / 2}] [expr {$x1 + 0.17}] $vdd_bottom
     rect metal1 [expr {$x2 - 0.17}] [expr {($y1 + $y2) / 2}] $x2 $vdd_bottom
 }
-foreach x [list [col $mp 2] [col $m9 0]] {
+foreach x [list [col $mp 1] [col $mp 3] [col $m9 0]] {
     rect metal1 [expr {$x - 0.115}] $pdiff_high [expr {$x + 0.115}] $vdd_bottom
 }
-foreach x [list [col $m4 0] [col $mn 2]] {
+foreach x [list [col $m4 0] [col $m7 1] [col $m10 0]] {
     rect metal1 [expr {$x - 0.115}] $vss_top [expr {$x + 0.115}] $ndiff_low
 }
 
-# matched pairs side by side with their sources joined in the middle column, so each end dummy sits on its neighbour's drain
-foreach k {0 3} c {0 4} { dummy_tie [lindex [dict get $mp bottom_pads] $k] [col $mp $c] $pdiff_low }
-foreach k {0 3} c {0 4} { dummy_tie [lindex [dict get $mn top_pads] $k] [col $mn $c] $ndiff_high }
+# XM2 at both ends of its row around XM5, which shares the two source columns
 
 # sink amplifier, pmos row
-amp_strap $t1 [list [col $m3 0] [col $mp 0] [col $mp 1]]
+amp_strap $t1 [list [col $m3 0] [col $mp 0] [col $mp 4]]
 amp_strap $t2 [list [col $m3 1] $x_a1n]
-amp_strap $t2 [list [col $mp 3] [col $mp 4] $x_gn]
-set y [amp_gate_bar [dict get $mp bottom_pads] 1 2]
+amp_strap $t2 [list [col $mp 2] $x_gn]
+set y [amp_gate_bar [dict get $mp bottom_pads] 0 3]
 amp_vline $x_mp $y $pch1
 amp_strap $pch1 [list $x_mp] 0
 set y [amp_gate_bar [dict get $m3 bottom_pads] 0 0]
@@ -160,14 +152,16 @@ amp_vline $x_m1 $y $nch2
 amp_strap $nch2 [list $x_m1 $x_m8] 0
 
 # source amplifier, nmos row
-amp_strap $strap_low [list [col $m8 0] [col $mn 0] [col $mn 1]]
+amp_strap $strap_low [list [col $m8 0] [col $m7 0]]
 amp_strap $strap_high [list [col $m8 1] $x_a1p]
-amp_strap $strap_high [list [col $mn 3] [col $mn 4] $x_gp]
+amp_strap $strap_high [list [col $m10 1] $x_gp]
 set y [amp_gate_bar [dict get $m8 top_pads] 0 0]
 amp_vline $x_m8 $y $nch2
-set y [amp_gate_bar [dict get $mn top_pads] 1 2]
-amp_vline $x_mn $y $nch2
-amp_strap $nch2 [list $x_mn] {} $width
+foreach g [list $m7 $m10] x [list $x_m7 $x_m10] {
+    set y [amp_gate_bar [dict get $g top_pads] 0 0]
+    amp_vline $x $y $nch2
+}
+amp_strap $nch2 [list $x_m7 $x_m10] {} $width
 
 # verticals between the rows
 amp_vline $x_a1n $strap_high $t2
@@ -184,7 +178,7 @@ foreach cap [list $c1 $c2] x [list $x_a1n $x_a1p] {
 }
 set ymid $ycap
 amp_strap $ymid [list $x_gn] 0
-via2 $x_gn $ymid
+via2 [expr {[lindex $c1 2] + 1.34}] $ymid
 amp_strap $ymid [list $x_gp] {} $width
 via2 $x_gp $ymid
 
