@@ -122,7 +122,7 @@ The charge pump is the one drawn block. layout/pump.tcl draws it in Magic with t
 
 ![pump layout](doc/pump_layout.png)
 
-The cell is 156.5 x 54.1 um. The source side is at the top and the sink side at the bottom, with OUT and REF running between the two switch rows, pump_amp on the left next to CMP, CMN, GP and GN, and pump_buffer on the right next to OUT and REF.
+The cell is 160.5 x 54.1 um. The source side is at the top and the sink side at the bottom, with OUT and REF running between the two switch rows, pump_amp on the left next to CMP, CMN, GP and GN, and pump_buffer on the right next to OUT and REF.
 
 | group | arrangement |
 |---|---|
@@ -132,7 +132,7 @@ The cell is 156.5 x 54.1 um. The source side is at the top and the sink side at 
 | sink mirrors on VGN (M7, M10, M18) | one row of 18 fingers of 4.75/4 um that runs on under the buffer, M7 interleaved with M18, and M10 and the start-up diode M33 in their own rings at its left end |
 | cascodes (M2, M4) | side by side, with M6 between them |
 | steering switches | one finger each at the schematic's width, the half-width dummy in its own ring beside it |
-| amplifiers, buffer | each pair common-centroid with end dummies, each Miller capacitor beside its output stage |
+| amplifiers, buffer | the amplifier's current sources XM2 and XM5 as one row of 7.75/2 um fingers (XM2 at both ends) and XM7 as one 4.75/4 um finger, the buffer's pairs common-centroid with end dummies, each Miller capacitor beside its output stage |
 
 Every matched group has its own guard ring, and every transistor is drawn with the schematic's finger width and count, because the models bin by the width of one finger. The switch gate lines are ordered and shielded so that UP and DN load the PFD alike (doc/failures/pump-layout-gate-lines.md). The extraction is capacitance only. signoff/pump.toml signs off the drawn pump on its own (drc, lvs, pex and the row pump_mismatch at both temperature ends), with the bias block from its schematic, and in signoff/sevtile.toml the pump's `layout` key makes every bench that holds the pump simulate its extracted netlist. No estimated load stood for wiring inside the pump, so none was removed, and the estimated loads on the nets between blocks stay.
 
