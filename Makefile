@@ -107,7 +107,7 @@ phase-noise: model-tt
 .PHONY: datasheet
 RUN ?= build/signoff
 datasheet: setup
-	$(PYTHON) scripts/results_table.py $(RUN)/sevtile/spec/values.csv
+	$(PYTHON) scripts/results_table.py $(RUN)/sevtile/spec/values.csv "$${RUN_NAME:?names the run that made the figures}"
 	$(PYTHON) scripts/datasheet.py $(RUN)/sevtile/spec/values.csv --pump-report $(RUN)/pump/report.json \
 	  --flow-log $(RUN)/sevtile/spec/flow/tt/command.log \
 	  --run "$${RUN_NAME:?names the run that made the figures}"

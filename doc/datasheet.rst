@@ -105,7 +105,7 @@ The analog top ``sevtile`` (spice/sevtile.spice):
      - supply
      - 1.8 V and ground
 
-The control logic ``sevtile_ctrl`` (rtl/sevtile_ctrl.sv) drives EN, PFD_EN, PRESET, BAND and P of the analog top and reads FB, HI and LO. Its own ports are ``refclk`` (REF), ``rst_n`` (asynchronous reset, active low), the register bus ``addr[1:0]``, ``write`` and ``wdata[7:0]`` sampled on the rising REF edge, ``rdata[7:0]`` registered one cycle after the address, and ``lock``. Every output is reset asynchronously, so all outputs are known while reset is asserted, before REF runs.
+The control logic ``sevtile_ctrl`` (rtl/sevtile_ctrl.sv) drives EN, PFD_EN, PRESET, BAND and P of the analog top and reads FB, HI and LO. Its own ports are ``refclk`` (REF), ``rst_n`` (reset, active low, asserted at any time and released after a rising REF edge like a bus input), the register bus ``addr[1:0]``, ``write`` and ``wdata[7:0]`` sampled on the rising REF edge, ``rdata[7:0]`` registered one cycle after the address, and ``lock``. Every output is reset asynchronously, so all outputs are known while reset is asserted, before REF runs.
 
 Registers
 ---------
@@ -191,11 +191,78 @@ Performance
 -----------
 
 .. begin generated run
+
+Figures from the clean-clone CI run of commit a9ce550, read from its spec/values.csv by scripts/datasheet.py.
+
 .. end generated run
 
 Each row of the specification is listed with its limit and its figure at the three corners. Where a row runs at both temperature ends, or over mismatch samples, the figure given is the worst of them at that corner. The source says where the figure comes from: ``transistors, pump extracted`` is a simulation of the transistor netlists with the charge pump from its extracted layout (capacitance only) and the other blocks from their schematics, ``transistors, schematic`` uses the schematics alone, ``model`` is the phase-domain model fitted to the same run's block simulations at that corner, and ``estimate`` is an estimate from simulated sensitivities and device noise. Stretch rows are printed and gate nothing.
 
 .. begin generated results
+
+=====================  ================  =========  =========  =========  ====  ===========================  ============
+row                    limit             tt         ss         ff         unit  source                       status
+=====================  ================  =========  =========  =========  ====  ===========================  ============
+range_low              at most 500       108.9      69.87      171.9      MHz   transistors, schematic       met
+range_high             at least 937.5    2271       2018       2518       MHz   transistors, schematic       met
+band_overlap           at least 20       90.14      90.57      89.52      %     transistors, schematic       met
+pump_mismatch          at most 1         0.006586   0.3388     0.01231    %     transistors, pump extracted  met
+pump_mismatch_spread   at most 3         2.274                            %     transistors, pump extracted  stretch, met
+window_margin          at least 50       123.9      95.31      63.13      mV    transistors, schematic       met
+lock_typical           at least 1        1                                      transistors, pump extracted  met
+lock_corners           at least 1        1          1          1                transistors, pump extracted  met
+static_phase_error     at most 30        25.25      32.59      24.47      ps    transistors, pump extracted  missed
+phase_error_agreement  at most 5         25.22      32.64      24.43      ps    transistors, pump extracted  missed
+reference_spur         at most -35       -63.5      -56.77     -64.3      dBc   estimate                     met
+power                  at most 14        3.224                            mW    transistors, pump extracted  met
+model_agreement        at most 20        9.742      10.91      6.051      %     model and transistors        met
+bandwidth_n8           2.5 to 6.25       3.827      3.413      3.574      MHz   model                        met
+bandwidth_n15          2.5 to 6.25       3.319      3.323      3.418      MHz   model                        met
+phase_margin_n8        at least 50       60.92      61.7       60.61      deg   model                        met
+phase_margin_n15       at least 50       62.16      62.02      60.77      deg   model                        met
+ldo_pole               at least 10       68.52      45.39      105.4            model                        met
+jitter_n8              at most 15        7.256      8.491      6.199      ps    estimate                     met
+jitter_n15             at most 15        6.927      8.434      6.133      ps    estimate                     met
+ramp_from_cold         at least 0        325.4      359                   mV    model                        met
+ramp_from_hot          at least 0        334.5      349.5                 mV    model                        met
+relock                 at most 10        7.872      7.872      7.872      us    model                        stretch, met
+logic_bench            at most 0         0                                      RTL and flow                 met
+logic_reset            at most 0         0                                      RTL and flow                 met
+flow_routing           at most 0         0                                      RTL and flow                 met
+setup_slow             at least 0        0.3911                           ns    RTL and flow                 met
+hold_slow              at least 0        0.5886                           ns    RTL and flow                 met
+setup_fast             at least 0        2.239                            ns    RTL and flow                 met
+hold_fast              at least 0        0.1048                           ns    RTL and flow                 met
+clock_floor            at most 0         0          0          0                transistors, schematic       met
+band_centring          at least 0.5      1.989      1.101      1.076            transistors, schematic       met
+vreg_tracking          at most 20        24.07      21.79      20.68      mV    transistors, schematic       missed
+divider_headroom       at most 0         0          0          0                transistors, schematic       met
+ldo_offset             0.25 to 0.35      0.3228     0.3197     0.3316     V     transistors, schematic       met
+ldo_offset_supply      at most 0.05      0.02704    0.03801    0.02843    V/V   transistors, schematic       met
+ldo_pole_design        at least 7.5e+07  1.872e+08  1.572e+08  2.164e+08  Hz    transistors, schematic       stretch, met
+pfd_skew               -2 to 2           -0.14      -0.77      -0.76      ps    transistors, pump extracted  met
+tau_reset              0.3 to 0.6        0.41       0.5645     0.31       ns    transistors, pump extracted  met
+pump_charge_045        -0.08 to 0.08     -0.08052   1.289      -0.6671    fC    transistors, pump extracted  missed
+pump_charge_090        -0.08 to 0.08     0.6838     0.6066     -0.2708    fC    transistors, pump extracted  missed
+pump_charge_135        -0.08 to 0.08     -1.08      -2.339     0.7469     fC    transistors, pump extracted  missed
+sink_glitch            printed           38.46      25.42      54.54      uA    transistors, pump extracted  printed
+source_glitch          printed           10.34      11.15      14.52      uA    transistors, pump extracted  printed
+sink_excess_charge     printed           7.943      5.701      9.895      fC    transistors, pump extracted  printed
+source_excess_charge   printed           8.275      6.679      8.151      fC    transistors, pump extracted  printed
+preset_settling        at most 300       92.61      132.7      62.5       ns    transistors, schematic       met
+icp_r1                 printed           0.1127     0.108      0.1179     V     transistors, schematic       printed
+loop_points            at most 400000    1.57e+05   1.721e+05  1.405e+05        ngspice                      met
+loop_cpu               printed           1042       1063       957.2      s     ngspice                      printed
+power_ring_ldo         printed           1.147      0.8174     1.559      mW    transistors, pump extracted  printed
+power_clkbuf           printed           1.048      1.039      1.057      mW    transistors, pump extracted  printed
+power_divider          printed           0.1261     0.1182     0.1352     mW    transistors, pump extracted  printed
+power_pfd_pump         printed           0.481      0.3935     0.5952     mW    transistors, pump extracted  printed
+power_bias_window      printed           0.4242     0.3423     0.5278     mW    transistors, pump extracted  printed
+power_blocks           printed           3.227      2.711      3.874      mW    transistors, pump extracted  printed
+power_gap              printed           0.09281    0.1615     0.03461    %     transistors, pump extracted  printed
+calibration_failures   at most 0         0          0          0                model                        met
+=====================  ================  =========  =========  =========  ====  ===========================  ============
+
 .. end generated results
 
 Unmet and estimated rows
@@ -204,7 +271,17 @@ Unmet and estimated rows
 The rows below were missed or not measured in this run. The reasons are those recorded in the project's list of open items.
 
 .. begin generated open
+
+- ``static_phase_error`` (missed): 25.3 ps tt and 24.5 ff (met), 32.6 ps ss (limit 30; clean-clone CI run on the pump redrawn for the mismatch spread, whose net charge at 0.9 V fell from +1.13 to +0.68 fC at tt): the pump's net charge with the real PFD sets the offset; three attempts in doc/failures/loop-static-phase-error.md, ten on the charge in doc/failures/pump-charge.md, the layout's share in doc/failures/pump-layout-gate-lines.md
+- ``phase_error_agreement`` (missed): 25.2 ps gap at tt, 32.6 at ss, 24.4 at ff (limit 5, same run): pump mismatch predicts under 0.2 ps, and the rest is the pump's switching charge, which the formula of the row leaves out
+- ``vreg_tracking`` (missed): 24.1 mV at tt -40 C, 21.8 at ss -40 C, 20.7 at ff -40 C, met at 125 C (limit 20, same run): about 9 mV is the offset current rising with its drain voltage, under 5 mV the error amplifier, and the rest grows as the ring's current falls (band 15); three attempts in doc/failures/ldo-tracking-cold.md
+- ``pump_charge_045`` (missed): -0.081 fC tt, +1.289 ss, -0.667 ff (limit 0.08, same run, extracted pump with the real PFD): source and sink switches take their current for different times depending on which device leads, and the layout's switch wiring adds to it; ten attempts in doc/failures/pump-charge.md
+- ``pump_charge_090`` (missed): +0.684 fC tt, +0.607 ss, -0.271 ff (limit 0.08, same run), same cause; doc/failures/pump-charge.md
+- ``pump_charge_135`` (missed): -1.080 fC tt, -2.339 ss, +0.747 ff (limit 0.08, same run): same cause and the source branch's headroom at 1.35 V, which the redrawn mirrors narrowed; doc/failures/pump-charge.md and pump-mismatch-spread.md
+
 .. end generated open
+
+Outside sign-off, ``make crossings`` runs each block's shortest testbench with process, passives, supply and temperature moved apart (doc/crossings.rst, run on commit bab9ec9 with the schematic netlists). Besides the rows above, it finds the PFD's reset pulse 0.626 ns wide and its skew at -2.79 ps with ss transistors at 1.71 V and -40 C, and the pump mismatch at 1.42 % with ff transistors at 1.71 V and 125 C and at 3.07 % with ss transistors and low passives at 125 C, where the larger pump current leaves the source half branches short of headroom at 1.35 V.
 
 The jitter rows (``jitter_n8``, ``jitter_n15``) are estimates. The model integrates the CLK phase noise from 10 kHz to 31.25 MHz, with each source's noise taken from ``.noise`` runs of its block at the lock point and the ring's noise through its impulse sensitivity function. No transient noise simulation of the whole loop stands behind them.
 
@@ -214,6 +291,21 @@ Power
 The supply power in lock at 937.5 MHz (N = 15), split by block in a testbench that feeds each block from its own supply with the same wiring as the analog top.
 
 .. begin generated power
+
+==============================  ======  ======  ======
+supply power (mW)               tt      ss      ff
+==============================  ======  ======  ======
+ring and LDO                    1.147   0.8174  1.559
+clock buffer with its CLK load  1.048   1.039   1.057
+divider                         0.1261  0.1182  0.1352
+PFD and pump                    0.481   0.3935  0.5952
+bias, window and filter         0.4242  0.3423  0.5278
+sum of the blocks               3.227   2.711   3.874
+whole loop (lock deck)          3.224
+==============================  ======  ======  ======
+
+At every corner the sum of the blocks is within 0.16 % of the lock deck's own supply power (row ``power_gap``), which the lock deck measures at every corner and the row ``power`` judges at tt.
+
 .. end generated power
 
 Control logic
@@ -222,6 +314,20 @@ Control logic
 ``sevtile_ctrl`` is taken through the PDK's stock OpenROAD flow on sky130hd (flow/run.sh). It is timed at the slow Liberty corner (ss, 1.60 V, -40 C) and the fast one (ff, 1.95 V, -40 C), each with a 5 % derate. REF is constrained at 62.5 MHz and FB at a 3.1 ns period, 10 % above band 0 at VMID at ff and -40 C divided by 8, which is the fastest FB that the logic counts. The figures are those of the same run's flow testbench.
 
 .. begin generated logic
+
+=================================  =========
+routed control logic               value
+=================================  =========
+standard cells, taps included      1196
+cell area                          9484 um2
+core area                          19526 um2
+violations after detailed routing  0
+worst setup slack, slow corner     +0.391 ns
+worst hold slack, slow corner      +0.589 ns
+worst setup slack, fast corner     +2.239 ns
+worst hold slack, fast corner      +0.105 ns
+=================================  =========
+
 .. end generated logic
 
 Tuning curves
@@ -230,7 +336,7 @@ Tuning curves
 .. image:: tuning_curves.png
    :alt: frequency against VCTRL for the 16 bands at -40 and 125 C
 
-Frequency against VCTRL for every band at tt, -40 and 125 C, schematic netlists (``make ring-curves``).
+Frequency against VCTRL for every band at tt, -40 and 125 C, from the schematic netlists of commit bab9ec9 (``make ring-curves``, seven VCTRL points a band).
 
 Lock transient
 --------------
@@ -238,7 +344,7 @@ Lock transient
 .. image:: lock_transient.png
    :alt: REF to FB offset and VCTRL of the whole transistor loop while it locks
 
-The FB-minus-REF offset and VCTRL of the whole transistor loop at N = 15, tt, from the loop testbench.
+The FB-minus-REF offset and VCTRL of the whole transistor loop at N = 15 and tt while it locks and takes a 0.5 ns reference step, with the pump from its extracted layout, from bench ``loop`` of the run that gave the figures above.
 
 Phase noise
 -----------
@@ -246,7 +352,7 @@ Phase noise
 .. image:: phase_noise.png
    :alt: CLK phase noise by source at N = 15, tt
 
-CLK phase noise by source at N = 15, tt, from the model (an estimate from simulated sensitivities and device noise).
+CLK phase noise by source at N = 15 and tt, from bench ``model`` of the same run. It is an estimate from simulated sensitivities and device noise.
 
 Charge pump layout
 ------------------
@@ -254,5 +360,18 @@ Charge pump layout
 .. image:: pump_layout.png
    :alt: layout of the charge pump
 
+The drawing is made by ``make layout-plot`` from the GDS that ``make layout`` writes. The source side is at the top and the sink side at the bottom, with the amplifier cell on the left and the buffer cell on the right. The matched groups are common-centroid or interdigitated, each in its own guard ring, and all but the amplifier's current-source row end in shorted dummies.
+
 .. begin generated layout
+
+The drawn charge pump covers 8680 um2. Sign-off of the pump on its own (``signoff run signoff/pump.toml`` in the same run) ended OPEN, with these checks of the drawing:
+
+=====  ======  ===========================================================================
+check  status  result
+=====  ======  ===========================================================================
+drc    pass    no violation
+lvs    pass    78 devices and 8 ports match
+pex    pass    1115 fF and 0 resistors of wiring in build/signoff/pump/netlists/pump.spice
+=====  ======  ===========================================================================
+
 .. end generated layout

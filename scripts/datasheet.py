@@ -123,10 +123,15 @@ def power_block(values):
         corners = {entry[1].split()[0]: entry[0] for entry in values.get(name, [])}
         if corners:
             lines.append([group, *(figure(corners[corner]) if corner in corners else "" for corner in CORNERS)])
+    table = simple_table(["supply power (mW)", *CORNERS], lines)
     if not any(name in values for name, _ in POWER_GROUPS[:-2]):
-        return "The run measured no power by block, only the whole loop's.\n\n" + simple_table(
-            ["supply power (mW)", *CORNERS], lines)
-    return simple_table(["supply power (mW)", *CORNERS], lines)
+        return "The run measured no power by block, only the whole loop's.\n\n" + table
+    gaps = [abs(entry[0]) for entry in values.get("power_gap", [])]
+    if not gaps:
+        return table + "\n\nThe run gave no gap between the sum of the blocks and the lock deck's power."
+    return (table + f"\n\nAt every corner the sum of the blocks is within {max(gaps):.2f} % of the lock deck's own "
+            "supply power (row ``power_gap``), which the lock deck measures at every corner and the row ``power`` "
+            "judges at tt.")
 
 
 def open_block(rows, values, reasons):

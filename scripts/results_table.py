@@ -103,7 +103,8 @@ def main():
     if not values_csv.exists():
         raise SystemExit(f"{values_csv} is missing: run signoff first")
     readme = (ROOT / "README.md").read_text()
-    run = f"Run: `signoff run signoff/sevtile.toml`, table from {values_csv.relative_to(ROOT) if values_csv.is_relative_to(ROOT) else values_csv}."
+    where = sys.argv[2] if len(sys.argv) > 2 else str(values_csv.relative_to(ROOT) if values_csv.is_relative_to(ROOT) else values_csv)
+    run = f"Run: `signoff run signoff/sevtile.toml`, table from the spec/values.csv of {where}."
     readme = replace(readme, BEGIN, END, f"{run}\n\n{table(values_csv)}")
     readme = replace(readme, LOOP_BEGIN, LOOP_END, loop_table(values_csv.parent))
     (ROOT / "README.md").write_text(readme)

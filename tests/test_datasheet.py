@@ -111,3 +111,12 @@ def test_logic_block_reads_the_flow_figures(tmp_path):
     log.write_text(figures.replace("hold_slack_fast_ns = -0.1048\n", ""))
     with pytest.raises(ValueError):
         datasheet.logic_block(log)
+
+
+def test_power_block_states_the_largest_gap():
+    values = {"power_ring_ldo": [(1.1, "tt"), (0.8, "ss")], "power": [(3.2, "tt")],
+              "power_gap": [(0.09, "tt"), (-0.31, "ss"), (0.03, "ff")]}
+    text = datasheet.power_block(values)
+    assert "within 0.31 %" in text and "1.1" in text and "0.8" in text
+    assert "no gap" in datasheet.power_block({"power_ring_ldo": [(1.1, "tt")]})
+    assert "no power by block" in datasheet.power_block({"power": [(3.2, "tt")]})
