@@ -168,9 +168,12 @@ Times are counted in reference cycles of 16 ns. The constants are parameters of 
    * - difference within one edge before LOCK rises (LOCK_CYCLES)
      - 64
      - 1.02 us
-   * - START to LOCK
+   * - START to LOCK, with the bias running
      - 493 (562)
      - 7.89 us (8.99 us)
+   * - EN and START in one write to LOCK, from power-off
+     - 557 (626)
+     - 8.91 us (10.02 us)
 
 Start-up
    A write of CTRL with EN and START set raises EN at once. After the bias wait the sequencer holds PRESET high and PFD_EN low, so VCTRL and C1 sit at VMID, copies RATIO into the active ratio, and waits for the preset. A START written during the bias wait is kept until the wait ends.
@@ -185,7 +188,7 @@ Ratio change
    A write of RATIO followed by START reruns the preset, the search and the acquisition with the new N, and takes the same 493 cycles (562 when band 0 is tried). Row ``relock`` gives the longest relock over all 56 ratio changes from the model's stepper at each corner.
 
 Drift
-   HI and LO are synchronised and set DRIFT_HI or DRIFT_LO after 8 consecutive samples while LOCK is high. The band is never changed while locked, so a drift flag asks the system for a new START at its next convenient point.
+   HI and LO are synchronised and set DRIFT_HI or DRIFT_LO after 8 consecutive samples while LOCK is high. The band is never changed while locked, so a drift flag tells the system to write START at a convenient point, which recalibrates the band.
 
 Performance
 -----------
