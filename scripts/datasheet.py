@@ -5,13 +5,13 @@ import argparse
 import csv
 import json
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import results_table  # noqa: E402
+from sevtile import spice  # noqa: E402
 
 ROOT = results_table.ROOT
 CORNERS = ("tt", "ss", "ff")
@@ -162,8 +162,7 @@ def layout_block(report_path):
 
 def logic_block(flow_log):
     """The routed control logic's size and worst slacks, from the flow bench's printed figures."""
-    printed = {match[1]: float(match[2]) for match in
-               re.finditer(r"^(\w+) = ([-+0-9.eE]+)$", Path(flow_log).read_text(), re.MULTILINE)}
+    printed = spice.values(Path(flow_log).read_text())
     names = ("cell_count", "cell_area_um2", "core_area_um2", "route_violations", "setup_slack_slow_ns",
              "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns")
     if missing := [name for name in names if name not in printed]:

@@ -152,10 +152,10 @@ def block_power(setup, ratio, point, feedback):
     holds its 937.5 MHz lock while POWER_CYCLES pass."""
     band, vinit, vc1, vreg = point
     first = (feedback - REF_EDGE / 2) % PERIOD
+    values = parameters(ratio, band, vinit, vc1, vreg, first, first + (START // PERIOD + 1 + POWER_CYCLES) * PERIOD)
     # the deck reads its stop time as written, to four digits
-    stop = float(f"{first + (START // PERIOD + 1 + POWER_CYCLES) * PERIOD:.4e}")
-    _, log, cpu = spice.run(setup, (spice.ROOT / "benches/power.sp").read_text(), "power",
-                            parameters(ratio, band, vinit, vc1, vreg, first, stop))
+    stop = float(values["tstop"])
+    _, log, cpu = spice.run(setup, (spice.ROOT / "benches/power.sp").read_text(), "power", values)
     waves = read_waveforms(setup.folder / "power/power.txt")
     time = waves["time"]
     if time[-1] < stop * (1 - 1e-6):
