@@ -102,11 +102,11 @@ N 1820 -330 1820 -300 {}
 N 1820 -330 1820 -400 {}
 T {45 uA, 40 out and 5 for the amplifier} 1825 -268 0 0 0.15 0.15 {}
 T {L = 2 for matching, width trimmed to M1's gate voltage} 1825 -248 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 -160 0 1 {name=M12 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -160 0 1 {name=M12 L=0.5 W=48 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1620 -160 1540 -160 {}
 C {devices/lab_pin.sym} 1540 -160 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {wide, may enter triode at 1.35 V} 1440 -128 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -160 0 0 {name=M13 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {wide, 0.1 V vdsat keeps it saturated at 1.35 V and 54 uA} 1440 -128 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -160 0 0 {name=M13 L=0.5 W=48 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 N 2020 -160 2100 -160 {}
 C {devices/lab_pin.sym} 2100 -160 0 1 {name=l21 sig_type=std_logic lab=VDD}
 T {as M12} 2025 -128 0 0 0.15 0.15 {}
@@ -125,23 +125,23 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1820 -60 3 0 {name=R1 L=1 model=res_high_p
 N 1820 -40 1820 -20 {}
 C {devices/lab_pin.sym} 1820 -20 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {ties the half branches, small drop for headroom} 1660 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 40 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 40 0 0 {name=l25 sig_type=std_logic lab=UPB}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 40 0 0 {name=M14 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 40 0 0 {name=l25 sig_type=std_logic lab=USOP}
 N 1620 40 1700 40 {}
 C {devices/lab_pin.sym} 1700 40 0 1 {name=l26 sig_type=std_logic lab=VDD}
-T {the four lines see equal gates} 1625 72 0 0 0.15 0.15 {}
+T {wide for its drop at 1.35 V, as every switch so the drivers see equal loads} 1625 72 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 40 2 1 {name=M15 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 40 0 0 {name=l27 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 1280 40 0 0 {name=l27 sig_type=std_logic lab=USON}
 N 1320 40 1400 40 {}
 C {devices/lab_pin.sym} 1400 40 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {half of M14, as mobility} 1325 72 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 40 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1980 40 0 0 {name=l29 sig_type=std_logic lab=UP}
+T {carries the half branch at the low end of the window} 1325 72 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 40 0 0 {name=M16 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 40 0 0 {name=l29 sig_type=std_logic lab=USRP}
 N 2020 40 2100 40 {}
 C {devices/lab_pin.sym} 2100 40 0 1 {name=l30 sig_type=std_logic lab=VDD}
 T {idle switch, as M14} 2025 72 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 40 2 1 {name=M17 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2280 40 0 0 {name=l31 sig_type=std_logic lab=UPB}
+C {devices/lab_pin.sym} 2280 40 0 0 {name=l31 sig_type=std_logic lab=USRN}
 N 2320 40 2400 40 {}
 C {devices/lab_pin.sym} 2400 40 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {as M15} 2325 72 0 0 0.15 0.15 {}
@@ -170,11 +170,11 @@ N 1820 630 1820 600 {}
 N 1820 630 1820 700 {}
 T {45 uA, 40 out and 5 for the amplifier} 1825 632 0 0 0.15 0.15 {}
 T {L = 4 for matching, width keeps VGN for the L = 1 copies} 1825 652 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 460 0 1 {name=M19 L=0.5 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 460 0 1 {name=M19 L=0.5 W=24 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1620 460 1540 460 {}
 C {devices/lab_pin.sym} 1540 460 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {wide for drain headroom at 0.45 V} 1440 492 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 460 0 0 {name=M20 L=0.5 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+T {wide for drain headroom at 0.45 V and 54 uA} 1440 492 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 460 0 0 {name=M20 L=0.5 W=24 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2020 460 2100 460 {}
 C {devices/lab_pin.sym} 2100 460 0 1 {name=l37 sig_type=std_logic lab=VSS}
 T {as M19} 2025 492 0 0 0.15 0.15 {}
@@ -183,22 +183,22 @@ N 1820 380 1820 400 {}
 C {devices/lab_pin.sym} 1820 400 0 0 {name=l38 sig_type=std_logic lab=VSS}
 T {as R1} 1835 392 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 260 0 0 {name=l39 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 1580 260 0 0 {name=l39 sig_type=std_logic lab=DSON}
 N 1620 260 1700 260 {}
 C {devices/lab_pin.sym} 1700 260 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {as M15} 1625 292 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 260 2 1 {name=M22 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 260 0 0 {name=l41 sig_type=std_logic lab=DNB}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 260 2 1 {name=M22 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 260 0 0 {name=l41 sig_type=std_logic lab=DSOP}
 N 1320 260 1400 260 {}
 C {devices/lab_pin.sym} 1400 260 0 1 {name=l42 sig_type=std_logic lab=VDD}
 T {as M14} 1325 292 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 260 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1980 260 0 0 {name=l43 sig_type=std_logic lab=DNB}
+C {devices/lab_pin.sym} 1980 260 0 0 {name=l43 sig_type=std_logic lab=DSRN}
 N 2020 260 2100 260 {}
 C {devices/lab_pin.sym} 2100 260 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {idle switch, as M15} 2025 292 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 260 2 1 {name=M24 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2280 260 0 0 {name=l45 sig_type=std_logic lab=DN}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 260 2 1 {name=M24 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 260 0 0 {name=l45 sig_type=std_logic lab=DSRP}
 N 2320 260 2400 260 {}
 C {devices/lab_pin.sym} 2400 260 0 1 {name=l46 sig_type=std_logic lab=VDD}
 T {as M14} 2325 292 0 0 0.15 0.15 {}
@@ -239,6 +239,30 @@ N 2020 70 2020 100 {}
 N 2020 100 2020 150 {}
 N 2020 150 2020 200 {}
 N 2020 200 2020 230 {}
+N 1620 150 1500 150 {}
+C {devices/lab_pin.sym} 1500 150 0 0 {name=l67 sig_type=std_logic lab=OUT}
+N 2020 150 2140 150 {}
+C {devices/lab_pin.sym} 2140 150 0 1 {name=l84 sig_type=std_logic lab=REF}
+T {switch drivers, make before break} 300 -120 0 0 0.4 0.4 {}
+C {pump_drive.sym} 500 120 0 0 {name=x3}
+C {devices/lab_pin.sym} 420 50 0 0 {name=l90 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 420 70 0 0 {name=l91 sig_type=std_logic lab=UPB}
+C {devices/lab_pin.sym} 420 90 0 0 {name=l92 sig_type=std_logic lab=USON}
+C {devices/lab_pin.sym} 420 110 0 0 {name=l93 sig_type=std_logic lab=USOP}
+C {devices/lab_pin.sym} 420 130 0 0 {name=l94 sig_type=std_logic lab=USRN}
+C {devices/lab_pin.sym} 420 150 0 0 {name=l95 sig_type=std_logic lab=USRP}
+C {devices/lab_pin.sym} 420 170 0 0 {name=l96 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 190 0 0 {name=l97 sig_type=std_logic lab=VSS}
+C {pump_drive.sym} 900 120 0 0 {name=x4}
+C {devices/lab_pin.sym} 820 50 0 0 {name=l100 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 820 70 0 0 {name=l101 sig_type=std_logic lab=DNB}
+C {devices/lab_pin.sym} 820 90 0 0 {name=l102 sig_type=std_logic lab=DSON}
+C {devices/lab_pin.sym} 820 110 0 0 {name=l103 sig_type=std_logic lab=DSOP}
+C {devices/lab_pin.sym} 820 130 0 0 {name=l104 sig_type=std_logic lab=DSRN}
+C {devices/lab_pin.sym} 820 150 0 0 {name=l105 sig_type=std_logic lab=DSRP}
+C {devices/lab_pin.sym} 820 170 0 0 {name=l106 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 190 0 0 {name=l107 sig_type=std_logic lab=VSS}
+T {the four inputs see one gate each} 300 220 0 0 0.15 0.15 {}
 T {regulators and idle-node buffer} -1160 900 0 0 0.4 0.4 {}
 C {pump_amp.sym} -800 1100 0 0 {name=x1}
 C {devices/lab_pin.sym} -880 1010 0 0 {name=l51 sig_type=std_logic lab=CMN}
@@ -258,76 +282,6 @@ C {devices/lab_pin.sym} -380 1090 0 0 {name=l63 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} -380 1110 0 0 {name=l64 sig_type=std_logic lab=VGN}
 C {devices/lab_pin.sym} -380 1130 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -380 1150 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {half-size dummies, shorted, on the opposite phase} 150 90 0 0 0.3 0.3 {}
-N 1620 150 150 150 {}
-C {devices/lab_pin.sym} 150 150 0 0 {name=l67 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/pfet_01v8.sym} 1030 180 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1010 180 0 0 {name=l68 sig_type=std_logic lab=UP}
-N 1050 180 1130 180 {}
-C {devices/lab_pin.sym} 1130 180 0 1 {name=l69 sig_type=std_logic lab=VDD}
-N 1050 210 1050 240 {}
-N 1050 240 1160 240 {}
-N 1160 240 1160 150 {}
-T {takes the charge M14 leaves on OUT} 1055 255 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 180 0 0 {name=M26 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 760 180 0 0 {name=l70 sig_type=std_logic lab=UPB}
-N 800 180 880 180 {}
-C {devices/lab_pin.sym} 880 180 0 1 {name=l71 sig_type=std_logic lab=VSS}
-N 800 210 800 240 {}
-N 800 240 910 240 {}
-N 910 240 910 150 {}
-T {takes the charge M15 leaves on OUT} 805 255 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2480 180 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2460 180 0 0 {name=l72 sig_type=std_logic lab=UPB}
-N 2500 180 2580 180 {}
-C {devices/lab_pin.sym} 2580 180 0 1 {name=l73 sig_type=std_logic lab=VDD}
-N 2500 210 2500 240 {}
-N 2500 240 2610 240 {}
-N 2610 240 2610 150 {}
-T {as M25, for M16 on REF} 2505 255 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2730 180 0 0 {name=M28 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2710 180 0 0 {name=l74 sig_type=std_logic lab=UP}
-N 2750 180 2830 180 {}
-C {devices/lab_pin.sym} 2830 180 0 1 {name=l75 sig_type=std_logic lab=VSS}
-N 2750 210 2750 240 {}
-N 2750 240 2860 240 {}
-N 2860 240 2860 150 {}
-T {as M26, for M17 on REF} 2755 255 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 530 180 0 0 {name=M29 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 510 180 0 0 {name=l76 sig_type=std_logic lab=DNB}
-N 550 180 630 180 {}
-C {devices/lab_pin.sym} 630 180 0 1 {name=l77 sig_type=std_logic lab=VSS}
-N 550 210 550 240 {}
-N 550 240 660 240 {}
-N 660 240 660 150 {}
-T {takes the charge M21 leaves on OUT} 555 255 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 280 180 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 180 0 0 {name=l78 sig_type=std_logic lab=DN}
-N 300 180 380 180 {}
-C {devices/lab_pin.sym} 380 180 0 1 {name=l79 sig_type=std_logic lab=VDD}
-N 300 210 300 240 {}
-N 300 240 410 240 {}
-N 410 240 410 150 {}
-T {takes the charge M22 leaves on OUT} 305 255 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2980 180 0 0 {name=M31 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2960 180 0 0 {name=l80 sig_type=std_logic lab=DN}
-N 3000 180 3080 180 {}
-C {devices/lab_pin.sym} 3080 180 0 1 {name=l81 sig_type=std_logic lab=VSS}
-N 3000 210 3000 240 {}
-N 3000 240 3110 240 {}
-N 3110 240 3110 150 {}
-T {as M29, for M23 on REF} 3005 255 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3230 180 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3210 180 0 0 {name=l82 sig_type=std_logic lab=DNB}
-N 3250 180 3330 180 {}
-C {devices/lab_pin.sym} 3330 180 0 1 {name=l83 sig_type=std_logic lab=VDD}
-N 3250 210 3250 240 {}
-N 3250 240 3360 240 {}
-N 3360 240 3360 150 {}
-T {as M30, for M24 on REF} 3255 255 0 0 0.15 0.15 {}
-N 2020 150 3400 150 {}
-C {devices/lab_pin.sym} 3400 150 0 1 {name=l84 sig_type=std_logic lab=REF}
-T {half-size dummies, shorted, on the opposite phase} 2400 90 0 0 0.3 0.3 {}
 N -1160 -400 2400 -400 {}
 C {devices/lab_pin.sym} -1160 -400 0 0 {name=l85 sig_type=std_logic lab=VDD}
 N -1160 700 2400 700 {}
