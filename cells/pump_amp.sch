@@ -44,8 +44,8 @@ C {devices/lab_pin.sym} 460 -180 0 0 {name=l8 sig_type=std_logic lab=VBP}
 N 500 -210 500 -180 {}
 N 500 -210 500 -280 {}
 T {5 uA load, as M2} 525 -155 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 330 0 2 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-T {miller, about 0.3 pF} 270 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 330 0 2 0 {name=C1 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {miller, about 0.6 pF, for the wide half-branch gates} 270 50 0 0 0.15 0.15 {}
 N 20 -10 20 30 {lab=A1N}
 N 20 30 20 70 {lab=A1N}
 C {devices/lab_wire.sym} 20 50 0 0 {name=l9 sig_type=std_logic lab=A1N}
@@ -85,8 +85,8 @@ C {devices/lab_pin.sym} 1000 180 0 0 {name=l18 sig_type=std_logic lab=VBN}
 N 1040 210 1040 180 {}
 N 1040 210 1040 260 {}
 T {5 uA load} 1065 205 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -40 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-T {miller, about 0.3 pF} 820 -110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -40 0 0 {name=C2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {miller, about 0.6 pF, for the wide half-branch gates} 820 -110 0 0 0.15 0.15 {}
 N 720 -150 720 -70 {lab=A1P}
 N 720 -70 720 10 {lab=A1P}
 C {devices/lab_wire.sym} 720 -100 0 0 {name=l19 sig_type=std_logic lab=A1P}

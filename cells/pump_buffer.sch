@@ -221,14 +221,14 @@ N -1250 0 -1250 270 {lab=VCASP}
 N -1250 0 -1190 0 {lab=VCASP}
 C {devices/lab_pin.sym} -1190 0 0 1 {name=l49 sig_type=std_logic lab=VCASP}
 T {weak diode, about 0.4 V across M2} -1225 -268 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2380 -300 0 0 {name=M15 L=1 W=54 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 -300 0 0 {name=M15 L=1 W=108 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2360 -300 0 0 {name=l50 sig_type=std_logic lab=VBP}
 N 2400 -400 2400 -330 {}
 N 2400 -330 2400 -300 {}
 N 2400 -270 2400 0 {lab=OUT}
 N 2400 0 2400 150 {lab=OUT}
 N 2400 150 2400 270 {lab=OUT}
-T {45 uA, above the 40 uA an idle branch can push in} 2425 -268 0 0 0.15 0.15 {}
+T {90 uA, so M16 keeps 40 uA or more while the sink draws its 54 uA from REF} 2425 -268 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2380 300 0 0 {name=M16 L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2400 330 2400 400 {}
 N 2400 300 2400 330 {}
