@@ -1,0 +1,11 @@
+# Pump regulators and idle-node buffer ringing
+
+## Cause
+
+A 20 mV step of OUT with the pump held in one switch state showed the idle-node buffer ringing without end with UP high and DN low (schematic, tt and ss, 0.8 to 1.3 uA peak to peak in the output current two microseconds after the step, REF swinging 0.59 V at ss). In that state the buffer drives the sink's whole current into REF, and its 45 uA output source left the output NMOS (M16 of pump_buffer) with 3 to 5 uA, so the output pole fell below the Miller-split one. The earlier pump had this fault as well. It did not show in the charge or loop figures, because those states last under a nanosecond there, but the DC sweep of the pump bench solved an unstable operating point and returned isolated points 2 to 6 % off at ss, -40 C.
+
+Widening the source half branches from 16 to 48 um for headroom at 1.35 V then made the source regulator ring at 42 to 50 MHz at ss, -40 C, sustained with the bias block's current and slowly decaying with an ideal 20 uA, because GP carries three times the gate capacitance.
+
+## Fix
+
+The buffer's output source M15 is doubled to 90 uA, so M16 keeps over 40 uA while the sink draws 54 uA from REF, and both regulators' Miller capacitors go from 12 x 12 to 17 x 17 um. The step test now settles at tt, ss, ff and the four crossings in all four switch states, and the DC sweep at ss, -40 C reads 0.34 % with no isolated points (scratch decks with the schematic pump). Bench `settle` keeps the step test, and row ``pump_ringing`` bounds the ringing left after two microseconds at 0.05 uA. It reads 0.021 to 0.023 uA on the schematic at tt, ss and ff, against 0.8 to 1.3 uA for the earlier pump.
