@@ -199,7 +199,7 @@ Figures from the clean-clone CI run of commit a9ce550, read from its spec/values
 
 .. end generated run
 
-Each row of the specification is listed with its limit and its figure at the three corners. Where a row runs at both temperature ends, or over mismatch samples, the figure given is the worst of them at that corner. The source says where the figure comes from: ``transistors, pump extracted`` is a simulation of the transistor netlists with the charge pump from its extracted layout (capacitance only) and the other blocks from their schematics, ``transistors, schematic`` uses the schematics alone, ``model`` is the phase-domain model fitted to the same run's block simulations at that corner, and ``estimate`` is an estimate from simulated sensitivities and device noise. Stretch rows are printed and gate nothing.
+Each row of the specification is listed with its limit and its figure at the three corners. Where a row runs at both temperature ends, or over mismatch samples, the figure given is the worst of them at that corner. The source says where the figure comes from: ``transistors, pump extracted`` is a simulation of the transistor netlists with the charge pump from its extracted layout (capacitance only) and the other blocks from their schematics, ``transistors, schematic`` uses the schematics alone, ``model`` is the phase-domain model fitted to the same run's block simulations at that corner, and ``estimate`` is an estimate from simulated sensitivities and device noise. Stretch rows are printed and gate nothing. The extraction holds capacitance only, so it bears on the rows that move charge in time (the charge, glitch, settle and loop rows and the PFD's skew and reset width). A DC row such as pump_mismatch reads the same on the extracted pump as on its schematic.
 
 .. begin generated results
 
