@@ -74,3 +74,15 @@ The rows were tried again with the drawn pump in the charge testbench (schematic
 10. The PFD's last two stages and pass gates doubled for the lines' 20 fF: +0.52, +1.13 and -0.57 fC, kept.
 
 The causes and the split of the extracted capacitances are in doc/failures/pump-layout-gate-lines.md. The rows stay unmet. The remaining part on the layout comes from the wiring of UP1, UP2, DN1 and DN2 between the half branches and the switch rows, about 8 fF each.
+
+## Make before break
+
+The charge that attempts 1 to 10 left comes from the switches breaking before they make. UP and UPB cross at mid-rail while each half-branch node sits 0.1 to 0.3 V from OUT, so near every crossing both of its switches are nearly off, the 40 uA charges the node (UP1, UP2, DN1 and DN2 jumped 0.12 to 0.27 V on the extracted pump) and leaves by whichever path opens first. The figures below are the largest magnitude of the net charge per pulse pair over the sweep of 0.45 to 1.35 V (scratch copies of the charge testbench, schematic, real PFD, one pulse pair after one of settling, which read within 0.003 fC of three after two).
+
+11. A driver in the pump for each of UP and DN. The output switch's gates come from a NAND and a NOR of the line and the complement line delayed by three inverters, so the incoming switch turns on at once and the outgoing one about 130 ps later. The node swings fell to 30 to 40 mV and the charge to 0.53 fC (tt, at 1.35 V). With one inverter of delay it was 0.26 fC. The NAND and NOR outputs differed in pulse width by 3.3 ps (425.0 against 421.7 ps), and the PMOS-led source followed one and the NMOS-led sink the other.
+12. Each switch's two gates taken from one node, through two inverters for the PMOS and through a pass gate and an inverter for the NMOS, as in the PFD's outputs. The two gates' pulse widths then agreed within 0.03 ps. The overlap, set by a skewed first inverter, has an optimum. At tt it read 0.81 fC with 140 ps of overlap, 0.35 fC with 80 ps, 0.15 to 0.27 fC with 50 ps, 0.10 to 0.12 fC with 25 ps, 0.28 fC with none and 0.80 fC with 30 ps of gap. Too long an overlap halves the switch drop for a while and moves the node, and too short a one lets it jump.
+13. The ends of the window at ss (1.71 V, 125 C) were set by headroom. Where a half branch runs near triode, every change of its node voltage moves its current, and the source gained charge at 1.35 V (+0.46 fC) and the sink at 0.45 V (-0.23 fC). Wider switch PMOS devices and wider half branches (doc/failures/pump-crossing-headroom.md) brought both ends within 0.11 fC.
+
+Larger switches (a 6 or 8 um PMOS) moved the charge at both ends by up to 1 fC in opposite directions, and removing the half-size dummies changed it by under 0.01 fC, so the dummies are gone. With the drive of attempt 12 (a 1.5/1 first inverter for about 25 ps of overlap at tt), 4 um PMOS and 1 um NMOS switches, and the half branches of attempt 13, the charge testbench reads -0.089, -0.103 and -0.105 fC at worst at tt, ss and ff (signoff sim, schematic, 100 ps input edges), against 0.08 fC. The largest half-branch node swing over a pulse pair is 39 mV at tt, most of it the drops of R1 and the switches, where it was 0.12 to 0.27 V before.
+
+What is left has two parts. At ff and ss the sink's reference pair (M7 and M18) sits at the edge of triode and the sink regulator holds CMN 2 mV off YN, so the sink current is 0.16 % high at ff and 0.10 % low at ss, which is 0.03 to 0.05 fC over a pulse pair. At 0.45 V the sink takes more than the source at every corner (-0.07 to -0.10 fC). There the rising and the falling edge each move about 0.5 fC between source and sink (tt), and their difference remains.
