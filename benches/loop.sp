@@ -42,16 +42,20 @@ cfb fb vss 20f
 chi hi vss 5f
 clo lo vss 5f
 
+* the pump's output current, by ngspice's own probe on its OUT pin
+.probe i(xdut.xpump,5)
+
 .ic v(xdut.vctrl)={vinit} v(xdut.xfilter.nc)={vc1} v(xdut.vreg)={vreg}
 .option method=trap klu
 .tran 10p {tstop} 0 {tmax}
 
 .control
-save v(ref) v(xdut.fbpfd) v(xdut.vctrl) v(xdut.vreg) i(vdd) v(vdd)
+save v(ref) v(xdut.fbpfd) v(xdut.vctrl) v(xdut.vreg) i(vdd) v(vdd) v(xdut.up) v(xdut.dn) xdut.xpump:out#branch
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(ref) v(xdut.fbpfd) v(xdut.vctrl) v(xdut.vreg) i(vdd) v(vdd)
+wrdata loop.txt v(ref) v(xdut.fbpfd) v(xdut.vctrl) v(xdut.vreg) i(vdd) v(vdd) v(xdut.up) v(xdut.dn)
++ xdut.xpump:out#branch
 rusage all
 quit
 .endc

@@ -14,6 +14,8 @@ START = 60e-9
 PHASE_ERROR = 1e-9
 LOCK_BOUND = 50e-12
 LOCK_CYCLES = 32
+# the pump's charge is summed over cycles that start this share of a period before the judged reference edges
+CHARGE_START = 0.55
 
 # cycles after the lock window before the step, and compared after it
 STEP_GAP = 1
@@ -38,8 +40,88 @@ POWER_GROUPS = {
 }
 
 
-def bench():
-    return (spice.ROOT / "benches/loop.sp").read_text()
+# ngspice's .probe reaches top-level instances only, so the deck carries the analog top expanded by one level
+TOP = spice.ROOT / "spice/sevtile.spice"
+INSTANCE = "xdut"
+PUMP_PROBE = "xdut.xpump:out#branch"
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def top_lines(text, cell="sevtile"):
+    """Ports and element lines of one subcircuit, comments left out."""
+    lines = [line.strip() for line in logical_lines(text)]
+    starts = [index for index, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{cell}\s", line)]
+    if len(starts) != 1:
+        raise spice.SimulationError(f"no single subcircuit {cell}")
+    end = next((index for index in range(starts[0], len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise spice.SimulationError(f"subcircuit {cell} has no .ends")
+    body = [line for line in lines[starts[0] + 1:end] if line and not line.startswith("*")]
+    return lines[starts[0]].split()[2:], body
+
+
+def expanded(body, top_text, instance=INSTANCE, cell="sevtile"):
+    """The deck with its instance of the analog top replaced by the top's own lines, named as ngspice names them
+    when it flattens the instance: nets and instances under the instance's prefix, ports on the deck's nets."""
+    ports, elements = top_lines(top_text, cell)
+    pattern = rf"(?im)^{instance}[ \t]+(.*)[ \t]+{cell}[ \t]*$"
+    calls = re.findall(pattern, body)
+    if len(calls) != 1:
+        raise spice.SimulationError(f"the deck has no single instance {instance} of {cell}")
+    nets = calls[0].split()
+    if len(nets) != len(ports):
+        raise spice.SimulationError(f"{instance} connects {len(nets)} nets to the {len(ports)} ports of {cell}")
+    mapping = {port.lower(): net.lower() for port, net in zip(ports, nets)}
+
+    def net(name):
+        return mapping.get(name.lower(), f"{instance}.{name.lower()}")
+
+    lines = [f"* {cell} expanded as {instance}"]
+    for element in elements:
+        words = element.split()
+        kind = words[0][0].lower()
+        if kind == "x" and len(words) >= 3 and not any("=" in word for word in words):
+            nodes, rest = words[1:-1], words[-1:]
+            name = f"{instance}.{words[0].lower()}"
+        elif kind in "rc" and len(words) >= 4:
+            nodes, rest = words[1:3], words[3:]
+            name = f"{kind}.{instance}.{words[0].lower()}"
+        else:
+            raise spice.SimulationError(f"the deck cannot expand the line '{element}' of {cell}")
+        lines.append(" ".join([name] + [net(node) for node in nodes] + rest))
+    return re.sub(pattern, lambda _: "\n".join(lines), body)
+
+
+def probed_pin(body, top_text, cells_text):
+    """Check that the deck's .probe of the pump lands on its OUT pin and that this pin is on VCTRL."""
+    found = re.findall(r"(?im)^\.probe\s+i\(\s*(\S+?)\s*,\s*(\d+)\s*\)\s*$", body)
+    if len(found) != 1 or found[0][0].lower() != f"{INSTANCE}.xpump":
+        raise spice.SimulationError(f"the deck has no single .probe of {INSTANCE}.xpump")
+    pin = int(found[0][1])
+    _, elements = top_lines(top_text)
+    pumps = [line.split() for line in elements if line.split()[0].lower() == "xpump"]
+    if len(pumps) != 1 or pumps[0][-1].lower() != "pump":
+        raise spice.SimulationError("the analog top has no single pump instance xpump")
+    ports, _ = top_lines(cells_text, "pump")
+    if not 1 <= pin <= len(ports) or ports[pin - 1].lower() != "out" or pumps[0][pin].lower() != "vctrl":
+        raise spice.SimulationError(f"pin {pin} of the pump is not its OUT on VCTRL")
+    return pin
+
+
+def bench(setup=None):
+    body = expanded((spice.ROOT / "benches/loop.sp").read_text(), TOP.read_text())
+    if setup is not None:
+        probed_pin(body, TOP.read_text(), setup.netlist.read_text())
+    return body
 
 
 def parameters(ratio, band, vinit, vc1, vreg, tref, stop, closed=True):
@@ -131,6 +213,21 @@ def judge_lock(setup, waves, gain_hz_per_volt):
     ripple_vreg = measure.tone(time, column(waves, "vreg"), REF_HZ, LOCK_CYCLES)
     power = measure.mean_power(time, column(waves, "v(vdd)"), -column(waves, "i(vdd)"), tail_start, time[-1])
     settled = next((float(edge) for edge, offset in zip(edges[::-1], offsets[::-1]) if abs(offset) > LOCK_BOUND), START)
+
+    # pump inputs and output current over the judged cycles, for the parts of the offset of a locked loop
+    parts = {}
+    if locked:
+        judged, shifts = edges[-LOCK_CYCLES:], offsets[-LOCK_CYCLES:]
+        threshold = setup.vdd / 2
+        lead, skew = measure.pump_timing(judged, judged + shifts,
+                                         measure.crossings(time, column(waves, "v(xdut.up)"), threshold),
+                                         measure.crossings(time, column(waves, "v(xdut.dn)"), threshold), PERIOD)
+        # whole cycles of the judged edges, each from well after the last pulse pair to well before the next, and
+        # the probe's current flows into the pump's pin, so the output current is its negative
+        start = judged[0] - CHARGE_START * PERIOD
+        charge = measure.charge_per_cycle(time, -column(waves, PUMP_PROBE), start, start + LOCK_CYCLES * PERIOD,
+                                          PERIOD)
+        parts = {"pump_lead_ps": lead * 1e12, "pin_skew_ps": skew * 1e12, "pump_net_charge_fc": charge * 1e15}
     return {
         "locked": int(locked),
         "phase_error_ps": mean * 1e12,
@@ -142,7 +239,7 @@ def judge_lock(setup, waves, gain_hz_per_volt):
         "spur_dbc": measure.spur_dbc(ripple, gain_hz_per_volt, REF_HZ),
         "power_mw": power * 1e3,
         "lock_time_ns": (settled - START) * 1e9,
-    }, (edges, offsets)
+    } | parts, (edges, offsets)
 
 
 def block_power(setup, ratio, point, feedback):
@@ -189,7 +286,7 @@ def run(setup, ratio, point, settle_cycles, model_offset, gain_hz_per_volt):
     lock_end = first + (START // PERIOD + 1 + settle_cycles + LOCK_CYCLES) * PERIOD
     step_time = lock_end + (STEP_GAP - 0.5) * PERIOD
     stop = lock_end + (STEP_GAP + STEP_CYCLES) * PERIOD
-    body = stepped(bench(), setup.vdd, first, stop, step_time, STEP_SIZE)
+    body = stepped(bench(setup), setup.vdd, first, stop, step_time, STEP_SIZE)
 
     # the power deck runs beside the lock deck, one ngspice thread each
     with ThreadPoolExecutor(max_workers=1) as pool:

@@ -52,6 +52,27 @@ def step_response(parameters, temp):
     return offset
 
 
+def offset_parts(figures, current):
+    """The locked offset (phase_error_ps, FB minus REF at the PFD's pins over the judged cycles) in three parts,
+    each signed as that offset, so that they add up to it.
+
+    offset_pump_ps is the lead at the pump's own inputs, DN rise minus UP rise at their 50 % points, at which the
+    pump would deliver no net charge in the loop: the lead measured there less the pump's net output charge per
+    reference cycle over I_CP. It is the pump's own charge per pulse pair with the PFD's edges and the loop's
+    VCTRL, as time, and the loop's counterpart of bench charge's figure. offset_skew_ps is REF pin to UP rise
+    minus FB pin to DN rise, the PFD's own skew with the divider's FB edge. offset_rest_ps is what is left, the
+    net charge per cycle that the pump does deliver, as time over I_CP: the charge that the rest of VCTRL takes
+    (leakage, and C1 still moving where the loop has not settled). The charge comes from the current through
+    the pump's OUT pin, and I_CP is the mean of the pump bench's source and sink currents at the locked VCTRL.
+    pump_own_charge_fc is the pump's net charge per cycle less I_CP times the lead, the charge beyond an ideal
+    pump's at the same lead."""
+    parts = measure.offset_parts(figures["phase_error_ps"] * 1e-12, figures["pump_lead_ps"] * 1e-12,
+                                 figures["pin_skew_ps"] * 1e-12, figures["pump_net_charge_fc"] * 1e-15, current)
+    own = figures["pump_net_charge_fc"] * 1e-15 - current * figures["pump_lead_ps"] * 1e-12
+    return {f"offset_{name}_ps": value * 1e12 for name, value in parts.items()} | {
+        "icp_locked_ua": current * 1e6, "pump_own_charge_fc": own * 1e15}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", action="store_true", help="block benches and the model's rows only, no whole-loop deck")
@@ -84,6 +105,8 @@ def main(argv=None):
         "source_ua": source * 1e6,
         "sink_ua": sink * 1e6,
     }
+    if "pump_net_charge_fc" in figures:
+        figures |= offset_parts(figures, (source + sink) / 2)
 
     print(f"* corner {setup.corner}, {setup.vdd} V, {temp:g} C; model lock point band {band}, VCTRL {vctrl:.4f} V, "
           f"VREG {vreg:.4f} V, K_VCO {gain / 1e6:.1f} MHz/V; deck judged after {cycles} cycles")

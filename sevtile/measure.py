@@ -268,3 +268,72 @@ def division_errors(clock_edges, divided_edges, ratio, periods):
     missing = periods + 1 - judged.size
     counts = [np.count_nonzero((clock_edges >= start) & (clock_edges < stop)) for start, stop in zip(judged, judged[1:])]
     return missing + sum(count != ratio for count in counts)
+
+
+def following(edges, later, limit):
+    """For each edge, the first of the later edges at or after it and within limit; a missing one is an error."""
+    edges = np.asarray(edges, dtype=float)
+    later = np.asarray(later, dtype=float)
+    if edges.size == 0 or later.size == 0:
+        raise MeasureError("no edges to follow")
+    if np.any(np.diff(later) <= 0):
+        raise MeasureError("the later edges must rise in time")
+    index = np.searchsorted(later, edges)
+    if np.any(index >= later.size):
+        raise MeasureError("an edge has no later edge after it")
+    found = later[index]
+    if np.any(found - edges > limit):
+        raise MeasureError(f"an edge has no later edge within {limit:.3g} s")
+    return found
+
+
+def pump_timing(reference, feedback, up, down, period):
+    """Mean lead at the pump's inputs and mean skew from the PFD's pins to them, over paired REF and FB edges.
+
+    reference and feedback are the paired rising edges at the PFD's input pins, up and down every rising edge of
+    UP and DN. The lead is DN rise minus UP rise and the skew is REF pin to UP rise minus FB pin to DN rise, so
+    that lead plus skew is the mean FB-minus-REF offset at the pins. Returns (lead, skew) in seconds."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.shape != feedback.shape or reference.size == 0:
+        raise MeasureError("the reference and feedback edges must pair one to one")
+    if np.any(np.abs(feedback - reference) > period / 4):
+        raise MeasureError("a feedback edge lies more than a quarter period from its reference edge")
+    rise_up = following(reference, up, period / 4)
+    rise_down = following(feedback, down, period / 4)
+    lead = float(np.mean(rise_down - rise_up))
+    skew = float(np.mean((rise_up - reference) - (rise_down - feedback)))
+    return lead, skew
+
+
+def charge_per_cycle(time, current, start, stop, period):
+    """Mean charge per period of a current over a span of whole periods, trapezoidal on the simulator's points."""
+    time, current = _series(time, current)
+    if period <= 0 or not start < stop:
+        raise MeasureError("needs a positive period and a span")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the span runs past the waveform")
+    cycles = (stop - start) / period
+    if abs(cycles - round(cycles)) > 1e-6 * cycles:
+        raise MeasureError(f"the span holds {cycles:.4f} periods, not a whole number")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, current)
+    return float(np.trapezoid(values, grid) / round(cycles))
+
+
+def offset_parts(offset, lead, skew, charge, current):
+    """Parts of a locked loop's static offset, each as FB minus REF at the PFD's pins in seconds.
+
+    offset is the mean FB-minus-REF offset at the pins, lead and skew come from pump_timing, charge is the pump's
+    net output charge per reference cycle (positive into the filter) and current is I_CP. An ideal pump would
+    deliver current times lead per cycle, so the pump part, lead less charge over current, is the lead at the
+    pump's inputs at which it would deliver no net charge. The rest is what neither the pump nor the skew
+    accounts for: the net charge that the pump does deliver, as time over I_CP."""
+    if not current > 0:
+        raise MeasureError("I_CP must be positive")
+    values = (offset, lead, skew, charge)
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a part of the offset is not finite")
+    pump = lead - charge / current
+    return {"pump": pump, "skew": skew, "rest": offset - pump - skew}

@@ -91,7 +91,8 @@ def test_each_supply_net_has_its_own_source():
 
 
 def test_the_bench_around_the_top_is_the_loop_deck():
-    ignored = ("xdut ", ".include ../spice/sevtile.spice", "save ", "wrdata ", ".subckt", ".ends")
+    # the pump's current probe is the lock deck's own
+    ignored = ("xdut ", ".include ../spice/sevtile.spice", "save ", "wrdata ", ".subckt", ".ends", ".probe ")
     loop = [line for line in logical_lines(LOOP.read_text())[1:] if not line.lower().startswith(ignored)]
     deck = logical_lines(DECK.read_text())
     assert [line for line in loop if line not in deck] == []
