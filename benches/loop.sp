@@ -8,8 +8,8 @@ sevtile closed loop on transistors, N = 15, started from the preset band and vol
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* reference through 50 ohm with 100 ps edges
-vrefsrc refsrc 0 pulse(0 {vdd} {tref} 100p 100p 7.9n 16n)
+* reference through 50 ohm with 100 ps edges from 10 to 90 %
+vrefsrc refsrc 0 pulse(0 {vdd} {tref} 125p 125p 7.875n 16n)
 rref refsrc ref 50
 
 * controls from kit buffers

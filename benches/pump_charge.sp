@@ -3,10 +3,10 @@
 VDD VDD 0 {vdd}
 VEN EN 0 {vdd}
 
-* reference and feedback from equal 50 ohm sources with the loop's 100 ps edges, so the pfd gives its reset pulses
-VREFS REFS 0 pulse(0 {vdd} 2n 100p 100p 7.9n 16n)
+* reference and feedback from equal 50 ohm sources with 100 ps edges from 10 to 90 %, as the loop takes them
+VREFS REFS 0 pulse(0 {vdd} 2n 125p 125p 7.875n 16n)
 RREF REFS REF 50
-VFBS FBS 0 pulse(0 {vdd} 2n 100p 100p 7.9n 16n)
+VFBS FBS 0 pulse(0 {vdd} 2n 125p 125p 7.875n 16n)
 RFB FBS FB 50
 XPFD REF FB EN UP UPB DN DNB VDD 0 pfd
 XBIAS VDD IB VDD VDD VDD VDD 0 bias

@@ -29,7 +29,7 @@ MAX_TUNE = 0.05
 # closed reference cycles of the power deck after START, and the last ones averaged
 POWER_CYCLES = 24
 POWER_AVERAGED = 16
-REF_EDGE = 100e-12
+REF_EDGE = 125e-12
 # supplies of each printed group, where the LDO's carries the ring through VREG
 POWER_GROUPS = {
     "ring_ldo": ("ldo",),

@@ -5,7 +5,7 @@ import numpy as np
 from . import measure
 
 
-def reference_source(name, node, vdd, first_edge, period, stop, step_time, step, edge=100e-12):
+def reference_source(name, node, vdd, first_edge, period, stop, step_time, step, edge=125e-12):
     """A PWL reference whose rising edges move by step from the first edge at or after step_time."""
     if period <= 4 * edge or stop <= first_edge:
         raise measure.MeasureError("the reference needs a period longer than its edges and a stop after its first edge")

@@ -139,7 +139,7 @@ def test_block_power_places_the_reference_on_feedback(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", run)
     decks.block_power(spice.Setup(tmp_path / "h", tmp_path / "n", tmp_path), 15, (3, 0.9, 0.9, 1.2), 62.96e-9)
     first = float(seen["tref"])
-    assert first == pytest.approx(62.96e-9 - 3 * decks.PERIOD - 50e-12, abs=1e-12)
+    assert first == pytest.approx(62.96e-9 - 3 * decks.PERIOD - 62.5e-12, abs=1e-12)
     assert float(seen["tstop"]) == pytest.approx(first + (4 + decks.POWER_CYCLES) * decks.PERIOD, rel=1e-4)
 
 
