@@ -24,7 +24,7 @@ def test_loop_table_puts_each_corner_in_its_column(tmp_path):
     write_logs(tmp_path)
     lines = results_table.loop_table(tmp_path).splitlines()
     assert lines[2] == "| preset_band | -1.5 | -3 | -4.5 |"
-    assert lines[-1].startswith("| wall_s | -30 | -60 | -90 |")
+    assert lines[-1].startswith("| wall_s | -34.5 | -69 | -103.5 |")
     assert len(lines) == 2 + len(results_table.LOOP_FIGURES)
 
 
