@@ -12,6 +12,15 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# a line of width h along x at y, and one of width w along y at x
+proc hline {layer x1 x2 y h} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $h / 2}] [expr {max($x1, $x2)}] [expr {$y + $h / 2}]
+}
+
+proc vline {layer x y1 y2 w} {
+    rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2)}] [expr {$x + $w / 2}] [expr {max($y1, $y2)}]
+}
+
 # via stacks centred at (x, y), with the metal enclosures the rules ask for
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]

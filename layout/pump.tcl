@@ -2,20 +2,12 @@ set here [file dirname [info script]]
 source $here/place.tcl
 
 # the subcells are drawn first and saved, so that their pins can be read back
-foreach cell {pump_amp pump_buffer} {
+foreach cell {pump_amp pump_buffer pump_drive} {
     source $here/$cell.tcl
     writeall force $cell
 }
 
 set straps {}
-
-proc hline {layer x1 x2 y h} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $h / 2}] [expr {max($x1, $x2)}] [expr {$y + $h / 2}]
-}
-
-proc vline {layer x y1 y2 w} {
-    rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2)}] [expr {$x + $w / 2}] [expr {max($y1, $y2)}]
-}
 
 # a metal2 run that a trunk may land on later
 proc strap {net y x1 x2} {
@@ -174,17 +166,24 @@ set y_vdd [expr {[lindex $ring 3] + 1.2}]
 ring_tie $mirror_p $y_vdd
 ring_tie $ref_p $y_vdd
 set y_vdd2 -1.5
-hline metal2 -20.6 14.5 $y_vdd2 0.4
+hline metal2 -30.8 14.5 $y_vdd2 0.4
 ring_tie $mirror_p $y_vdd2 {0}
 set y_ib [expr {$y_vdd + 1.2}]
 set y_vcn [expr {$y_vdd + 2.0}]
 
+# drain columns of a half-branch row: two devices of twelve fingers on one centroid,
+# by the pattern of their twelve drain columns, a shorted dummy finger at each end
+proc half_cols {tail a b pattern} {
+    set cols [list $tail $tail]
+    foreach d [split $pattern ""] { lappend cols [expr {$d eq "A" ? $a : $b}] $tail }
+    lappend cols $tail
+}
+
 # source band: half branches, XR1, cascodes, XM6
 set y2 -6.0
-set x_half -15.75
-set half_p [row xm12 pfet_01v8 4 0.5 $x_half $y2 \
-    {CMP CMP UP1 CMP UP2 CMP UP2 CMP UP1 CMP CMP} {CMP GP GP GP GP GP GP GP GP CMP} \
-    {CMP 0 UP1 -1.2 UP2 1.2}]
+set x_half -19.5
+set half_p [row xm12 pfet_01v8 4 0.5 $x_half $y2 [half_cols CMP UP1 UP2 ABBAABBAABBA] \
+    [concat CMP [lrepeat 24 GP] CMP] {CMP 0 UP1 -1.2 UP2 1.2}]
 set ybar_gp [gate_bar $half_p GP]
 set casc_a [row xm2 pfet_01v8 6 0.5 0 $y2 {XP XP IB XP IB XP XP} [concat XP [lrepeat 4 VCP] XP] {XP -0.6 IB 0.6}]
 set ybar_vcp [gate_bar $casc_a VCP]
@@ -197,113 +196,144 @@ source_tie $diode_p 0 $y2
 vline metal1 [lindex [dict get $diode_p columns] 1] $ybar_m6 $ybar_vcp 0.23
 via1 [lindex [dict get $diode_p columns] 1] $ybar_vcp
 hline metal2 -3.0 [lindex [dict get $diode_p columns] 1] $ybar_vcp 0.26
-set y3 -10.6
-hline metal2 -24.2 -5.0 $y3 0.4
 foreach g [list $half_p $casc_a $casc_b $diode_p] { ring_tie $g $y_vdd2 }
 
 # one well from the cascodes up to the mirror, since XM6 between the cascodes and the gap
 # below the mirror are closer than the well spacing
 rect nwell [expr {[lindex [dict get $casc_a ring] 0] - 0.18}] [lindex [dict get $casc_a ring] 1] \
     [expr {[lindex [dict get $casc_b ring] 2] + 0.18}] [lindex [dict get $mirror_p ring] 1]
-ring_tie $half_p $y3 {2}
 
-# steering switches: each is one finger of the schematic's width, with its half-width
-# dummy in a ring of its own on the far side
-proc steer {name model w x y near far gate dummy tie side zone} {
-    global zones
-    set switch [row $name $model $w 0.15 [expr {$x - 1.025}] $y [list $near $far] [list $gate] {}]
-    set half [row ${name}d $model [expr {$w / 2.0}] 0.15 [expr {$x + 1.025}] $y [list $far $far] [list $dummy] {}]
-    set xs [dict get $switch columns]
-    set xd [dict get $half columns]
+# switch bands: a pump_drive row under each half-branch row, with the four steering switches
+# in it, nmos at the ends and pmos in the middle, each beside the inverter that drives it.
+# The sink band is the source band mirrored about the output lines, so that the source and
+# sink gate nets are drawn alike
+set drive [ports pump_drive]
+set x_band [expr {$x_half - $dv(width) / 2}]
+set y3 -10.6
+set y_src [expr {$y3 - $dv(vdd)}]
+set y_axis [expr {$y_src - 2.58}]
+set y_snk [expr {2 * $y_axis - $y_src}]
+set y_out [expr {$y_axis + 0.4}]
+set y_ref [expr {$y_axis - 0.4}]
+place_cell pump_drive x3 $x_band $y_src
+box [iu $x_band] [iu $y_snk] [iu $x_band] [iu $y_snk]
+getcell pump_drive v child 0 0
+identify x4
+select clear
 
-    # the two columns of one finger are too close for vias side by side, so they are staggered
-    via1 [lindex $xs 0] [expr {$y + 0.25}]
-    strap $near.a [expr {$y + 0.25}] [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs 0] + 0.16}]
-    via1 [lindex $xs 1] [expr {$y - 0.25}]
-    foreach cx $xd { via1 $cx $y }
-    rect metal2 [expr {[lindex $xd 0] - 0.16}] [expr {$y - 0.38}] [expr {[lindex $xd 1] + 0.16}] [expr {$y + 0.13}]
-    strap $far.[string index $name end] [expr {$y - 0.25}] [expr {[lindex $xs 1] - 0.16}] [expr {[lindex $xd 1] + 0.16}]
+# a height in the drive cell's frame, in either band
+proc band_y {band y} {
+    global y_src y_snk
+    expr {$band eq "src" ? $y_src + $y : $y_snk - $y}
+}
 
-    # one gate contact a finger, on the side away from the other row
-    foreach g [list $switch $half] net [list $gate $dummy] {
-        set p [lindex [dict get $g ${side}_pads] 0]
-        set px [expr {([lindex $p 0] + [lindex $p 2]) / 2}]
-        set py [expr {([lindex $p 1] + [lindex $p 3]) / 2}]
-        set ly [dict get $zones $zone $net]
-        vline metal1 $px $py $ly 0.23
-        via1 $px $ly
-        dict lappend zones $zone.$net $px
-        ring_tie $g $tie
+proc drive_pin {band name} {
+    global drive x_band
+    lassign [dict get $drive $name] x1 y1 x2 y2
+    list [expr {$x_band + ($x1 + $x2) / 2}] [band_y $band [expr {($y1 + $y2) / 2}]]
+}
 
-        # the unused contact at the other end needs more metal1 for the area rule
-        set q [lindex [dict get $g [expr {$side eq "top" ? "bottom" : "top"}]_pads] 0]
-        set qy [expr {$side eq "top" ? [lindex $q 3] : [lindex $q 1]}]
-        set out [expr {$side eq "top" ? -0.3 : 0.3}]
-        rect metal1 [expr {$px - 0.115}] [expr {min($qy, $qy + $out)}] [expr {$px + 0.115}] [expr {max($qy, $qy + $out)}]
+# one switch: the near column (branch node) leaves towards the half branches, the far one
+# (OUT or REF) towards the output lines. The nmos far column steps outwards first, clear of the near via
+proc steer {band name model col near far gate label} {
+    global x_band trunks dv
+    set edge [lindex $dv(offsets) 6]
+    set x [expr {$x_band + [lindex [list 0 $edge [expr {$dv(width) - $edge}] $dv(width)] $col]}]
+    set out [lindex {-1 1 -1 1} $col]
+    set up [expr {$band eq "src" ? 1 : -1}]
+    if {$model eq "nfet_01v8"} {
+        set yc [band_y $band [n_centre 1 1]]
+        set facing [expr {$up > 0 ? "top" : "bottom"}]
+        set g [mos $name $model 1 0.15 1 $x $yc [list topc [expr {$up > 0}] botc [expr {$up < 0}]]]
+        set xn [expr {$x - $out * 0.22}]
+        set xf [expr {$x + $out * 0.22}]
+        set yn [expr {$yc + $up * 0.15}]
+        set yf [expr {$yc - $up * 0.3}]
+        set xt [expr {$x + $out * 0.7}]
+        via1 $xf $yf
+        strap $far.$band.$col $yf $xf $xt
+        ring_tie $g [band_y $band $dv(vss)]
+    } else {
+        set yc [band_y $band [expr {$dv(p_bottom) + 3.48 - 2.74}]]
+        set facing [expr {$up > 0 ? "bottom" : "top"}]
+        set g [mos $name $model 4 0.15 1 $x $yc [list topc [expr {$up < 0}] botc [expr {$up > 0}]]]
+        set xn [expr {$x - $out * 0.22}]
+        set xf [expr {$x + $out * 0.22}]
+        set yn [expr {$yc + $up * 1.0}]
+        set yf [expr {$yc - $up * 1.0}]
+        set xt $xf
+        via1 $xf $yf
+        strap $far.$band.$col $yf [expr {$xf - 0.16}] [expr {$xf + 0.16}]
+        ring_tie $g [band_y $band $dv(vdd)]
     }
-    set ring [dict get $switch ring]
-    set outer [dict get $half ring]
-    return [dict replace $switch ring [list [lindex $ring 0] [lindex $ring 1] [lindex $outer 2] [lindex $ring 3]]]
+    via1 $xn $yn
+    strap $near.$col $yn [expr {$xn - 0.16}] [expr {$xn + 0.16}]
+    dict set trunks $near.$col $xn
+    dict set trunks $far.$col $xt
+
+    # gate riser from the driver's output via onto the switch's gate contact
+    lassign [drive_pin $band $gate] xp yp
+    set p [lindex [dict get $g ${facing}_pads] 0]
+    set ypad [expr {([lindex $p 1] + [lindex $p 3]) / 2}]
+    vline metal1 $x $yp $ypad 0.23
+    tag $label metal1 $x [expr {($yp + $ypad) / 2}]
+    return $g
 }
 
-set y_b3 -15.1
-set y_b4 -20.47
-# UP and DN switch together and against UPB and DNB, so each line has exactly one
-# neighbour of the other phase, and UP and DN see equal loads at the PFD
-set zones [dict create \
-    top {UP -11.2 UPB -11.7 DNB -12.2 DN -12.7} \
-    bottom {UP -22.9 UPB -23.4 DNB -23.9 DN -24.4}]
-set y_out -17.8
-set y_ref -18.6
-set y_vss4 -22.25
-set x_sw -21.8
-set pitch_sw 4.8
-foreach k {0 1 2 3} near {UP1 DN1 UP2 DN2} far {OUT OUT REF REF} \
-        pgate {UPB DNB UP DN} pdummy {UP DN UPB DNB} ngate {UP DN UPB DNB} ndummy {UPB DNB UP DN} {
-    set x [expr {$x_sw + $k * $pitch_sw}]
-    set sp($k) [steer sp$k pfet_01v8 2 $x $y_b3 $near $far $pgate $pdummy $y3 top top]
-    set sn($k) [steer sn$k nfet_01v8 1 $x $y_b4 $near $far $ngate $ndummy $y_vss4 bottom bottom]
+proc tag {net layer x y} {
+    box [iu [expr {$x - 0.05}]] [iu [expr {$y - 0.05}]] [iu [expr {$x + 0.05}]] [iu [expr {$y + 0.05}]]
+    label $net FreeSans 0.2 0 0 0 c $layer
 }
 
-# one well under the switch row, since the rings stand closer than the well spacing
-set left [dict get $sp(0) ring]
-set right [dict get $sp(3) ring]
-rect nwell [expr {[lindex $left 0] - 0.18}] [expr {[lindex $left 1] - 0.18}] [expr {[lindex $right 2] + 0.18}] [expr {[lindex $left 3] + 0.18}]
-hline metal2 -24.2 -5.0 $y_vss4 0.4
+set trunks {}
+steer src xm15 nfet_01v8 0 UP1 OUT SON USON
+steer src xm14 pfet_01v8 1 UP1 OUT SOP USOP
+steer src xm16 pfet_01v8 2 UP2 REF SRP USRP
+steer src xm17 nfet_01v8 3 UP2 REF SRN USRN
+steer snk xm21 nfet_01v8 0 DN1 OUT SON DSON
+steer snk xm22 pfet_01v8 1 DN1 OUT SOP DSOP
+steer snk xm24 pfet_01v8 2 DN2 REF SRP DSRP
+steer snk xm23 nfet_01v8 3 DN2 REF SRN DSRN
 
-# gate lines of the switches, one trunk a net at the left, all four lines of a row
-# as long as the longest so that their wiring loads are equal
-foreach zone {top bottom} {
-    set reach($zone) {}
-    foreach net {UP UPB DN DNB} { lappend reach($zone) {*}[dict get $zones $zone.$net] }
-    set reach($zone) [expr {[tcl::mathfunc::max {*}$reach($zone)] + 0.16}]
-}
-# a supply line on each side of both rows of gate lines, at the spacing of the existing one,
-# so that the outer lines UP and DN see the same surroundings
-hline metal2 -24.2 -5.0 -13.3 0.4
-via2 -5.2 -13.3
-via2 -5.2 $y3
-vline metal3 -5.2 -13.3 $y3 0.33
-hline metal2 -24.2 -5.0 -25.05 0.4
-via2 -5.2 -25.05
-via2 -5.2 $y_vss4
-vline metal3 -5.2 -25.05 $y_vss4 0.33
-
-foreach net {UP UPB DNB DN} x {-24.0 -24.8 -25.6 -26.4} {
-    foreach zone {top bottom} {
-        set xs [dict get $zones $zone.$net]
-        set y [dict get $zones $zone $net]
-        strap $net.$zone $y [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] $reach($zone)
-    }
-    trunk [list $net.top $net.bottom] $x
+# one well over each band's pmos row, joined with the drive cell's
+foreach band {src snk} {
+    set ya [band_y $band [expr {$dv(p_bottom) - 0.18}]]
+    set yb [band_y $band [expr {$dv(p_bottom) + 3.48 + 0.18}]]
+    set edge [lindex $dv(offsets) 6]
+    rect nwell [expr {$x_band + $edge - 1.055}] [expr {min($ya, $yb)}] \
+        [expr {$x_band + $dv(width) - $edge + 1.055}] [expr {max($ya, $yb)}]
 }
 
-# sink band: half branches, XR2, XM8, XM9. The half branches have three drain columns
-# each, so they share a centroid only to within a third of a finger
-set y5 -27.5
-set half_n [row xm19 nfet_01v8 2 0.5 $x_half $y5 \
-    {CMN CMN DN1 CMN DN2 CMN DN2 CMN DN1 CMN DN2 CMN DN1 CMN CMN} [concat CMN [lrepeat 12 GN] CMN] \
-    {CMN 0 DN1 -0.7 DN2 0.7}]
+# band rails, and the lines between the bands: UP and UPB (DN and DNB) run from the ports
+# to the drivers between the drive rail and a shield, at one length, so that each line has
+# exactly one neighbour of the other phase and the PFD sees four equal loads
+set x_vdd -4.3
+set x_vss -3.6
+set y_vdd_snk [band_y snk $dv(vdd)]
+hline metal2 [expr {$x_band - 0.875}] [expr {$x_vdd + 0.2}] $y3 0.4
+hline metal2 [expr {$x_band - 0.875}] [expr {$x_vdd + 0.2}] $y_vdd_snk 0.4
+set vss_lines {}
+foreach band {src src snk snk} dy {0 -1.7 -1.7 0} { lappend vss_lines [band_y $band [expr {$dv(vss) + $dy}]] }
+set x_inputs [expr {$x_band + $dv(width) - [lindex $dv(offsets) 3] + 0.16}]
+
+# output and reference lines on the mirror axis
+set buf_x 21.4
+set x_ref 18.6
+hline metal2 [expr {$x_band - 1.0}] [expr {$buf_x + 0.3}] $y_out 0.6
+hline metal2 [expr {$x_band + 14.4}] [expr {$x_ref + 0.2}] $y_ref 0.4
+dict lappend straps OUT.line [list $y_out [expr {$x_band - 1.0}] $buf_x]
+dict lappend straps REF.line [list $y_ref [expr {$x_band + 14.4}] $x_ref]
+
+# supplies of the bands: the vdd rails up to the line below the mirrors, the vss lines down to the sink's
+via2 $x_vdd $y_vdd2
+via2 $x_vdd $y3
+via2 $x_vdd $y_vdd_snk
+vline metal3 $x_vdd [expr {$y_vdd_snk - 0.165}] [expr {$y_vdd2 + 0.165}] 0.33
+
+# sink band: half branches, XR2, XM8, XM9
+set y5 [expr {$y_vdd_snk - 2.97}]
+set half_n [row xm19 nfet_01v8 2 0.5 $x_half $y5 [half_cols CMN DN1 DN2 ABBAABBAABBA] \
+    [concat CMN [lrepeat 24 GN] CMN] {CMN 0 DN1 0.7 DN2 -0.7}]
 set ybar_gn [gate_bar $half_n GN]
 set casc_n [row xm8 nfet_01v8 2 0.5 0.5 $y5 {YN VGN YN VGN YN VGN YN VGN YN VGN} [lrepeat 9 VCN] {YN -0.5 VGN 0.5}]
 gate_bar $casc_n VCN
@@ -313,15 +343,17 @@ source_tie $diode_n 0 $y5
 set cx [lindex [dict get $diode_n columns] 1]
 via1 $cx $ybar_vcn
 strap VCN $ybar_vcn [expr {$cx - 0.16}] [expr {$cx + 0.16}]
-set y_vss5 -30.0
+set y_vss5 [expr {$y5 - 2.5}]
 hline metal2 -22.0 14.0 $y_vss5 0.4
-ring_tie $half_n $y_vss4 {2}
 foreach g [list $half_n $casc_n $diode_n] { ring_tie $g $y_vss5 }
+lappend vss_lines $y_vss5
+foreach y $vss_lines { via2 $x_vss $y }
+vline metal3 $x_vss [expr {$y_vss5 - 0.165}] [expr {[lindex $vss_lines 0] + 0.165}] 0.33
 
 # sink mirrors on VGN: unit fingers of 4 um length, XM7 and XM18 interleaved, each odd count
 # taking one end. The row runs on under the buffer, so the reference returns above it
 set w_n 4.75
-set y6 [expr {-30.63 - $w_n / 2 - 0.87}]
+set y6 [expr {$y_vss5 - 0.63 - $w_n / 2 - 0.87}]
 set mirror_n [row xm18 nfet_01v8 $w_n 4 14.25 $y6 \
     {CMN CMN VSS CMN VSS YN VSS CMN VSS YN VSS YN VSS CMN VSS YN VSS CMN VSS YN YN} \
     [concat CMN [lrepeat 18 VGN] YN] {VSS -1.2 YN -0.4 CMN 0.4}]
@@ -359,22 +391,14 @@ strap UP1.r [expr {$y2 - 1.2}] -6.66 -6.34
 resistor xr2 -6.5 $y5
 via1 -6.5 [expr {$y5 + 0.7}]
 via1 -6.5 [expr {$y5 - 0.7}]
-strap DN2.r [expr {$y5 + 0.7}] -6.66 -6.34
-strap DN1.r [expr {$y5 - 0.7}] -6.66 -6.34
-
-# output and reference lines between the switch rows
-set buf_x 21.4
-set x_ref 18.6
-hline metal2 [expr {$x_sw - 0.4}] [expr {$buf_x + 0.3}] $y_out 0.6
-hline metal2 [expr {$x_sw + 2 * $pitch_sw - 0.4}] [expr {$x_ref + 0.2}] $y_ref 0.4
-dict lappend straps OUT.line [list $y_out [expr {$x_sw - 0.4}] $buf_x]
-dict lappend straps REF.line [list $y_ref [expr {$x_sw + 2 * $pitch_sw - 0.4}] $x_ref]
+strap DN1.r [expr {$y5 + 0.7}] -6.66 -6.34
+strap DN2.r [expr {$y5 - 0.7}] -6.66 -6.34
 
 # subcells: pump_amp left of the core, near the half branches, and pump_buffer right of it
 set amp [ports pump_amp]
 set amp_w [lindex [dict get $amp VDD] 2]
 set amp_h [lindex [dict get $amp VDD] 3]
-set amp_x [expr {-29.6 - $amp_w}]
+set amp_x [expr {-36.2 - $amp_w}]
 set amp_y [expr {$y_vdd + 0.4 - $amp_h}]
 place_cell pump_amp x1 $amp_x $amp_y
 set buf [ports pump_buffer]
@@ -389,12 +413,12 @@ proc buf_pin {name} { global buf buf_y; expr {$buf_y + [pin_y $buf $name]} }
 
 # amplifier, right side
 set ax [expr {$amp_x + $amp_w}]
-jog $ax [amp_pin CMP] -29.15 [expr {$y_m + 2.0}] [expr {$x_half + 0.3}]
-dict lappend straps CMP [list [expr {$y_m + 2.0}] -29.15 [expr {$x_half + 0.3}]]
-jog $ax [amp_pin VCP] -28.45 $ybar_vcp -3.0
-jog $ax [amp_pin GP] -27.75 $ybar_gp [lindex [dict get $straps GP] 0 2]
-jog $ax [amp_pin VBN] -27.05 -10.05 5.7
-dict lappend straps VGN [list -10.05 -27.05 5.7]
+jog $ax [amp_pin CMP] [expr {$ax + 0.45}] [expr {$y_m + 2.0}] [expr {$x_half + 0.3}]
+dict lappend straps CMP [list [expr {$y_m + 2.0}] [expr {$ax + 0.45}] [expr {$x_half + 0.3}]]
+jog $ax [amp_pin VCP] [expr {$ax + 1.15}] $ybar_vcp -3.0
+jog $ax [amp_pin GP] [expr {$ax + 1.85}] $ybar_gp [lindex [dict get $straps GP] 0 2]
+jog $ax [amp_pin VBN] [expr {$ax + 2.55}] -10.05 5.7
+dict lappend straps VGN [list -10.05 [expr {$ax + 2.55}] 5.7]
 
 # amplifier, left side
 jog $amp_x [amp_pin VBP] [expr {$amp_x - 1.6}] $y_ib 20.0
@@ -403,16 +427,17 @@ dict lappend straps IB [list $y_ib -1.2 -0.8]
 jog $amp_x [amp_pin VCN] [expr {$amp_x - 2.3}] $y_vcn 12.7
 dict lappend straps VCN [list $y_vcn 12.3 12.7]
 jog $amp_x [amp_pin GN] [expr {$amp_x - 3.0}] $ybar_gn [lindex [dict get $straps GN] 0 2]
-# CMN runs under the switches' gate lines, so it crosses in metal4 to keep their kicks off it
+# CMN crosses under both bands and the port lines in metal4, and drops onto the sink half branches
 set xm [expr {$amp_x - 3.7}]
 set y [amp_pin CMN]
+set y_cmn [expr {$y_vdd_snk - 0.6}]
 hline metal2 $amp_x $xm $y 0.26
 via2 $xm $y
-vline metal3 $xm $y -25.05 0.33
-via3 $xm -25.05
-hline metal4 $xm $x_half -25.05 0.4
-via3 $x_half -25.05
-vline metal3 $x_half -25.05 -27.5 0.33
+vline metal3 $xm $y $y_cmn 0.33
+via3 $xm $y_cmn
+hline metal4 $xm $x_half $y_cmn 0.4
+via3 $x_half $y_cmn
+vline metal3 $x_half $y_cmn $y5 0.33
 
 # buffer: bias, input, and the reference brought back round its lower edge
 jog 20.0 $y_ib 20.0 [buf_pin VBP] [expr {$buf_x + 0.3}]
@@ -440,12 +465,27 @@ rect metal1 [expr {[lindex [dict get $mirror_p ring] 2] + 0.5}] [expr {$buf_y + 
 set x [expr {$buf_x + $buf_w - 2.0}]
 rect metal1 $x [expr {$buf_y + $buf_h - 0.5}] [expr {$x + 2.0}] $y_vdd
 
+# port lines and the vss lines beside them
+foreach y $vss_lines { if {$y != $y_vss5} { hline metal2 $edge_left [expr {$x_vss + 0.2}] $y 0.4 } }
+foreach net {UP UPB DN DNB} band {src src snk snk} dy {-0.6 -1.1 -0.6 -1.1} pin {A AB A AB} {
+    set y [band_y $band [expr {$dv(vss) + $dy}]]
+    lassign [drive_pin $band $pin] xp yp
+    hline metal2 $edge_left $x_inputs $y 0.26
+    via1 $xp $y
+    vline metal1 $xp $y $yp 0.23
+    pin $net metal2 $edge_left [expr {$y - 0.13}] [expr {$edge_left + 0.4}] [expr {$y + 0.13}]
+}
+
 # trunks
-foreach k {0 1 2 3} near {UP1 DN1 UP2 DN2} far {OUT OUT REF REF} {
-    set xs [dict get $sp($k) columns]
-    set x [expr {$x_sw + $k * $pitch_sw}]
-    trunk [list $near $near.a $near.r] [lindex $xs 0]
-    trunk [list $far.$k $far.line] $x
+foreach {key x} $trunks {
+    lassign [split $key .] net col
+    if {$net in {OUT REF}} {
+        trunk [list $net.src.$col $net.snk.$col $net.line] $x
+    } else {
+        set nets [list $net $net.$col]
+        if {$col in {1 3}} { lappend nets $net.r }
+        trunk $nets $x
+    }
 }
 trunk XP -2.0
 trunk IB -1.0
@@ -457,12 +497,16 @@ trunk VCP 4.0
 trunk VGN 5.5
 trunk YN 0.4
 
+# internal nets named for the testbenches
+tag UP1 metal3 [dict get $trunks UP1.1] [band_y src 8.0]
+tag UP2 metal3 [dict get $trunks UP2.2] [band_y src 8.0]
+tag DN1 metal3 [dict get $trunks DN1.1] [band_y snk 8.0]
+tag DN2 metal3 [dict get $trunks DN2.2] [band_y snk 8.0]
+tag REF metal2 [expr {$x_ref - 1.0}] $y_ref
+tag CMP metal3 $x_half [expr {$y2 + 3.0}]
+tag CMN metal3 $x_half [expr {$y5 + 1.7}]
+
 # ports
-foreach net {UP UPB DNB DN} x {-24.0 -24.8 -25.6 -26.4} {
-    set y [dict get $zones bottom $net]
-    hline metal2 $edge_left $x $y 0.26
-    pin $net metal2 $edge_left [expr {$y - 0.13}] [expr {$edge_left + 0.4}] [expr {$y + 0.13}]
-}
 pin IB metal2 $edge_left [expr {$y_ib - 0.13}] [expr {$edge_left + 0.4}] [expr {$y_ib + 0.13}]
 pin OUT metal2 [expr {$edge_right - 0.6}] 1.0 $edge_right 2.0
 pin VDD metal1 $edge_left [expr {$y_vdd - 0.4}] $edge_right [expr {$y_vdd + 0.4}]
