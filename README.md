@@ -128,23 +128,26 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 
 ## Layout
 
-The charge pump is the one drawn block. layout/pump.tcl draws it in Magic with the kit's own device generators, and `make layout` runs it into build/layout (pump.mag with its subcells, and pump.gds). It sources layout/place.tcl (placement and drawing procs), layout/pump_amp.tcl and layout/pump_buffer.tcl, which draw the two subcells. doc/pump_layout.png is drawn from the GDS by scripts/plot_layout.py (`make layout-plot`, through the Python in $PYTHON_EXE, which has the klayout module).
+The charge pump is the one drawn block. layout/pump.tcl draws it in Magic with the kit's own device generators, and `make layout` runs it into build/layout (pump.mag with its subcells, and pump.gds). It sources layout/place.tcl (placement and drawing procs) and the scripts of the three subcells, layout/pump_amp.tcl, layout/pump_buffer.tcl and layout/pump_drive.tcl. doc/pump_layout.png is drawn from the GDS by scripts/plot_layout.py (`make layout-plot`, through the Python in $PYTHON_EXE, which has the klayout module).
 
 ![pump layout](doc/pump_layout.png)
 
-The cell is 160.5 x 54.1 um. The source side is at the top and the sink side at the bottom, with OUT and REF running between the two switch rows, pump_amp on the left next to CMP, CMN, GP and GN, and pump_buffer on the right next to OUT and REF.
+The cell is 167.1 x 64.4 um. The source side is at the top and the sink side at the bottom. Each half-branch row has its switch band directly below (source) or above (sink) it, and OUT and REF run between the two bands. pump_amp is on the left next to CMP, CMN, GP and GN, and pump_buffer on the right next to OUT and REF.
 
 | group | arrangement |
 |---|---|
-| source mirrors on IB (M1, M3, M5, M11) | M3 and M11 in one row of 36 fingers of 7.75/2 um over the buffer, on one centroid by drain columns (A B B A groups), shorted dummies at the ends, and M1 and M5 in a row of 6/1 um fingers beside it |
-| source half branches (M12, M13) | one row, fingers A A B B B B A A, a shorted dummy at each end |
-| sink half branches (M19, M20) | one row of 12 fingers of 2/0.5 um, on one centroid to within a third of a finger |
+| source mirrors (M1, M3, M5, M11) | M3 and M11 in one row of 36 fingers of 7.75/2 um over the buffer, on one centroid by drain columns (A B B A groups), shorted dummies at the ends, and M1 and M5 in a row of 6/1 um fingers beside it |
+| source half branches (M12, M13) | one row of 24 fingers of 4/0.5 um, drain columns A B B A A B B A A B B A (one centroid), a shorted dummy at each end |
+| sink half branches (M19, M20) | one row of 24 fingers of 2/0.5 um in the same pattern |
 | sink mirrors on VGN (M7, M10, M18) | one row of 18 fingers of 4.75/4 um that runs on under the buffer, M7 interleaved with M18, and M10 and the start-up diode M33 in their own rings at its left end |
 | cascodes (M2, M4) | side by side, with M6 between them |
-| steering switches | one finger each at the schematic's width, the half-width dummy in its own ring beside it |
+| switch drivers (x3, x4) | one pump_drive cell in each switch band, its two channels mirror images about the band's centre, each inverter a pmos over an nmos with the gates joined across the row gap |
+| steering switches | one finger each at the schematic's width, in the driver's row: the nmos switches (M15, M17, M21, M23) at the band's ends and the pmos switches (M14, M16, M22, M24) in the middle, each beside the inverter that drives its gate |
 | amplifiers, buffer | the amplifier's current sources XM2 and XM5 as one row of 7.75/2 um fingers (XM2 at both ends) and XM7 as one 4.75/4 um finger, the buffer's pairs common-centroid with end dummies, each Miller capacitor beside its output stage |
 
-Every matched group has its own guard ring, and every transistor is drawn with the schematic's finger width and count, because the models bin by the width of one finger. The switch gate lines are ordered and shielded so that UP and DN load the PFD alike (doc/failures/pump-layout-gate-lines.md). The extraction is capacitance only. signoff/pump.toml signs off the drawn pump on its own (drc, lvs, pex and the row pump_mismatch at both temperature ends), with the bias block from its schematic, and in signoff/sevtile.toml the pump's `layout` key makes every bench that holds the pump simulate its extracted netlist. No estimated load stood for wiring inside the pump, so none was removed, and the estimated loads on the nets between blocks stay.
+Every matched group has its own guard ring, and every transistor is drawn with the schematic's finger width and count, because the models bin by the width of one finger. The sink band is the source band mirrored about the output lines, with x4 placed as the vertical mirror image of x3, so the source and sink switches see the same gate wiring. UP and UPB (DN and DNB) run from the ports on the left edge to the drivers at one length, between the drive rail and a shield, so that each line has exactly one neighbour of the other phase and the PFD sees four equal loads (see the failure note "PFD skew and switch charge on the drawn pump"). The top cell also labels UP1, UP2, DN1, DN2, REF, CMP, CMN and the switch gate nets USON, USOP, USRN, USRP, DSON, DSOP, DSRN and DSRP on their wires. The extracted netlist carries every net under the schematic's name in lower case (for example up1 and usop), so a testbench can probe them inside the pump's instance.
+
+The extraction is capacitance only. signoff/pump.toml signs off the drawn pump on its own (drc, lvs, pex and the row pump_mismatch at both temperature ends), with the bias block from its schematic, and in signoff/sevtile.toml the pump's `layout` key makes every bench that holds the pump simulate its extracted netlist. No estimated load stood for wiring inside the pump, so none was removed, and the estimated loads on the nets between blocks stay.
 
 ## Control logic
 
