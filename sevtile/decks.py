@@ -30,6 +30,12 @@ MAX_TUNE = 0.05
 POWER_CYCLES = 24
 POWER_AVERAGED = 16
 REF_EDGE = 125e-12
+
+# the ring's switched band plates, and how far below ground an open plate is started to dip. From there the FB
+# period moved 0.01 % over 1 us of open loop at tt, against 0.27 % from the DC solution
+PLATES = tuple(f"c{stage}{bit}" for stage in (1, 2, 3) for bit in range(4))
+PLATE_FLOOR = -0.01
+PLATE_CYCLES = 4
 # supplies of each printed group, where the LDO's carries the ring through VREG
 POWER_GROUPS = {
     "ring_ldo": ("ldo",),
@@ -124,6 +130,47 @@ def bench(setup=None):
     return body
 
 
+def with_plate_measures(body):
+    """The deck with the voltage of every band plate measured at its start and at its lowest over the last
+    PLATE_CYCLES reference cycles."""
+    lines = []
+    for plate in PLATES:
+        node = f"v({INSTANCE}.xring.{plate})"
+        lines += [f".meas tran plate_start_{plate} find {node} at=0",
+                  f".meas tran plate_low_{plate} min {node} from={{tstop - {PLATE_CYCLES * PERIOD:.4e}}} to={{tstop}}"]
+    text, count = re.subn(r"(?m)^\.control[ \t]*$", lambda _: "\n".join(lines) + "\n.control", body)
+    saved = " ".join(f"v({INSTANCE}.xring.{plate})" for plate in PLATES)
+    text, saves = re.subn(r"(?m)^save\s", lambda match: f"save {saved} ", text)
+    if count != 1 or saves != 1:
+        raise spice.SimulationError("the loop deck has no single .control and save line")
+    return text
+
+
+def with_plates(body, plates):
+    """The deck with the band plates started where they would have settled."""
+    if not plates:
+        return body
+    line = ".ic " + " ".join(f"v({INSTANCE}.xring.{plate})={volts:.4f}" for plate, volts in plates.items())
+    text, count = re.subn(r"(?m)^\.ic\s.*$", lambda match: match[0] + "\n" + line, body, count=1)
+    if count != 1:
+        raise spice.SimulationError("the loop deck has no .ic line")
+    return text
+
+
+def settled_plates(figures, band):
+    """Starting voltages of the open band plates: each is moved so that its lowest point over the cycles measured
+    lies at PLATE_FLOOR, near where the running ring holds it through its off switch."""
+    plates = {}
+    for plate in PLATES:
+        if (band >> int(plate[-1])) & 1:
+            continue
+        start, low = figures.get(f"plate_start_{plate}"), figures.get(f"plate_low_{plate}")
+        if start is None or low is None:
+            raise spice.SimulationError(f"the plate run printed no start or low of band plate {plate}")
+        plates[plate] = start + (PLATE_FLOOR - low)
+    return plates
+
+
 def parameters(ratio, band, vinit, vc1, vreg, tref, stop, closed=True):
     bits = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
     bits |= {f"p{bit}": ((ratio - 8) >> bit) & 1 for bit in range(3)}
@@ -159,20 +206,30 @@ def stepped(body, vdd, first_edge, stop, step_time, size):
     return text
 
 
-def feedback_edges(setup, ratio, point, name, length):
+def feedback_edges(setup, ratio, point, name, length, plates=None):
     """FB edges after START from a run with the PFD held off."""
     band, vinit, vc1, vreg = point
     stop = START + length
-    spice.run(setup, bench(), name, parameters(ratio, band, vinit, vc1, vreg, 0.0, stop, closed=False))
+    spice.run(setup, with_plates(bench(), plates), name, parameters(ratio, band, vinit, vc1, vreg, 0.0, stop, closed=False))
     waves = read_waveforms(setup.folder / name / "loop.txt")
     edges = measure.crossings(waves["time"], column(waves, "fbpfd"), setup.vdd / 2)
     return edges[edges > START]
 
 
-def tuned(setup, ratio, point, gain_hz_per_volt):
+def plate_start(setup, ratio, point):
+    """Starting voltages of the open band plates from a run with the loop open. The DC solution leaves them far
+    below where the running ring holds them, and they then charge through their off switches for microseconds,
+    which speeds the ring up under the judged cycles."""
+    band, vinit, vc1, vreg = point
+    figures, _, _ = spice.run(setup, with_plate_measures(bench()), "plates",
+                              parameters(ratio, band, vinit, vc1, vreg, 0.0, START + TUNE_CYCLES * PERIOD, closed=False))
+    return settled_plates(figures, band)
+
+
+def tuned(setup, ratio, point, gain_hz_per_volt, plates=None):
     """The model's lock point moved by the VCTRL error that the transistor ring shows at it, from the FB period
     with the loop open, so that the deck starts with a phase error and no frequency error."""
-    edges = feedback_edges(setup, ratio, point, "tune", TUNE_CYCLES * PERIOD)
+    edges = feedback_edges(setup, ratio, point, "tune", TUNE_CYCLES * PERIOD, plates)
     if edges.size < TUNE_CYCLES // 2:
         raise spice.SimulationError(f"the divider gave {edges.size} feedback edges with the loop open")
     # the first edges carry the LDO's settling from the initial condition
@@ -186,9 +243,9 @@ def tuned(setup, ratio, point, gain_hz_per_volt):
     return (band, vinit + shift, vc1 + shift, vreg + shift), shift
 
 
-def first_feedback(setup, ratio, point):
+def first_feedback(setup, ratio, point, plates=None):
     """A short run with the PFD held off gives the first feedback edge after the loop would close."""
-    edges = feedback_edges(setup, ratio, point, "prerun", 40e-9)
+    edges = feedback_edges(setup, ratio, point, "prerun", 40e-9, plates)
     if edges.size == 0:
         raise spice.SimulationError("the divider gave no feedback edge before the loop was closed")
     return float(edges[0])
@@ -279,14 +336,15 @@ def run(setup, ratio, point, settle_cycles, model_offset, gain_hz_per_volt):
 
     point is (band, VCTRL, C1 node, VREG) from the model. model_offset(t, size) is the model's FB-minus-REF
     offset t seconds after a reference step of size seconds."""
-    point, shift = tuned(setup, ratio, point, gain_hz_per_volt)
-    feedback = first_feedback(setup, ratio, point)
+    plates = plate_start(setup, ratio, point)
+    point, shift = tuned(setup, ratio, point, gain_hz_per_volt, plates)
+    feedback = first_feedback(setup, ratio, point, plates)
     band, vinit, vc1, vreg = point
     first = (feedback - PHASE_ERROR) % PERIOD
     lock_end = first + (START // PERIOD + 1 + settle_cycles + LOCK_CYCLES) * PERIOD
     step_time = lock_end + (STEP_GAP - 0.5) * PERIOD
     stop = lock_end + (STEP_GAP + STEP_CYCLES) * PERIOD
-    body = stepped(bench(setup), setup.vdd, first, stop, step_time, STEP_SIZE)
+    body = stepped(with_plates(bench(setup), plates), setup.vdd, first, stop, step_time, STEP_SIZE)
 
     # the power deck runs beside the lock deck, one ngspice thread each
     with ThreadPoolExecutor(max_workers=1) as pool:
