@@ -2,7 +2,7 @@
 .include ../spice/window.spice
 
 Vdd vdd 0 {vdd}
-Xbias vdd ibpump ibldo ibhi iblo vdd 0 bias
+Xbias vdd ibpump ibldo ibhi iblo ibpfd vdd 0 bias
 Xwindow vctrl ibhi iblo hi lo vmid vdd 0 window
 Xfilter vctrl preset vmid vdd 0 filter
 

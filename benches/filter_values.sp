@@ -2,7 +2,7 @@ Sevtile filter values: VCTRL driven at the loop's crossover, the window ladder a
 .include ../spice/window.spice
 
 vdd vdd 0 {vdd}
-xbias vdd ibpump ibldo ibhi iblo vdd 0 bias
+xbias vdd ibpump ibldo ibhi iblo ibpfd vdd 0 bias
 xwindow vctrl ibhi iblo hi lo vmid vdd 0 window
 xfilter vctrl preset vmid vdd 0 filter
 vpreset preset 0 0

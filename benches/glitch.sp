@@ -12,7 +12,7 @@ XDNB DNP 0 0 VDD VDD DNB sky130_fd_sc_hd__inv_2
 XUP UPN 0 0 VDD VDD UP sky130_fd_sc_hd__inv_2
 XUPB UPP 0 0 VDD VDD UPB sky130_fd_sc_hd__inv_2
 
-XBIAS VDD IB VDD VDD VDD VDD 0 bias
+XBIAS VDD IB VDD VDD VDD VDD VDD 0 bias
 XDUT UP UPB DN DNB OUT IB VDD 0 pump
 VOUT OUT 0 0.9
 

@@ -2,10 +2,11 @@ Sevtile LDO bench: V_OS, its supply gain and the closed-loop pole from VCTRL to 
 .param vmid={vdd/2}
 
 xldo vctrl en ib vreg vdd 0 ldo
-xbias en ibpump ib ibhi iblo vdd 0 bias
+xbias en ibpump ib ibhi iblo ibpfd vdd 0 bias
 xpumpdiode ibpump ibpump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 xhidiode ibhi ibhi vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 xlodiode iblo iblo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+xpfddiode ibpfd ibpfd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 
 * kit resistor drawing the ring's mean current near 937.5 MHz (about 1.2 mA at 1.2 V)
 xload vreg 0 0 sky130_fd_pr__res_high_po_0p35 L=0.8

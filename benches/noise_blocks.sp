@@ -4,7 +4,7 @@ Sevtile block noise at the locked point: pump, filter, bias and window into VCTR
 .param conducting=0
 .param lload=10
 
-xbias en ibpump ibldo ibhi iblo vdd 0 bias
+xbias en ibpump ibldo ibhi iblo ibpfd vdd 0 bias
 xpump up upb dn dnb vctrl ibpump vdd 0 pump
 xfilter vctrl 0 vmid vdd 0 filter
 xwindow vctrl ibhi iblo hi lo vmid vdd 0 window

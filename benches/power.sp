@@ -7,7 +7,7 @@ sevtile closed loop on transistors, N = 15, with a supply source for each block
 * the analog top of spice/sevtile.spice, each block's VDD pin on its own net
 .subckt sevtile_supplies REF EN PFD_EN PRESET BAND0 BAND1 BAND2 BAND3 P0 P1 P2 CLK FB HI LO
 + VDD_BIAS VDD_PFD VDD_PUMP VDD_FILTER VDD_WINDOW VDD_LDO VDD_CLKBUF VDD_DIVIDER VSS
-xbias EN IBPUMP IBLDO IBHI IBLO VDD_BIAS VSS bias
+xbias EN IBPUMP IBLDO IBHI IBLO IBPFD VDD_BIAS VSS bias
 xpfd REF FBPFD PFD_EN UP UPB DN DNB VDD_PFD VSS pfd
 xpump UP UPB DN DNB VCTRL IBPUMP VDD_PUMP VSS pump
 xfilter VCTRL PRESET VMID VDD_FILTER VSS filter

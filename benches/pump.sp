@@ -2,7 +2,7 @@
 .param sourcing=1
 VDD VDD 0 {vdd}
 
-XBIAS VDD IB VDD VDD VDD VDD 0 bias
+XBIAS VDD IB VDD VDD VDD VDD VDD 0 bias
 XPUMP UP UPB DN DNB OUT IB VDD 0 pump
 
 * one pump sweeps twice, sourcing then sinking, so that only its own mismatch counts

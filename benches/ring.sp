@@ -27,10 +27,11 @@ vp0 p0 0 0
 vp1 p1 0 0
 vp2 p2 0 0
 
-xbias en ibpump ib ibhi iblo vdd 0 bias
+xbias en ibpump ib ibhi iblo ibpfd vdd 0 bias
 xpumpdiode ibpump ibpump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 xhidiode ibhi ibhi vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 xlodiode iblo iblo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+xpfddiode ibpfd ibpfd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 
 * the ring would sit at its metastable point, so a 200 fC kick starts it, enough to swing a stage of band 15 (an .ic would hold the node through a control-block run)
 ikick xring.s1 0 pwl(0 0 10p 1m 200p 1m 210p 0)

@@ -9,8 +9,9 @@ C {devices/opin.sym} -2600 -260 0 0 {name=p2 lab=IBPUMP}
 C {devices/opin.sym} -2600 -220 0 0 {name=p3 lab=IBLDO}
 C {devices/opin.sym} -2600 -180 0 0 {name=p4 lab=IBHI}
 C {devices/opin.sym} -2600 -140 0 0 {name=p5 lab=IBLO}
-C {devices/iopin.sym} -2600 -100 0 0 {name=p6 lab=VDD}
-C {devices/iopin.sym} -2600 -60 0 0 {name=p7 lab=VSS}
+C {devices/opin.sym} -2600 -100 0 0 {name=p6 lab=IBPFD}
+C {devices/iopin.sym} -2600 -60 0 0 {name=p7 lab=VDD}
+C {devices/iopin.sym} -2600 -20 0 0 {name=p8 lab=VSS}
 T {enable} -2200 -620 0 0 0.4 0.4 {}
 T {start-up} -1760 -620 0 0 0.4 0.4 {}
 T {constant-gm core} -760 -620 0 0 0.4 0.4 {}
@@ -20,7 +21,7 @@ T {v/r current} 1780 -620 0 0 0.4 0.4 {}
 T {outputs} 2240 -620 0 0 0.4 0.4 {}
 N -2260 -500 2600 -500 {lab=VDD}
 C {devices/lab_pin.sym} -2260 -500 0 0 {name=l1 sig_type=std_logic lab=VDD}
-N -2260 500 3800 500 {lab=VSS}
+N -2260 500 4100 500 {lab=VSS}
 C {devices/lab_pin.sym} -2260 500 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -2120 -100 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N -2100 -130 -2100 -100 {}
@@ -294,3 +295,11 @@ N 3460 300 3760 300 {lab=NO}
 N 3760 300 3760 400 {lab=NO}
 N 3800 370 3800 330 {lab=IBLO}
 C {devices/lab_pin.sym} 3800 330 0 1 {name=l44 sig_type=std_logic lab=IBLO}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 400 0 0 {name=M56 L=2 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+N 4100 430 4100 400 {}
+N 4100 430 4100 500 {}
+T {as M51, the pfd's reset and window ramps} 4125 425 0 0 0.15 0.15 {}
+N 3760 300 4060 300 {lab=NO}
+N 4060 300 4060 400 {lab=NO}
+N 4100 370 4100 330 {lab=IBPFD}
+C {devices/lab_pin.sym} 4100 330 0 1 {name=l45 sig_type=std_logic lab=IBPFD}

@@ -1,6 +1,6 @@
 * sevtile analog top
 .subckt sevtile REF EN PFD_EN PRESET BAND0 BAND1 BAND2 BAND3 P0 P1 P2 CLK FB HI LO VDD VSS
-xbias EN IBPUMP IBLDO IBHI IBLO VDD VSS bias
+xbias EN IBPUMP IBLDO IBHI IBLO IBPFD VDD VSS bias
 xpfd REF FBPFD PFD_EN UP UPB DN DNB VDD VSS pfd
 xpump UP UPB DN DNB VCTRL IBPUMP VDD VSS pump
 xfilter VCTRL PRESET VMID VDD VSS filter
