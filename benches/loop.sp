@@ -34,13 +34,14 @@ xp0 p0_in vss vss vdd vdd p0 sky130_fd_sc_hd__buf_2
 xp1 p1_in vss vss vdd vdd p1 sky130_fd_sc_hd__buf_2
 xp2 p2_in vss vss vdd vdd p2 sky130_fd_sc_hd__buf_2
 
-xdut ref en pfd_en preset band0 band1 band2 band3 p0 p1 p2 clk fb hi lo vdd vss sevtile
+xdut ref en pfd_en preset band0 band1 band2 band3 p0 p1 p2 clk fb hi lo phe vdd vss sevtile
 
 * tile clock tree and logic loads
 xcload clk vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 cfb fb vss 20f
 chi hi vss 5f
 clo lo vss 5f
+cphe phe vss 5f
 
 .ic v(xdut.vctrl)={vinit} v(xdut.xfilter.nc)={vc1} v(xdut.vreg)={vreg}
 .option method=trap klu

@@ -6,9 +6,9 @@ sevtile closed loop on transistors, N = 15, with a supply source for each block
 
 * the analog top of spice/sevtile.spice, each block's VDD pin on its own net
 .subckt sevtile_supplies REF EN PFD_EN PRESET BAND0 BAND1 BAND2 BAND3 P0 P1 P2 CLK FB HI LO
-+ VDD_BIAS VDD_PFD VDD_PUMP VDD_FILTER VDD_WINDOW VDD_LDO VDD_CLKBUF VDD_DIVIDER VSS
++ PHE VDD_BIAS VDD_PFD VDD_PUMP VDD_FILTER VDD_WINDOW VDD_LDO VDD_CLKBUF VDD_DIVIDER VSS
 xbias EN IBPUMP IBLDO IBHI IBLO IBPFD VDD_BIAS VSS bias
-xpfd REF FBPFD PFD_EN UP UPB DN DNB VDD_PFD VSS pfd
+xpfd REF FBPFD PFD_EN IBPFD UP UPB DN DNB PHE VDD_PFD VSS pfd
 xpump UP UPB DN DNB VCTRL IBPUMP VDD_PUMP VSS pump
 xfilter VCTRL PRESET VMID VDD_FILTER VSS filter
 xwindow VCTRL IBHI IBLO HI LO VMID VDD_WINDOW VSS window
@@ -32,6 +32,8 @@ cw_ibpump IBPUMP VSS 8f
 cw_ibldo IBLDO VSS 8f
 cw_ibhi IBHI VSS 8f
 cw_iblo IBLO VSS 8f
+cw_ibpfd IBPFD VSS 8f
+cw_phe PHE VSS 3f
 .ends
 
 vdd vdd 0 {vdd}
@@ -73,7 +75,7 @@ xp0 p0_in vss vss vdd vdd p0 sky130_fd_sc_hd__buf_2
 xp1 p1_in vss vss vdd vdd p1 sky130_fd_sc_hd__buf_2
 xp2 p2_in vss vss vdd vdd p2 sky130_fd_sc_hd__buf_2
 
-xdut ref en pfd_en preset band0 band1 band2 band3 p0 p1 p2 clk fb hi lo
+xdut ref en pfd_en preset band0 band1 band2 band3 p0 p1 p2 clk fb hi lo phe
 + vdd_bias vdd_pfd vdd_pump vdd_filter vdd_window vdd_ldo vdd_clkbuf vdd_divider vss sevtile_supplies
 
 * tile clock tree and logic loads
@@ -81,6 +83,7 @@ xcload clk vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 cfb fb vss 20f
 chi hi vss 5f
 clo lo vss 5f
+cphe phe vss 5f
 
 .ic v(xdut.vctrl)={vinit} v(xdut.xfilter.nc)={vc1} v(xdut.vreg)={vreg}
 .option method=trap klu

@@ -8,8 +8,9 @@ VREFS REFS 0 pulse(0 {vdd} 2n 125p 125p 7.875n 16n)
 RREF REFS REF 50
 VFBS FBS 0 pulse(0 {vdd} 2n 125p 125p 7.875n 16n)
 RFB FBS FB 50
-XPFD REF FB EN UP UPB DN DNB VDD 0 pfd
-XBIAS VDD IB VDD VDD VDD VDD VDD 0 bias
+XPFD REF FB EN IBPFD UP UPB DN DNB PHE VDD 0 pfd
+XBIAS VDD IB VDD VDD VDD IBPFD VDD 0 bias
+CPHE PHE 0 5f
 XDUT UP UPB DN DNB OUT IB VDD 0 pump
 VOUT OUT 0 {vout}
 

@@ -7,15 +7,15 @@ E {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=REF}
 C {devices/ipin.sym} -300 -160 0 0 {name=p2 lab=FB}
 C {devices/ipin.sym} -300 -120 0 0 {name=p3 lab=PFD_EN}
-C {devices/opin.sym} -300 -80 0 0 {name=p4 lab=UP}
-C {devices/opin.sym} -300 -40 0 0 {name=p5 lab=UPB}
-C {devices/opin.sym} -300 0 0 0 {name=p6 lab=DN}
-C {devices/opin.sym} -300 40 0 0 {name=p7 lab=DNB}
-C {devices/iopin.sym} -300 80 0 0 {name=p8 lab=VDD}
-C {devices/iopin.sym} -300 120 0 0 {name=p9 lab=VSS}
+C {devices/ipin.sym} -300 -80 0 0 {name=p4 lab=IB}
+C {devices/opin.sym} -300 -40 0 0 {name=p5 lab=UP}
+C {devices/opin.sym} -300 0 0 0 {name=p6 lab=UPB}
+C {devices/opin.sym} -300 40 0 0 {name=p7 lab=DN}
+C {devices/opin.sym} -300 80 0 0 {name=p8 lab=DNB}
+C {devices/opin.sym} -300 120 0 0 {name=p9 lab=PHE}
+C {devices/iopin.sym} -300 160 0 0 {name=p10 lab=VDD}
+C {devices/iopin.sym} -300 200 0 0 {name=p11 lab=VSS}
 T {phase-frequency detector} 0 -420 0 0 0.4 0.4 {}
-T {UP drivers} 1880 -900 0 0 0.4 0.4 {}
-T {DN drivers} 1880 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 80 -140 0 0 {name=MR1 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N 100 -140 100 -110 {lab=VSS}
 N 100 -110 100 -80 {lab=VSS}
@@ -41,8 +41,6 @@ N 380 -200 530 -200 {lab=ref_clk}
 C {devices/lab_wire.sym} 470 -200 0 0 {name=l5 sig_type=std_logic lab=ref_clk}
 C {devices/lab_pin.sym} 530 -180 0 0 {name=l6 sig_type=std_logic lab=VDD}
 N 480 -160 530 -160 {lab=reset_b}
-N 710 -200 1680 -200 {lab=q_up}
-C {devices/lab_wire.sym} 800 -200 0 0 {name=l7 sig_type=std_logic lab=q_up}
 T {kit flop with reset} 540 -240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 80 260 0 0 {name=MF1 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N 100 260 100 290 {lab=VSS}
@@ -69,207 +67,419 @@ N 380 200 530 200 {lab=fb_clk}
 C {devices/lab_wire.sym} 470 200 0 0 {name=l12 sig_type=std_logic lab=fb_clk}
 C {devices/lab_pin.sym} 530 180 0 0 {name=l13 sig_type=std_logic lab=VDD}
 N 480 160 530 160 {lab=reset_b}
-N 710 200 1680 200 {lab=q_dn}
-C {devices/lab_wire.sym} 800 200 0 0 {name=l14 sig_type=std_logic lab=q_dn}
 T {kit flop with reset} 540 232 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 1600 -80 0 1 {name=xN1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-N 1680 -200 1680 -80 {lab=q_up}
-N 1680 -80 1640 -80 {lab=q_up}
-N 1560 -80 1460 -80 {lab=q_up_b}
-N 1460 -80 1460 -40 {lab=q_up_b}
-N 1460 -40 1420 -40 {lab=q_up_b}
-C {devices/lab_wire.sym} 1540 -80 0 0 {name=l15 sig_type=std_logic lab=q_up_b}
-T {isolates q from the nor} 1500 -130 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 1600 40 0 1 {name=xN2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-N 1680 200 1680 40 {lab=q_dn}
-N 1680 40 1640 40 {lab=q_dn}
-N 1560 40 1460 40 {lab=q_dn_b}
-N 1460 40 1460 0 {lab=q_dn_b}
-N 1460 0 1420 0 {lab=q_dn_b}
-C {devices/lab_wire.sym} 1540 40 0 0 {name=l16 sig_type=std_logic lab=q_dn_b}
-T {isolates q from the nor} 1500 80 0 0 0.15 0.15 {}
-C {sky130_stdcells/nor2_1.sym} 1360 -20 0 1 {name=xN3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-N 1300 -20 1200 -20 {lab=both}
-C {devices/lab_wire.sym} 1280 -20 0 0 {name=l17 sig_type=std_logic lab=both}
-C {sky130_stdcells/inv_1.sym} 1160 -20 0 1 {name=xD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-N 1120 -20 1020 -20 {lab=delay_1}
-C {devices/lab_wire.sym} 1100 -20 0 0 {name=l18 sig_type=std_logic lab=delay_1}
-T {reset delay} 900 -80 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 980 -20 0 1 {name=xD2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-N 940 -20 840 -20 {lab=delay_2}
-C {devices/lab_wire.sym} 920 -20 0 0 {name=l19 sig_type=std_logic lab=delay_2}
-C {sky130_stdcells/inv_1.sym} 800 -20 0 1 {name=xD3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-N 760 -20 660 -20 {lab=delay_3}
-C {devices/lab_wire.sym} 740 -20 0 0 {name=l20 sig_type=std_logic lab=delay_3}
+N 710 -200 780 -200 {lab=q_up}
+N 780 -200 860 -200 {lab=q_up}
+C {devices/lab_wire.sym} 820 -200 0 0 {name=l101 sig_type=std_logic lab=q_up}
+N 710 200 780 200 {lab=q_dn}
+N 780 200 860 200 {lab=q_dn}
+C {devices/lab_wire.sym} 820 200 0 0 {name=l102 sig_type=std_logic lab=q_dn}
+C {sky130_stdcells/inv_1.sym} 900 -200 0 0 {name=xN1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {isolates q from the ramp and the window} 840 -260 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 900 200 0 0 {name=xN2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {isolates q from the ramp and the window} 840 140 0 0 0.15 0.15 {}
+N 940 -200 980 -200 {lab=q_up_b}
+C {devices/lab_pin.sym} 980 -200 0 1 {name=l103 sig_type=std_logic lab=q_up_b}
+N 940 200 980 200 {lab=q_dn_b}
+C {devices/lab_pin.sym} 980 200 0 1 {name=l104 sig_type=std_logic lab=q_dn_b}
+T {reset ramp} 1080 -260 0 0 0.3 0.3 {}
+N 1080 -180 1220 -180 {lab=VDD}
+N 1220 -180 1340 -180 {lab=VDD}
+N 1340 -180 1580 -180 {lab=VDD}
+C {devices/lab_pin.sym} 1080 -180 0 0 {name=l105 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -120 0 1 {name=MB0 L=0.25 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {diode of the bias current IB, 20 uA} 1055 -160 0 1 0.15 0.15 {}
+N 1080 -150 1080 -180 {lab=VDD}
+N 1080 -120 1080 -150 {lab=VDD}
+N 1120 -120 1150 -120 {lab=IB}
+N 1150 -120 1180 -120 {lab=IB}
+N 1080 -90 1080 -70 {lab=IB}
+N 1080 -70 1150 -70 {lab=IB}
+N 1150 -70 1150 -120 {lab=IB}
+N 1080 -70 1040 -70 {lab=IB}
+C {devices/lab_pin.sym} 1040 -70 0 0 {name=l106 sig_type=std_logic lab=IB}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -120 0 0 {name=MB1 L=0.25 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {two diode fingers, 40 uA} 1225 -95 0 0 0.15 0.15 {}
+N 1220 -150 1220 -180 {lab=VDD}
+N 1220 -120 1220 -150 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -40 0 0 {name=MB2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {wide, so the source sets the slope} 1225 -15 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 40 0 0 {name=MB3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1220 -90 1220 -70 {lab=cs}
+N 1220 -10 1220 10 {lab=cs2}
+N 1220 -40 1280 -40 {lab=VDD}
+C {devices/lab_pin.sym} 1280 -40 0 1 {name=l107 sig_type=std_logic lab=VDD}
+N 1220 40 1280 40 {lab=VDD}
+C {devices/lab_pin.sym} 1280 40 0 1 {name=l108 sig_type=std_logic lab=VDD}
+N 1180 -40 1140 -40 {lab=q_up_b}
+C {devices/lab_pin.sym} 1140 -40 0 0 {name=l109 sig_type=std_logic lab=q_up_b}
+N 1180 40 1140 40 {lab=q_dn_b}
+C {devices/lab_pin.sym} 1140 40 0 0 {name=l110 sig_type=std_logic lab=q_dn_b}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MB4 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {clears the ramp} 1225 185 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 160 0 0 {name=MB5 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1220 70 1220 100 {lab=both}
+N 1220 100 1220 130 {lab=both}
+N 1220 100 1300 100 {lab=both}
+N 1300 100 1420 100 {lab=both}
+N 1420 100 1420 130 {lab=both}
+N 1420 100 1540 100 {lab=both}
+C {devices/lab_wire.sym} 1260 100 0 0 {name=l111 sig_type=std_logic lab=both}
+N 1220 160 1220 190 {lab=VSS}
+N 1420 160 1420 190 {lab=VSS}
+N 1180 160 1140 160 {lab=q_up_b}
+C {devices/lab_pin.sym} 1140 160 0 0 {name=l112 sig_type=std_logic lab=q_up_b}
+N 1380 160 1340 160 {lab=q_dn_b}
+C {devices/lab_pin.sym} 1340 160 0 0 {name=l113 sig_type=std_logic lab=q_dn_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 40 0 0 {name=MB6 L=1 W=1.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ramp capacitance, inversion over the ramp} 1365 35 0 0 0.15 0.15 {}
+N 1340 10 1340 40 {lab=VDD}
+N 1340 40 1340 70 {lab=VDD}
+N 1340 10 1340 -180 {lab=VDD}
+N 1300 40 1300 100 {lab=both}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 40 0 0 {name=MB7 L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {weak, trips near 0.4 vdd} 1605 35 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=MB8 L=0.15 W=2.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {strong, pulls g down at the trip} 1605 185 0 0 0.15 0.15 {}
+N 1540 40 1540 100 {lab=both}
+N 1540 100 1540 160 {lab=both}
+N 1580 10 1580 -180 {lab=VDD}
+N 1580 40 1580 10 {lab=VDD}
+N 1580 160 1580 190 {lab=VSS}
+N 1580 70 1580 100 {lab=g}
+N 1580 100 1580 130 {lab=g}
+N 1580 100 1660 100 {lab=g}
+C {devices/lab_pin.sym} 1660 100 0 1 {name=l114 sig_type=std_logic lab=g}
+N 1220 190 1220 220 {lab=VSS}
+N 1220 220 1420 220 {lab=VSS}
+N 1420 220 1580 220 {lab=VSS}
+N 1420 190 1420 220 {lab=VSS}
+N 1580 190 1580 220 {lab=VSS}
+C {devices/lab_pin.sym} 1220 220 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {sky130_stdcells/and2_1.sym} 600 0 0 1 {name=xN4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+N 660 -20 700 -20 {lab=g}
+C {devices/lab_pin.sym} 700 -20 0 1 {name=l116 sig_type=std_logic lab=g}
 N 660 20 700 20 {lab=PFD_EN}
-C {devices/lab_pin.sym} 700 20 0 1 {name=l21 sig_type=std_logic lab=PFD_EN}
+C {devices/lab_pin.sym} 700 20 0 1 {name=l117 sig_type=std_logic lab=PFD_EN}
 N 540 0 480 0 {lab=reset_b}
 N 480 -160 480 0 {lab=reset_b}
 N 480 0 480 160 {lab=reset_b}
-C {devices/lab_wire.sym} 480 -80 0 0 {name=l22 sig_type=std_logic lab=reset_b}
-T {pfd_en low holds reset} 520 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 -610 0 0 {name=MU1 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 1900 -820 1900 -640 {lab=VDD}
-N 1900 -640 1900 -610 {lab=VDD}
-N 1860 -610 1860 -550 {lab=q_up}
-N 1900 -580 1900 -550 {lab=q_up_1}
-N 1680 -200 1780 -200 {lab=q_up}
-N 1780 -200 1780 -550 {lab=q_up}
-N 1780 -550 1860 -550 {lab=q_up}
-T {buffers the flop output} 1835 -578 0 1 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 -490 0 0 {name=MU2 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 1900 -280 1900 -460 {lab=VSS}
-N 1900 -460 1900 -490 {lab=VSS}
-N 1860 -550 1860 -490 {lab=q_up}
-N 1900 -550 1900 -520 {lab=q_up_1}
-N 1900 -550 2020 -550 {lab=q_up_1}
-C {devices/lab_wire.sym} 1960 -550 0 0 {name=l23 sig_type=std_logic lab=q_up_1}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -760 0 0 {name=MU3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2120 -820 2120 -790 {lab=VDD}
-N 2120 -790 2120 -760 {lab=VDD}
-N 2080 -760 2080 -700 {lab=q_up_1}
-N 2020 -550 2020 -700 {lab=q_up_1}
-N 2020 -700 2080 -700 {lab=q_up_1}
-N 2120 -730 2120 -700 {lab=q_up_2}
-T {sized to match the pass gate delay} 2145 -728 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -640 0 0 {name=MU4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2120 -580 2120 -610 {lab=VSS}
-N 2120 -610 2120 -640 {lab=VSS}
-N 2080 -700 2080 -640 {lab=q_up_1}
-N 2120 -700 2120 -670 {lab=q_up_2}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 -400 0 0 {name=MU5 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -400 0 0 {name=l24 sig_type=std_logic lab=VDD}
-N 2020 -550 2020 -430 {lab=q_up_1}
-N 2020 -430 2160 -430 {lab=q_up_1}
-N 2160 -400 2240 -400 {lab=VSS}
-C {devices/lab_pin.sym} 2240 -400 0 1 {name=l25 sig_type=std_logic lab=VSS}
-T {always-on pass gate, delay twin of the inverter} 2165 -460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2380 -400 0 0 {name=MU6 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 -400 0 0 {name=l26 sig_type=std_logic lab=VSS}
-N 2160 -430 2400 -430 {lab=q_up_1}
-N 2160 -370 2400 -370 {lab=q_up_3}
-N 2400 -400 2480 -400 {lab=VDD}
-C {devices/lab_pin.sym} 2480 -400 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -760 0 0 {name=MU7 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 1900 -820 2120 -820 {lab=VDD}
-N 2120 -820 2620 -820 {lab=VDD}
-N 2620 -820 2620 -790 {lab=VDD}
-N 2620 -790 2620 -760 {lab=VDD}
-C {devices/lab_pin.sym} 1900 -820 0 0 {name=l28 sig_type=std_logic lab=VDD}
-N 2120 -700 2580 -700 {lab=q_up_2}
-C {devices/lab_wire.sym} 2300 -700 0 0 {name=l29 sig_type=std_logic lab=q_up_2}
-N 2580 -760 2580 -700 {lab=q_up_2}
-N 2620 -730 2620 -700 {lab=UPB}
-T {drives the drawn pump's switch lines, about 20 fF each} 2645 -728 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -640 0 0 {name=MU8 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2120 -580 2620 -580 {lab=VSS}
-N 2620 -580 2680 -580 {lab=VSS}
-C {devices/lab_pin.sym} 2680 -580 0 1 {name=l30 sig_type=std_logic lab=VSS}
-N 2620 -640 2620 -610 {lab=VSS}
-N 2620 -610 2620 -580 {lab=VSS}
-N 2580 -700 2580 -640 {lab=q_up_2}
-N 2620 -700 2620 -670 {lab=UPB}
-N 2620 -700 2960 -700 {lab=UPB}
-C {devices/lab_pin.sym} 2960 -700 0 1 {name=l31 sig_type=std_logic lab=UPB}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -460 0 0 {name=MU9 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2680 -520 2620 -520 {lab=VDD}
-N 2620 -520 2620 -490 {lab=VDD}
-N 2620 -490 2620 -460 {lab=VDD}
-C {devices/lab_pin.sym} 2680 -520 0 1 {name=l32 sig_type=std_logic lab=VDD}
-N 2580 -460 2580 -340 {lab=q_up_3}
-N 2400 -370 2400 -340 {lab=q_up_3}
-N 2400 -340 2580 -340 {lab=q_up_3}
-C {devices/lab_wire.sym} 2500 -340 0 0 {name=l33 sig_type=std_logic lab=q_up_3}
-N 2620 -430 2620 -400 {lab=UP}
-T {drives the drawn pump's switch lines, about 20 fF each} 2645 -428 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -340 0 0 {name=MU10 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 1900 -280 2620 -280 {lab=VSS}
-N 2620 -280 2620 -310 {lab=VSS}
-N 2620 -310 2620 -340 {lab=VSS}
-C {devices/lab_pin.sym} 1900 -280 0 0 {name=l34 sig_type=std_logic lab=VSS}
-N 2620 -400 2620 -370 {lab=UP}
-N 2620 -400 2960 -400 {lab=UP}
-C {devices/lab_pin.sym} 2960 -400 0 1 {name=l35 sig_type=std_logic lab=UP}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 310 0 0 {name=MD1 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 1900 100 1900 280 {lab=VDD}
-N 1900 280 1900 310 {lab=VDD}
-N 1860 310 1860 370 {lab=q_dn}
-N 1900 340 1900 370 {lab=q_dn_1}
-N 1680 200 1780 200 {lab=q_dn}
-N 1780 200 1780 370 {lab=q_dn}
-N 1780 370 1860 370 {lab=q_dn}
-T {buffers the flop output} 1835 342 0 1 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 430 0 0 {name=MD2 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 1900 640 1900 460 {lab=VSS}
-N 1900 460 1900 430 {lab=VSS}
-N 1860 370 1860 430 {lab=q_dn}
-N 1900 370 1900 400 {lab=q_dn_1}
-N 1900 370 2020 370 {lab=q_dn_1}
-C {devices/lab_wire.sym} 1960 370 0 0 {name=l36 sig_type=std_logic lab=q_dn_1}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 160 0 0 {name=MD3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2120 100 2120 130 {lab=VDD}
-N 2120 130 2120 160 {lab=VDD}
-N 2080 160 2080 220 {lab=q_dn_1}
-N 2020 370 2020 220 {lab=q_dn_1}
-N 2020 220 2080 220 {lab=q_dn_1}
-N 2120 190 2120 220 {lab=q_dn_2}
-T {sized to match the pass gate delay} 2145 192 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 280 0 0 {name=MD4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2120 340 2120 310 {lab=VSS}
-N 2120 310 2120 280 {lab=VSS}
-N 2080 220 2080 280 {lab=q_dn_1}
-N 2120 220 2120 250 {lab=q_dn_2}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 520 0 0 {name=MD5 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 520 0 0 {name=l37 sig_type=std_logic lab=VDD}
-N 2020 370 2020 490 {lab=q_dn_1}
-N 2020 490 2160 490 {lab=q_dn_1}
-N 2160 520 2240 520 {lab=VSS}
-C {devices/lab_pin.sym} 2240 520 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {always-on pass gate, delay twin of the inverter} 2165 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2380 520 0 0 {name=MD6 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 520 0 0 {name=l39 sig_type=std_logic lab=VSS}
-N 2160 490 2400 490 {lab=q_dn_1}
-N 2160 550 2400 550 {lab=q_dn_3}
-N 2400 520 2480 520 {lab=VDD}
-C {devices/lab_pin.sym} 2480 520 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 160 0 0 {name=MD7 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 1900 100 2120 100 {lab=VDD}
-N 2120 100 2620 100 {lab=VDD}
-N 2620 100 2620 130 {lab=VDD}
-N 2620 130 2620 160 {lab=VDD}
-C {devices/lab_pin.sym} 1900 100 0 0 {name=l41 sig_type=std_logic lab=VDD}
-N 2120 220 2580 220 {lab=q_dn_2}
-C {devices/lab_wire.sym} 2300 220 0 0 {name=l42 sig_type=std_logic lab=q_dn_2}
-N 2580 160 2580 220 {lab=q_dn_2}
-N 2620 190 2620 220 {lab=DNB}
-T {drives the drawn pump's switch lines, about 20 fF each} 2645 192 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 280 0 0 {name=MD8 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2120 340 2620 340 {lab=VSS}
-N 2620 340 2680 340 {lab=VSS}
-C {devices/lab_pin.sym} 2680 340 0 1 {name=l43 sig_type=std_logic lab=VSS}
-N 2620 280 2620 310 {lab=VSS}
-N 2620 310 2620 340 {lab=VSS}
-N 2580 220 2580 280 {lab=q_dn_2}
-N 2620 220 2620 250 {lab=DNB}
-N 2620 220 2960 220 {lab=DNB}
-C {devices/lab_pin.sym} 2960 220 0 1 {name=l44 sig_type=std_logic lab=DNB}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 460 0 0 {name=MD9 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2680 400 2620 400 {lab=VDD}
-N 2620 400 2620 430 {lab=VDD}
-N 2620 430 2620 460 {lab=VDD}
-C {devices/lab_pin.sym} 2680 400 0 1 {name=l45 sig_type=std_logic lab=VDD}
-N 2580 460 2580 580 {lab=q_dn_3}
-N 2400 550 2400 580 {lab=q_dn_3}
-N 2400 580 2580 580 {lab=q_dn_3}
-C {devices/lab_wire.sym} 2500 580 0 0 {name=l46 sig_type=std_logic lab=q_dn_3}
-N 2620 490 2620 520 {lab=DN}
-T {drives the drawn pump's switch lines, about 20 fF each} 2645 492 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 580 0 0 {name=MD10 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 1900 640 2620 640 {lab=VSS}
-N 2620 640 2620 610 {lab=VSS}
-N 2620 610 2620 580 {lab=VSS}
-C {devices/lab_pin.sym} 1900 640 0 0 {name=l47 sig_type=std_logic lab=VSS}
-N 2620 520 2620 550 {lab=DN}
-N 2620 520 2960 520 {lab=DN}
-C {devices/lab_pin.sym} 2960 520 0 1 {name=l48 sig_type=std_logic lab=DN}
+C {devices/lab_wire.sym} 480 -80 0 0 {name=l118 sig_type=std_logic lab=reset_b}
+T {flop reset, pfd_en low holds it} 520 -60 0 0 0.15 0.15 {}
+T {UP drivers} 1840 -1180 0 0 0.3 0.3 {}
+T {DN drivers} 1840 620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -1040 0 0 {name=MU1 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {q side of the nand} 1875 -1015 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 -1040 0 0 {name=MU11 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ends the pulse at g} 2065 -1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -890 0 0 {name=MU2 L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {narrow: slows the rising path} 1925 -865 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -770 0 0 {name=MU12 L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {as MU2} 1925 -745 0 0 0.15 0.15 {}
+N 1920 -1100 2040 -1100 {lab=VDD}
+C {devices/lab_pin.sym} 1920 -1100 0 0 {name=l119 sig_type=std_logic lab=VDD}
+N 1920 -1070 1920 -1100 {lab=VDD}
+N 2040 -1070 2040 -1100 {lab=VDD}
+N 1920 -1040 1920 -1070 {lab=VDD}
+N 2040 -1040 2040 -1070 {lab=VDD}
+N 1880 -1040 1880 -980 {lab=q_up}
+N 1880 -980 1880 -890 {lab=q_up}
+N 1880 -770 1840 -770 {lab=g}
+C {devices/lab_pin.sym} 1840 -770 0 0 {name=l120 sig_type=std_logic lab=g}
+N 2000 -1040 1970 -1040 {lab=g}
+C {devices/lab_pin.sym} 1970 -1040 0 0 {name=l121 sig_type=std_logic lab=g}
+N 1920 -1010 1920 -950 {lab=q_up_1}
+N 1920 -950 1920 -920 {lab=q_up_1}
+N 2040 -1010 2040 -950 {lab=q_up_1}
+N 1920 -950 2040 -950 {lab=q_up_1}
+N 1920 -860 1920 -800 {lab=q_up_s}
+N 1920 -890 1960 -890 {lab=VSS}
+C {devices/lab_pin.sym} 1960 -890 0 1 {name=l122 sig_type=std_logic lab=VSS}
+N 1920 -770 1920 -740 {lab=VSS}
+N 1920 -740 1920 -710 {lab=VSS}
+C {devices/lab_pin.sym} 1920 -710 0 0 {name=l123 sig_type=std_logic lab=VSS}
+N 2040 -950 2200 -950 {lab=q_up_1}
+C {devices/lab_wire.sym} 2120 -950 0 0 {name=l124 sig_type=std_logic lab=q_up_1}
+C {sky130_fd_pr/pfet_01v8.sym} 2220 -1040 0 0 {name=MU3 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {sized so the complement line switches with the true line} 2245 -1015 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 -920 0 0 {name=MU4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2200 -1040 2200 -950 {lab=q_up_1}
+N 2200 -950 2200 -920 {lab=q_up_1}
+N 2240 -1070 2240 -1100 {lab=VDD}
+C {devices/lab_pin.sym} 2240 -1100 0 0 {name=l125 sig_type=std_logic lab=VDD}
+N 2240 -1040 2240 -1070 {lab=VDD}
+N 2240 -920 2240 -890 {lab=VSS}
+C {devices/lab_pin.sym} 2240 -890 0 0 {name=l126 sig_type=std_logic lab=VSS}
+N 2240 -1010 2240 -980 {lab=q_up_2}
+N 2240 -980 2240 -950 {lab=q_up_2}
+N 2200 -920 2200 -860 {lab=q_up_1}
+N 2200 -860 2280 -860 {lab=q_up_1}
+N 2280 -860 2440 -860 {lab=q_up_1}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 -800 0 0 {name=MU5 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {always-on pass gate, delay twin of the inverter} 2235 -740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 -800 0 0 {name=MU6 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2280 -860 2280 -830 {lab=q_up_1}
+N 2440 -860 2440 -830 {lab=q_up_1}
+N 2240 -800 2210 -800 {lab=VDD}
+C {devices/lab_pin.sym} 2210 -800 0 0 {name=l127 sig_type=std_logic lab=VDD}
+N 2280 -800 2400 -800 {lab=VSS}
+C {devices/lab_pin.sym} 2340 -800 0 0 {name=l128 sig_type=std_logic lab=VSS}
+N 2440 -800 2480 -800 {lab=VDD}
+C {devices/lab_pin.sym} 2480 -800 0 1 {name=l129 sig_type=std_logic lab=VDD}
+N 2280 -770 2440 -770 {lab=q_up_3}
+N 2440 -770 2620 -770 {lab=q_up_3}
+C {devices/lab_wire.sym} 2540 -770 0 0 {name=l130 sig_type=std_logic lab=q_up_3}
+N 2240 -980 2620 -980 {lab=q_up_2}
+C {devices/lab_wire.sym} 2540 -980 0 0 {name=l131 sig_type=std_logic lab=q_up_2}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 -1040 0 0 {name=MU7 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drives the pump's gate lines} 2665 -1015 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 -920 0 0 {name=MU8 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 -830 0 0 {name=MU9 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drives the pump's gate lines} 2665 -865 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 -710 0 0 {name=MU10 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2620 -1040 2620 -980 {lab=q_up_2}
+N 2620 -980 2620 -920 {lab=q_up_2}
+N 2620 -830 2620 -770 {lab=q_up_3}
+N 2620 -770 2620 -710 {lab=q_up_3}
+N 2660 -1070 2660 -1100 {lab=VDD}
+C {devices/lab_pin.sym} 2660 -1100 0 0 {name=l132 sig_type=std_logic lab=VDD}
+N 2660 -1040 2660 -1070 {lab=VDD}
+N 2660 -920 2660 -890 {lab=VSS}
+C {devices/lab_pin.sym} 2660 -890 0 0 {name=l133 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2660 -860 0 0 {name=l134 sig_type=std_logic lab=VDD}
+N 2660 -830 2660 -860 {lab=VDD}
+N 2660 -710 2660 -680 {lab=VSS}
+N 2660 -680 2660 -650 {lab=VSS}
+C {devices/lab_pin.sym} 2660 -650 0 0 {name=l135 sig_type=std_logic lab=VSS}
+N 2660 -1010 2660 -980 {lab=UPB}
+N 2660 -980 2660 -950 {lab=UPB}
+N 2660 -980 2780 -980 {lab=UPB}
+C {devices/lab_pin.sym} 2780 -980 0 1 {name=l136 sig_type=std_logic lab=UPB}
+N 2660 -800 2660 -770 {lab=UP}
+N 2660 -770 2660 -740 {lab=UP}
+N 2660 -770 2780 -770 {lab=UP}
+C {devices/lab_pin.sym} 2780 -770 0 1 {name=l137 sig_type=std_logic lab=UP}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 760 0 0 {name=MD1 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {q side of the nand} 1875 785 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 760 0 0 {name=MD11 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ends the pulse at g} 2065 710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 910 0 0 {name=MD2 L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {narrow: slows the rising path} 1925 935 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1030 0 0 {name=MD12 L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {as MD2} 1925 1055 0 0 0.15 0.15 {}
+N 1920 700 2040 700 {lab=VDD}
+C {devices/lab_pin.sym} 1920 700 0 0 {name=l138 sig_type=std_logic lab=VDD}
+N 1920 730 1920 700 {lab=VDD}
+N 2040 730 2040 700 {lab=VDD}
+N 1920 760 1920 730 {lab=VDD}
+N 2040 760 2040 730 {lab=VDD}
+N 1880 760 1880 820 {lab=q_dn}
+N 1880 820 1880 910 {lab=q_dn}
+N 1880 1030 1840 1030 {lab=g}
+C {devices/lab_pin.sym} 1840 1030 0 0 {name=l139 sig_type=std_logic lab=g}
+N 2000 760 1970 760 {lab=g}
+C {devices/lab_pin.sym} 1970 760 0 0 {name=l140 sig_type=std_logic lab=g}
+N 1920 790 1920 850 {lab=q_dn_1}
+N 1920 850 1920 880 {lab=q_dn_1}
+N 2040 790 2040 850 {lab=q_dn_1}
+N 1920 850 2040 850 {lab=q_dn_1}
+N 1920 940 1920 1000 {lab=q_dn_s}
+N 1920 910 1960 910 {lab=VSS}
+C {devices/lab_pin.sym} 1960 910 0 1 {name=l141 sig_type=std_logic lab=VSS}
+N 1920 1030 1920 1060 {lab=VSS}
+N 1920 1060 1920 1090 {lab=VSS}
+C {devices/lab_pin.sym} 1920 1090 0 0 {name=l142 sig_type=std_logic lab=VSS}
+N 2040 850 2200 850 {lab=q_dn_1}
+C {devices/lab_wire.sym} 2120 850 0 0 {name=l143 sig_type=std_logic lab=q_dn_1}
+C {sky130_fd_pr/pfet_01v8.sym} 2220 760 0 0 {name=MD3 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {sized so the complement line switches with the true line} 2245 785 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 880 0 0 {name=MD4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2200 760 2200 850 {lab=q_dn_1}
+N 2200 850 2200 880 {lab=q_dn_1}
+N 2240 730 2240 700 {lab=VDD}
+C {devices/lab_pin.sym} 2240 700 0 0 {name=l144 sig_type=std_logic lab=VDD}
+N 2240 760 2240 730 {lab=VDD}
+N 2240 880 2240 910 {lab=VSS}
+C {devices/lab_pin.sym} 2240 910 0 0 {name=l145 sig_type=std_logic lab=VSS}
+N 2240 790 2240 820 {lab=q_dn_2}
+N 2240 820 2240 850 {lab=q_dn_2}
+N 2200 880 2200 940 {lab=q_dn_1}
+N 2200 940 2280 940 {lab=q_dn_1}
+N 2280 940 2440 940 {lab=q_dn_1}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 1000 0 0 {name=MD5 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {always-on pass gate, delay twin of the inverter} 2235 1060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 1000 0 0 {name=MD6 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2280 940 2280 970 {lab=q_dn_1}
+N 2440 940 2440 970 {lab=q_dn_1}
+N 2240 1000 2210 1000 {lab=VDD}
+C {devices/lab_pin.sym} 2210 1000 0 0 {name=l146 sig_type=std_logic lab=VDD}
+N 2280 1000 2400 1000 {lab=VSS}
+C {devices/lab_pin.sym} 2340 1000 0 0 {name=l147 sig_type=std_logic lab=VSS}
+N 2440 1000 2480 1000 {lab=VDD}
+C {devices/lab_pin.sym} 2480 1000 0 1 {name=l148 sig_type=std_logic lab=VDD}
+N 2280 1030 2440 1030 {lab=q_dn_3}
+N 2440 1030 2620 1030 {lab=q_dn_3}
+C {devices/lab_wire.sym} 2540 1030 0 0 {name=l149 sig_type=std_logic lab=q_dn_3}
+N 2240 820 2620 820 {lab=q_dn_2}
+C {devices/lab_wire.sym} 2540 820 0 0 {name=l150 sig_type=std_logic lab=q_dn_2}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 760 0 0 {name=MD7 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drives the pump's gate lines} 2665 785 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 880 0 0 {name=MD8 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 970 0 0 {name=MD9 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drives the pump's gate lines} 2665 935 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 1090 0 0 {name=MD10 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2620 760 2620 820 {lab=q_dn_2}
+N 2620 820 2620 880 {lab=q_dn_2}
+N 2620 970 2620 1030 {lab=q_dn_3}
+N 2620 1030 2620 1090 {lab=q_dn_3}
+N 2660 730 2660 700 {lab=VDD}
+C {devices/lab_pin.sym} 2660 700 0 0 {name=l151 sig_type=std_logic lab=VDD}
+N 2660 760 2660 730 {lab=VDD}
+N 2660 880 2660 910 {lab=VSS}
+C {devices/lab_pin.sym} 2660 910 0 0 {name=l152 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2660 940 0 0 {name=l153 sig_type=std_logic lab=VDD}
+N 2660 970 2660 940 {lab=VDD}
+N 2660 1090 2660 1120 {lab=VSS}
+N 2660 1120 2660 1150 {lab=VSS}
+C {devices/lab_pin.sym} 2660 1150 0 0 {name=l154 sig_type=std_logic lab=VSS}
+N 2660 790 2660 820 {lab=DNB}
+N 2660 820 2660 850 {lab=DNB}
+N 2660 820 2780 820 {lab=DNB}
+C {devices/lab_pin.sym} 2780 820 0 1 {name=l155 sig_type=std_logic lab=DNB}
+N 2660 1000 2660 1030 {lab=DN}
+N 2660 1030 2660 1060 {lab=DN}
+N 2660 1030 2780 1030 {lab=DN}
+C {devices/lab_pin.sym} 2780 1030 0 1 {name=l156 sig_type=std_logic lab=DN}
+N 780 -200 780 -980 {lab=q_up}
+N 780 -980 1880 -980 {lab=q_up}
+N 780 200 780 820 {lab=q_dn}
+N 780 820 1880 820 {lab=q_dn}
+T {phase window} 1180 -700 0 0 0.3 0.3 {}
+N 1220 -640 1380 -640 {lab=VDD}
+N 1380 -640 1480 -640 {lab=VDD}
+C {devices/lab_pin.sym} 1220 -640 0 0 {name=l157 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -580 0 0 {name=MW1 L=0.25 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {two diode fingers, 40 uA} 1175 -610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=MW2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {switch} 1225 -475 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -380 0 0 {name=MW3 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {clears the ramp} 1175 -355 0 0 0.15 0.15 {}
+N 1220 -610 1220 -640 {lab=VDD}
+N 1220 -580 1220 -610 {lab=VDD}
+N 1180 -580 1140 -580 {lab=IB}
+C {devices/lab_pin.sym} 1140 -580 0 0 {name=l158 sig_type=std_logic lab=IB}
+N 1220 -550 1220 -530 {lab=w_up_s}
+N 1220 -500 1280 -500 {lab=VDD}
+C {devices/lab_pin.sym} 1280 -500 0 1 {name=l159 sig_type=std_logic lab=VDD}
+N 1180 -500 1180 -440 {lab=q_up_b}
+N 1180 -440 1180 -380 {lab=q_up_b}
+N 1180 -440 1140 -440 {lab=q_up_b}
+C {devices/lab_pin.sym} 1140 -440 0 0 {name=l160 sig_type=std_logic lab=q_up_b}
+N 1220 -470 1220 -440 {lab=w_up}
+N 1220 -440 1220 -410 {lab=w_up}
+N 1220 -380 1220 -350 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -500 0 0 {name=MW4 L=1 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {sets the window} 1405 -550 0 0 0.15 0.15 {}
+N 1380 -530 1380 -500 {lab=VDD}
+N 1380 -500 1380 -470 {lab=VDD}
+N 1380 -530 1380 -640 {lab=VDD}
+N 1220 -440 1340 -440 {lab=w_up}
+N 1340 -500 1340 -440 {lab=w_up}
+N 1340 -440 1440 -440 {lab=w_up}
+C {devices/lab_wire.sym} 1280 -440 0 0 {name=l161 sig_type=std_logic lab=w_up}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -500 0 0 {name=MW5 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {weak} 1485 -475 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -380 0 0 {name=MW6 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {strong, as the reset detector} 1485 -355 0 0 0.15 0.15 {}
+N 1440 -500 1440 -440 {lab=w_up}
+N 1440 -440 1440 -380 {lab=w_up}
+N 1480 -530 1480 -640 {lab=VDD}
+N 1480 -500 1480 -530 {lab=VDD}
+N 1480 -380 1480 -350 {lab=VSS}
+N 1480 -470 1480 -440 {lab=w_up_d}
+N 1480 -440 1480 -410 {lab=w_up_d}
+N 1220 -350 1220 -320 {lab=VSS}
+N 1220 -320 1480 -320 {lab=VSS}
+N 1480 -350 1480 -320 {lab=VSS}
+C {devices/lab_pin.sym} 1220 -320 0 0 {name=l162 sig_type=std_logic lab=VSS}
+C {sky130_stdcells/inv_1.sym} 1560 -440 0 0 {name=xW7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+N 1480 -440 1520 -440 {lab=w_up_d}
+C {sky130_stdcells/dfrtp_1.sym} 1800 -420 0 0 {name=xW8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {dn still low at the window's end} 1740 -480 0 0 0.15 0.15 {}
+N 1600 -440 1710 -440 {lab=clk_up}
+C {devices/lab_wire.sym} 1650 -440 0 0 {name=l163 sig_type=std_logic lab=clk_up}
+N 1710 -420 1650 -420 {lab=q_dn_b}
+C {devices/lab_pin.sym} 1650 -420 0 0 {name=l164 sig_type=std_logic lab=q_dn_b}
+N 1710 -400 1690 -400 {lab=PFD_EN}
+N 1690 -400 1690 -360 {lab=PFD_EN}
+C {devices/lab_pin.sym} 1690 -360 0 0 {name=l165 sig_type=std_logic lab=PFD_EN}
+N 1220 300 1380 300 {lab=VDD}
+N 1380 300 1480 300 {lab=VDD}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l166 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 360 0 0 {name=MW11 L=0.25 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {two diode fingers, 40 uA} 1175 330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 440 0 0 {name=MW12 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {switch} 1225 465 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 560 0 0 {name=MW13 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {clears the ramp} 1175 585 0 0 0.15 0.15 {}
+N 1220 330 1220 300 {lab=VDD}
+N 1220 360 1220 330 {lab=VDD}
+N 1180 360 1140 360 {lab=IB}
+C {devices/lab_pin.sym} 1140 360 0 0 {name=l167 sig_type=std_logic lab=IB}
+N 1220 390 1220 410 {lab=w_dn_s}
+N 1220 440 1280 440 {lab=VDD}
+C {devices/lab_pin.sym} 1280 440 0 1 {name=l168 sig_type=std_logic lab=VDD}
+N 1180 440 1180 500 {lab=q_dn_b}
+N 1180 500 1180 560 {lab=q_dn_b}
+N 1180 500 1140 500 {lab=q_dn_b}
+C {devices/lab_pin.sym} 1140 500 0 0 {name=l169 sig_type=std_logic lab=q_dn_b}
+N 1220 470 1220 500 {lab=w_dn}
+N 1220 500 1220 530 {lab=w_dn}
+N 1220 560 1220 590 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 440 0 0 {name=MW14 L=1 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {sets the window} 1405 390 0 0 0.15 0.15 {}
+N 1380 410 1380 440 {lab=VDD}
+N 1380 440 1380 470 {lab=VDD}
+N 1380 410 1380 300 {lab=VDD}
+N 1220 500 1340 500 {lab=w_dn}
+N 1340 440 1340 500 {lab=w_dn}
+N 1340 500 1440 500 {lab=w_dn}
+C {devices/lab_wire.sym} 1280 500 0 0 {name=l170 sig_type=std_logic lab=w_dn}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 440 0 0 {name=MW15 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {weak} 1485 465 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 560 0 0 {name=MW16 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {strong, as the reset detector} 1485 585 0 0 0.15 0.15 {}
+N 1440 440 1440 500 {lab=w_dn}
+N 1440 500 1440 560 {lab=w_dn}
+N 1480 410 1480 300 {lab=VDD}
+N 1480 440 1480 410 {lab=VDD}
+N 1480 560 1480 590 {lab=VSS}
+N 1480 470 1480 500 {lab=w_dn_d}
+N 1480 500 1480 530 {lab=w_dn_d}
+N 1220 590 1220 620 {lab=VSS}
+N 1220 620 1480 620 {lab=VSS}
+N 1480 590 1480 620 {lab=VSS}
+C {devices/lab_pin.sym} 1220 620 0 0 {name=l171 sig_type=std_logic lab=VSS}
+C {sky130_stdcells/inv_1.sym} 1560 500 0 0 {name=xW17 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+N 1480 500 1520 500 {lab=w_dn_d}
+C {sky130_stdcells/dfrtp_1.sym} 1800 520 0 0 {name=xW18 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {up still low at the window's end} 1740 460 0 0 0.15 0.15 {}
+N 1600 500 1710 500 {lab=clk_dn}
+C {devices/lab_wire.sym} 1650 500 0 0 {name=l172 sig_type=std_logic lab=clk_dn}
+N 1710 520 1650 520 {lab=q_up_b}
+C {devices/lab_pin.sym} 1650 520 0 0 {name=l173 sig_type=std_logic lab=q_up_b}
+N 1710 540 1690 540 {lab=PFD_EN}
+N 1690 540 1690 580 {lab=PFD_EN}
+C {devices/lab_pin.sym} 1690 580 0 0 {name=l174 sig_type=std_logic lab=PFD_EN}
+C {sky130_stdcells/or2_1.sym} 2100 0 0 0 {name=xW9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {either side led by more than the window} 2040 -60 0 0 0.15 0.15 {}
+N 1890 -440 1960 -440 {lab=lead_up}
+N 1960 -440 1960 -20 {lab=lead_up}
+N 1960 -20 2040 -20 {lab=lead_up}
+C {devices/lab_wire.sym} 1960 -200 0 0 {name=l175 sig_type=std_logic lab=lead_up}
+N 1890 500 1940 500 {lab=lead_dn}
+N 1940 500 1940 20 {lab=lead_dn}
+N 1940 20 2040 20 {lab=lead_dn}
+C {devices/lab_wire.sym} 1940 300 0 0 {name=l176 sig_type=std_logic lab=lead_dn}
+N 2160 0 2220 0 {lab=PHE}
+C {devices/lab_pin.sym} 2220 0 0 1 {name=l177 sig_type=std_logic lab=PHE}

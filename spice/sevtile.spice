@@ -1,7 +1,7 @@
 * sevtile analog top
-.subckt sevtile REF EN PFD_EN PRESET BAND0 BAND1 BAND2 BAND3 P0 P1 P2 CLK FB HI LO VDD VSS
+.subckt sevtile REF EN PFD_EN PRESET BAND0 BAND1 BAND2 BAND3 P0 P1 P2 CLK FB HI LO PHE VDD VSS
 xbias EN IBPUMP IBLDO IBHI IBLO IBPFD VDD VSS bias
-xpfd REF FBPFD PFD_EN UP UPB DN DNB VDD VSS pfd
+xpfd REF FBPFD PFD_EN IBPFD UP UPB DN DNB PHE VDD VSS pfd
 xpump UP UPB DN DNB VCTRL IBPUMP VDD VSS pump
 xfilter VCTRL PRESET VMID VDD VSS filter
 xwindow VCTRL IBHI IBLO HI LO VMID VDD VSS window
@@ -25,4 +25,6 @@ cw_ibpump IBPUMP VSS 8f
 cw_ibldo IBLDO VSS 8f
 cw_ibhi IBHI VSS 8f
 cw_iblo IBLO VSS 8f
+cw_ibpfd IBPFD VSS 8f
+cw_phe PHE VSS 3f
 .ends
