@@ -113,7 +113,7 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 
 | cell | ports | design |
 |---|---|---|
-| `pfd` | REF FB PFD_EN UP UPB DN DNB VDD VSS | Two kit dfrtp_1 flip-flops, a NOR reset path with a delay chain (tau_reset 0.32 to 0.57 ns over the corners, bench `pfd` of the sign-off run, schematic), identical input stages for REF and FB, equal-delay true and complement outputs. |
+| `pfd` | REF FB PFD_EN IB UP UPB DN DNB PHE VDD VSS | Two kit dfrtp_1 flip-flops behind identical input stages for REF and FB. Once both are set, a 40 uA source mirrored from IB charges a PMOS capacitor, and a detector with a strong pull-down ends UP and DN together through the first stage of each output driver (a NAND of Q and the detector) and resets the flops through an and2 with PFD_EN. The ramp follows the bias resistor, and the drivers' narrow NAND pull-down slows the rising path at slow corners by about what the reset path's gates lose there, so tau_reset is 0.33 to 0.45 ns at tt, ss and ff (`signoff sim`, schematic PFD, extracted pump) and 0.36 to 0.45 ns at the crossings. PHE is the OR of two kit flops, reset while PFD_EN is low: one clocked by UP delayed by T_w samples whether DN is still low, the other the reverse, with T_w from a second ramp of the same kind (0.21 to 0.27 ns). Each is clocked at its own side's rising edge in every cycle, so PHE is high from about 1.5 ns after the later of a cycle's REF and FB edges to the same point of the next cycle when one of UP and DN rose more than T_w before the other, and low otherwise. The flag taps q_up_b and q_dn_b, so the four lines keep equal loads. See doc/pfd.rst. |
 | `pump` | UP UPB DN DNB OUT IB VDD VSS | 40 uA source and sink, each two 20 uA source-coupled half branches. Every half branch is steered by a transmission gate of a 2 um PMOS and a 1 um NMOS, and a half-size dummy transmission gate with its ends shorted sits on the opposite phase at OUT and at the idle node, so UP, UPB, DN and DNB each carry 3 um of PMOS and 1.5 um of NMOS gate. The sink's source-coupled pair is 12 um wide to keep its drain headroom with OUT at 0.45 V. An NMOS diode on the cascode gate VCP keeps the bias mirrors out of their zero-current state. `pump_amp` holds the two common-gate plus common-source regulators with MIM Miller capacitors, and `pump_buffer` is the two-stage unity-gain buffer for the idle branch. |
 | `filter` | VCTRL PRESET VMID VDD VSS | R1 5.4 kohm (res_high_po) in series with C1 47 pF, C2 1.1 pF (cap_mim_m3_1), sized through the model for a 3.3 to 3.8 MHz bandwidth on the offset ring's gain. PRESET ties VCTRL and the R1-C1 node to VMID, which a switched divider stiffens during the preset. |
 | `ldo` | VCTRL EN IB VREG VDD VSS | Low-Vt NMOS input pair, low-Vt PMOS pass device, MIM compensation. VREG = VCTRL + V_OS, where V_OS is a gate-source voltage scaled by a ratio of res_high_po resistors, carried by a filtered offset current through the feedback resistor, so it does not follow VDD. The ring bench reads V_OS of 0.306 to 0.335 V at VMID (schematic, tt, ss and ff at -40 and 125 C). See doc/ring.rst. |
@@ -121,10 +121,10 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 | `clkbuf` | IN CLK CLKDIV VDD VSS | AC coupling into a self-biased inverter, then an inverter chain into CLK (200 fF) and a separate tap for the divider. It passes the ring at the lowest VREG of the window (VCTRL 0.45 V + V_OS). |
 | `div23` | CK MODIN_B P MODOUT_B OUT VDD VSS | TSPC 2/3 cell with an active-low modulus chain. OUT is the inverse of the cell state. |
 | `divider` | CLKDIV P0 P1 P2 FBPFD FB VDD VSS | Three `div23`, N = 8 + 4 P2 + 2 P1 + P0, with an edge-matched buffer into the PFD and a separate one to the logic. |
-| `bias` | EN IBPUMP IBLDO IBHI IBLO VDD VSS | Constant-gm core with start-up and enable, forcing VDD/2 across res_high_po of the filter's kind, so I_CP R1 does not follow process or temperature. |
+| `bias` | EN IBPUMP IBLDO IBHI IBLO IBPFD VDD VSS | Constant-gm core with start-up and enable, forcing VDD/2 across res_high_po of the filter's kind, so I_CP R1 does not follow process or temperature. Every output is a 20 uA NMOS sink at tt (16.9 uA at ss, 24.9 uA at ff), IBPFD setting the PFD's reset and window ramps. |
 | `comparator` | INP INN IB OUT VDD VSS | Continuous-time comparator with both input pairs and a small hysteresis. |
 | `window` | VCTRL IBHI IBLO HI LO VMID VDD VSS | res_high_po ladder with taps at 0.32, 0.50 and 0.68 of VDD and two comparators. |
-| `sevtile` | REF EN PFD_EN PRESET BAND0..3 P0..2 CLK FB HI LO VDD VSS | The analog top. |
+| `sevtile` | REF EN PFD_EN PRESET BAND0..3 P0..2 CLK FB HI LO PHE VDD VSS | The analog top. |
 
 ## Layout
 
@@ -156,10 +156,10 @@ Every matched group has its own guard ring, and every transistor is drawn with t
 |---|---|---|
 | `pump` | one pump swept from 0.45 to 1.35 V, sourcing then sinking, with the real bias | mismatch_pct, icp_ua, source and sink currents |
 | `charge` | the real PFD with REF and FB coincident from equal 50 ohm sources, so it gives its reset-width UP and DN pulses every 16 ns into the pump, output held at 0.45, 0.9 and 1.35 V | net charge per pulse pair |
-| `pfd` | REF through 50 ohm with 100 ps edges, FB from the real divider at N = 15, the real pump as load with its output at 0.9 V; REF 3 ns ahead of FB for the skew, then on FB for the reset pulse | skew_ps, tau_reset_ns |
+| `pfd` | REF through 50 ohm with 100 ps edges, FB from the real divider at N = 15, the real pump as load with its output at 0.9 V; REF 3 ns ahead of FB for the skew, then on FB for the reset pulse; then PHE on the divider's first two edges with REF 30 ps and 0.5 ns either side, and the smallest lead that sets PHE by bisection (six runs, 6.25 ps) for each sign | skew_ps, tau_reset_ns, phe_errors, phe_window_ns (the larger of phe_window_up_ns and phe_window_dn_ns) |
 | `glitch` | the charge pump paper's set-up (section 4): DN, then UP, pulsed 2 ns at 100 MHz through kit inverters from 100 ps edges, the other switch off, output held at 0.9 V | peak glitch and excess charge per pulse, source and sink |
 | `filter` | preset from C1 and VCTRL at 0 V | settle_ns |
-| `bias` | the bias into diode loads after a supply ramp | icp_r1_v |
+| `bias` | the bias into diode loads after a supply ramp | icp_r1_v, and each output's current (icp_ua, ipfd_ua and the others) |
 | `window` | a slow VCTRL triangle at both temperature ends | margin_mv |
 | `ring` | `python3 -m sevtile.ring`: bias, LDO, ring, clkbuf and the real divider in one ngspice session, every band at VCTRL 0.45 V, VMID and 1.35 V, bands 0, 7 and 15 at VHI + 50 mV, band 0 at 1.35 V through the divider at N = 8 and 15 | lowest_mhz, highest_mhz, overlap_pct, floor_stopped_bands, centring_steps, tracking_mv, vos_v, divider_errors |
 | `ldo` | benches/ldo.sp: the LDO with the bias, loaded by a resistor drawing the ring's current near 937.5 MHz | vos_v, vos_supply_gain, ldo_pole_hz, peak_db |
@@ -203,4 +203,4 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 
     make test
 
-`make datasheet RUN_NAME="..."` writes the README's results and loop tables, the generated parts of doc/datasheet.rst (the figures of every row at each corner, power by block, the routed logic, the drawn pump's checks and the open rows with their reasons) and the lock and phase-noise plots, all from the one sign-off run under build/signoff (or RUN=folder), which RUN_NAME names. `make ring-curves` writes doc/tuning_curves.png from seven VCTRL points of every band at tt, -40 and 125 C. `make crossings` runs each block's shortest bench at ss -40 C, ff 125 C and with the passives set against the transistors, outside sign-off and CI, and writes doc/crossings.rst. `make model-case` runs bench model at tt and copies its fitted parameters to tests/cases/model_tt.json, which the model's unit tests and the logic bench read. `make phase-noise` draws doc/phase_noise.png from the same run. doc/design_review.rst keeps the review of the plan and of the first loop, doc/logic.rst the rules of the control logic, and doc/failures/ a note on each design failure met.
+`make datasheet RUN_NAME="..."` writes the README's results and loop tables, the generated parts of doc/datasheet.rst (the figures of every row at each corner, power by block, the routed logic, the drawn pump's checks and the open rows with their reasons) and the lock and phase-noise plots, all from the one sign-off run under build/signoff (or RUN=folder), which RUN_NAME names. `make ring-curves` writes doc/tuning_curves.png from seven VCTRL points of every band at tt, -40 and 125 C. `make crossings` runs each block's shortest bench at ss -40 C, ff 125 C and with the passives set against the transistors, outside sign-off and CI, and writes doc/crossings.rst. `make model-case` runs bench model at tt and copies its fitted parameters to tests/cases/model_tt.json, which the model's unit tests and the logic bench read. `make phase-noise` draws doc/phase_noise.png from the same run. doc/design_review.rst keeps the review of the plan and of the first loop, doc/logic.rst the rules of the control logic, doc/pfd.rst the PFD's reset and phase window, and doc/failures/ a note on each design failure met.
