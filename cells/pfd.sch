@@ -84,8 +84,8 @@ N 940 200 980 200 {lab=q_dn_b}
 C {devices/lab_pin.sym} 980 200 0 1 {name=l104 sig_type=std_logic lab=q_dn_b}
 T {reset ramp} 1080 -260 0 0 0.3 0.3 {}
 N 1080 -180 1220 -180 {lab=VDD}
-N 1220 -180 1340 -180 {lab=VDD}
-N 1340 -180 1580 -180 {lab=VDD}
+N 1220 -180 1500 -180 {lab=VDD}
+N 1500 -180 1680 -180 {lab=VDD}
 C {devices/lab_pin.sym} 1080 -180 0 0 {name=l105 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -120 0 1 {name=MB0 L=0.25 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {diode of the bias current IB, 20 uA} 1055 -160 0 1 0.15 0.15 {}
@@ -120,10 +120,10 @@ T {clears the ramp} 1225 185 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 160 0 0 {name=MB5 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1220 70 1220 100 {lab=both}
 N 1220 100 1220 130 {lab=both}
-N 1220 100 1300 100 {lab=both}
-N 1300 100 1420 100 {lab=both}
+N 1220 100 1420 100 {lab=both}
 N 1420 100 1420 130 {lab=both}
-N 1420 100 1540 100 {lab=both}
+N 1420 100 1460 100 {lab=both}
+N 1460 100 1640 100 {lab=both}
 C {devices/lab_wire.sym} 1260 100 0 0 {name=l111 sig_type=std_logic lab=both}
 N 1220 160 1220 190 {lab=VSS}
 N 1420 160 1420 190 {lab=VSS}
@@ -131,30 +131,30 @@ N 1180 160 1140 160 {lab=q_up_b}
 C {devices/lab_pin.sym} 1140 160 0 0 {name=l112 sig_type=std_logic lab=q_up_b}
 N 1380 160 1340 160 {lab=q_dn_b}
 C {devices/lab_pin.sym} 1340 160 0 0 {name=l113 sig_type=std_logic lab=q_dn_b}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 40 0 0 {name=MB6 L=1 W=1.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {ramp capacitance, inversion over the ramp} 1365 35 0 0 0.15 0.15 {}
-N 1340 10 1340 40 {lab=VDD}
-N 1340 40 1340 70 {lab=VDD}
-N 1340 10 1340 -180 {lab=VDD}
-N 1300 40 1300 100 {lab=both}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 40 0 0 {name=MB7 L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {weak, trips near 0.4 vdd} 1605 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=MB8 L=0.15 W=2.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {strong, pulls g down at the trip} 1605 185 0 0 0.15 0.15 {}
-N 1540 40 1540 100 {lab=both}
-N 1540 100 1540 160 {lab=both}
-N 1580 10 1580 -180 {lab=VDD}
-N 1580 40 1580 10 {lab=VDD}
-N 1580 160 1580 190 {lab=VSS}
-N 1580 70 1580 100 {lab=g}
-N 1580 100 1580 130 {lab=g}
-N 1580 100 1660 100 {lab=g}
-C {devices/lab_pin.sym} 1660 100 0 1 {name=l114 sig_type=std_logic lab=g}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 40 0 0 {name=MB6 L=1 W=1.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ramp capacitance, in inversion over the ramp} 1505 -20 0 0 0.15 0.15 {}
+N 1500 10 1500 40 {lab=VDD}
+N 1500 40 1500 70 {lab=VDD}
+N 1500 10 1500 -180 {lab=VDD}
+N 1460 40 1460 100 {lab=both}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 40 0 0 {name=MB7 L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {weak, trips near 0.4 vdd} 1685 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 160 0 0 {name=MB8 L=0.15 W=2.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {strong, pulls g down at the trip} 1705 185 0 0 0.15 0.15 {}
+N 1640 40 1640 100 {lab=both}
+N 1640 100 1640 160 {lab=both}
+N 1680 10 1680 -180 {lab=VDD}
+N 1680 40 1680 10 {lab=VDD}
+N 1680 160 1680 190 {lab=VSS}
+N 1680 70 1680 100 {lab=g}
+N 1680 100 1680 130 {lab=g}
+N 1680 100 1760 100 {lab=g}
+C {devices/lab_pin.sym} 1760 100 0 1 {name=l114 sig_type=std_logic lab=g}
 N 1220 190 1220 220 {lab=VSS}
 N 1220 220 1420 220 {lab=VSS}
-N 1420 220 1580 220 {lab=VSS}
+N 1420 220 1680 220 {lab=VSS}
 N 1420 190 1420 220 {lab=VSS}
-N 1580 190 1580 220 {lab=VSS}
+N 1680 190 1680 220 {lab=VSS}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {sky130_stdcells/and2_1.sym} 600 0 0 1 {name=xN4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 N 660 -20 700 -20 {lab=g}
@@ -169,187 +169,201 @@ T {flop reset, pfd_en low holds it} 520 -60 0 0 0.15 0.15 {}
 T {UP drivers} 1840 -1180 0 0 0.3 0.3 {}
 T {DN drivers} 1840 620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -1040 0 0 {name=MU1 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {q side of the nand} 1875 -1015 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 -1040 0 0 {name=MU11 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {ends the pulse at g} 2065 -1090 0 0 0.15 0.15 {}
+T {q side of the nand} 1875 -1085 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -1040 0 0 {name=MU11 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ends the pulse at g} 2145 -1090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -890 0 0 {name=MU2 L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {narrow: slows the rising path} 1925 -865 0 0 0.15 0.15 {}
+T {narrow: slows the rising path} 1925 -840 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -770 0 0 {name=MU12 L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {as MU2} 1925 -745 0 0 0.15 0.15 {}
-N 1920 -1100 2040 -1100 {lab=VDD}
+T {as MU2} 1925 -720 0 0 0.15 0.15 {}
+N 1920 -1100 2120 -1100 {lab=VDD}
 C {devices/lab_pin.sym} 1920 -1100 0 0 {name=l119 sig_type=std_logic lab=VDD}
 N 1920 -1070 1920 -1100 {lab=VDD}
-N 2040 -1070 2040 -1100 {lab=VDD}
+N 2120 -1070 2120 -1100 {lab=VDD}
 N 1920 -1040 1920 -1070 {lab=VDD}
-N 2040 -1040 2040 -1070 {lab=VDD}
+N 2120 -1040 2120 -1070 {lab=VDD}
 N 1880 -1040 1880 -980 {lab=q_up}
 N 1880 -980 1880 -890 {lab=q_up}
 N 1880 -770 1840 -770 {lab=g}
 C {devices/lab_pin.sym} 1840 -770 0 0 {name=l120 sig_type=std_logic lab=g}
-N 2000 -1040 1970 -1040 {lab=g}
-C {devices/lab_pin.sym} 1970 -1040 0 0 {name=l121 sig_type=std_logic lab=g}
+N 2080 -1040 2040 -1040 {lab=g}
+C {devices/lab_pin.sym} 2040 -1040 0 0 {name=l121 sig_type=std_logic lab=g}
 N 1920 -1010 1920 -950 {lab=q_up_1}
 N 1920 -950 1920 -920 {lab=q_up_1}
-N 2040 -1010 2040 -950 {lab=q_up_1}
-N 1920 -950 2040 -950 {lab=q_up_1}
+N 2120 -1010 2120 -950 {lab=q_up_1}
+N 1920 -950 2120 -950 {lab=q_up_1}
 N 1920 -860 1920 -800 {lab=q_up_s}
-N 1920 -890 1960 -890 {lab=VSS}
-C {devices/lab_pin.sym} 1960 -890 0 1 {name=l122 sig_type=std_logic lab=VSS}
+N 1920 -890 2060 -890 {lab=VSS}
+C {devices/lab_pin.sym} 2060 -890 0 1 {name=l122 sig_type=std_logic lab=VSS}
 N 1920 -770 1920 -740 {lab=VSS}
 N 1920 -740 1920 -710 {lab=VSS}
 C {devices/lab_pin.sym} 1920 -710 0 0 {name=l123 sig_type=std_logic lab=VSS}
-N 2040 -950 2200 -950 {lab=q_up_1}
-C {devices/lab_wire.sym} 2120 -950 0 0 {name=l124 sig_type=std_logic lab=q_up_1}
-C {sky130_fd_pr/pfet_01v8.sym} 2220 -1040 0 0 {name=MU3 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {sized so the complement line switches with the true line} 2245 -1015 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2220 -920 0 0 {name=MU4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2200 -1040 2200 -950 {lab=q_up_1}
-N 2200 -950 2200 -920 {lab=q_up_1}
-N 2240 -1070 2240 -1100 {lab=VDD}
-C {devices/lab_pin.sym} 2240 -1100 0 0 {name=l125 sig_type=std_logic lab=VDD}
-N 2240 -1040 2240 -1070 {lab=VDD}
-N 2240 -920 2240 -890 {lab=VSS}
-C {devices/lab_pin.sym} 2240 -890 0 0 {name=l126 sig_type=std_logic lab=VSS}
-N 2240 -1010 2240 -980 {lab=q_up_2}
-N 2240 -980 2240 -950 {lab=q_up_2}
-N 2200 -920 2200 -860 {lab=q_up_1}
-N 2200 -860 2280 -860 {lab=q_up_1}
-N 2280 -860 2440 -860 {lab=q_up_1}
-C {sky130_fd_pr/nfet_01v8.sym} 2260 -800 0 0 {name=MU5 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {always-on pass gate, delay twin of the inverter} 2235 -740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2420 -800 0 0 {name=MU6 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2280 -860 2280 -830 {lab=q_up_1}
-N 2440 -860 2440 -830 {lab=q_up_1}
-N 2240 -800 2210 -800 {lab=VDD}
-C {devices/lab_pin.sym} 2210 -800 0 0 {name=l127 sig_type=std_logic lab=VDD}
-N 2280 -800 2400 -800 {lab=VSS}
-C {devices/lab_pin.sym} 2340 -800 0 0 {name=l128 sig_type=std_logic lab=VSS}
-N 2440 -800 2480 -800 {lab=VDD}
-C {devices/lab_pin.sym} 2480 -800 0 1 {name=l129 sig_type=std_logic lab=VDD}
-N 2280 -770 2440 -770 {lab=q_up_3}
-N 2440 -770 2620 -770 {lab=q_up_3}
-C {devices/lab_wire.sym} 2540 -770 0 0 {name=l130 sig_type=std_logic lab=q_up_3}
-N 2240 -980 2620 -980 {lab=q_up_2}
-C {devices/lab_wire.sym} 2540 -980 0 0 {name=l131 sig_type=std_logic lab=q_up_2}
-C {sky130_fd_pr/pfet_01v8.sym} 2640 -1040 0 0 {name=MU7 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {drives the pump's gate lines} 2665 -1015 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 -920 0 0 {name=MU8 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2640 -830 0 0 {name=MU9 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {drives the pump's gate lines} 2665 -865 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 -710 0 0 {name=MU10 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2620 -1040 2620 -980 {lab=q_up_2}
-N 2620 -980 2620 -920 {lab=q_up_2}
-N 2620 -830 2620 -770 {lab=q_up_3}
-N 2620 -770 2620 -710 {lab=q_up_3}
-N 2660 -1070 2660 -1100 {lab=VDD}
-C {devices/lab_pin.sym} 2660 -1100 0 0 {name=l132 sig_type=std_logic lab=VDD}
-N 2660 -1040 2660 -1070 {lab=VDD}
-N 2660 -920 2660 -890 {lab=VSS}
-C {devices/lab_pin.sym} 2660 -890 0 0 {name=l133 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2660 -860 0 0 {name=l134 sig_type=std_logic lab=VDD}
-N 2660 -830 2660 -860 {lab=VDD}
-N 2660 -710 2660 -680 {lab=VSS}
-N 2660 -680 2660 -650 {lab=VSS}
-C {devices/lab_pin.sym} 2660 -650 0 0 {name=l135 sig_type=std_logic lab=VSS}
-N 2660 -1010 2660 -980 {lab=UPB}
-N 2660 -980 2660 -950 {lab=UPB}
-N 2660 -980 2780 -980 {lab=UPB}
-C {devices/lab_pin.sym} 2780 -980 0 1 {name=l136 sig_type=std_logic lab=UPB}
-N 2660 -800 2660 -770 {lab=UP}
-N 2660 -770 2660 -740 {lab=UP}
-N 2660 -770 2780 -770 {lab=UP}
-C {devices/lab_pin.sym} 2780 -770 0 1 {name=l137 sig_type=std_logic lab=UP}
+N 2120 -950 2260 -950 {lab=q_up_1}
+C {devices/lab_wire.sym} 2190 -950 0 0 {name=l124 sig_type=std_logic lab=q_up_1}
+C {sky130_fd_pr/pfet_01v8.sym} 2280 -1040 0 0 {name=MU3 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {sized so the complement line switches with the true line} 2305 -1085 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 -920 0 0 {name=MU4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2260 -1040 2260 -950 {lab=q_up_1}
+N 2260 -950 2260 -920 {lab=q_up_1}
+N 2300 -1070 2300 -1100 {lab=VDD}
+C {devices/lab_pin.sym} 2300 -1100 0 0 {name=l125 sig_type=std_logic lab=VDD}
+N 2300 -1040 2300 -1070 {lab=VDD}
+N 2300 -920 2300 -890 {lab=VSS}
+N 2300 -890 2300 -870 {lab=VSS}
+C {devices/lab_pin.sym} 2300 -870 0 0 {name=l126 sig_type=std_logic lab=VSS}
+N 2300 -1010 2300 -980 {lab=q_up_2}
+N 2300 -980 2300 -950 {lab=q_up_2}
+N 2260 -920 2260 -830 {lab=q_up_1}
+N 2260 -830 2340 -830 {lab=q_up_1}
+N 2340 -830 2580 -830 {lab=q_up_1}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 -770 0 0 {name=MU5 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {always-on pass gate, delay twin of the inverter} 2295 -700 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2560 -770 0 0 {name=MU6 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {its pmos twin} 2585 -710 0 0 0.15 0.15 {}
+N 2340 -830 2340 -800 {lab=q_up_1}
+N 2580 -830 2580 -800 {lab=q_up_1}
+N 2300 -770 2270 -770 {lab=VDD}
+C {devices/lab_pin.sym} 2270 -770 0 0 {name=l127 sig_type=std_logic lab=VDD}
+N 2340 -770 2450 -770 {lab=VSS}
+N 2450 -770 2540 -770 {lab=VSS}
+C {devices/lab_pin.sym} 2450 -770 0 1 {name=l128 sig_type=std_logic lab=VSS}
+N 2580 -770 2640 -770 {lab=VDD}
+C {devices/lab_pin.sym} 2640 -770 0 1 {name=l129 sig_type=std_logic lab=VDD}
+N 2340 -740 2580 -740 {lab=q_up_3}
+N 2580 -740 2740 -740 {lab=q_up_3}
+C {devices/lab_wire.sym} 2700 -740 0 0 {name=l130 sig_type=std_logic lab=q_up_3}
+N 2300 -980 2740 -980 {lab=q_up_2}
+C {devices/lab_wire.sym} 2680 -980 0 0 {name=l131 sig_type=std_logic lab=q_up_2}
+C {sky130_fd_pr/pfet_01v8.sym} 2760 -1040 0 0 {name=MU7 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drives the pump's gate lines} 2785 -1085 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -920 0 0 {name=MU8 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2760 -800 0 0 {name=MU9 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drives the pump's gate lines} 2785 -845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -680 0 0 {name=MU10 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2740 -1040 2740 -980 {lab=q_up_2}
+N 2740 -980 2740 -920 {lab=q_up_2}
+N 2740 -800 2740 -740 {lab=q_up_3}
+N 2740 -740 2740 -680 {lab=q_up_3}
+N 2780 -1070 2780 -1100 {lab=VDD}
+C {devices/lab_pin.sym} 2780 -1100 0 0 {name=l132 sig_type=std_logic lab=VDD}
+N 2780 -1040 2780 -1070 {lab=VDD}
+N 2780 -920 2780 -890 {lab=VSS}
+N 2780 -890 2780 -880 {lab=VSS}
+N 2780 -880 2860 -880 {lab=VSS}
+C {devices/lab_pin.sym} 2860 -880 0 1 {name=l133 sig_type=std_logic lab=VSS}
+N 2780 -830 2780 -850 {lab=VDD}
+N 2780 -850 2860 -850 {lab=VDD}
+C {devices/lab_pin.sym} 2860 -850 0 1 {name=l134 sig_type=std_logic lab=VDD}
+N 2780 -800 2780 -830 {lab=VDD}
+N 2780 -680 2780 -650 {lab=VSS}
+N 2780 -650 2780 -620 {lab=VSS}
+C {devices/lab_pin.sym} 2780 -620 0 0 {name=l135 sig_type=std_logic lab=VSS}
+N 2780 -1010 2780 -980 {lab=UPB}
+N 2780 -980 2780 -950 {lab=UPB}
+N 2780 -980 2940 -980 {lab=UPB}
+C {devices/lab_pin.sym} 2940 -980 0 1 {name=l136 sig_type=std_logic lab=UPB}
+N 2780 -770 2780 -740 {lab=UP}
+N 2780 -740 2780 -710 {lab=UP}
+N 2780 -740 2940 -740 {lab=UP}
+C {devices/lab_pin.sym} 2940 -740 0 1 {name=l137 sig_type=std_logic lab=UP}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 760 0 0 {name=MD1 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {q side of the nand} 1875 785 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 760 0 0 {name=MD11 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {ends the pulse at g} 2065 710 0 0 0.15 0.15 {}
+T {q side of the nand} 1875 715 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 760 0 0 {name=MD11 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ends the pulse at g} 2145 710 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 910 0 0 {name=MD2 L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {narrow: slows the rising path} 1925 935 0 0 0.15 0.15 {}
+T {narrow: slows the rising path} 1925 960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1030 0 0 {name=MD12 L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {as MD2} 1925 1055 0 0 0.15 0.15 {}
-N 1920 700 2040 700 {lab=VDD}
+T {as MD2} 1925 1080 0 0 0.15 0.15 {}
+N 1920 700 2120 700 {lab=VDD}
 C {devices/lab_pin.sym} 1920 700 0 0 {name=l138 sig_type=std_logic lab=VDD}
 N 1920 730 1920 700 {lab=VDD}
-N 2040 730 2040 700 {lab=VDD}
+N 2120 730 2120 700 {lab=VDD}
 N 1920 760 1920 730 {lab=VDD}
-N 2040 760 2040 730 {lab=VDD}
+N 2120 760 2120 730 {lab=VDD}
 N 1880 760 1880 820 {lab=q_dn}
 N 1880 820 1880 910 {lab=q_dn}
 N 1880 1030 1840 1030 {lab=g}
 C {devices/lab_pin.sym} 1840 1030 0 0 {name=l139 sig_type=std_logic lab=g}
-N 2000 760 1970 760 {lab=g}
-C {devices/lab_pin.sym} 1970 760 0 0 {name=l140 sig_type=std_logic lab=g}
+N 2080 760 2040 760 {lab=g}
+C {devices/lab_pin.sym} 2040 760 0 0 {name=l140 sig_type=std_logic lab=g}
 N 1920 790 1920 850 {lab=q_dn_1}
 N 1920 850 1920 880 {lab=q_dn_1}
-N 2040 790 2040 850 {lab=q_dn_1}
-N 1920 850 2040 850 {lab=q_dn_1}
+N 2120 790 2120 850 {lab=q_dn_1}
+N 1920 850 2120 850 {lab=q_dn_1}
 N 1920 940 1920 1000 {lab=q_dn_s}
-N 1920 910 1960 910 {lab=VSS}
-C {devices/lab_pin.sym} 1960 910 0 1 {name=l141 sig_type=std_logic lab=VSS}
+N 1920 910 2060 910 {lab=VSS}
+C {devices/lab_pin.sym} 2060 910 0 1 {name=l141 sig_type=std_logic lab=VSS}
 N 1920 1030 1920 1060 {lab=VSS}
 N 1920 1060 1920 1090 {lab=VSS}
 C {devices/lab_pin.sym} 1920 1090 0 0 {name=l142 sig_type=std_logic lab=VSS}
-N 2040 850 2200 850 {lab=q_dn_1}
-C {devices/lab_wire.sym} 2120 850 0 0 {name=l143 sig_type=std_logic lab=q_dn_1}
-C {sky130_fd_pr/pfet_01v8.sym} 2220 760 0 0 {name=MD3 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {sized so the complement line switches with the true line} 2245 785 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2220 880 0 0 {name=MD4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2200 760 2200 850 {lab=q_dn_1}
-N 2200 850 2200 880 {lab=q_dn_1}
-N 2240 730 2240 700 {lab=VDD}
-C {devices/lab_pin.sym} 2240 700 0 0 {name=l144 sig_type=std_logic lab=VDD}
-N 2240 760 2240 730 {lab=VDD}
-N 2240 880 2240 910 {lab=VSS}
-C {devices/lab_pin.sym} 2240 910 0 0 {name=l145 sig_type=std_logic lab=VSS}
-N 2240 790 2240 820 {lab=q_dn_2}
-N 2240 820 2240 850 {lab=q_dn_2}
-N 2200 880 2200 940 {lab=q_dn_1}
-N 2200 940 2280 940 {lab=q_dn_1}
-N 2280 940 2440 940 {lab=q_dn_1}
-C {sky130_fd_pr/nfet_01v8.sym} 2260 1000 0 0 {name=MD5 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {always-on pass gate, delay twin of the inverter} 2235 1060 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2420 1000 0 0 {name=MD6 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2280 940 2280 970 {lab=q_dn_1}
-N 2440 940 2440 970 {lab=q_dn_1}
-N 2240 1000 2210 1000 {lab=VDD}
-C {devices/lab_pin.sym} 2210 1000 0 0 {name=l146 sig_type=std_logic lab=VDD}
-N 2280 1000 2400 1000 {lab=VSS}
-C {devices/lab_pin.sym} 2340 1000 0 0 {name=l147 sig_type=std_logic lab=VSS}
-N 2440 1000 2480 1000 {lab=VDD}
-C {devices/lab_pin.sym} 2480 1000 0 1 {name=l148 sig_type=std_logic lab=VDD}
-N 2280 1030 2440 1030 {lab=q_dn_3}
-N 2440 1030 2620 1030 {lab=q_dn_3}
-C {devices/lab_wire.sym} 2540 1030 0 0 {name=l149 sig_type=std_logic lab=q_dn_3}
-N 2240 820 2620 820 {lab=q_dn_2}
-C {devices/lab_wire.sym} 2540 820 0 0 {name=l150 sig_type=std_logic lab=q_dn_2}
-C {sky130_fd_pr/pfet_01v8.sym} 2640 760 0 0 {name=MD7 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {drives the pump's gate lines} 2665 785 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 880 0 0 {name=MD8 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2640 970 0 0 {name=MD9 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {drives the pump's gate lines} 2665 935 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 1090 0 0 {name=MD10 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2620 760 2620 820 {lab=q_dn_2}
-N 2620 820 2620 880 {lab=q_dn_2}
-N 2620 970 2620 1030 {lab=q_dn_3}
-N 2620 1030 2620 1090 {lab=q_dn_3}
-N 2660 730 2660 700 {lab=VDD}
-C {devices/lab_pin.sym} 2660 700 0 0 {name=l151 sig_type=std_logic lab=VDD}
-N 2660 760 2660 730 {lab=VDD}
-N 2660 880 2660 910 {lab=VSS}
-C {devices/lab_pin.sym} 2660 910 0 0 {name=l152 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2660 940 0 0 {name=l153 sig_type=std_logic lab=VDD}
-N 2660 970 2660 940 {lab=VDD}
-N 2660 1090 2660 1120 {lab=VSS}
-N 2660 1120 2660 1150 {lab=VSS}
-C {devices/lab_pin.sym} 2660 1150 0 0 {name=l154 sig_type=std_logic lab=VSS}
-N 2660 790 2660 820 {lab=DNB}
-N 2660 820 2660 850 {lab=DNB}
-N 2660 820 2780 820 {lab=DNB}
-C {devices/lab_pin.sym} 2780 820 0 1 {name=l155 sig_type=std_logic lab=DNB}
-N 2660 1000 2660 1030 {lab=DN}
-N 2660 1030 2660 1060 {lab=DN}
-N 2660 1030 2780 1030 {lab=DN}
-C {devices/lab_pin.sym} 2780 1030 0 1 {name=l156 sig_type=std_logic lab=DN}
+N 2120 850 2260 850 {lab=q_dn_1}
+C {devices/lab_wire.sym} 2190 850 0 0 {name=l143 sig_type=std_logic lab=q_dn_1}
+C {sky130_fd_pr/pfet_01v8.sym} 2280 760 0 0 {name=MD3 L=0.15 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {sized so the complement line switches with the true line} 2305 715 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 880 0 0 {name=MD4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2260 760 2260 850 {lab=q_dn_1}
+N 2260 850 2260 880 {lab=q_dn_1}
+N 2300 730 2300 700 {lab=VDD}
+C {devices/lab_pin.sym} 2300 700 0 0 {name=l144 sig_type=std_logic lab=VDD}
+N 2300 760 2300 730 {lab=VDD}
+N 2300 880 2300 910 {lab=VSS}
+N 2300 910 2300 930 {lab=VSS}
+C {devices/lab_pin.sym} 2300 930 0 0 {name=l145 sig_type=std_logic lab=VSS}
+N 2300 790 2300 820 {lab=q_dn_2}
+N 2300 820 2300 850 {lab=q_dn_2}
+N 2260 880 2260 970 {lab=q_dn_1}
+N 2260 970 2340 970 {lab=q_dn_1}
+N 2340 970 2580 970 {lab=q_dn_1}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 1030 0 0 {name=MD5 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {always-on pass gate, delay twin of the inverter} 2295 1100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2560 1030 0 0 {name=MD6 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {its pmos twin} 2585 1090 0 0 0.15 0.15 {}
+N 2340 970 2340 1000 {lab=q_dn_1}
+N 2580 970 2580 1000 {lab=q_dn_1}
+N 2300 1030 2270 1030 {lab=VDD}
+C {devices/lab_pin.sym} 2270 1030 0 0 {name=l146 sig_type=std_logic lab=VDD}
+N 2340 1030 2450 1030 {lab=VSS}
+N 2450 1030 2540 1030 {lab=VSS}
+C {devices/lab_pin.sym} 2450 1030 0 1 {name=l147 sig_type=std_logic lab=VSS}
+N 2580 1030 2640 1030 {lab=VDD}
+C {devices/lab_pin.sym} 2640 1030 0 1 {name=l148 sig_type=std_logic lab=VDD}
+N 2340 1060 2580 1060 {lab=q_dn_3}
+N 2580 1060 2740 1060 {lab=q_dn_3}
+C {devices/lab_wire.sym} 2700 1060 0 0 {name=l149 sig_type=std_logic lab=q_dn_3}
+N 2300 820 2740 820 {lab=q_dn_2}
+C {devices/lab_wire.sym} 2680 820 0 0 {name=l150 sig_type=std_logic lab=q_dn_2}
+C {sky130_fd_pr/pfet_01v8.sym} 2760 760 0 0 {name=MD7 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drives the pump's gate lines} 2785 715 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 880 0 0 {name=MD8 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2760 1000 0 0 {name=MD9 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drives the pump's gate lines} 2785 955 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 1120 0 0 {name=MD10 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2740 760 2740 820 {lab=q_dn_2}
+N 2740 820 2740 880 {lab=q_dn_2}
+N 2740 1000 2740 1060 {lab=q_dn_3}
+N 2740 1060 2740 1120 {lab=q_dn_3}
+N 2780 730 2780 700 {lab=VDD}
+C {devices/lab_pin.sym} 2780 700 0 0 {name=l151 sig_type=std_logic lab=VDD}
+N 2780 760 2780 730 {lab=VDD}
+N 2780 880 2780 910 {lab=VSS}
+N 2780 910 2780 920 {lab=VSS}
+N 2780 920 2860 920 {lab=VSS}
+C {devices/lab_pin.sym} 2860 920 0 1 {name=l152 sig_type=std_logic lab=VSS}
+N 2780 970 2780 950 {lab=VDD}
+N 2780 950 2860 950 {lab=VDD}
+C {devices/lab_pin.sym} 2860 950 0 1 {name=l153 sig_type=std_logic lab=VDD}
+N 2780 1000 2780 970 {lab=VDD}
+N 2780 1120 2780 1150 {lab=VSS}
+N 2780 1150 2780 1180 {lab=VSS}
+C {devices/lab_pin.sym} 2780 1180 0 0 {name=l154 sig_type=std_logic lab=VSS}
+N 2780 790 2780 820 {lab=DNB}
+N 2780 820 2780 850 {lab=DNB}
+N 2780 820 2940 820 {lab=DNB}
+C {devices/lab_pin.sym} 2940 820 0 1 {name=l155 sig_type=std_logic lab=DNB}
+N 2780 1030 2780 1060 {lab=DN}
+N 2780 1060 2780 1090 {lab=DN}
+N 2780 1060 2940 1060 {lab=DN}
+C {devices/lab_pin.sym} 2940 1060 0 1 {name=l156 sig_type=std_logic lab=DN}
 N 780 -200 780 -980 {lab=q_up}
 N 780 -980 1880 -980 {lab=q_up}
 N 780 200 780 820 {lab=q_dn}
@@ -359,7 +373,7 @@ N 1220 -640 1380 -640 {lab=VDD}
 N 1380 -640 1480 -640 {lab=VDD}
 C {devices/lab_pin.sym} 1220 -640 0 0 {name=l157 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -580 0 0 {name=MW1 L=0.25 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-T {two diode fingers, 40 uA} 1175 -610 0 0 0.15 0.15 {}
+T {two diode fingers, 40 uA} 1225 -555 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=MW2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {switch} 1225 -475 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -380 0 0 {name=MW3 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -417,7 +431,7 @@ N 1220 300 1380 300 {lab=VDD}
 N 1380 300 1480 300 {lab=VDD}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l166 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 360 0 0 {name=MW11 L=0.25 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-T {two diode fingers, 40 uA} 1175 330 0 0 0.15 0.15 {}
+T {two diode fingers, 40 uA} 1225 385 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 440 0 0 {name=MW12 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {switch} 1225 465 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 560 0 0 {name=MW13 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

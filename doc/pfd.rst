@@ -101,5 +101,5 @@ Bench ``pfd`` (benches/pfd.sp) drives REF through 50 ohm with 100 ps edges and F
 
 With the schematic pump that ``make crossings`` uses, the ss crossing at -40 C reads tau_reset 0.517 ns and a skew of -2.30 ps. There the divider's PFD buffer gives FB a 126 ps edge against REF's 100 ps, and the input stage's delay follows the edge, so the skew is out of its row with either pump (signoff/pending).
 
-The pulse width depends on the load of the four lines, because the narrow NAND pull-down makes the rising path the slower one. With a light stand-in for a pump whose lines each drive one gate (a 1 um PMOS and a 1 um NMOS inverter at 0.15 um and 3 fF on each line, scratch runs), the testbench reads tau_reset from 0.370 ns (ff) to 0.515 ns (ss, 1.71 V, -40 C), T_w as above, and UPB falling 24 to 36 ps after UP rises. On such a pump MB6 and MU3 (MD3) are to be sized again. Final stages of 3.6 um PMOS and 1.3 um NMOS with a 0.65 um NAND pull-down and a 1.55 um capacitor gave nearly the same width on both loads (0.31 to 0.44 ns over the corners and crossings in a short deck), but UPB then rose 45 to 70 ps before UP fell on the present pump, so that sizing was not kept.
+The pulse width depends on the load of the four lines, because the narrow NAND pull-down makes the rising path the slower one. With a light stand-in for a pump whose lines each drive one gate (a 1 um PMOS and a 1 um NMOS inverter at 0.15 um and 3 fF on each line, scratch runs), the testbench reads tau_reset from 0.370 ns (ff) to 0.515 ns (ss, 1.71 V, -40 C), T_w as above, and UPB falling 24 to 36 ps after UP rises. On such a pump MB6 and MU3 (MD3) are to be sized again. Final stages of 3.6 um PMOS and 1.3 um NMOS with a 0.65 um NAND pull-down and a 1.5 um capacitor gave nearly the same width on both loads (0.31 to 0.44 ns over the corners and crossings in a short deck), but UPB then rose 45 to 70 ps before UP fell on the present pump, so that sizing was not kept.
 
