@@ -2,7 +2,7 @@
 .param level=0.9 up=0 dn=0
 VDD VDD 0 {vdd}
 
-XBIAS VDD IB VDD VDD VDD VDD 0 bias
+XBIAS VDD IB VDD VDD VDD VDD VDD 0 bias
 XPUMP UP UPB DN DNB OUT IB VDD 0 pump
 VUP UP 0 {up*vdd}
 VUPB UPB 0 {(1 - up)*vdd}
