@@ -178,7 +178,7 @@ def test_the_expanded_deck_holds_every_line_of_the_top():
     body = decks.bench()
     assert "xdut.xpump xdut.up xdut.upb xdut.dn xdut.dnb xdut.vctrl xdut.ibpump vdd vss pump" in body
     assert "c.xdut.cw_vctrl xdut.vctrl vss 15f" in body
-    assert "xdut.xpfd ref xdut.fbpfd pfd_en xdut.up xdut.upb xdut.dn xdut.dnb vdd vss pfd" in body
+    assert "xdut.xpfd ref xdut.fbpfd pfd_en xdut.ibpfd xdut.up xdut.upb xdut.dn xdut.dnb phe vdd vss pfd" in body
     assert not [line for line in body.split("\n") if line.startswith("xdut ")]
     _, elements = decks.top_lines(decks.TOP.read_text())
     assert len([line for line in body.split("\n") if ".xdut." in line or line.startswith("xdut.")]) == len(elements)
