@@ -41,11 +41,11 @@ proc amp_gate_bar {pads first last} {
 }
 
 # floorplan
-set width 33.45
+set width 39.45
 set vss_top 0.9
 set yn 2.85
-set yp 19.85
-set ycap 10.5
+set yp 24.85
+set ycap 13.0
 set vdd_bottom [expr {$yp + 5.25}]
 set height [expr {$vdd_bottom + 0.9}]
 
@@ -66,8 +66,8 @@ set pch2 [expr {$yp - 4.8}]
 
 set x_a1n 3.69
 set x_gn 17.84
-set x_a1p 22.69
-set x_gp 32.84
+set x_a1p 23.69
+set x_gp 38.84
 
 # rows: sink amplifier left, source amplifier right, pmos above the caps and nmos below
 # every device is drawn with its schematic finger width, because the models bin on the width of one finger.
@@ -75,13 +75,13 @@ set x_gp 32.84
 # the taller ones keep their pad rows level with the others
 set x_m3 1.695
 set x_mp 10.765
-set x_m9 20.695
-set x_m6 24.685
+set x_m9 21.695
+set x_m6 25.685
 set x_m1 1.695
 set x_m4 5.685
-set x_m8 20.695
-set x_m7 26.0
-set x_m10 30.7
+set x_m8 21.695
+set x_m7 27.0
+set x_m10 31.7
 set m3 [mos xm3 pfet_01v8 6 0.5 1 $x_m3 $yp {topc 0}]
 set mp [mos xm2m5 pfet_01v8 7.75 2 4 $x_mp [expr {$yp + 0.875}] {topc 0}]
 set m9 [mos xm9 pfet_01v8 6 0.5 1 $x_m9 $yp {topc 0}]
@@ -92,10 +92,12 @@ set m8 [mos xm8 nfet_01v8 2 0.5 1 $x_m8 $yn {botc 0}]
 set m7 [mos xm7 nfet_01v8 4.75 4 1 $x_m7 [expr {$yn + 1.375}] {botc 0}]
 set m10 [mos xm10 nfet_01v8 2 1 1 $x_m10 $yn {botc 0}]
 
-set c1 [mim xc1 12 12 7.23 $ycap]
-set c2 [mim xc2 12 12 26.28 $ycap]
+# the caps are 20.05 um apart, the least that keeps each bottom plate's contact strip 1.34 um
+# from the other capm, so the source amplifier sits under the left half of its cap
+set c1 [mim xc1 17 17 9.73 $ycap]
+set c2 [mim xc2 17 17 29.78 $ycap]
 
-rect nwell 0.07 [expr {$yp - 3.92}] 26.31 [expr {$yp + 3.92}]
+rect nwell 0.07 [expr {$yp - 3.92}] 27.31 [expr {$yp + 3.92}]
 
 # rails and ring ties
 rect metal1 0 0 $width $vss_top
@@ -177,8 +179,9 @@ foreach cap [list $c1 $c2] x [list $x_a1n $x_a1p] {
     via2 $x $t2
 }
 set ymid $ycap
-amp_strap $ymid [list $x_gn] 0
-via2 [expr {[lindex $c1 2] + 1.34}] $ymid
+set x_plate [expr {[lindex $c1 2] + 1.34}]
+amp_strap $ymid [list $x_gn] 0 [expr {$x_plate + 0.14}]
+via2 $x_plate $ymid
 amp_strap $ymid [list $x_gp] {} $width
 via2 $x_gp $ymid
 

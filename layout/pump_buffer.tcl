@@ -129,7 +129,7 @@ set m28 [mos xm28 pfet_01v8_lvt 1 2 1 2.9 $yP1]
 set m25 [mos xm25 pfet_01v8 3 1 1 6.4 $yP1]
 set m1 [mos xm1 pfet_01v8 6 1 2 10.045 $yP1]
 set load [mos xload pfet_01v8_lvt 4 1 18 24.655 $yP1]
-set m15 [mos xm15 pfet_01v8 6 1 9 43.78 $yP1]
+set m15 [mos xm15 pfet_01v8 6 1 18 49.585 $yP1]
 
 # lower pmos row: lvt input pair and folded cascodes
 set ppair [mos xppair pfet_01v8_lvt 4 1 10 8.205 $yP2]
@@ -152,10 +152,11 @@ set m26 [mos xm26 nfet_01v8 1 8 1 14.19 $yN1]
 set nload [mos xnload nfet_01v8 3 1 10 26.495 $yN1]
 set m16 [mos xm16 nfet_01v8 4 0.5 4 43.78 $yN1]
 
-# compensation and load capacitors, zero resistor
+# compensation and load capacitors, zero resistor: c2 under the output pmos, c1 and r1
+# beside the output nmos, so the output pmos row can run on over c1
 set c2x 44.13; set c2y 13.55
-set c1x 61.2; set c1y 20.0
-set r1x 54.0; set r1y 5.5
+set c1x 61.2; set c1y 11.0
+set r1x 49.0; set r1y 5.5
 part xc2 cap_mim_m3_1 $c2x $c2y {w 12 l 12}
 part xc1 cap_mim_m3_1 $c1x $c1y {w 16 l 16}
 part xr1 res_high_po_0p35 $r1x $r1y {l 2}
@@ -192,7 +193,7 @@ lassign [padcentre $m25 top 0] xg yg
 v1 $xg $yg
 vbar metal2 $xg $yg $yvbp
 foreach f {0 1} { lassign [padcentre $m1 top $f] xg yg; v1 $xg $yg }
-foreach f {0 1 2 3 4 5 6 7 8} { lassign [padcentre $m15 top $f] xg yg; v1 $xg $yg }
+for {set f 0} {$f < 18} {incr f} { lassign [padcentre $m15 top $f] xg yg; v1 $xg $yg }
 
 # m25: vcasn bias current
 lefttie $m25 0 [expr {$yP1 + 0.6}]
@@ -222,13 +223,13 @@ tap SP4 32.16 [expr {$yP1 - 1.5}]
 
 # m15: output pmos, drain dropped in metal4 onto c2's top plate
 set nets {}
-foreach k {0 1 2 3 4 5 6 7 8 9} { lappend nets [expr {$k % 2 ? "OUT" : "VDD"}] }
+for {set k 0} {$k < 19} {incr k} { lappend nets [expr {$k % 2 ? "OUT" : "VDD"}] }
 straps $m15 $nets {VDD 1.5 OUT -1.5}
 ringtie $m15 [expr {$yP1 + 1.5}]
-tap OUT 43.0 [expr {$yP1 - 1.5}]
-reach OUT 43.0 [expr {$yP1 - 2.1}]
-lappend v3s [list 43.0 [expr {$yP1 - 2.1}]]
-vbar metal4 43.0 [expr {$c2y + 5.0}] [expr {$yP1 - 2.1}] 0.3
+tap OUT 47.5 [expr {$yP1 - 1.5}]
+reach OUT 47.5 [expr {$yP1 - 2.1}]
+lappend v3s [list 47.5 [expr {$yP1 - 2.1}]]
+vbar metal4 47.5 [expr {$c2y + 5.0}] [expr {$yP1 - 2.1}] 0.3
 
 # lvt input pair, a b b a with dummies: m8 (OUT) and m9 (IN) on tp
 set nets {TP TP NSUM TP NB TP NB TP NSUM TP TP}
@@ -331,22 +332,29 @@ ringtie $m16 [expr {$yN1 + 0.9}]
 set yx [gatebar $m16 top {0 1 2 3} 33.6]
 tap X 33.75 $yx
 
-# out: m16 drain, r1, c2 and the port on one wide metal2 bar
+# out: m16 drain, r1 and c2 on one wide metal2 bar, which steps down to the port below c1
+# so that it does not couple to c1's bottom plate
 set yo [expr {$yN1 - 0.9}]
+set yport 1.3
+set xstep [expr {$r1x + 1.05}]
 hbar metal2 $yo [expr {[ringside $m16 right] - 0.4}] [expr {[ringside $m16 right] + 0.5}]
-rect metal2 [expr {[ringside $m16 right] + 0.2}] [expr {$yo - 0.5}] $width [expr {$yo + 0.5}]
-pin OUT metal2 [expr {$width - 0.8}] [expr {$yo - 0.5}] $width [expr {$yo + 0.5}]
+rect metal2 [expr {[ringside $m16 right] + 0.2}] [expr {$yo - 0.5}] [expr {$xstep + 0.35}] [expr {$yo + 0.5}]
+rect metal2 [expr {$xstep - 0.35}] [expr {$yport - 0.35}] [expr {$xstep + 0.35}] $yo
+rect metal2 [expr {$xstep - 0.35}] [expr {$yport - 0.35}] $width [expr {$yport + 0.35}]
+pin OUT metal2 [expr {$width - 0.8}] [expr {$yport - 0.35}] $width [expr {$yport + 0.35}]
 v1 $r1x $yo
 tap OUT 48.0 $yo
 reach OUT 48.0 [expr {$yo + 0.6}]
 lappend v3s [list 48.0 [expr {$yo + 0.6}]]
 vbar metal4 48.0 [expr {$yo + 0.6}] [expr {$c2y - 5.0}] 0.3
 
-# z: r1 top to c1's bottom plate
-v1 $r1x [expr {$r1y + 1.5}]
-vbar metal2 $r1x [expr {$r1y + 1.5}] [expr {$r1y + 2.5}]
-tap Z $r1x [expr {$r1y + 2.5}]
-reach Z $r1x [expr {$c1y - 7.5}]
+# z: r1 top to c1's bottom plate, its via2 clear of the capm
+set yz [expr {$r1y + 1.5}]
+set xz [expr {$c1x - 9.1}]
+v1 $r1x $yz
+hbar metal2 $yz $r1x $xz
+via2 $xz $yz
+hbar metal3 $yz $xz [expr {$c1x - 8.8}] 0.165
 
 # c2 bottom plate to the vss rail
 rect metal3 [expr {$c2x - 6.9}] 0.2 [expr {$c2x - 5.9}] [expr {$c2y - 6.0}]
@@ -354,8 +362,10 @@ v1 [expr {$c2x - 6.7}] 0.4
 hbar metal2 0.4 [expr {$c2x - 6.7}] [expr {$c2x - 6.1}]
 lappend v2s [list [expr {$c2x - 6.1}] 0.4]
 
-# x to c1's top plate, out from the nmos pair to c2's top plate
-plate X [expr {$yP1 + 0.5}] 33.75 [expr {$c1x - 7.3}]
+# x over the output pmos and down onto c1's top plate, out from the nmos pair to c2's top plate
+set xx [expr {$c1x - 7.2}]
+plate X [expr {$yP1 + 0.5}] 33.75 $xx
+vbar metal4 $xx [expr {$c1y + 7.0}] [expr {$yP1 + 0.5}] 0.3
 plate OUT 15.4 5.1 [expr {$c2x - 6.0}]
 reach OUT 9.8 15.4; lappend v3s {9.8 15.4}
 
