@@ -153,7 +153,7 @@ set nload [mos xnload nfet_01v8 3 1 10 26.495 $yN1]
 set m16 [mos xm16 nfet_01v8 4 0.5 4 43.78 $yN1]
 
 # compensation and load capacitors, zero resistor: c2 under the output pmos, c1 and r1
-# beside the output nmos, so the output pmos row can run on over c1
+# beside the output nmos, clear of the output pmos row
 set c2x 44.13; set c2y 13.55
 set c1x 61.2; set c1y 11.0
 set r1x 49.0; set r1y 5.5
@@ -221,7 +221,8 @@ tap PB 23.21 $ypb
 tap SP3 27.29 [expr {$yP1 - 0.75}]
 tap SP4 32.16 [expr {$yP1 - 1.5}]
 
-# m15: output pmos, drain dropped in metal4 onto c2's top plate
+# m15: output pmos, drain dropped in metal4 onto c2's top plate. The drop stays off x = 48,
+# because a trunk keyed there would join m16's and run in metal3 through c2's bottom plate
 set nets {}
 for {set k 0} {$k < 19} {incr k} { lappend nets [expr {$k % 2 ? "OUT" : "VDD"}] }
 straps $m15 $nets {VDD 1.5 OUT -1.5}
