@@ -132,7 +132,7 @@ The charge pump is the one drawn block. layout/pump.tcl draws it in Magic with t
 
 ![pump layout](doc/pump_layout.png)
 
-The cell is 167.1 x 64.4 um. The source side is at the top and the sink side at the bottom. Each half-branch row has its switch band directly below (source) or above (sink) it, and OUT and REF run between the two bands. pump_amp is on the left next to CMP, CMN, GP and GN, and pump_buffer on the right next to OUT and REF.
+The cell is 173.1 x 64.4 um. The source side is at the top and the sink side at the bottom. Each half-branch row has its switch band directly below (source) or above (sink) it, and OUT and REF run between the two bands. pump_amp is on the left next to CMP, CMN, GP and GN, and pump_buffer on the right next to OUT and REF.
 
 | group | arrangement |
 |---|---|
@@ -143,7 +143,8 @@ The cell is 167.1 x 64.4 um. The source side is at the top and the sink side at 
 | cascodes (M2, M4) | side by side, with M6 between them |
 | switch drivers (x3, x4) | one pump_drive cell in each switch band, its two channels mirror images about the band's centre, each inverter a pmos over an nmos with the gates joined across the row gap |
 | steering switches | one finger each at the schematic's width, in the driver's row: the nmos switches (M15, M17, M21, M23) at the band's ends and the pmos switches (M14, M16, M22, M24) in the middle, each beside the inverter that drives its gate |
-| amplifiers, buffer | the amplifier's current sources XM2 and XM5 as one row of 7.75/2 um fingers (XM2 at both ends) and XM7 as one 4.75/4 um finger, the buffer's pairs common-centroid with end dummies, each Miller capacitor beside its output stage |
+| regulating amplifiers (pump_amp) | the sink amplifier on the left and the source amplifier on the right, each with its pmos above and its nmos below its 17 x 17 um Miller capacitor, the current sources XM2 and XM5 as one row of 7.75/2 um fingers (XM2 at both ends) and XM7 as one 4.75/4 um finger |
+| idle-node buffer (pump_buffer) | the input pairs common-centroid with end dummies, the output source XM15 as one row of 18 fingers of 6/1 um over the load capacitor XC2, and the compensation capacitor XC1 with its zero resistor XR1 beside the output nmos XM16 |
 
 Every matched group has its own guard ring, and every transistor is drawn with the schematic's finger width and count, because the models bin by the width of one finger. The sink band is the source band mirrored about the output lines, with x4 placed as the vertical mirror image of x3, so the source and sink switches see the same gate wiring. UP and UPB (DN and DNB) run from the ports on the left edge to the drivers at one length, between the drive rail and a shield, so that each line has exactly one neighbour of the other phase and the PFD sees four equal loads (see the failure note "PFD skew and switch charge on the drawn pump"). The top cell also labels UP1, UP2, DN1, DN2, REF, CMP, CMN and the switch gate nets USON, USOP, USRN, USRP, DSON, DSOP, DSRN and DSRP on their wires. The extracted netlist carries every net under the schematic's name in lower case (for example up1 and usop), so a testbench can probe them inside the pump's instance.
 
