@@ -10,10 +10,11 @@ VDN DN 0 {dn*vdd}
 VDNB DNB 0 {(1 - dn)*vdd}
 VOUT OUT 0 pwl(0 {level} 100n {level} 101n {level + 0.02})
 
-.option method=trap reltol=1e-6 abstol=1e-15 klu
+.option method=gear reltol=1e-6 abstol=1e-15 klu
 .tran 0.5n 3u 0 1n
 
-* a settled regulator leaves a slow tail of a few nA after the first microsecond; an unstable one keeps ringing
+* a settled regulator leaves a slow tail of a few nA after the first microsecond, an unstable one keeps ringing.
+* gear integration, because trap rings from step to step on the extracted pump and sets the figure
 .control
 let ringing = vector(12)
 let index = 0

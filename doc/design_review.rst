@@ -147,3 +147,40 @@ The first loop on transistors was then run at tt, ss and ff and read against the
      - medium
      - The sink's source-coupled pair widened from 4 to 12 um, which leaves 0.17 V across it at 0.45 V, and the charge bench driven by the real PFD. With the real PFD the charge is now set by the switches' timing, and the rows stay open after seven recorded attempts (doc/failures/pump-charge.md).
      - Rows ``pump_charge_045``, ``pump_charge_090`` and ``pump_charge_135`` (bench ``charge``) at tt, ss and ff, open in signoff/pending.
+
+The second build (logic, model, drawn pump, flow and datasheet) was read again with a clean-clone run of CI, and runs were made apart from the project's benches on copies of it. RV7, RV8, RV14 and RV18 concern the pump and the PFD and are answered below, with DR14 from the review of the plan's modes, whose flag the PFD now carries. The logic's use of that flag and the other findings of that reading are not built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - RV7
+     - Each half-branch node had one transmission gate to OUT and one to REF, driven full swing from UP and UPB crossing at mid-rail, so near every crossing both were nearly off, the node jumped 0.12 to 0.27 V and the charge left by whichever path opened first. With ideal switches in the same core the net charge fell to 0.04 fC.
+     - high
+     - A driver cell in the pump (``pump_drive``, once for UP and UPB and once for DN and DNB) turns the incoming switch on about 25 ps before the outgoing one turns off, through a skewed first inverter, and gives each switch's PMOS and NMOS gates the same timing through two inverters and through a pass gate and an inverter. The drivers sit beside their switches, so four lines come from the PFD and the eight gate nets stay short. Every switch is a 4 um PMOS beside a 1 um NMOS on source and sink alike. The PFD's reset is ended by a ramp charged from the bias current, so tau_reset stays between 0.33 and 0.45 ns at every corner and crossing, at the short end of its range (doc/failures/pump-charge.md, doc/pfd.rst).
+     - Rows ``pump_charge_045``, ``pump_charge_090``, ``pump_charge_135`` and ``pump_charge_window`` (bench ``charge``), ``static_phase_error`` and ``phase_error_agreement`` (bench ``loop``), ``tau_reset`` (bench ``pfd``) at tt, ss and ff, and the stretch rows ``branch_swing`` and the glitch rows.
+   * - RV8
+     - The net charge was judged at three output voltages while it swung from -3.8 to +1.5 fC between them, and pump and PFD alone reached zero charge at a lead of 16 to 18 ps where the loop read 25 ps.
+     - high
+     - The charge bench sweeps 0.45 to 1.35 V in 50 mV steps and a row takes the largest magnitude. The loop bench prints its offset in three parts (the lead the pump needs, the skew at the PFD's pins and the charge the rest of VCTRL takes). The 6 to 10 ps that no block bench had were the FB edge at the PFD's pin, slowed by the divider buffer's load, with the loop deck's reference edge faster than the benches' (about 5 ps), and the ring's band plates still charging from their DC solution under the judged cycles (about 4 ps). The deck now takes the benches' 100 ps edge and starts the open band plates where the running ring holds them (doc/failures/loop-offset-parts.md).
+     - Row ``pump_charge_window`` at tt, ss and ff. The loop bench's figures ``offset_pump_ps``, ``offset_skew_ps`` and ``offset_rest_ps``, printed in the README's loop table.
+   * - RV14
+     - signoff/pump.toml listed the bias block, which has no layout, so pump_mismatch was judged on the schematic.
+     - medium
+     - The pump's own bench holds the pump alone, its bias current from an ideal source at 15, 20 and 25 uA, so the row is judged on the extracted pump. The README and datasheet say that the capacitance-only extraction bears on the charge, glitch, settling and loop rows and that a DC row reads as on the schematic.
+     - Row ``pump_mismatch`` of signoff/pump.toml at -40 and 125 C of tt, ss and ff.
+   * - RV18
+     - pump_mismatch read 3.07 % at ss with low passives at 125 C and 1.42 % with ff transistors at 1.71 V and 125 C, tau_reset 0.626 ns at ss, 1.71 V, -40 C, and vreg_tracking 21.8 to 24.1 mV at the cold ends.
+     - medium
+     - Wider source switches and half branches give the source its headroom at 1.35 V (doc/failures/pump-crossing-headroom.md), and the reset ramp follows the bias current. The same work found the idle-node buffer ringing whenever it carried a whole branch current and the source regulator ringing at ss, -40 C, both mended (doc/failures/pump-regulator-ringing.md). vreg_tracking is not part of this change and stays open.
+     - make crossings, recorded in doc/crossings.rst. Row ``pump_ringing`` (bench ``settle``) at tt, ss and ff.
+   * - DR14
+     - A phase window on the pulse width cannot reject a loop 0.1 % off frequency, because the offset crosses the two-sided window without a flag.
+     - high
+     - The PFD gives PHE, which detects the lead: each side is sampled by the other delayed by T_w, from a ramp charged from the bias current like the reset's, about 0.21 to 0.27 ns over the corners. Its flip-flops tap the outputs' isolation inverters, so UP, UPB, DN and DNB keep equal loads. The lock detector's use of PHE over a quiet count is not built yet.
+     - Rows ``phe_window`` (0.12 to 0.30 ns) and ``phe_checks`` (PHE low at leads of -30, 0 and +30 ps and high at 0.5 ns of either sign) of bench ``pfd`` at tt, ss and ff.
