@@ -13,6 +13,8 @@ xclk1 clk_in 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
 xclk2 clk_b 0 0 vdd vdd clkdiv sky130_fd_sc_hd__inv_2
 xdiv clkdiv vdd_p vdd_p vdd_p fb fb_logic vdd 0 divider
 cfb fb_logic 0 20f
+* the analog top's wire from the divider to the pfd
+cwire_fb fb 0 5f
 
 * reference, 100 ps 10-90 % edges through 50 ohm, up to four pulses
 vref ref_src 0 pwl(0 0 {ref_clean} 0 {ref_clean+125p} {vdd} {ref_clean+ref_width} {vdd} {ref_clean+ref_width+125p} 0
