@@ -162,7 +162,7 @@ The second build (logic, model, drawn pump, flow and datasheet) was read again w
    * - RV7
      - Each half-branch node had one transmission gate to OUT and one to REF, driven full swing from UP and UPB crossing at mid-rail, so near every crossing both were nearly off, the node jumped 0.12 to 0.27 V and the charge left by whichever path opened first. With ideal switches in the same core the net charge fell to 0.04 fC.
      - high
-     - A driver cell in the pump (``pump_drive``, once for UP and UPB and once for DN and DNB) turns the incoming switch on about 25 ps before the outgoing one turns off, through a skewed first inverter, and gives each switch's PMOS and NMOS gates the same timing through two inverters and through a pass gate and an inverter. The drivers sit beside their switches, so four lines come from the PFD and the eight gate nets stay short. Every switch is a 4 um PMOS beside a 1 um NMOS on source and sink alike. The PFD's reset is ended by a ramp charged from the bias current, so tau_reset stays between 0.33 and 0.45 ns at every corner and crossing, at the short end of its range (doc/failures/pump-charge.md, doc/pfd.rst).
+     - A driver cell in the pump (``pump_drive``, once for UP and UPB and once for DN and DNB) turns the incoming switch on 55 to 70 ps before the outgoing one turns off (tt, extracted), through a skewed first inverter, and gives each switch's PMOS and NMOS gates the same timing through two inverters and through a pass gate and an inverter. The drivers sit beside their switches, so four lines come from the PFD and the eight gate nets stay short. Every switch is a 4 um PMOS beside a 1 um NMOS on source and sink alike. The PFD's reset is ended by a ramp charged from the bias current, so tau_reset stays between 0.33 and 0.45 ns at every corner and crossing, at the short end of its range (doc/failures/pump-charge.md, doc/pfd.rst).
      - Rows ``pump_charge_045``, ``pump_charge_090``, ``pump_charge_135`` and ``pump_charge_window`` (bench ``charge``), ``static_phase_error`` and ``phase_error_agreement`` (bench ``loop``), ``tau_reset`` (bench ``pfd``) at tt, ss and ff, and the stretch rows ``branch_swing`` and the glitch rows.
    * - RV8
      - The net charge was judged at three output voltages while it swung from -3.8 to +1.5 fC between them, and pump and PFD alone reached zero charge at a lead of 16 to 18 ps where the loop read 25 ps.

@@ -45,7 +45,7 @@ T_w must exceed the locked lead (static phase error, a handover's 25 ps and jitt
 Testbench
 ---------
 
-Bench ``pfd`` (benches/pfd.sp) drives REF through 50 ohm with 100 ps edges and FB from the real divider at N = 15, with the extracted pump as load, its output held at 0.9 V, and 5 fF on PHE. A first pass finds the divider's edges. The second pass, at a 2 ps step, places REF 3 ns ahead of an FB edge for the skew (REF pin to UP minus FB pin to DN) and on the next one for tau_reset, and reads PHE after the coincident edges. The flag runs then use the divider's first two rising edges, with PFD_EN raised 2 ns before the first, at a 10 ps step. Two runs check PHE low with REF 30 ps ahead of one edge and 30 ps behind the next, and high with 0.5 ns either way (phe_errors counts the failed checks, with the coincident edges of the second pass). Six more runs bisect the smallest lead at which PHE rises from 0.05 to 0.45 ns, REF ahead of the first edge for UP leading and behind the second for DN leading, to 6.25 ps. phe_window_up_ns and phe_window_dn_ns are the two thresholds (the top of each final bracket) and phe_window_ns the larger.
+Bench ``pfd`` (benches/pfd.sp) drives REF through 50 ohm with 100 ps edges and FB from the real divider at N = 15 through the analog top's 5 fF wire to the PFD, with the extracted pump as load, its output held at 0.9 V, and 5 fF on PHE. A first pass finds the divider's edges. The second pass, at a 2 ps step, places REF 3 ns ahead of an FB edge for the skew (REF pin to UP minus FB pin to DN) and on the next one for tau_reset, and reads PHE after the coincident edges. The flag runs then use the divider's first two rising edges, with PFD_EN raised 2 ns before the first, at a 10 ps step. Two runs check PHE low with REF 30 ps ahead of one edge and 30 ps behind the next, and high with 0.5 ns either way (phe_errors counts the failed checks, with the coincident edges of the second pass). Six more runs bisect the smallest lead at which PHE rises from 0.05 to 0.45 ns, REF ahead of the first edge for UP leading and behind the second for DN leading, to 6.25 ps. phe_window_up_ns and phe_window_dn_ns are the two thresholds (the top of each final bracket) and phe_window_ns the larger.
 
 .. list-table:: PFD figures (schematic PFD and bias, extracted pump; tt, ss and ff from ``signoff sim``, the four crossings from scratch runs of the same deck with the crossing headers of scripts/header.py)
    :header-rows: 1

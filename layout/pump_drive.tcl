@@ -77,7 +77,7 @@ proc channel {side first input outp outn} {
     set names {}
     foreach k {1 2 3 4 5 6 7 8 9 10} { lappend names xm[expr {$first + $k - 1}] }
 
-    set inv1 [inverter [lrange $names 0 1] 1.5 1 $x(3) $s]
+    set inv1 [inverter [lrange $names 0 1] 1.1 1 $x(3) $s]
     set inv2 [inverter [lrange $names 2 3] 1.5 0.75 $x(4) $s]
     set inv3 [inverter [lrange $names 4 5] 2 1 $x(5) $s]
     set inv4 [inverter [lrange $names 8 9] 2 1 $x(1) [expr {-$s}]]

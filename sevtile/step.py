@@ -5,6 +5,21 @@ import numpy as np
 from . import measure
 
 
+# corners on each rising edge, RESOLUTION apart from MARGIN before its ramp to MARGIN after it. Every corner of a
+# PWL source is a breakpoint, so ngspice's step stays at or under RESOLUTION while REF and, once locked, FB cross
+# mid-rail. At the loop deck's 20 ps step the REF-to-FB skew read -2.1 ps with an sd of 2.8 ps over 12 cycles,
+# against -0.2 ps (sd 0.06) at a 5 ps step and -0.4 ps (sd 0.24) with these corners (tt, scratch decks)
+RESOLUTION = 5e-12
+MARGIN = 40e-12
+
+
+def rising_corners(start, edge, vdd):
+    """The same straight ramp from start to start + edge, with corners RESOLUTION apart around it."""
+    count = round((edge + 2 * MARGIN) / RESOLUTION)
+    times = start - MARGIN + RESOLUTION * np.arange(count + 1)
+    return [(float(time), float(vdd * np.clip((time - start) / edge, 0.0, 1.0))) for time in times]
+
+
 def reference_source(name, node, vdd, first_edge, period, stop, step_time, step, edge=125e-12):
     """A PWL reference whose rising edges move by step from the first edge at or after step_time."""
     if period <= 4 * edge or stop <= first_edge:
@@ -13,7 +28,7 @@ def reference_source(name, node, vdd, first_edge, period, stop, step_time, step,
     rise = first_edge
     while rise < stop:
         shifted = rise + (step if rise >= step_time else 0.0)
-        points += [(shifted, 0.0), (shifted + edge, vdd), (shifted + period / 2, vdd), (shifted + period / 2 + edge, 0.0)]
+        points += rising_corners(shifted, edge, vdd) + [(shifted + period / 2, vdd), (shifted + period / 2 + edge, 0.0)]
         rise += period
     kept = [points[0]] + [point for point in points[1:] if point[0] > 0]
     text = " ".join(f"{time:.6e} {volts:.4g}" for time, volts in kept)

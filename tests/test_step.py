@@ -63,3 +63,27 @@ def test_missing_edges_fail():
         step.step_error_pct(edges[edges > 1e-6], offsets[edges > 1e-6], 1e-6, 0.5e-9, lambda t: 0 * t, 2e-6)
     with pytest.raises(measure.MeasureError):
         step.step_error_pct(edges, offsets, 1e-6, 0.5e-9, lambda t: math.nan * t, 2e-6)
+
+
+def corner_times(line):
+    pairs = [float(word) for word in re.search(r"pwl\((.*)\)", line)[1].split()]
+    return np.array(pairs[0::2]), np.array(pairs[1::2])
+
+
+def test_each_rising_edge_has_corners_no_further_apart_than_the_resolution():
+    times, volts = corner_times(step.reference_source("vref", "ref", 1.8, 2e-9, PERIOD, 100e-9, 50e-9, 0.5e-9))
+    assert np.all(np.diff(times) > 0)
+    for rise in rising_edges(step.reference_source("vref", "ref", 1.8, 2e-9, PERIOD, 100e-9, 50e-9, 0.5e-9)):
+        near = times[(times >= rise - 62.5e-12 - step.MARGIN) & (times <= rise + 62.5e-12 + step.MARGIN)]
+        assert near.size >= round((125e-12 + 2 * step.MARGIN) / step.RESOLUTION)
+        assert np.max(np.diff(near)) <= step.RESOLUTION * 1.001
+
+
+def test_the_corners_keep_the_ramp_straight_and_its_midpoint_in_place():
+    corners = step.rising_corners(10e-9, 125e-12, 1.8)
+    times, volts = np.array(corners).T
+    assert volts[0] == 0 and volts[-1] == pytest.approx(1.8)
+    on_ramp = (times > 10e-9) & (times < 10e-9 + 125e-12)
+    assert np.allclose(volts[on_ramp], 1.8 * (times[on_ramp] - 10e-9) / 125e-12)
+    fine = np.linspace(times[0], times[-1], 100001)
+    assert measure.crossings(fine, np.interp(fine, times, volts), 0.9)[0] == pytest.approx(10e-9 + 62.5e-12, abs=1e-14)

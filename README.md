@@ -114,7 +114,7 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 | cell | ports | design |
 |---|---|---|
 | `pfd` | REF FB PFD_EN IB UP UPB DN DNB PHE VDD VSS | Two kit dfrtp_1 flip-flops behind identical input stages for REF and FB. Once both are set, a 40 uA source mirrored from IB charges a PMOS capacitor, and a detector with a strong pull-down ends UP and DN together through the first stage of each output driver (a NAND of Q and the detector) and resets the flops through an and2 with PFD_EN. The ramp follows the bias resistor, and the drivers' narrow NAND pull-down slows the rising path at slow corners by about what the reset path's gates lose there, so tau_reset is 0.33 to 0.45 ns at tt, ss and ff (`signoff sim`, schematic PFD, extracted pump) and 0.36 to 0.45 ns at the crossings. PHE is the OR of two kit flops, reset while PFD_EN is low: one clocked by UP delayed by T_w samples whether DN is still low, the other the reverse, with T_w from a second ramp of the same kind (0.21 to 0.27 ns). Each is clocked at its own side's rising edge in every cycle, so PHE is high from about 1.5 ns after the later of a cycle's REF and FB edges to the same point of the next cycle when one of UP and DN rose more than T_w before the other, and low otherwise. The flag taps q_up_b and q_dn_b, so the four lines keep equal loads. See doc/pfd.rst. |
-| `pump` | UP UPB DN DNB OUT IB VDD VSS | 40 uA source and sink, each two 20 uA source-coupled half branches (source 48 um, sink 24 um, so both keep their drain headroom at 1.35 and 0.45 V with 54 uA). Every half branch node has one switch to OUT and one to the idle node REF, each a 4 um PMOS beside a 1 um NMOS, the same on source and sink so that both drivers see equal loads. `pump_drive`, placed once for UP and UPB and once for DN and DNB, drives them make before break: a skewed first inverter turns the incoming switch on about 25 ps (tt) before the outgoing one starts to turn off, and each switch's PMOS and NMOS gates come from one node through two inverters and through a pass gate and an inverter, so they switch together. The drivers sit in the pump next to their switches because four lines then run from the PFD and the eight gate nets stay short. UP, UPB, DN and DNB each drive one inverter input. An NMOS diode on the cascode gate VCP keeps the bias mirrors out of their zero-current state. `pump_amp` holds the two common-gate plus common-source regulators with MIM Miller capacitors, and `pump_buffer` is the two-stage unity-gain buffer for the idle node, with a 90 uA output source so that it stays stable while it carries a whole branch current. |
+| `pump` | UP UPB DN DNB OUT IB VDD VSS | 40 uA source and sink, each two 20 uA source-coupled half branches (source 48 um, sink 24 um, so both keep their drain headroom at 1.35 and 0.45 V with 54 uA). Every half branch node has one switch to OUT and one to the idle node REF, each a 4 um PMOS beside a 1 um NMOS, the same on source and sink so that both drivers see equal loads. `pump_drive`, placed once for UP and UPB and once for DN and DNB, drives them make before break: a skewed first inverter (1.1 um pull-up) turns the incoming switch on 55 to 70 ps before the outgoing one turns off (50 % points of their gates, tt, extracted pump, scratch run of the charge testbench at 0.9 V), and each switch's PMOS and NMOS gates come from one node through two inverters and through a pass gate and an inverter, so they switch together. The drivers sit in the pump next to their switches because four lines then run from the PFD and the eight gate nets stay short. UP, UPB, DN and DNB each drive one inverter input. An NMOS diode on the cascode gate VCP keeps the bias mirrors out of their zero-current state. `pump_amp` holds the two common-gate plus common-source regulators with MIM Miller capacitors, and `pump_buffer` is the two-stage unity-gain buffer for the idle node, with a 90 uA output source so that it stays stable while it carries a whole branch current. |
 | `filter` | VCTRL PRESET VMID VDD VSS | R1 5.4 kohm (res_high_po) in series with C1 47 pF, C2 1.1 pF (cap_mim_m3_1), sized through the model for a 3.3 to 3.8 MHz bandwidth on the offset ring's gain. PRESET ties VCTRL and the R1-C1 node to VMID, which a switched divider stiffens during the preset. |
 | `ldo` | VCTRL EN IB VREG VDD VSS | Low-Vt NMOS input pair, low-Vt PMOS pass device, MIM compensation. VREG = VCTRL + V_OS, where V_OS is a gate-source voltage scaled by a ratio of res_high_po resistors, carried by a filtered offset current through the feedback resistor, so it does not follow VDD. The ring bench reads V_OS of 0.306 to 0.335 V at VMID (schematic, tt, ss and ff at -40 and 125 C). See doc/ring.rst. |
 | `ring` | VREG BAND0 BAND1 BAND2 BAND3 OSC VSS | Three inverters on VREG (low-Vt devices), each loaded by a binary bank of four MIM capacitors (unit 3 x 3 um) switched by the band bits, for a ratio near 5 between band 0 and band 15 at VMID. |
@@ -161,7 +161,7 @@ The extraction is capacitance only. signoff/pump.toml signs off the drawn pump o
 | `pump` | one pump swept from 0.45 to 1.35 V, sourcing then sinking, with the real bias (benches/pump.sp); in signoff/pump.toml the pump alone with its bias current from an ideal source at 15, 20 and 25 uA (benches/pump_alone.sp) | mismatch_pct, icp_ua, source and sink currents |
 | `settle` | the pump with the real bias in each of its four switch states, OUT stepped by 20 mV at 0.45, 0.9 and 1.35 V | ringing_ua, the output current's peak-to-peak swing left two microseconds later |
 | `charge` | the real PFD with REF and FB coincident from equal 50 ohm sources with the loop's 100 ps edges, so it gives its reset-width UP and DN pulses every 16 ns into the pump, output held at 0.45 to 1.35 V in 50 mV steps | net charge per pulse pair at each level (charge_fc_045 to charge_fc_135), its largest magnitude (charge_window_fc) and the largest half-branch node swing (branch_swing_mv) |
-| `pfd` | REF through 50 ohm with 100 ps edges, FB from the real divider at N = 15, the real pump as load with its output at 0.9 V; REF 3 ns ahead of FB for the skew, then on FB for the reset pulse; then PHE on the divider's first two edges with REF 30 ps and 0.5 ns either side, and the smallest lead that sets PHE by bisection (six runs, 6.25 ps) for each sign | skew_ps, tau_reset_ns, phe_errors, phe_window_ns (the larger of phe_window_up_ns and phe_window_dn_ns) |
+| `pfd` | REF through 50 ohm with 100 ps edges, FB from the real divider at N = 15 through the top's 5 fF wire, the real pump as load with its output at 0.9 V; REF 3 ns ahead of FB for the skew, then on FB for the reset pulse; then PHE on the divider's first two edges with REF 30 ps and 0.5 ns either side, and the smallest lead that sets PHE by bisection (six runs, 6.25 ps) for each sign | skew_ps, tau_reset_ns, phe_errors, phe_window_ns (the larger of phe_window_up_ns and phe_window_dn_ns) |
 | `glitch` | the charge pump paper's set-up (section 4): DN, then UP, pulsed 2 ns at 100 MHz through kit inverters from 100 ps edges, the other switch off, output held at 0.9 V | peak glitch and excess charge per pulse, source and sink |
 | `filter` | preset from C1 and VCTRL at 0 V | settle_ns |
 | `bias` | the bias into diode loads after a supply ramp | icp_r1_v, and each output's current (icp_ua, ipfd_ua and the others) |

@@ -86,3 +86,22 @@ The charge that attempts 1 to 10 left comes from the switches breaking before th
 Larger switches (a 6 or 8 um PMOS) moved the charge at both ends by up to 1 fC in opposite directions, and removing the half-size dummies changed it by under 0.01 fC, so the dummies are gone. With the drive of attempt 12 (a 1.5/1 first inverter for about 25 ps of overlap at tt), 4 um PMOS and 1 um NMOS switches, and the half branches of attempt 13, the charge testbench reads -0.089, -0.103 and -0.105 fC at worst at tt, ss and ff (signoff sim, schematic, 100 ps input edges), against 0.08 fC. The largest half-branch node swing over a pulse pair is 39 mV at tt, most of it the drops of R1 and the switches, where it was 0.12 to 0.27 V before.
 
 What is left has two parts. At ff and ss the sink's reference pair (M7 and M18) sits at the edge of triode and the sink regulator holds CMN 2 mV off YN, so the sink current is 0.16 % high at ff and 0.10 % low at ss, which is 0.03 to 0.05 fC over a pulse pair. At 0.45 V the sink takes more than the source at every corner (-0.07 to -0.10 fC). There the rising and the falling edge each move about 0.5 fC between source and sink (tt), and their difference remains.
+
+## The overlap on the layout
+
+On the drawn pump with the PFD whose reset follows the bias current, the drive of attempt 12 read 0.40 to 0.46 fC over the sweep at tt, ss and ff (clean-clone CI run of commit 999e5f4), against 0.09 to 0.10 fC on the schematic. The overlap on the layout was 20 to 35 ps between the 50 % points of the incoming and the outgoing switch's gates (tt, 0.9 V, scratch run), about the schematic's, but with the layout's wiring on the branch nodes and the gates that overlap no longer gave the least charge. Why the optimum moved was not taken apart.
+
+14. The skewed first inverter's pull-up was swept from 1.0 to 1.5 um in copies of the extracted netlist with only that width changed (scratch runs of the charge testbench, real PFD, tt). The worst net charge over the sweep read 0.25 fC at 1.0 um (at 1.10 V), 0.124 fC at 1.1 um, 0.16 fC at 1.2 um (at 0.70 V), 0.26 fC at 1.3 um and 0.43 fC at 1.5 um. A narrower pull-up slows the first inverter's rising output and so lengthens the overlap. At 1.1 um the incoming switch's gates cross mid-rail 55 to 70 ps before the outgoing one's (tt, 0.9 V), and the node swings stay under 40 mV. The schematic and the layout now have 1.1 um, DRC and LVS clean with the cell's area unchanged, and bench `charge` on the new extraction reads:
+
+| figure (fC) | tt | ss | ff |
+|---|---|---|---|
+| charge_fc_045 | -0.117 | -0.182 | -0.199 |
+| charge_fc_090 | -0.015 | +0.022 | -0.018 |
+| charge_fc_135 | -0.036 | +0.046 | -0.003 |
+| charge_window_fc | 0.121 (1.10 V) | 0.182 (0.45 V) | 0.199 (0.45 V) |
+
+(`signoff sim signoff/sevtile.toml charge --corner tt`, then ss and ff, extracted pump, schematic PFD and bias.) The rows at 0.9 and 1.35 V are met at every corner, and the window and the row at 0.45 V are not. The net charge is negative almost everywhere, with two minima: at 0.45 V, where the sink's half branches approach triode, and at 1.10 to 1.20 V (-0.12 to -0.17 fC), where the switch's PMOS and NMOS devices hand the current over. Moving the whole curve by a fixed charge, for instance by widening UP against DN in the PFD, would still leave 0.11 to 0.12 fC at ss and ff, because the curve spans 0.23 to 0.24 fC there.
+
+15. To see whether the sink's headroom sets the charge at 0.45 V, the sink half branches (M19 and M20, 24 um) were set to 18 and 36 um in copies of the new extracted netlist, only the device widths changed (scratch runs as in attempt 14). At 0.45 V the charge read -0.112, -0.117 and -0.131 fC at tt and -0.172, -0.182 and -0.201 fC at ss for 18, 24 and 36 um, and the minimum at 1.10 to 1.20 V moved by under 0.02 fC. More headroom makes it worse and less helps by 0.01 fC, so the half branches' drain capacitance on DN1 and DN2, not their headroom, is the larger part there, and the width is not the lever. Not kept.
+
+The rows pump_charge_045 and pump_charge_window stay unmet with the figures of attempt 14 (signoff/pending). The next step is to take apart, edge by edge, the charge that DN1 and DN2 share with OUT at each switch change at 0.45 V, and the handover between the switches' PMOS and NMOS devices at 1.10 to 1.20 V.
