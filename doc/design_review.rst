@@ -30,7 +30,7 @@ The plan was reviewed before design work against the requirements alone. Each ca
    * - DR4
      - One transistor deck that settles from cold and then takes a phase step runs 30 to 61 minutes at ss, and a time-out fails every loop row of that corner.
      - high
-     - The loop deck starts from the model's lock point with 1 ns of phase error, one ngspice thread, and is judged after the model's own settling count, so the phase step follows in the same deck instead of a second deck started in lock (doc/failures/loop-step-start.md).
+     - The loop deck starts from the model's lock point with 1 ns of phase error, one ngspice thread, and is judged after the model's own settling count. The phase step first followed in the same deck; since the ring's frequency error at the start point is measured and taken out before any deck runs, the step runs on its own deck beside the lock deck, started in lock from that corrected point, so the lock deck ends with its judged cycles (doc/failures/loop-step-start.md).
      - Row ``loop_points`` bounds the deck's accepted time points at every corner, and a goal records its CPU seconds. The lock rows at tt, ss and ff.
    * - DR5
      - The preset tied only VCTRL, so C1 started at 0 V pulled VCTRL 0.1 to 0.17 V low for the first trials of the band search.
@@ -162,12 +162,12 @@ The second build (logic, model, drawn pump, flow and datasheet) was read again w
    * - RV7
      - Each half-branch node had one transmission gate to OUT and one to REF, driven full swing from UP and UPB crossing at mid-rail, so near every crossing both were nearly off, the node jumped 0.12 to 0.27 V and the charge left by whichever path opened first. With ideal switches in the same core the net charge fell to 0.04 fC.
      - high
-     - A driver cell in the pump (``pump_drive``, once for UP and UPB and once for DN and DNB) turns the incoming switch on 55 to 70 ps before the outgoing one turns off (tt, extracted), through a skewed first inverter, and gives each switch's PMOS and NMOS gates the same timing through two inverters and through a pass gate and an inverter. The drivers sit beside their switches, so four lines come from the PFD and the eight gate nets stay short. Every switch is a 4 um PMOS beside a 1 um NMOS on source and sink alike. The PFD's reset is ended by a ramp charged from the bias current, so tau_reset stays between 0.33 and 0.45 ns at every corner and crossing, at the short end of its range (doc/failures/pump-charge.md, doc/pfd.rst).
+     - A driver cell in the pump (``pump_drive``, once for UP and UPB and once for DN and DNB) turns the incoming switch on 55 to 70 ps before the outgoing one turns off (tt, extracted), through a skewed first inverter, and gives each switch's PMOS and NMOS gates the same timing through two inverters and through a pass gate and an inverter. The drivers sit beside their switches, so four lines come from the PFD and the eight gate nets stay short. Every switch is a 4 um PMOS beside a 1 um NMOS on source and sink alike. The PFD's reset is ended by a ramp charged from the bias current, so tau_reset stays between 0.35 and 0.47 ns at the corners and 0.40 to 0.52 ns at the crossings, at the short end of its range (doc/failures/pump-charge.md, doc/pfd.rst).
      - Rows ``pump_charge_045``, ``pump_charge_090``, ``pump_charge_135`` and ``pump_charge_window`` (bench ``charge``), ``static_phase_error`` and ``phase_error_agreement`` (bench ``loop``), ``tau_reset`` (bench ``pfd``) at tt, ss and ff, and the stretch rows ``branch_swing`` and the glitch rows.
    * - RV8
      - The net charge was judged at three output voltages while it swung from -3.8 to +1.5 fC between them, and pump and PFD alone reached zero charge at a lead of 16 to 18 ps where the loop read 25 ps.
      - high
-     - The charge bench sweeps 0.45 to 1.35 V in 50 mV steps and a row takes the largest magnitude. The loop bench prints its offset in three parts (the lead the pump needs, the skew at the PFD's pins and the charge the rest of VCTRL takes). The 6 to 10 ps that no block bench had were the FB edge at the PFD's pin, slowed by the divider buffer's load, with the loop deck's reference edge faster than the benches' (about 5 ps), and the ring's band plates still charging from their DC solution under the judged cycles (about 4 ps). The deck now takes the benches' 100 ps edge and starts the open band plates where the running ring holds them (doc/failures/loop-offset-parts.md).
+     - The charge bench sweeps 0.45 to 1.35 V in 50 mV steps and a row takes the largest magnitude. The loop bench prints its offset in three parts (the lead the pump needs, the skew at the PFD's pins and the charge the rest of VCTRL takes). The 6 to 10 ps that no block bench had were the FB edge at the PFD's pin, slowed by the divider buffer's load, with the loop deck's reference edge faster than the benches' (about 5 ps), and the ring's band plates still charging from their DC solution under the judged cycles (about 4 ps). The deck now takes the benches' 100 ps edge and starts the open band plates where the running ring holds them, and the divider's PFD feed is sized for its wire (doc/failures/loop-offset-parts.md). The deck's 20 ps step itself put about 2 ps into the skew at the pins, so REF's judged edges carry 5 ps corners (doc/failures/loop-deck-time-step.md). At tt the parts then read -0.54, -0.51 and -0.81 ps; at ss the judged cycles still sit on a drift of the ring (pending).
      - Row ``pump_charge_window`` at tt, ss and ff. The loop bench's figures ``offset_pump_ps``, ``offset_skew_ps`` and ``offset_rest_ps``, printed in the README's loop table.
    * - RV14
      - signoff/pump.toml listed the bias block, which has no layout, so pump_mismatch was judged on the schematic.

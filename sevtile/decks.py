@@ -1,5 +1,5 @@
-"""Whole-loop transistor decks: lock from the model's lock point, then a reference phase step once locked, and the
-power by block beside it."""
+"""Whole-loop transistor decks: lock from the model's lock point, and beside it a reference phase step on a deck
+started in lock and the power by block."""
 
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -17,8 +17,8 @@ LOCK_CYCLES = 32
 # the pump's charge is summed over cycles that start this share of a period before the judged reference edges
 CHARGE_START = 0.55
 
-# cycles after the lock window before the step, and compared after it
-STEP_GAP = 1
+# the step deck holds lock for STEP_HOLD cycles after START, then steps REF and is compared over STEP_CYCLES
+STEP_HOLD = 16
 STEP_CYCLES = 40
 STEP_SIZE = 0.5e-9
 
@@ -197,9 +197,11 @@ def column(waves, key):
     return waves[found[0]]
 
 
-def stepped(body, vdd, first_edge, stop, step_time, size):
-    """The loop deck with its pulse reference replaced by one whose edges move by size from step_time."""
-    source = step.reference_source("vrefsrc", "refsrc", vdd, first_edge, PERIOD, stop, step_time, size)
+def stepped(body, vdd, first_edge, stop, step_time, size, resolved_from=0.0):
+    """The loop deck with its pulse reference replaced by one whose edges move by size from step_time, with the
+    rising edges from resolved_from on resolved to 5 ps (step.rising_corners)."""
+    source = step.reference_source("vrefsrc", "refsrc", vdd, first_edge, PERIOD, stop, step_time, size,
+                                   edge=REF_EDGE, resolved_from=resolved_from)
     text, count = re.subn(r"(?im)^vrefsrc\s.*$", lambda _: source, body)
     if count != 1:
         raise spice.SimulationError("the loop deck has no single reference source vrefsrc")
@@ -322,17 +324,33 @@ def block_power(setup, ratio, point, feedback):
                       "power_deck_cpu_s": cpu}
 
 
-def cut(waves, until):
-    kept = waves["time"] <= until
-    return {name: values[kept] for name, values in waves.items()}
+def step_deck(setup, ratio, point, feedback, plates, model_offset):
+    """The step deck, started in lock from the tuned point with REF's 50 % crossing on the first feedback edge. It
+    holds lock for STEP_HOLD cycles after START, then REF's edges move by STEP_SIZE, and the offsets are compared
+    with the model's over STEP_CYCLES. Returns the comparison and the deck's figures."""
+    band, vinit, vc1, vreg = point
+    first = (feedback - REF_EDGE / 2) % PERIOD
+    step_time = first + (START // PERIOD + 1 + STEP_HOLD - 0.5) * PERIOD
+    stop = step_time + (STEP_CYCLES + 0.5) * PERIOD
+    # resolved from the offset held before the step, which the comparison takes off, to the deck's end
+    body = stepped(with_plates(bench(setup), plates), setup.vdd, first, stop, step_time, STEP_SIZE,
+                   step_time - (STEP_CYCLES / 4 + 1) * PERIOD)
+    _, log, cpu = spice.run(setup, body, "step", parameters(ratio, band, vinit, vc1, vreg, first, stop))
+    edges, offsets = offsets_of(setup, read_waveforms(setup.folder / "step/loop.txt"))
+    moved = edges[edges >= step_time]
+    if moved.size == 0:
+        raise spice.SimulationError("the step deck ended before its step")
+    error = step.step_error_pct(edges, offsets, moved[0], STEP_SIZE,
+                                lambda t: model_offset(t, STEP_SIZE), STEP_CYCLES * PERIOD - PERIOD / 2)
+    np.savetxt(setup.folder / "step_offsets.txt", np.column_stack([edges, offsets]), header="reference_edge_s offset_s")
+    return {"model_step_error_pct": error, "step_deck_points": spice.accepted_points(log), "step_deck_cpu_s": cpu}
 
 
 def run(setup, ratio, point, settle_cycles, model_offset, gain_hz_per_volt):
-    """One deck: the ring's VCTRL is first corrected to its 937.5 MHz point with the loop open. The loop then
-    closes with the reference 1 ns ahead, is judged over LOCK_CYCLES once settle_cycles have passed, and then
-    takes a reference step whose response is compared with the model's.
-
-    The power deck runs beside it from the same corrected point.
+    """The loop's decks. The ring's VCTRL is first corrected to its 937.5 MHz point with the loop open. The lock
+    deck then closes the loop with the reference 1 ns ahead and is judged over LOCK_CYCLES once settle_cycles have
+    passed. Beside it, from the same corrected point and started in lock, the step deck takes a reference step
+    whose response is compared with the model's, and the power deck measures each block's supply.
 
     point is (band, VCTRL, C1 node, VREG) from the model. model_offset(t, size) is the model's FB-minus-REF
     offset t seconds after a reference step of size seconds."""
@@ -341,34 +359,26 @@ def run(setup, ratio, point, settle_cycles, model_offset, gain_hz_per_volt):
     feedback = first_feedback(setup, ratio, point, plates)
     band, vinit, vc1, vreg = point
     first = (feedback - PHASE_ERROR) % PERIOD
-    lock_end = first + (START // PERIOD + 1 + settle_cycles + LOCK_CYCLES) * PERIOD
-    step_time = lock_end + (STEP_GAP - 0.5) * PERIOD
-    stop = lock_end + (STEP_GAP + STEP_CYCLES) * PERIOD
-    body = stepped(with_plates(bench(setup), plates), setup.vdd, first, stop, step_time, STEP_SIZE)
+    stop = first + (START // PERIOD + 1 + settle_cycles + LOCK_CYCLES + 0.5) * PERIOD
+    # REF's edges never move here, since the step time is past the deck's end, and the judged cycles are resolved
+    body = stepped(with_plates(bench(setup), plates), setup.vdd, first, stop, stop, 0.0,
+                   stop - (LOCK_CYCLES + 2) * PERIOD)
 
-    # the power deck runs beside the lock deck, one ngspice thread each
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    # the step and power decks run beside the lock deck, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        stepping = pool.submit(step_deck, setup, ratio, point, feedback, plates, model_offset)
         split = pool.submit(block_power, setup, ratio, point, feedback)
         _, log, cpu = spice.run(setup, body, "lock", parameters(ratio, band, vinit, vc1, vreg, first, stop))
         powers = split.result()
+        stepped_figures = stepping.result()
     waves = read_waveforms(setup.folder / "lock/loop.txt")
 
-    # lock window, up to the step
-    figures, (edges, offsets) = judge_lock(setup, cut(waves, step_time), gain_hz_per_volt)
+    figures, (edges, offsets) = judge_lock(setup, waves, gain_hz_per_volt)
     np.savetxt(setup.folder / "offsets.txt", np.column_stack([edges, offsets]), header="reference_edge_s offset_s")
-
-    # step response against the model
-    step_edges, step_offsets = offsets_of(setup, waves)
-    moved = step_edges[step_edges >= step_time][0]
-    error = step.step_error_pct(step_edges, step_offsets, moved, STEP_SIZE,
-                                lambda t: model_offset(t, STEP_SIZE), STEP_CYCLES * PERIOD - PERIOD / 2)
-    np.savetxt(setup.folder / "step_offsets.txt", np.column_stack([step_edges, step_offsets]),
-               header="reference_edge_s offset_s")
 
     powers["power_gap_pct"] = (powers["power_blocks_mw"] / figures["power_mw"] - 1) * 100
 
-    return figures | powers | {
-        "model_step_error_pct": error,
+    return figures | powers | stepped_figures | {
         "settle_cycles": settle_cycles,
         "preset_correction_mv": shift * 1e3,
         "preset_vctrl_v": vinit,

@@ -20,15 +20,17 @@ def rising_corners(start, edge, vdd):
     return [(float(time), float(vdd * np.clip((time - start) / edge, 0.0, 1.0))) for time in times]
 
 
-def reference_source(name, node, vdd, first_edge, period, stop, step_time, step, edge=125e-12):
-    """A PWL reference whose rising edges move by step from the first edge at or after step_time."""
+def reference_source(name, node, vdd, first_edge, period, stop, step_time, step, edge=125e-12, resolved_from=0.0):
+    """A PWL reference whose rising edges move by step from the first edge at or after step_time. Rising edges from
+    resolved_from on carry the corners of rising_corners, the earlier ones only their ramp's ends."""
     if period <= 4 * edge or stop <= first_edge:
         raise measure.MeasureError("the reference needs a period longer than its edges and a stop after its first edge")
     points = [(0.0, 0.0)]
     rise = first_edge
     while rise < stop:
         shifted = rise + (step if rise >= step_time else 0.0)
-        points += rising_corners(shifted, edge, vdd) + [(shifted + period / 2, vdd), (shifted + period / 2 + edge, 0.0)]
+        rising = rising_corners(shifted, edge, vdd) if shifted >= resolved_from else [(shifted, 0.0), (shifted + edge, vdd)]
+        points += rising + [(shifted + period / 2, vdd), (shifted + period / 2 + edge, 0.0)]
         rise += period
     kept = [points[0]] + [point for point in points[1:] if point[0] > 0]
     text = " ".join(f"{time:.6e} {volts:.4g}" for time, volts in kept)

@@ -87,3 +87,14 @@ def test_the_corners_keep_the_ramp_straight_and_its_midpoint_in_place():
     assert np.allclose(volts[on_ramp], 1.8 * (times[on_ramp] - 10e-9) / 125e-12)
     fine = np.linspace(times[0], times[-1], 100001)
     assert measure.crossings(fine, np.interp(fine, times, volts), 0.9)[0] == pytest.approx(10e-9 + 62.5e-12, abs=1e-14)
+
+
+def test_only_the_edges_from_resolved_from_carry_corners():
+    line = step.reference_source("vref", "ref", 1.8, 2e-9, PERIOD, 100e-9, 200e-9, 0.0, resolved_from=50e-9)
+    times, _ = corner_times(line)
+    rises = rising_edges(line)
+    counts = [np.count_nonzero(np.abs(times - rise) <= 62.5e-12 + step.MARGIN) for rise in rises]
+    early = [count for rise, count in zip(rises, counts) if rise < 50e-9]
+    late = [count for rise, count in zip(rises, counts) if rise > 50e-9 + 125e-12]
+    assert early and late and max(early) == 2
+    assert min(late) >= round((125e-12 + 2 * step.MARGIN) / step.RESOLUTION)

@@ -83,3 +83,20 @@ The largest part, the pump's own 17 ps, is the switch charge described in doc/fa
 ## Runs
 
 Scratch runs use `build/venv/bin/python scripts/offset_parts.py` with the extracted pump from sign-off's netlist, for example `--vctrl 0.9105 --vos 0.3134 --band 3 --icp 40.91 --cases divider --offsets=-24 --max-step 5p --cycles 14 --judged 12` and `--vctrl 0.9118 --vos 0.3172 --band 3 --icp 40.91 --cases held --drift 2500`. Each case takes 1 to 8 minutes of one ngspice thread. ss and ff were run for the skew and the drift only, and the loop bench itself only at tt.
+
+## After the fixes
+
+Fixes 1 to 3 are applied: the divider's PFD feed is sized for cw_fbpfd and bench `pfd` carries that wire (edge_fb_ps 102.6 at tt against REF's 100.1), REF has 100 ps from 10 to 90 % in every deck, and the open band plates start at their settled level. Two more came with them: the drive's pull-up of 1.1 um (doc/failures/pump-charge.md, attempt 14) and REF's 5 ps corners on the judged edges (doc/failures/loop-deck-time-step.md). The loop bench then read (extracted pump, other blocks schematic; tt from `signoff sim signoff/sevtile.toml loop --corner tt`, ss from `python -m sevtile.loop` with the ss header and the same cells, both with corners on every REF edge):
+
+| figure | tt | ss |
+|---|---|---|
+| phase_error_ps | -1.86 | -16.59 |
+| offset_pump_ps | -0.54 | -2.29 |
+| offset_skew_ps | -0.51 | -1.15 |
+| offset_rest_ps | -0.81 | -13.16 |
+| pump_net_charge_fc | -0.033 | -0.467 |
+| offset_spread_ps | 0.73 | 3.25 |
+| phase_error_gap_ps | 1.83 | 16.63 |
+| model_step_error_pct | 3.10 | 6.75 |
+
+At tt the offset over the judged cycles holds within 0.1 ps of its mean from 84 cycles after the loop closes on, so the judged cycles sit on the settled offset. At ss they do not. The judged mean moves from -31.4 ps 68 cycles after the close to -21.4 ps at 102 and -16.6 ps at 136, and VCTRL falls all the while (0.8344 V at 0.3 us, 0.8320 V at 2.4 us, 0.5 mV/us over the judged cycles), which needs the -0.47 fC a cycle that the rest part carries. The ring keeps speeding up at a fixed VCTRL. The band plates at ss sit much lower in the plate run (their lowest point -0.18 to -0.33 V over its last four cycles at 125 C, against about -0.01 V at tt), and the deck moves them up by that much, so the plates' start is the first suspect. That was not run apart. The pump and skew parts at ss add to -3.4 ps, which is where the offset would settle if the drift stopped.

@@ -105,3 +105,20 @@ On the drawn pump with the PFD whose reset follows the bias current, the drive o
 15. To see whether the sink's headroom sets the charge at 0.45 V, the sink half branches (M19 and M20, 24 um) were set to 18 and 36 um in copies of the new extracted netlist, only the device widths changed (scratch runs as in attempt 14). At 0.45 V the charge read -0.112, -0.117 and -0.131 fC at tt and -0.172, -0.182 and -0.201 fC at ss for 18, 24 and 36 um, and the minimum at 1.10 to 1.20 V moved by under 0.02 fC. More headroom makes it worse and less helps by 0.01 fC, so the half branches' drain capacitance on DN1 and DN2, not their headroom, is the larger part there, and the width is not the lever. Not kept.
 
 The rows pump_charge_045 and pump_charge_window stay unmet with the figures of attempt 14 (signoff/pending). The next step is to take apart, edge by edge, the charge that DN1 and DN2 share with OUT at each switch change at 0.45 V, and the handover between the switches' PMOS and NMOS devices at 1.10 to 1.20 V.
+
+## At the crossings
+
+The crossings (doc/crossings.rst) run the schematic pump. The charge testbench was also run at the crossings on copies of the extracted netlist, at 0.45 to 1.35 V in 0.1 V steps and at a few levels between (scratch runs, real PFD). The worst net charge per pulse pair read, for the 1.5 um and the 1.1 um pull-up:
+
+| crossing | 1.5 um | 1.1 um |
+|---|---|---|
+| ss, 1.71 V, -40 C, passives high | 0.585 fC (0.60 V) | 1.74 fC (0.60 V) |
+| ff, 1.71 V, 125 C, passives low | 0.61 fC (0.45 V) | 0.68 fC (0.45 V) |
+| ss, 1.71 V, 125 C, passives low | 0.56 fC (0.55 V) | 0.48 fC (0.45 V) |
+| ff, 1.89 V, -40 C, passives high | 0.26 fC (0.85 V) | 0.21 fC (0.45 V) |
+
+At ss, -40 C and 1.71 V the charge has a narrow peak near OUT = 0.6 V (+0.24, +1.74 and +0.56 fC at 0.55, 0.60 and 0.65 V with 1.1 um; 1.41 and 1.09 fC at 0.60 V with 1.2 and 1.3 um). There the source's branch nodes sit near 0.85 V, where a transmission gate of standard-threshold devices at 1.71 V and -40 C conducts least: the sum of the two thresholds is close to the supply. The charge jumps by 1.9 fC at the end of the pulse, while the incoming and outgoing switches of the source both turn over slowly. A longer overlap makes the peak higher, so the 1.1 um pull-up that the sign-off corners need makes it worse there, while the three other crossings barely move.
+
+16. The four switch NMOS devices were widened from 1 to 2 um. The schematic and the layout were changed and the layout was DRC and LVS clean, but the sweeps used a copy of the extracted netlist with only those widths changed. The peak moved from 0.60 to 0.70 V and kept its height (+1.85 fC). The worst charge at tt fell to 0.076 fC over six levels and at ss to 0.13 fC over the whole sweep, at ff it rose to 0.25 fC (-0.25 fC at 0.45 V), and ff, 1.71 V, 125 C still read 0.65 fC. Not kept, and the schematic and layout went back to 1 um.
+
+The peak is the transmission gate's dead band and needs switches whose two devices both conduct near mid-rail at ss and -40 C, for instance the kit's low-threshold devices, with the drive's overlap set again for them. This was not tried. At the peak the static phase error would be 1.74 fC over I_CP, 44 ps at 40 uA, above the specification's 30 ps, if the loop locked with VCTRL within about 50 mV of 0.6 V at ss, 1.71 V and -40 C. The 1.1 um pull-up is kept because it holds the sign-off corners within 0.20 fC where the 1.5 um one read 0.40 to 0.46 fC, and at the crossings the two differ only at this peak; the crossing stays listed in signoff/pending.

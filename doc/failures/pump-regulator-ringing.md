@@ -8,4 +8,4 @@ Widening the source half branches from 16 to 48 um for headroom at 1.35 V then m
 
 ## Fix
 
-The buffer's output source M15 is doubled to 90 uA, so M16 keeps over 40 uA while the sink draws 54 uA from REF, and both regulators' Miller capacitors go from 12 x 12 to 17 x 17 um. A 2 uA, 10 ns current kick into CMP now dies away at tt, ss, ff and the four crossings in all four switch states at 0.45, 0.9 and 1.35 V, and the DC sweep at ss, -40 C reads 0.34 % with no isolated points (scratch decks with the schematic pump). Bench `settle` keeps the step test, and row ``pump_ringing`` bounds the ringing left after two microseconds at 0.05 uA. It reads 0.021 to 0.023 uA on the schematic at tt, ss and ff, against 0.8 to 1.3 uA for the earlier pump.
+The buffer's output source M15 is doubled to 90 uA, so M16 keeps over 40 uA while the sink draws 54 uA from REF, and both regulators' Miller capacitors go from 12 x 12 to 17 x 17 um. A 2 uA, 10 ns current kick into CMP now dies away at tt, ss, ff and the four crossings in all four switch states at 0.45, 0.9 and 1.35 V, and the DC sweep at ss, -40 C reads 0.34 % with no isolated points (scratch decks with the schematic pump). Bench `settle` keeps the step test, and row ``pump_ringing`` bounds the ringing left after two microseconds at 0.05 uA. The bench integrates with the gear method. On the extracted pump it reads 2e-9 uA at tt (`signoff sim signoff/sevtile.toml settle --corner tt`, pump with the 1.1 um drive pull-up) and at most 1.1e-7 uA at tt, ss and ff in the clean-clone CI run of commit 999e5f4, against 0.8 to 1.3 uA for the earlier pump. Earlier scratch runs with trapezoidal integration had read 0.021 to 0.023 uA on the schematic. The figure is printed in uA as it stands, so the bench lists it in as_printed.
