@@ -28,8 +28,22 @@ def pump(setup):
     return {"icp": figures["icp_ua"] * 1e-6, "mismatch": (figures["source_ua_090"] - figures["sink_ua_090"]) * 1e-6}
 
 
+# the model takes tau_reset alone from the PFD bench, so its copy of the deck ends before the phase-window flag's
+# runs, which bench pfd itself still makes
+FLAG_RUNS = "* the flag runs use"
+
+
+def pfd_reset_deck(text):
+    """benches/pfd.sp up to its flag runs, closed after the printed skew and reset figures."""
+    head, found, _ = text.partition(FLAG_RUNS)
+    if not found or "tau_reset_ns" not in head:
+        raise spice.SimulationError("benches/pfd.sp has no reset figures before its flag runs")
+    return head + ".endc\n.end\n"
+
+
 def pfd(setup):
-    figures, _, _ = spice.run(setup, (BENCHES / "pfd.sp").read_text(), "pfd", expect=("tau_reset_ns",))
+    deck = pfd_reset_deck((BENCHES / "pfd.sp").read_text())
+    figures, _, _ = spice.run(setup, deck, "pfd", expect=("tau_reset_ns",))
     return {"tau_reset": figures["tau_reset_ns"] * 1e-9}
 
 

@@ -176,7 +176,7 @@ With the offset the clock runs with VCTRL at 0.45 V in every band, so lowest_mhz
 
 ### The loop bench
 
-The loop bench first runs the same block benches as bench `model` at its corner, with the ring swept at the corner's own temperature only, and fits the model to them (doc/model.rst). The model's band search at N = 15 gives the band, and the model's tuning curve gives the VCTRL at 937.5 MHz, with the R1-C1 node at that VCTRL and VREG at VCTRL + V_OS. The whole transistor deck (benches/loop.sp) then runs at N = 15 from that state, with REF through 50 ohm and 100 ps edges, CLK into a 200 fF MIM load, and the band and P bits and PFD_EN from kit buffer cells. A first run with PFD_EN low reads where the band capacitors' switched-off bottom plates settle once the ring runs, and every later deck starts them there in `.ic`, because from the DC solution they charge through their off switches for microseconds and speed the ring up under the judged cycles. A run of 12 reference cycles with PFD_EN low then measures the FB period at that state, and VCTRL, the R1-C1 node and VREG are moved by the frequency error over the model's K_VCO (preset_correction_mv), so that the deck starts without a frequency error. A short run with PFD_EN low then finds the first feedback edge after 60 ns, and the reference is placed 1 ns ahead of it, so the loop starts with 1 ns of phase error when PFD_EN rises at 60 ns.
+The loop bench first runs the same block benches as bench `model` at its corner, with the ring swept at the corner's own temperature only, and fits the model to them (doc/model.rst). Both take only tau_reset from the PFD bench, so their copy of benches/pfd.sp ends before the phase-window flag's runs, which bench `pfd` makes. The model's band search at N = 15 gives the band, and the model's tuning curve gives the VCTRL at 937.5 MHz, with the R1-C1 node at that VCTRL and VREG at VCTRL + V_OS. The whole transistor deck (benches/loop.sp) then runs at N = 15 from that state, with REF through 50 ohm and 100 ps edges, CLK into a 200 fF MIM load, and the band and P bits and PFD_EN from kit buffer cells. A first run with PFD_EN low reads where the band capacitors' switched-off bottom plates settle once the ring runs, and every later deck starts them there in `.ic`, because from the DC solution they charge through their off switches for microseconds and speed the ring up under the judged cycles. A run of 12 reference cycles with PFD_EN low then measures the FB period at that state, and VCTRL, the R1-C1 node and VREG are moved by the frequency error over the model's K_VCO (preset_correction_mv), so that the deck starts without a frequency error. A short run with PFD_EN low then finds the first feedback edge after 60 ns, and the reference is placed 1 ns ahead of it, so the loop starts with 1 ns of phase error when PFD_EN rises at 60 ns.
 
 The deck is judged once the model's own offset from that 1 ns start has stayed within 5 ps of its final value, a count of reference cycles that the model's sampled stepper gives at the corner, taken twice because the transistor loop's tail runs slower than the model's. Each rising edge of REF's source carries a PWL corner every 5 ps from 40 ps before its ramp to 40 ps after it. The ramp is the same straight one, but every corner is a breakpoint, so the simulator's step stays at or under 5 ps while REF and, once locked, FB cross mid-rail; at the deck's 20 ps step alone the REF-to-FB skew read -2.1 ps with an sd of 2.8 ps against -0.2 ps at a 5 ps step (tt, scratch decks). A step deck runs beside the lock deck on its own thread: it starts in lock from the same corrected state, with REF's 50 % crossing on the first feedback edge, holds lock for 16 cycles after 60 ns, then moves every later reference edge 0.5 ns late, and the FB-minus-REF offset over the next 40 cycles is compared with the stepper's response to the same step from its own lock point (model_step_error_pct, the largest difference as a share of the step). The deck uses KLU, and its accepted time points, which do not follow the machine's load as CPU seconds do, are bounded by row `loop_points`. The CPU seconds are recorded by a goal.
 

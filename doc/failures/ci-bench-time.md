@@ -7,3 +7,9 @@ The clean-clone run of .ci/run took 3730 s on the CI machine, over its 60-minute
 ## Fix
 
 The model and loop benches now run every block bench side by side, one ngspice thread each, with the three ring temperatures apart, so the PFD bench sets their time. The model bench took 5.1 minutes at tt (signoff sim with five other simulations running), with every row equal to the earlier run but jitter_n15, which moved by 0.0001 ps with the PFD's reset width. The pump bench sweeps VOUT in 30 mV steps, which land on all seven judged points, and took about 28 s a run. Its 20 samples gave the same mismatch as the 10 mV sweep to four decimals.
+
+## Again over 60 minutes
+
+The clean-clone run of commit 41b1d75 took 3684 s. The spec check took 2518 s and the fault runs 14 minutes after it. The loop bench (35.8 min at ss) set the spec check's time, and sign-off started it 6 minutes into the check, after the pump bench's 23 runs, because it came after the block benches in signoff/sevtile.toml. Its block benches took 8 minutes under the check's load, set by the PFD bench, whose phase-window flag runs the model does not read, and the filter fault reruns the model bench, with the same PFD bench, at three corners.
+
+The loop bench now comes first in signoff/sevtile.toml, and the model and loop benches run the PFD deck only up to its flag runs (sevtile/blocks.py, tests/test_blocks_pfd.py). At ff that copy ran 178 s where the whole deck ran 330 s (ngspice on the bench's own run.sp, the two side by side). tau_reset is the same, 0.35411 ns.

@@ -16,6 +16,6 @@ Cubic interpolation of the 20 ps table read -2.77 ps with an sd of 2.75 ps, so t
 
 ## Fix
 
-Each rising edge of the deck's REF source carries a PWL corner every 5 ps from 40 ps before its 125 ps ramp to 40 ps after it (sevtile/step.py). The ramp is the same straight line, but ngspice keeps a breakpoint at every corner, so its step stays at or under 5 ps while REF and, once locked, FB cross mid-rail. In lock the two edges are within a few ps of each other, so FB's edge is resolved as well. This costs about 20 % more points, where a 5 ps largest step everywhere would cost four times as many. Tests check the corners' spacing and that the ramp and its midpoint are unchanged.
+Each rising edge of the deck's REF source carries a PWL corner every 5 ps from 40 ps before its 125 ps ramp to 40 ps after it (sevtile/step.py). The ramp is the same straight line, but ngspice keeps a breakpoint at every corner, so its step stays at or under 5 ps while REF and, once locked, FB cross mid-rail. In lock the two edges are within a few ps of each other, so FB's edge is resolved as well. On every edge this cost about 20 % more points in the scratch deck, where a 5 ps largest step everywhere would cost four times as many, so the decks carry the corners only where they are judged: on the last 34 cycles of the lock deck, and in the step deck from 11 cycles before the step on. Tests check the corners' spacing and that the ramp and its midpoint are unchanged.
 
 To hold the loop bench's time, the reference step now runs on its own deck beside the lock deck, as the plan has it, started in lock from the same corrected state, so the lock deck ends with its judged cycles (sevtile/decks.py, tests/test_step_deck.py).
