@@ -195,7 +195,7 @@ Performance
 
 .. begin generated run
 
-Figures from the clean-clone CI run of commit a9ce550, read from its spec/values.csv by scripts/datasheet.py.
+Figures from the clean-clone CI run of commit 2f6ab53, read from its spec/values.csv by scripts/datasheet.py.
 
 .. end generated run
 
@@ -208,25 +208,25 @@ row                    limit             tt         ss         ff         unit  
 =====================  ================  =========  =========  =========  ====  ===========================  ============
 range_low              at most 500       108.9      69.87      171.9      MHz   transistors, schematic       met
 range_high             at least 937.5    2271       2018       2518       MHz   transistors, schematic       met
-band_overlap           at least 20       90.14      90.57      89.52      %     transistors, schematic       met
-pump_mismatch          at most 1         0.006586   0.3388     0.01231    %     transistors, pump extracted  met
-pump_mismatch_spread   at most 3         2.274                            %     transistors, pump extracted  stretch, met
-window_margin          at least 50       123.9      95.31      63.13      mV    transistors, schematic       met
+band_overlap           at least 20       90.13      90.57      89.52      %     transistors, schematic       met
+pump_mismatch          at most 1         0.006697   0.008486   0.01241    %     transistors, pump extracted  met
+pump_mismatch_spread   at most 3         2.171                            %     transistors, pump extracted  stretch, met
+window_margin          at least 50       123.9      95.38      63.13      mV    transistors, schematic       met
 lock_typical           at least 1        1                                      transistors, pump extracted  met
 lock_corners           at least 1        1          1          1                transistors, pump extracted  met
-static_phase_error     at most 30        25.25      32.59      24.47      ps    transistors, pump extracted  missed
-phase_error_agreement  at most 5         25.22      32.64      24.43      ps    transistors, pump extracted  missed
-reference_spur         at most -35       -63.5      -56.77     -64.3      dBc   estimate                     met
-power                  at most 14        3.224                            mW    transistors, pump extracted  met
-model_agreement        at most 20        9.742      10.91      6.051      %     model and transistors        met
-bandwidth_n8           2.5 to 6.25       3.827      3.413      3.574      MHz   model                        met
-bandwidth_n15          2.5 to 6.25       3.319      3.323      3.418      MHz   model                        met
-phase_margin_n8        at least 50       60.92      61.7       60.61      deg   model                        met
-phase_margin_n15       at least 50       62.16      62.02      60.77      deg   model                        met
-ldo_pole               at least 10       68.52      45.39      105.4            model                        met
-jitter_n8              at most 15        7.256      8.491      6.199      ps    estimate                     met
-jitter_n15             at most 15        6.927      8.434      6.133      ps    estimate                     met
-ramp_from_cold         at least 0        325.4      359                   mV    model                        met
+static_phase_error     at most 30        1.719      16.76      4.172      ps    transistors, pump extracted  met
+phase_error_agreement  at most 5         1.692      16.8       4.128      ps    transistors, pump extracted  missed
+reference_spur         at most -35       -62.94     -57.23     -65.05     dBc   estimate                     met
+power                  at most 14        3.392                            mW    transistors, pump extracted  met
+model_agreement        at most 20        2.853      6.754      3.831      %     model and transistors        met
+bandwidth_n8           2.5 to 6.25       3.824      3.413      3.576      MHz   model                        met
+bandwidth_n15          2.5 to 6.25       3.32       3.323      3.423      MHz   model                        met
+phase_margin_n8        at least 50       60.93      61.7       60.61      deg   model                        met
+phase_margin_n15       at least 50       62.16      62.02      60.76      deg   model                        met
+ldo_pole               at least 10       68.59      45.4       105.4            model                        met
+jitter_n8              at most 15        7.305      8.584      6.219      ps    estimate                     met
+jitter_n15             at most 15        6.967      8.521      6.154      ps    estimate                     met
+ramp_from_cold         at least 0        325.5      359                   mV    model                        met
 ramp_from_hot          at least 0        334.5      349.5                 mV    model                        met
 relock                 at most 10        7.872      7.872      7.872      us    model                        stretch, met
 logic_bench            at most 0         0                                      RTL and flow                 met
@@ -237,32 +237,37 @@ hold_slow              at least 0        0.5886                           ns    
 setup_fast             at least 0        2.239                            ns    RTL and flow                 met
 hold_fast              at least 0        0.1048                           ns    RTL and flow                 met
 clock_floor            at most 0         0          0          0                transistors, schematic       met
-band_centring          at least 0.5      1.989      1.101      1.076            transistors, schematic       met
-vreg_tracking          at most 20        24.07      21.79      20.68      mV    transistors, schematic       missed
+band_centring          at least 0.5      1.989      1.101      1.082            transistors, schematic       met
+vreg_tracking          at most 20        24.07      21.79      20.66      mV    transistors, schematic       missed
 divider_headroom       at most 0         0          0          0                transistors, schematic       met
 ldo_offset             0.25 to 0.35      0.3228     0.3197     0.3316     V     transistors, schematic       met
 ldo_offset_supply      at most 0.05      0.02704    0.03801    0.02843    V/V   transistors, schematic       met
 ldo_pole_design        at least 7.5e+07  1.872e+08  1.572e+08  2.164e+08  Hz    transistors, schematic       stretch, met
-pfd_skew               -2 to 2           -0.14      -0.77      -0.76      ps    transistors, pump extracted  met
-tau_reset              0.3 to 0.6        0.41       0.5645     0.31       ns    transistors, pump extracted  met
-pump_charge_045        -0.08 to 0.08     -0.08052   1.289      -0.6671    fC    transistors, pump extracted  missed
-pump_charge_090        -0.08 to 0.08     0.6838     0.6066     -0.2708    fC    transistors, pump extracted  missed
-pump_charge_135        -0.08 to 0.08     -1.08      -2.339     0.7469     fC    transistors, pump extracted  missed
-sink_glitch            printed           38.46      25.42      54.54      uA    transistors, pump extracted  printed
-source_glitch          printed           10.34      11.15      14.52      uA    transistors, pump extracted  printed
-sink_excess_charge     printed           7.943      5.701      9.895      fC    transistors, pump extracted  printed
-source_excess_charge   printed           8.275      6.679      8.151      fC    transistors, pump extracted  printed
+pfd_skew               -2 to 2           -0.15      -0.63      -0.5       ps    transistors, pump extracted  met
+tau_reset              0.3 to 0.6        0.4103     0.4685     0.3541     ns    transistors, pump extracted  met
+phe_window             0.12 to 0.3       0.2375     0.2687     0.2062     ns    transistors, pump extracted  met
+phe_checks             at most 0         0          0          0                transistors, pump extracted  met
+pump_charge_045        -0.08 to 0.08     -0.1167    -0.1817    -0.1989    fC    transistors, pump extracted  missed
+pump_charge_090        -0.08 to 0.08     -0.01478   0.02174    -0.01847   fC    transistors, pump extracted  met
+pump_charge_135        -0.08 to 0.08     -0.0362    0.04613    -0.002767  fC    transistors, pump extracted  met
+pump_charge_window     at most 0.08      0.121      0.1817     0.1989     fC    transistors, pump extracted  missed
+branch_swing           printed           34.12      39.29      35.91      mV    transistors, pump extracted  printed
+pump_ringing           at most 0.05      2e-09      2e-09      1.1e-07    uA    transistors, pump extracted  met
+sink_glitch            printed           14.86      10.46      27.28      uA    transistors, pump extracted  printed
+source_glitch          printed           14.33      12.99      18.67      uA    transistors, pump extracted  printed
+sink_excess_charge     printed           3.652      3.66       3.576      fC    transistors, pump extracted  printed
+source_excess_charge   printed           4.377      4.459      3.959      fC    transistors, pump extracted  printed
 preset_settling        at most 300       92.61      132.7      62.5       ns    transistors, schematic       met
 icp_r1                 printed           0.1127     0.108      0.1179     V     transistors, schematic       printed
-loop_points            at most 400000    1.57e+05   1.721e+05  1.405e+05        ngspice                      met
-loop_cpu               printed           1042       1063       957.2      s     ngspice                      printed
-power_ring_ldo         printed           1.147      0.8174     1.559      mW    transistors, pump extracted  printed
-power_clkbuf           printed           1.048      1.039      1.057      mW    transistors, pump extracted  printed
-power_divider          printed           0.1261     0.1182     0.1352     mW    transistors, pump extracted  printed
-power_pfd_pump         printed           0.481      0.3935     0.5952     mW    transistors, pump extracted  printed
-power_bias_window      printed           0.4242     0.3423     0.5278     mW    transistors, pump extracted  printed
-power_blocks           printed           3.227      2.711      3.874      mW    transistors, pump extracted  printed
-power_gap              printed           0.09281    0.1615     0.03461    %     transistors, pump extracted  printed
+loop_points            at most 400000    1.292e+05  1.45e+05   1.123e+05        ngspice                      met
+loop_cpu               printed           1366       1416       1220       s     ngspice                      printed
+power_ring_ldo         printed           1.148      0.8176     1.559      mW    transistors, pump extracted  printed
+power_clkbuf           printed           1.049      1.039      1.057      mW    transistors, pump extracted  printed
+power_divider          printed           0.1264     0.1186     0.1355     mW    transistors, pump extracted  printed
+power_pfd_pump         printed           0.6497     0.5319     0.8026     mW    transistors, pump extracted  printed
+power_bias_window      printed           0.4243     0.3423     0.5278     mW    transistors, pump extracted  printed
+power_blocks           printed           3.397      2.85       4.082      mW    transistors, pump extracted  printed
+power_gap              printed           0.1312     0.1625     0.02209    %     transistors, pump extracted  printed
 calibration_failures   at most 0         0          0          0                model                        met
 =====================  ================  =========  =========  =========  ====  ===========================  ============
 
@@ -275,12 +280,10 @@ The rows below were missed or not measured in this run. The reasons are those re
 
 .. begin generated open
 
-- ``static_phase_error`` (missed): 25.3 ps tt and 24.5 ff (met), 32.6 ps ss (limit 30; clean-clone CI run on the pump redrawn for the mismatch spread, whose net charge at 0.9 V fell from +1.13 to +0.68 fC at tt): the pump's net charge with the real PFD sets the offset; three attempts in doc/failures/loop-static-phase-error.md, ten on the charge in doc/failures/pump-charge.md, the layout's share in doc/failures/pump-layout-gate-lines.md
-- ``phase_error_agreement`` (missed): 25.2 ps gap at tt, 32.6 at ss, 24.4 at ff (limit 5, same run): pump mismatch predicts under 0.2 ps, and the rest is the pump's switching charge, which the formula of the row leaves out
+- ``phase_error_agreement`` (missed): 1.83 ps at tt (met), 16.63 ps at ss (limit 5; signoff sim of bench loop at tt and the same command at ss with the ss header, commit 8c928e8 with the step on its own deck): at ss the judged cycles still sit on a drift, VCTRL falling 0.5 mV/us as the ring speeds up at a fixed VCTRL, and the offset moves from -31.4 to -16.6 ps between 68 and 136 cycles after the close, while its pump and skew parts add to -3.4 ps; the band plates' start at 125 C is the first suspect (doc/failures/loop-offset-parts.md); the pump's switching charge, which the row's formula leaves out, is now about 0.5 ps of it at tt
 - ``vreg_tracking`` (missed): 24.1 mV at tt -40 C, 21.8 at ss -40 C, 20.7 at ff -40 C, met at 125 C (limit 20, same run): about 9 mV is the offset current rising with its drain voltage, under 5 mV the error amplifier, and the rest grows as the ring's current falls (band 15); three attempts in doc/failures/ldo-tracking-cold.md
-- ``pump_charge_045`` (missed): -0.081 fC tt, +1.289 ss, -0.667 ff (limit 0.08, same run, extracted pump with the real PFD): source and sink switches take their current for different times depending on which device leads, and the layout's switch wiring adds to it; ten attempts in doc/failures/pump-charge.md
-- ``pump_charge_090`` (missed): +0.684 fC tt, +0.607 ss, -0.271 ff (limit 0.08, same run), same cause; doc/failures/pump-charge.md
-- ``pump_charge_135`` (missed): -1.080 fC tt, -2.339 ss, +0.747 ff (limit 0.08, same run): same cause and the source branch's headroom at 1.35 V, which the redrawn mirrors narrowed; doc/failures/pump-charge.md and pump-mismatch-spread.md
+- ``pump_charge_045`` (missed): -0.117 fC tt, -0.182 ss, -0.199 ff (limit 0.08; signoff sim of bench charge at each corner on commit 8c928e8, extracted pump with the real PFD): the sink takes more than the source at the low end of the window, and neither its half branches' width (18 to 36 um) nor the drive's overlap moves it below 0.11 fC; sixteen attempts in doc/failures/pump-charge.md
+- ``pump_charge_window`` (missed): 0.121 fC tt (at 1.10 V), 0.182 ss (0.45 V), 0.199 ff (0.45 V) (limit 0.08, same runs): the low end as in pump_charge_045, and a second minimum at 1.10 to 1.20 V where the switches' PMOS and NMOS devices hand the current over; the rows at 0.9 and 1.35 V are met; doc/failures/pump-charge.md, attempts 14 to 16
 
 .. end generated open
 
@@ -298,13 +301,13 @@ The supply power in lock at 937.5 MHz (N = 15), split by block in a testbench th
 ==============================  ======  ======  ======
 supply power (mW)               tt      ss      ff
 ==============================  ======  ======  ======
-ring and LDO                    1.147   0.8174  1.559
-clock buffer with its CLK load  1.048   1.039   1.057
-divider                         0.1261  0.1182  0.1352
-PFD and pump                    0.481   0.3935  0.5952
-bias, window and filter         0.4242  0.3423  0.5278
-sum of the blocks               3.227   2.711   3.874
-whole loop (lock deck)          3.224
+ring and LDO                    1.148   0.8176  1.559
+clock buffer with its CLK load  1.049   1.039   1.057
+divider                         0.1264  0.1186  0.1355
+PFD and pump                    0.6497  0.5319  0.8026
+bias, window and filter         0.4243  0.3423  0.5278
+sum of the blocks               3.397   2.85    4.082
+whole loop (lock deck)          3.392
 ==============================  ======  ======  ======
 
 At every corner the sum of the blocks is within 0.16 % of the lock deck's own supply power (row ``power_gap``), which the lock deck measures at every corner and the row ``power`` judges at tt.
@@ -367,14 +370,14 @@ The drawing is made by ``make layout-plot`` from the GDS that ``make layout`` wr
 
 .. begin generated layout
 
-The drawn charge pump covers 8680 um2. Sign-off of the pump on its own (``signoff run signoff/pump.toml`` in the same run) ended OPEN, with these checks of the drawing:
+The drawn charge pump covers 11138 um2. Sign-off of the pump on its own (``signoff run signoff/pump.toml`` in the same run) ended PASS, with these checks of the drawing:
 
 =====  ======  ===========================================================================
 check  status  result
 =====  ======  ===========================================================================
 drc    pass    no violation
-lvs    pass    78 devices and 8 ports match
-pex    pass    1115 fF and 0 resistors of wiring in build/signoff/pump/netlists/pump.spice
+lvs    pass    110 devices and 8 ports match
+pex    pass    1321 fF and 0 resistors of wiring in build/signoff/pump/netlists/pump.spice
 =====  ======  ===========================================================================
 
 .. end generated layout

@@ -12,4 +12,6 @@ The model and loop benches now run every block bench side by side, one ngspice t
 
 The clean-clone run of commit 41b1d75 took 3684 s. The spec check took 2518 s and the fault runs 14 minutes after it. The loop bench (35.8 min at ss) set the spec check's time, and sign-off started it 6 minutes into the check, after the pump bench's 23 runs, because it came after the block benches in signoff/sevtile.toml. Its block benches took 8 minutes under the check's load, set by the PFD bench, whose phase-window flag runs the model does not read, and the filter fault reruns the model bench, with the same PFD bench, at three corners.
 
-The loop bench now comes first in signoff/sevtile.toml, and the model and loop benches run the PFD deck only up to its flag runs (sevtile/blocks.py, tests/test_blocks_pfd.py). At ff that copy ran 178 s where the whole deck ran 330 s (ngspice on the bench's own run.sp, the two side by side). tau_reset is the same, 0.35411 ns.
+The model and loop benches now run the PFD deck only up to its flag runs (sevtile/blocks.py, tests/test_blocks_pfd.py). The loop bench was also moved to the top of signoff/sevtile.toml, but in the clean-clone run of commit 2f6ab53 sign-off still started it 6.6 minutes into the spec check, after the pump bench's runs, so the order does not set when it starts, and it was put back. At ff that copy ran 178 s where the whole deck ran 330 s (ngspice on the bench's own run.sp, the two side by side). tau_reset is the same, 0.35411 ns.
+
+The clean-clone run of commit 2f6ab53 then took 3707 s here, again over 60 minutes: spec 2807 s, the loop bench 40.2 min at ff. The ring bench, which neither commit changed, ran 13.3 and 14.4 min in the two runs here against 10.3 min in the last CI run on record, so this machine ran 29 to 40 % slower than that one. On the loop, splitting off the step deck shortened the lock deck but added its own 0.97 us, which under the check's full load competes for the same cores, so the loop bench's CPU time grew. It stays the longest bench and over half of its 55-minute limit. Starting it earlier in the check, or merging the step back into the lock deck with the corners kept on the judged edges, are the next steps; neither was run.

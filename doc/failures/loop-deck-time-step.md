@@ -19,3 +19,7 @@ Cubic interpolation of the 20 ps table read -2.77 ps with an sd of 2.75 ps, so t
 Each rising edge of the deck's REF source carries a PWL corner every 5 ps from 40 ps before its 125 ps ramp to 40 ps after it (sevtile/step.py). The ramp is the same straight line, but ngspice keeps a breakpoint at every corner, so its step stays at or under 5 ps while REF and, once locked, FB cross mid-rail. In lock the two edges are within a few ps of each other, so FB's edge is resolved as well. On every edge this cost about 20 % more points in the scratch deck, where a 5 ps largest step everywhere would cost four times as many, so the decks carry the corners only where they are judged: on the last 34 cycles of the lock deck, and in the step deck from 11 cycles before the step on. Tests check the corners' spacing and that the ramp and its midpoint are unchanged.
 
 To hold the loop bench's time, the reference step now runs on its own deck beside the lock deck, as the plan has it, started in lock from the same corrected state, so the lock deck ends with its judged cycles (sevtile/decks.py, tests/test_step_deck.py).
+
+## Left open
+
+In the clean-clone CI run of commit 2f6ab53 the lock deck's offset stepped from about -7 ps to -2 ps where the corners begin, two cycles before the judged ones (lock plot, tt), and the judged cycles then spread by 4.0 ps at tt where the run with corners on every edge spread by 0.73 ps. The finer steps change the ring's own phase as well as the reading of the crossing, and the loop takes several cycles to follow. The mean moved little (static phase error 1.72 ps against 1.86 ps). The corners should begin some ten cycles before the judged cycles. That was not run.
