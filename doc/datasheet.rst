@@ -280,7 +280,7 @@ The rows below were missed or not measured in this run. The reasons are those re
 
 .. begin generated open
 
-- ``phase_error_agreement`` (missed): 1.83 ps at tt (met), 16.63 ps at ss (limit 5; signoff sim of bench loop at tt and the same command at ss with the ss header, commit 8c928e8 with the step on its own deck): at ss the judged cycles still sit on a drift, VCTRL falling 0.5 mV/us as the ring speeds up at a fixed VCTRL, and the offset moves from -31.4 to -16.6 ps between 68 and 136 cycles after the close, while its pump and skew parts add to -3.4 ps; the band plates' start at 125 C is the first suspect (doc/failures/loop-offset-parts.md); the pump's switching charge, which the row's formula leaves out, is now about 0.5 ps of it at tt
+- ``phase_error_agreement`` (missed): 1.69 ps at tt and 4.13 ps at ff (met), 16.80 ps at ss (limit 5; clean-clone CI run of commit 2f6ab53): at ss the judged cycles still sit on a drift, VCTRL falling 0.5 mV/us as the ring speeds up at a fixed VCTRL, and the offset moves from -31.4 to -16.6 ps between 68 and 136 cycles after the close (scratch run of the loop command at ss), while its pump and skew parts add to -3.4 ps; the band plates' start at 125 C is the first suspect, not yet taken apart (doc/failures/loop-offset-parts.md); the pump's switching charge, which the row's formula leaves out, is now about 0.5 ps of it at tt
 - ``vreg_tracking`` (missed): 24.1 mV at tt -40 C, 21.8 at ss -40 C, 20.7 at ff -40 C, met at 125 C (limit 20, same run): about 9 mV is the offset current rising with its drain voltage, under 5 mV the error amplifier, and the rest grows as the ring's current falls (band 15); three attempts in doc/failures/ldo-tracking-cold.md
 - ``pump_charge_045`` (missed): -0.117 fC tt, -0.182 ss, -0.199 ff (limit 0.08; signoff sim of bench charge at each corner on commit 8c928e8, extracted pump with the real PFD): the sink takes more than the source at the low end of the window, and neither its half branches' width (18 to 36 um) nor the drive's overlap moves it below 0.11 fC; sixteen attempts in doc/failures/pump-charge.md
 - ``pump_charge_window`` (missed): 0.121 fC tt (at 1.10 V), 0.182 ss (0.45 V), 0.199 ff (0.45 V) (limit 0.08, same runs): the low end as in pump_charge_045, and a second minimum at 1.10 to 1.20 V where the switches' PMOS and NMOS devices hand the current over; the rows at 0.9 and 1.35 V are met; doc/failures/pump-charge.md, attempts 14 to 16
