@@ -301,13 +301,19 @@ def judge_lock(setup, waves, gain_hz_per_volt):
     } | parts, (edges, offsets)
 
 
+def reference_on(feedback):
+    """The first REF edge's start that puts REF's 50 % crossing on the feedback edge at feedback, so a deck closed
+    from there starts in lock."""
+    return (feedback - REF_EDGE / 2) % PERIOD
+
+
 def block_power(setup, ratio, point, feedback):
     """Mean supply power of each block group in the power deck, closed from the tuned point with REF on FB.
 
     REF's 50 % crossing is placed on the first feedback edge, so the loop starts with no phase error and
     holds its 937.5 MHz lock while POWER_CYCLES pass."""
     band, vinit, vc1, vreg = point
-    first = (feedback - REF_EDGE / 2) % PERIOD
+    first = reference_on(feedback)
     values = parameters(ratio, band, vinit, vc1, vreg, first, first + (START // PERIOD + 1 + POWER_CYCLES) * PERIOD)
     # the deck reads its stop time as written, to four digits
     stop = float(values["tstop"])
@@ -329,7 +335,7 @@ def step_deck(setup, ratio, point, feedback, plates, model_offset):
     holds lock for STEP_HOLD cycles after START, then REF's edges move by STEP_SIZE, and the offsets are compared
     with the model's over STEP_CYCLES. Returns the comparison and the deck's figures."""
     band, vinit, vc1, vreg = point
-    first = (feedback - REF_EDGE / 2) % PERIOD
+    first = reference_on(feedback)
     step_time = first + (START // PERIOD + 1 + STEP_HOLD - 0.5) * PERIOD
     stop = step_time + (STEP_CYCLES + 0.5) * PERIOD
     # resolved from the offset held before the step, which the comparison takes off, to the deck's end

@@ -9,9 +9,13 @@ from sevtile import measure, step
 PERIOD = 16e-9
 
 
-def rising_edges(line):
+def corner_times(line):
     pairs = [float(word) for word in re.search(r"pwl\((.*)\)", line)[1].split()]
-    times, volts = np.array(pairs[0::2]), np.array(pairs[1::2])
+    return np.array(pairs[0::2]), np.array(pairs[1::2])
+
+
+def rising_edges(line):
+    times, volts = corner_times(line)
     fine = np.linspace(0, times[-1], 400001)
     return measure.crossings(fine, np.interp(fine, times, volts), 0.9)
 
@@ -63,11 +67,6 @@ def test_missing_edges_fail():
         step.step_error_pct(edges[edges > 1e-6], offsets[edges > 1e-6], 1e-6, 0.5e-9, lambda t: 0 * t, 2e-6)
     with pytest.raises(measure.MeasureError):
         step.step_error_pct(edges, offsets, 1e-6, 0.5e-9, lambda t: math.nan * t, 2e-6)
-
-
-def corner_times(line):
-    pairs = [float(word) for word in re.search(r"pwl\((.*)\)", line)[1].split()]
-    return np.array(pairs[0::2]), np.array(pairs[1::2])
 
 
 def test_each_rising_edge_has_corners_no_further_apart_than_the_resolution():
