@@ -8,11 +8,13 @@ xmod0n mod0 mod0_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 
 xmod0p mod0 mod0_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * pfd feed
-* the pull-up is sized so that the rising edge at the pfd pin, with the top's wire to it, is near the reference's 100 ps (10-90 %)
+* first stage as the logic feed's, so mod0 carries no extra load
+* pull-up sized for a 107 ps edge (10-90 %) at the pfd pin at ss, 1.71 v, -40 c, the slowest case, against the reference's
+* 100 ps. the other corners get faster edges (74 to 104 ps) and at most 1.2 ps of skew
 xpfd1n fbpfd_b mod0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpfd1p fbpfd_b mod0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpfd2n FBPFD fbpfd_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpfd2p FBPFD fbpfd_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpfd2p FBPFD fbpfd_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * logic feed
 xfb1n fb_b mod0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
