@@ -47,7 +47,7 @@ Testbench
 
 Bench ``pfd`` (benches/pfd.sp) drives REF through 50 ohm with 100 ps edges and FB from the real divider at N = 15 through the analog top's 5 fF wire to the PFD, with the extracted pump as load, its output held at 0.9 V, and 5 fF on PHE. A first pass finds the divider's edges. The second pass, at a 2 ps step, places REF 3 ns ahead of an FB edge for the skew (REF pin to UP minus FB pin to DN) and on the next one for tau_reset, and reads PHE after the coincident edges. The flag runs then use the divider's first two rising edges, with PFD_EN raised 2 ns before the first, at a 10 ps step. Two runs check PHE low with REF 30 ps ahead of one edge and 30 ps behind the next, and high with 0.5 ns either way (phe_errors counts the failed checks, with the coincident edges of the second pass). Six more runs bisect the smallest lead at which PHE rises from 0.05 to 0.45 ns, REF ahead of the first edge for UP leading and behind the second for DN leading, to 6.25 ps. phe_window_up_ns and phe_window_dn_ns are the two thresholds (the top of each final bracket) and phe_window_ns the larger.
 
-.. list-table:: PFD figures (schematic PFD, divider and bias, extracted pump). tt, ss and ff from ``signoff sim`` on the divider whose PFD feed is sized for the top's 5 fF wire, which the bench now carries; the four crossings from earlier scratch runs of the same deck with the crossing headers of scripts/header.py, before that change
+.. list-table:: PFD figures (schematic PFD, divider and bias, divider of commit a5f1d34). tt, ss and ff from ``signoff sim`` with the extracted pump, the four crossings from ``scripts/crossings.py --bench pfd`` with the schematic pump
    :header-rows: 1
 
    * - corner
@@ -56,42 +56,42 @@ Bench ``pfd`` (benches/pfd.sp) drives REF through 50 ohm with 100 ps edges and F
      - phe_window_ns (the larger of up and dn)
      - phe_errors
    * - tt, 1.8 V, 27 C
-     - 0.409
-     - -0.15
+     - 0.411
+     - 1.19
      - 0.238
      - 0
    * - ss, 1.71 V, 125 C, passives high
-     - 0.468
-     - -0.63
+     - 0.469
+     - 1.17
      - 0.269
      - 0
    * - ff, 1.89 V, -40 C, passives low
-     - 0.354
-     - -0.50
-     - 0.206
+     - 0.355
+     - 0.10
+     - 0.213
      - 0
    * - ss, 1.71 V, -40 C, passives high
-     - 0.450
-     - -1.38
-     - 0.269
+     - 0.517
+     - -0.62
+     - 0.263
      - 0
    * - ff, 1.71 V, 125 C, passives low
-     - 0.362
-     - 0.54
+     - 0.397
+     - 0.64
      - 0.219
      - 0
    * - ss, 1.71 V, 125 C, passives low
-     - 0.362
-     - 0.86
+     - 0.399
+     - 0.76
      - 0.213
      - 0
    * - ff, 1.89 V, -40 C, passives high
-     - 0.421
-     - 0.48
+     - 0.463
+     - -0.06
      - 0.269
      - 0
 
-With the schematic pump that ``make crossings`` uses (doc/crossings.rst, commit 8c928e8), the ss crossing at -40 C reads tau_reset 0.519 ns and a skew of -3.84 ps. There the divider's PFD feed gives FB a 130 ps edge against REF's 100 ps, even with its pull-up widened from 1.4 to 2 um for the top's 5 fF wire, and the input stage's delay follows the edge, so the skew is out of its row there (signoff/pending). The other three crossings read -1.04 to -0.32 ps. With the extracted pump the same crossing read -1.38 ps before the divider change, in a scratch run, and was not run again.
+The divider's PFD feed is two inverters. The first has the logic feed's sizes (0.42 um NMOS, 0.84 um PMOS), so it adds no more load to the divider's mod0 node than that feed. The second drives FB through the top's 5 fF wire with a 2.5 um pull-up and a 0.42 um pull-down. Because REF's edge is 100 ps at every condition, the pull-up is sized for ss, 1.71 V, -40 C, where the feed's edge is slowest and where, of the three cases swept, the skew follows it most. FB's edge is 107 ps there and 74 to 104 ps at the other corners. The sweep and the earlier 2 um pull-up, which gave -3.84 ps at that crossing, are in the failure note on the PFD input stage following the input edge.
 
 The pulse width depends on the load of the four lines, because the narrow NAND pull-down makes the rising path the slower one. With a light stand-in for a pump whose lines each drive one gate (a 1 um PMOS and a 1 um NMOS inverter at 0.15 um and 3 fF on each line, scratch runs), the testbench reads tau_reset from 0.370 ns (ff) to 0.515 ns (ss, 1.71 V, -40 C), T_w as above, and UPB falling 24 to 36 ps after UP rises. On such a pump MB6 and MU3 (MD3) are to be sized again. Final stages of 3.6 um PMOS and 1.3 um NMOS with a 0.65 um NAND pull-down and a 1.5 um capacitor gave nearly the same width on both loads (0.31 to 0.44 ns over the corners and crossings in a short deck), but UPB then rose 45 to 70 ps before UP fell on the present pump, so that sizing was not kept.
 
