@@ -29,7 +29,7 @@ The offset is an offset current through the feedback resistor RO. A reference cu
 Ring and band bank
 ------------------
 
-Each stage is a pfet_01v8_lvt of 12 um at 0.35 um over an nfet_01v8_lvt of 4.5 um at 0.3 um. Every stage output carries four cap_mim_m3_1 loads of 1, 2, 4 and 8 units (a unit is 3 x 3 um, about 20 fF), each switched to ground by an nfet_01v8 driven from the 1.8 V band bit. Band 0 is the fastest band. The bank ratio between band 0 and band 15 at VMID is near 5 at ss and tt and 5.0 at ff -40 C, because the devices' own load is a larger share at the fast corner. This covers the spread of band 0 at VMID, 1230 MHz at ss 125 C to 2327 MHz at ff -40 C.
+Each stage is a pfet_01v8_lvt of 12 um at 0.35 um over an nfet_01v8_lvt of 4.5 um at 0.3 um. Every stage output carries four cap_mim_m3_1 loads of 1, 2, 4 and 8 units (a unit is 3 x 3 um, about 20 fF), each switched to ground by an nfet_01v8 driven from the 1.8 V band bit. The bottom plate of a load whose switch is off is held at the mean of its own stage node by a res_xhigh_po of 0.35 um, 68 um long for one unit (about 500 kohm) and halved in length with each doubling of the load, so every plate settles with a time constant of 11 to 16 ns (bench ``drift``). At 300 MHz the resistor's impedance is 19 times the MIM's, so the off load stays the small series capacitance of the MIM and the switch's junction. Because the plate swings around its node's mean rather than around ground, it never falls below ground and the switch's drain junction stays reverse-biased. Without the hold the plate followed the node through the MIM, dipped to -0.39 V and was pumped through that junction for microseconds, so the ring drifted by about 2e-4 per us after every band change. With a switch on, the resistor loads its node with about VREG / 2R, 53 uA in all for band 15. Band 0 is the fastest band. The bank ratio between band 0 and band 15 at VMID is near 5 at ss and tt and 5.0 at ff -40 C, because the devices' own load is a larger share at the fast corner. This covers the spread of band 0 at VMID, 1230 MHz at ss 125 C to 2327 MHz at ff -40 C.
 
 Clock buffer
 ------------
@@ -56,6 +56,27 @@ The bench (``python3 -m sevtile.ring``) contains the bias, the LDO, the ring, th
      - tracking_mv, the largest change of VREG - VCTRL from its value at VMID, and vos_v, its value at VMID in band 0
    * - band 0 at 1.35 V through the divider at N = 8 and N = 15
      - divider_errors, the divided periods that do not hold exactly N clock periods
+
+Band drift bench
+----------------
+
+The drift bench (``python3 -m sevtile.drift``) holds the bias, the LDO at VMID, the ring and the clock buffer with its 200 fF load. The band bits come from kit buffers with 100 ps edges. The ring runs 1.1 us in band 7 and is then switched to band 8, and a second run beside it goes from band 8 to band 7. A straight line through the CLK periods from 0.3 to 2 us after the change gives the drift, the fractional change of frequency per us, and the worse of the two changes is judged. The same runs give the lowest point of every plate that the change opens and the time constant of its mean over each ring cycle.
+
+.. list-table:: Drift bench rows, at both temperature ends of every corner
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - band_drift
+     - drift_ppm_per_us, the larger magnitude of the two changes
+     - at most 20 ppm/us
+   * - plate_floor
+     - plate_low_v, the lowest opened plate over the judged span
+     - at least -0.1 V
+   * - plate_settling
+     - plate_tau_ns, the slowest opened plate's time constant
+     - at most 50 ns
 
 Results
 -------

@@ -337,3 +337,47 @@ def offset_parts(offset, lead, skew, charge, current):
         raise MeasureError("a part of the offset is not finite")
     pump = lead - charge / current
     return {"pump": pump, "skew": skew, "rest": offset - pump - skew}
+
+
+def drift_per_us(edges, start, stop):
+    """Fractional change of frequency per microsecond between start and stop, from a straight line through the
+    periods of successive rising edges."""
+    edges = np.asarray(edges, dtype=float)
+    if stop <= start:
+        raise MeasureError("the span must end after it starts")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 10:
+        raise MeasureError(f"{inside.size} edges between {start:.3e} and {stop:.3e} s, too few for a drift")
+    if inside[-1] - inside[0] < 0.5 * (stop - start):
+        raise MeasureError("the edges cover less than half of the span")
+    periods = np.diff(inside)
+    middles = (inside[1:] + inside[:-1]) / 2
+    slope, _ = np.polyfit(middles - middles.mean(), periods, 1)
+    # frequency is the inverse of the period, so its fractional change has the opposite sign
+    return -slope / periods.mean() * 1e-6
+
+
+def settling_constant(time, values, edges, start, stop, least=1e-3):
+    """Time from start until the waveform's mean over each cycle between edges has moved by 1 - 1/e of its
+    change from the first cycle after start to the last cycle before stop, which must exceed least."""
+    time, values = _series(time, values)
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 6:
+        raise MeasureError(f"{inside.size} edges in the span, too few for cycle means")
+    means = []
+    for first, last in zip(inside[:-1], inside[1:]):
+        span = (time >= first) & (time <= last)
+        if np.count_nonzero(span) < 2:
+            raise MeasureError("a cycle holds fewer than two points")
+        means.append(np.trapezoid(values[span], time[span]) / (time[span][-1] - time[span][0]))
+    means = np.asarray(means)
+    begin, end = means[0], means[-1]
+    target = begin + (1 - math.exp(-1)) * (end - begin)
+    moved = np.flatnonzero((means - target) * np.sign(end - begin) >= 0)
+    if abs(end - begin) < least or moved.size == 0:
+        raise MeasureError("the cycle means do not move")
+    # a settled waveform moves by little over the last quarter of the span, where a slow ramp moves by a quarter
+    if abs(end - means[(3 * means.size) // 4]) > 0.1 * abs(end - begin):
+        raise MeasureError("the cycle means still move at the end of the span")
+    return float(inside[moved[0]] - start)

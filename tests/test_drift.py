@@ -1,0 +1,95 @@
+import math
+
+import numpy as np
+import pytest
+
+from sevtile import drift, measure, spice
+
+
+def drifting_edges(start_hz, per_us, stop=3e-6):
+    """Rising edges of a clock whose frequency changes by per_us of itself every microsecond."""
+    edges, now = [], 0.0
+    while now < stop:
+        edges.append(now)
+        now += 1 / (start_hz * (1 + per_us * now * 1e6))
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("per_us", [2e-5, -2e-5, 4e-4, -1e-3])
+def test_drift_reads_a_known_ramp(per_us):
+    found = measure.drift_per_us(drifting_edges(1e9, per_us), 0.5e-6, 2.5e-6)
+    assert found == pytest.approx(per_us, rel=0.05)
+
+
+def test_drift_of_a_steady_clock_is_nought():
+    edges = np.arange(0, 3e-6, 1e-9)
+    assert abs(measure.drift_per_us(edges, 0.3e-6, 2.3e-6)) < 1e-9
+
+
+def test_drift_needs_edges_over_the_span():
+    edges = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.drift_per_us(edges, 0.9e-6, 2.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.drift_per_us(edges[:5], 0.0, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.drift_per_us(edges, 1e-6, 0.5e-6)
+
+
+def plate(tau, start=0.0, final=0.6, swing=0.5, period=1e-9, stop=0.3e-6):
+    time = np.arange(0, stop, period / 50)
+    level = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+    return time, level + swing * np.sin(2 * np.pi * time / period), np.arange(0, stop, period)
+
+
+@pytest.mark.parametrize("tau", [10e-9, 20e-9, 40e-9])
+def test_settling_constant_reads_a_known_exponential(tau):
+    time, values, edges = plate(tau)
+    assert measure.settling_constant(time, values, edges, 0.0, 0.3e-6) == pytest.approx(tau, rel=0.1)
+
+
+def test_settling_constant_of_a_falling_plate():
+    time, values, edges = plate(15e-9, final=-0.4)
+    assert measure.settling_constant(time, values, edges, 0.0, 0.3e-6) == pytest.approx(15e-9, rel=0.1)
+
+
+def test_settling_constant_fails_on_a_still_or_unsettled_plate():
+    time, values, edges = plate(1e-3, final=0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_constant(time, values, edges, 0.0, 0.3e-6)
+    time, values, edges = plate(10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_constant(time, values, edges, 0.0, 0.3e-6)
+
+
+def test_released_plates_follow_the_bits():
+    assert drift.released(7, 8) == [f"c{stage}{bit}" for stage in (1, 2, 3) for bit in range(3)]
+    assert drift.released(8, 7) == ["c13", "c23", "c33"]
+    assert drift.released(8, 8) == []
+
+
+def run_table(path, columns=None):
+    time = np.arange(0, 3.2e-6, 0.05e-9)
+    clock = np.where((time * 1e9) % 1 < 0.5, 1.8, 0.0)
+    names = columns or ["time", "v(clk)", "v(vreg)"] + [f"v(xring.{name})" for name in drift.PLATES]
+    data = [time, clock, np.full_like(time, 1.2)] + [np.full_like(time, 0.6)] * (len(names) - 3)
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, np.column_stack(data)[::7], fmt="%.6e")
+    return path
+
+
+def test_read_run_refuses_a_missing_or_garbled_table(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        drift.read_run(tmp_path / "none.txt")
+    garbled = run_table(tmp_path / "garbled.txt", ["time", "v(clk)", "v(vreg)", "v(xring.c10)"])
+    with pytest.raises(spice.SimulationError):
+        drift.read_run(garbled)
+
+
+def test_judge_fails_on_plates_that_never_move(tmp_path):
+    waves = drift.read_run(run_table(tmp_path / "run.txt"))
+    assert waves["v(clk)"].size > 1000
+    with pytest.raises(measure.MeasureError):
+        drift.judge(waves, 7, 8, 1.8)
+    assert math.isclose(waves["v(vreg)"][0], 1.2)
