@@ -16,6 +16,9 @@ LOCK_BOUND = 50e-12
 LOCK_CYCLES = 32
 # the pump's charge is summed over cycles that start this share of a period before the judged reference edges
 CHARGE_START = 0.55
+# REF's edges carry their fine corners from this many cycles before the judged ones, so the step that resolves
+# them has passed before the judged window opens
+RESOLVED_LEAD = 10
 
 # the step deck holds lock for STEP_HOLD cycles after START, then steps REF and is compared over STEP_CYCLES
 STEP_HOLD = 16
@@ -31,11 +34,6 @@ POWER_CYCLES = 24
 POWER_AVERAGED = 16
 REF_EDGE = 125e-12
 
-# the ring's switched band plates, and how far below ground an open plate is started to dip. From there the FB
-# period moved 0.01 % over 1 us of open loop at tt, against 0.27 % from the DC solution
-PLATES = tuple(f"c{stage}{bit}" for stage in (1, 2, 3) for bit in range(4))
-PLATE_FLOOR = -0.01
-PLATE_CYCLES = 4
 # supplies of each printed group, where the LDO's carries the ring through VREG
 POWER_GROUPS = {
     "ring_ldo": ("ldo",),
@@ -130,47 +128,6 @@ def bench(setup=None):
     return body
 
 
-def with_plate_measures(body):
-    """The deck with the voltage of every band plate measured at its start and at its lowest over the last
-    PLATE_CYCLES reference cycles."""
-    lines = []
-    for plate in PLATES:
-        node = f"v({INSTANCE}.xring.{plate})"
-        lines += [f".meas tran plate_start_{plate} find {node} at=0",
-                  f".meas tran plate_low_{plate} min {node} from={{tstop - {PLATE_CYCLES * PERIOD:.4e}}} to={{tstop}}"]
-    text, count = re.subn(r"(?m)^\.control[ \t]*$", lambda _: "\n".join(lines) + "\n.control", body)
-    saved = " ".join(f"v({INSTANCE}.xring.{plate})" for plate in PLATES)
-    text, saves = re.subn(r"(?m)^save\s", lambda match: f"save {saved} ", text)
-    if count != 1 or saves != 1:
-        raise spice.SimulationError("the loop deck has no single .control and save line")
-    return text
-
-
-def with_plates(body, plates):
-    """The deck with the band plates started where they would have settled."""
-    if not plates:
-        return body
-    line = ".ic " + " ".join(f"v({INSTANCE}.xring.{plate})={volts:.4f}" for plate, volts in plates.items())
-    text, count = re.subn(r"(?m)^\.ic\s.*$", lambda match: match[0] + "\n" + line, body, count=1)
-    if count != 1:
-        raise spice.SimulationError("the loop deck has no .ic line")
-    return text
-
-
-def settled_plates(figures, band):
-    """Starting voltages of the open band plates: each is moved so that its lowest point over the cycles measured
-    lies at PLATE_FLOOR, near where the running ring holds it through its off switch."""
-    plates = {}
-    for plate in PLATES:
-        if (band >> int(plate[-1])) & 1:
-            continue
-        start, low = figures.get(f"plate_start_{plate}"), figures.get(f"plate_low_{plate}")
-        if start is None or low is None:
-            raise spice.SimulationError(f"the plate run printed no start or low of band plate {plate}")
-        plates[plate] = start + (PLATE_FLOOR - low)
-    return plates
-
-
 def parameters(ratio, band, vinit, vc1, vreg, tref, stop, closed=True):
     bits = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
     bits |= {f"p{bit}": ((ratio - 8) >> bit) & 1 for bit in range(3)}
@@ -208,30 +165,20 @@ def stepped(body, vdd, first_edge, stop, step_time, size, resolved_from=0.0):
     return text
 
 
-def feedback_edges(setup, ratio, point, name, length, plates=None):
+def feedback_edges(setup, ratio, point, name, length):
     """FB edges after START from a run with the PFD held off."""
     band, vinit, vc1, vreg = point
     stop = START + length
-    spice.run(setup, with_plates(bench(), plates), name, parameters(ratio, band, vinit, vc1, vreg, 0.0, stop, closed=False))
+    spice.run(setup, bench(), name, parameters(ratio, band, vinit, vc1, vreg, 0.0, stop, closed=False))
     waves = read_waveforms(setup.folder / name / "loop.txt")
     edges = measure.crossings(waves["time"], column(waves, "fbpfd"), setup.vdd / 2)
     return edges[edges > START]
 
 
-def plate_start(setup, ratio, point):
-    """Starting voltages of the open band plates from a run with the loop open. The DC solution leaves them far
-    below where the running ring holds them, and they then charge through their off switches for microseconds,
-    which speeds the ring up under the judged cycles."""
-    band, vinit, vc1, vreg = point
-    figures, _, _ = spice.run(setup, with_plate_measures(bench()), "plates",
-                              parameters(ratio, band, vinit, vc1, vreg, 0.0, START + TUNE_CYCLES * PERIOD, closed=False))
-    return settled_plates(figures, band)
-
-
-def tuned(setup, ratio, point, gain_hz_per_volt, plates=None):
+def tuned(setup, ratio, point, gain_hz_per_volt):
     """The model's lock point moved by the VCTRL error that the transistor ring shows at it, from the FB period
     with the loop open, so that the deck starts with a phase error and no frequency error."""
-    edges = feedback_edges(setup, ratio, point, "tune", TUNE_CYCLES * PERIOD, plates)
+    edges = feedback_edges(setup, ratio, point, "tune", TUNE_CYCLES * PERIOD)
     if edges.size < TUNE_CYCLES // 2:
         raise spice.SimulationError(f"the divider gave {edges.size} feedback edges with the loop open")
     # the first edges carry the LDO's settling from the initial condition
@@ -245,9 +192,9 @@ def tuned(setup, ratio, point, gain_hz_per_volt, plates=None):
     return (band, vinit + shift, vc1 + shift, vreg + shift), shift
 
 
-def first_feedback(setup, ratio, point, plates=None):
+def first_feedback(setup, ratio, point):
     """A short run with the PFD held off gives the first feedback edge after the loop would close."""
-    edges = feedback_edges(setup, ratio, point, "prerun", 40e-9, plates)
+    edges = feedback_edges(setup, ratio, point, "prerun", 40e-9)
     if edges.size == 0:
         raise spice.SimulationError("the divider gave no feedback edge before the loop was closed")
     return float(edges[0])
@@ -330,7 +277,7 @@ def block_power(setup, ratio, point, feedback):
                       "power_deck_cpu_s": cpu}
 
 
-def step_deck(setup, ratio, point, feedback, plates, model_offset):
+def step_deck(setup, ratio, point, feedback, model_offset):
     """The step deck, started in lock from the tuned point with REF's 50 % crossing on the first feedback edge. It
     holds lock for STEP_HOLD cycles after START, then REF's edges move by STEP_SIZE, and the offsets are compared
     with the model's over STEP_CYCLES. Returns the comparison and the deck's figures."""
@@ -339,7 +286,7 @@ def step_deck(setup, ratio, point, feedback, plates, model_offset):
     step_time = first + (START // PERIOD + 1 + STEP_HOLD - 0.5) * PERIOD
     stop = step_time + (STEP_CYCLES + 0.5) * PERIOD
     # resolved from the offset held before the step, which the comparison takes off, to the deck's end
-    body = stepped(with_plates(bench(setup), plates), setup.vdd, first, stop, step_time, STEP_SIZE,
+    body = stepped(bench(setup), setup.vdd, first, stop, step_time, STEP_SIZE,
                    step_time - (STEP_CYCLES / 4 + 1) * PERIOD)
     _, log, cpu = spice.run(setup, body, "step", parameters(ratio, band, vinit, vc1, vreg, first, stop))
     edges, offsets = offsets_of(setup, read_waveforms(setup.folder / "step/loop.txt"))
@@ -360,19 +307,18 @@ def run(setup, ratio, point, settle_cycles, model_offset, gain_hz_per_volt):
 
     point is (band, VCTRL, C1 node, VREG) from the model. model_offset(t, size) is the model's FB-minus-REF
     offset t seconds after a reference step of size seconds."""
-    plates = plate_start(setup, ratio, point)
-    point, shift = tuned(setup, ratio, point, gain_hz_per_volt, plates)
-    feedback = first_feedback(setup, ratio, point, plates)
+    point, shift = tuned(setup, ratio, point, gain_hz_per_volt)
+    feedback = first_feedback(setup, ratio, point)
     band, vinit, vc1, vreg = point
     first = (feedback - PHASE_ERROR) % PERIOD
     stop = first + (START // PERIOD + 1 + settle_cycles + LOCK_CYCLES + 0.5) * PERIOD
     # REF's edges never move here, since the step time is past the deck's end, and the judged cycles are resolved
-    body = stepped(with_plates(bench(setup), plates), setup.vdd, first, stop, stop, 0.0,
-                   stop - (LOCK_CYCLES + 2) * PERIOD)
+    body = stepped(bench(setup), setup.vdd, first, stop, stop, 0.0,
+                   stop - (LOCK_CYCLES + RESOLVED_LEAD) * PERIOD)
 
     # the step and power decks run beside the lock deck, one ngspice thread each
     with ThreadPoolExecutor(max_workers=2) as pool:
-        stepping = pool.submit(step_deck, setup, ratio, point, feedback, plates, model_offset)
+        stepping = pool.submit(step_deck, setup, ratio, point, feedback, model_offset)
         split = pool.submit(block_power, setup, ratio, point, feedback)
         _, log, cpu = spice.run(setup, body, "lock", parameters(ratio, band, vinit, vc1, vreg, first, stop))
         powers = split.result()

@@ -16,7 +16,6 @@ PUMP_POINTS = (0.45, 0.60, 0.75, 0.90, 1.05, 1.20, 1.35)
 # the deck is judged once the model's offset from a 1 ns start stays this close to its final value, because
 # the offset's slow tail from the filter zero must not spread the judged cycles
 SETTLE_BOUND = 5e-12
-SETTLE_MARGIN = 2.0
 MODEL_CYCLES = 256
 
 
@@ -39,8 +38,7 @@ def settle_cycles(parameters, temp):
     outside = np.flatnonzero(np.abs(offsets) > SETTLE_BOUND)
     if outside.size and outside[-1] == offsets.size - 1:
         raise model.ModelError(f"the model does not settle within {MODEL_CYCLES} cycles")
-    # the transistor loop's tail runs slower than the model's, so the judged cycles start twice as late
-    return math.ceil(SETTLE_MARGIN * (outside[-1] + 1)) if outside.size else 0
+    return int(outside[-1] + 1) if outside.size else 0
 
 
 def step_response(parameters, temp):

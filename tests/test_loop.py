@@ -12,11 +12,11 @@ def decaying(size, tau_cycles):
 
 
 def test_settle_count_is_where_the_offset_last_leaves_the_bound(monkeypatch):
-    # 1 ns decaying by e every 10 cycles stays under 5 ps from cycle 53 on (ln 200 = 5.30), and twice that
+    # 1 ns decaying by e every 10 cycles stays under 5 ps from cycle 53 on (ln 200 = 5.30)
     monkeypatch.setattr(model, "phase_step", lambda *args, **kwargs: decaying(1e-9, 10))
-    assert loop.settle_cycles(None, 27.0) == 106
+    assert loop.settle_cycles(None, 27.0) == 53
     monkeypatch.setattr(model, "phase_step", lambda *args, **kwargs: decaying(-1e-9, 20))
-    assert loop.settle_cycles(None, 27.0) == 212
+    assert loop.settle_cycles(None, 27.0) == 106
 
 
 def test_a_model_that_never_settles_fails(monkeypatch):

@@ -51,17 +51,17 @@ def setup(tmp_path, monkeypatch):
 
 def test_a_loop_that_follows_the_model_gives_no_error(setup, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run())
-    figures = decks.step_deck(setup, 15, (3, 0.9, 0.9, 1.2), 62.96e-9, None, settling)
+    figures = decks.step_deck(setup, 15, (3, 0.9, 0.9, 1.2), 62.96e-9, settling)
     assert figures["model_step_error_pct"] < 0.5
     assert figures["step_deck_points"] == 1000
 
 
 def test_a_model_of_twice_the_settling_time_or_the_wrong_sign_is_caught(setup, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run())
-    slow = decks.step_deck(setup, 15, (3, 0.9, 0.9, 1.2), 62.96e-9, None,
+    slow = decks.step_deck(setup, 15, (3, 0.9, 0.9, 1.2), 62.96e-9,
                            lambda t, size: -size * np.exp(-np.asarray(t) / (2 * TAU)))
     assert 10 < slow["model_step_error_pct"] < 40
-    wrong = decks.step_deck(setup, 15, (3, 0.9, 0.9, 1.2), 62.96e-9, None, lambda t, size: -settling(t, size))
+    wrong = decks.step_deck(setup, 15, (3, 0.9, 0.9, 1.2), 62.96e-9, lambda t, size: -settling(t, size))
     assert wrong["model_step_error_pct"] > 150
 
 
@@ -72,7 +72,7 @@ def test_the_step_deck_starts_on_feedback_and_steps_after_its_hold(setup, monkey
         seen.update(parameters, body=body)
         return fake_run()(setup, body, name, parameters)
     monkeypatch.setattr(spice, "run", run)
-    decks.step_deck(setup, 15, (3, 0.9, 0.9, 1.2), 62.96e-9, None, settling)
+    decks.step_deck(setup, 15, (3, 0.9, 0.9, 1.2), 62.96e-9, settling)
     first = float(seen["tref"])
     assert first == pytest.approx(62.96e-9 - 3 * PERIOD - decks.REF_EDGE / 2, abs=1e-12)
     pairs = [float(word) for word in re.search(r"pwl\((.*)\)", seen["body"])[1].split()]
@@ -86,4 +86,4 @@ def test_the_step_deck_starts_on_feedback_and_steps_after_its_hold(setup, monkey
 def test_a_step_deck_that_ends_early_fails(setup, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run(truncate=0.3))
     with pytest.raises((spice.SimulationError, measure.MeasureError)):
-        decks.step_deck(setup, 15, (3, 0.9, 0.9, 1.2), 62.96e-9, None, settling)
+        decks.step_deck(setup, 15, (3, 0.9, 0.9, 1.2), 62.96e-9, settling)
