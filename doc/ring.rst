@@ -39,7 +39,7 @@ The ring output is AC coupled through a 6 x 6 um MIM capacitor into a pfet_01v8 
 Ring bench
 ----------
 
-The bench (``python3 -m sevtile.ring``) contains the bias, the LDO, the ring, the clock buffer with its 200 fF load and the real divider. All points run in one ngspice session. Band and ratio bits and VCTRL are set with ``alter`` between transient runs, and each run writes CLK, FB, VREG and the supply current to a table that the Python side reads. A run is sized in ring periods from a rough fit of the tuning curve, with at least 50 steps a period and a step of at most 50 ps, because a coarser step stalls the TSPC divider in simulation. Points below 0.6 V settle for 120 ns before their cycles are counted, and a 200 fC kick starts the ring from its metastable point.
+The bench (``python3 -m sevtile.ring``) contains the bias, the LDO, the ring, the clock buffer with its 200 fF load and the real divider. The points are dealt in turn to two ngspice sessions that run side by side, one thread each. Band and ratio bits and VCTRL are set with ``alter`` between transient runs, and each run writes CLK, FB, VREG and the supply current to a table that the Python side reads. A run is sized in ring periods from a rough fit of the tuning curve, with at least 50 steps a period and a step of at most 50 ps, because a coarser step stalls the TSPC divider in simulation. Points below 0.6 V settle for 120 ns before their cycles are counted, and a 200 fC kick starts the ring from its metastable point.
 
 .. list-table:: Points and figures
    :header-rows: 1

@@ -3,7 +3,9 @@
 import argparse
 import csv
 import math
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -119,7 +121,7 @@ def judge(setup, point, path):
 
 
 def session(setup, points, temp=None, name="sweep"):
-    """Run every point in one ngspice session; {point: figures}."""
+    """Run the points in one ngspice session; {point: figures}."""
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("point*.txt"):
@@ -129,10 +131,19 @@ def session(setup, points, temp=None, name="sweep"):
     return {point: judge(setup, point, folder / f"point{index:03d}.txt") for index, point in enumerate(points)}
 
 
+def sessions(setup, points, temp=None, jobs=None):
+    """The points dealt in turn to side-by-side sessions, one ngspice thread each; {point: figures}."""
+    jobs = jobs or int(os.environ.get("SEVTILE_JOBS", "2"))
+    shares = [points[index::jobs] for index in range(jobs) if points[index::jobs]]
+    with ThreadPoolExecutor(max_workers=len(shares)) as pool:
+        runs = [pool.submit(session, setup, share, temp, f"sweep{index}") for index, share in enumerate(shares)]
+        return {point: figures for run in runs for point, figures in run.result().items()}
+
+
 def sweep(setup, bands=BANDS, volts=(WINDOW[0], 0.9, WINDOW[1]), temp=None):
     """{band: [(vctrl, MHz), ...]} and {(band, vctrl): figures}, from one ngspice session."""
     points = [Point(band, volt) for band in bands for volt in volts]
-    found = session(setup, points, temp)
+    found = sessions(setup, points, temp)
     table, figures = {}, {}
     for point in points:
         table.setdefault(point.band, []).append((point.vctrl, found[point]["freq_mhz"]))
@@ -169,7 +180,7 @@ def main(argv=None):
     points = [Point(band, volt, cycles=FLOOR_CYCLES if volt == WINDOW[0] else MEASURE_CYCLES) for band in BANDS for volt in volts
               if volt != top or band in TRACKED or arguments.curve]
     checks = [Point(0, PUMP_TOP, ratio, (DIVIDER_PERIODS + 2) * ratio, True) for ratio in RATIOS]
-    found = session(setup, points + checks)
+    found = sessions(setup, points + checks)
 
     table = {}
     for point in points:
