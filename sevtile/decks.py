@@ -11,7 +11,7 @@ from . import measure, spice, step
 REF_HZ = 62.5e6
 PERIOD = 1 / REF_HZ
 START = 60e-9
-PHASE_ERROR = 1e-9
+PHASE_ERROR = 0.5e-9
 LOCK_BOUND = 50e-12
 LOCK_CYCLES = 32
 # the pump's charge is summed over cycles that start this share of a period before the judged reference edges
@@ -26,7 +26,7 @@ STEP_CYCLES = 40
 STEP_SIZE = 0.5e-9
 
 # open-loop reference cycles that measure the ring at the model's lock point, and the largest correction taken
-TUNE_CYCLES = 12
+TUNE_CYCLES = 8
 MAX_TUNE = 0.05
 
 # closed reference cycles of the power deck after START, and the last ones averaged
@@ -194,7 +194,7 @@ def tuned(setup, ratio, point, gain_hz_per_volt):
 
 def first_feedback(setup, ratio, point):
     """A short run with the PFD held off gives the first feedback edge after the loop would close."""
-    edges = feedback_edges(setup, ratio, point, "prerun", 40e-9)
+    edges = feedback_edges(setup, ratio, point, "prerun", 1.25 * PERIOD)
     if edges.size == 0:
         raise spice.SimulationError("the divider gave no feedback edge before the loop was closed")
     return float(edges[0])

@@ -14,6 +14,8 @@ CHANGES = {"up": (7, 8), "down": (8, 7)}
 # the ring runs in its first band this long before the change, and is judged over this span after it
 CHANGE_TIME = 1.1e-6
 JUDGED = (0.3e-6, 2.0e-6)
+# the same line through the periods before the change shows the drift that no band change causes
+SETTLED = 0.4e-6
 # the plates' time constant is read from their cycle means over the first part of the span
 PLATE_SPAN = 0.3e-6
 STEPS_PER_CYCLE = 50
@@ -61,7 +63,8 @@ def judge(waves, start, end, vdd):
     taus = [measure.settling_constant(time, waves[f"v(xring.{plate})"], edges, CHANGE_TIME, CHANGE_TIME + PLATE_SPAN)
             for plate in opened]
     judged = edges[(edges >= CHANGE_TIME + JUDGED[0]) & (edges <= CHANGE_TIME + JUDGED[1])]
-    return {"drift_ppm_per_us": drift * 1e6, "plate_low_v": low, "plate_tau_ns": max(taus) * 1e9,
+    before = measure.drift_per_us(edges, SETTLED, CHANGE_TIME - 10e-9)
+    return {"drift_ppm_per_us": drift * 1e6, "drift_before_ppm_per_us": before * 1e6, "plate_low_v": low, "plate_tau_ns": max(taus) * 1e9,
             "freq_mhz": (judged.size - 1) / (judged[-1] - judged[0]) / 1e6}
 
 

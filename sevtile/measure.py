@@ -340,8 +340,8 @@ def offset_parts(offset, lead, skew, charge, current):
 
 
 def drift_per_us(edges, start, stop):
-    """Fractional change of frequency per microsecond between start and stop, from a straight line through the
-    periods of successive rising edges."""
+    """Fractional change of frequency per microsecond between start and stop, from a parabola through the times of
+    successive rising edges, which is less disturbed by each edge's interpolation than a line through the periods."""
     edges = np.asarray(edges, dtype=float)
     if stop <= start:
         raise MeasureError("the span must end after it starts")
@@ -350,28 +350,35 @@ def drift_per_us(edges, start, stop):
         raise MeasureError(f"{inside.size} edges between {start:.3e} and {stop:.3e} s, too few for a drift")
     if inside[-1] - inside[0] < 0.5 * (stop - start):
         raise MeasureError("the edges cover less than half of the span")
-    periods = np.diff(inside)
-    middles = (inside[1:] + inside[:-1]) / 2
-    slope, _ = np.polyfit(middles - middles.mean(), periods, 1)
-    # frequency is the inverse of the period, so its fractional change has the opposite sign
-    return -slope / periods.mean() * 1e-6
+    count = np.arange(inside.size) - (inside.size - 1) / 2
+    curve, period, _ = np.polyfit(count, inside, 2)
+    # the period grows by twice the curvature every cycle, and frequency is its inverse
+    return -2 * curve / period ** 2 * 1e-6
+
+
+def cycle_means(time, values, edges):
+    """Mean of the waveform over each cycle between successive edges, from its running integral, so a cycle's
+    ends need not fall on a time point."""
+    time, values = _series(time, values)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("the edges do not lie inside the waveform")
+    running = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+    area = np.interp(edges, time, running)
+    return np.diff(area) / np.diff(edges)
 
 
 def settling_constant(time, values, edges, start, stop, least=1e-3):
     """Time from start until the waveform's mean over each cycle between edges has moved by 1 - 1/e of its
-    change from the first cycle after start to the last cycle before stop, which must exceed least."""
-    time, values = _series(time, values)
+    change from the cycle before start to the last cycle before stop, which must exceed least. The time is
+    read at the middle of the first cycle past that point."""
     edges = np.asarray(edges, dtype=float)
+    before = edges[edges < start]
     inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 6:
-        raise MeasureError(f"{inside.size} edges in the span, too few for cycle means")
-    means = []
-    for first, last in zip(inside[:-1], inside[1:]):
-        span = (time >= first) & (time <= last)
-        if np.count_nonzero(span) < 2:
-            raise MeasureError("a cycle holds fewer than two points")
-        means.append(np.trapezoid(values[span], time[span]) / (time[span][-1] - time[span][0]))
-    means = np.asarray(means)
+    if before.size == 0 or inside.size < 6:
+        raise MeasureError(f"{inside.size} edges in the span and {before.size} before it, too few for cycle means")
+    cycles = np.concatenate([before[-1:], inside])
+    means = cycle_means(time, values, cycles)
     begin, end = means[0], means[-1]
     target = begin + (1 - math.exp(-1)) * (end - begin)
     moved = np.flatnonzero((means - target) * np.sign(end - begin) >= 0)
@@ -380,4 +387,4 @@ def settling_constant(time, values, edges, start, stop, least=1e-3):
     # a settled waveform moves by little over the last quarter of the span, where a slow ramp moves by a quarter
     if abs(end - means[(3 * means.size) // 4]) > 0.1 * abs(end - begin):
         raise MeasureError("the cycle means still move at the end of the span")
-    return float(inside[moved[0]] - start)
+    return float((cycles[moved[0]] + cycles[moved[0] + 1]) / 2 - start)

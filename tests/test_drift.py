@@ -36,30 +36,45 @@ def test_drift_needs_edges_over_the_span():
         measure.drift_per_us(edges, 1e-6, 0.5e-6)
 
 
-def plate(tau, start=0.0, final=0.6, swing=0.5, period=1e-9, stop=0.3e-6):
+def plate(tau, start=20.3e-9, final=0.6, swing=0.5, period=1e-9, stop=0.35e-6):
     time = np.arange(0, stop, period / 50)
     level = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
-    return time, level + swing * np.sin(2 * np.pi * time / period), np.arange(0, stop, period)
+    return time, level + swing * np.sin(2 * np.pi * time / period), np.arange(0.37e-9, stop, period)
 
 
 @pytest.mark.parametrize("tau", [10e-9, 20e-9, 40e-9])
 def test_settling_constant_reads_a_known_exponential(tau):
     time, values, edges = plate(tau)
-    assert measure.settling_constant(time, values, edges, 0.0, 0.3e-6) == pytest.approx(tau, rel=0.1)
+    assert measure.settling_constant(time, values, edges, 20.3e-9, 0.32e-6) == pytest.approx(tau, rel=0.1)
 
 
 def test_settling_constant_of_a_falling_plate():
     time, values, edges = plate(15e-9, final=-0.4)
-    assert measure.settling_constant(time, values, edges, 0.0, 0.3e-6) == pytest.approx(15e-9, rel=0.1)
+    assert measure.settling_constant(time, values, edges, 20.3e-9, 0.32e-6) == pytest.approx(15e-9, rel=0.1)
+
+
+def test_cycle_means_hold_between_time_points():
+    time = np.arange(0, 100e-9, 0.3e-9)
+    values = 0.4 + 0.5 * np.sin(2 * np.pi * time / 2.7e-9)
+    means = measure.cycle_means(time, values, np.arange(1.01e-9, 90e-9, 2.7e-9))
+    assert np.all(np.abs(means - 0.4) < 2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_means(time, values, [50e-9, 120e-9])
+
+
+def test_settling_constant_needs_a_cycle_before_the_change():
+    time, values, edges = plate(10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_constant(time, values, edges[edges > 20.3e-9], 20.3e-9, 0.32e-6)
 
 
 def test_settling_constant_fails_on_a_still_or_unsettled_plate():
     time, values, edges = plate(1e-3, final=0.0)
     with pytest.raises(measure.MeasureError):
-        measure.settling_constant(time, values, edges, 0.0, 0.3e-6)
+        measure.settling_constant(time, values, edges, 20.3e-9, 0.32e-6)
     time, values, edges = plate(10e-6)
     with pytest.raises(measure.MeasureError):
-        measure.settling_constant(time, values, edges, 0.0, 0.3e-6)
+        measure.settling_constant(time, values, edges, 20.3e-9, 0.32e-6)
 
 
 def test_released_plates_follow_the_bits():
@@ -72,7 +87,8 @@ def run_table(path, columns=None):
     time = np.arange(0, 3.2e-6, 0.05e-9)
     clock = np.where((time * 1e9) % 1 < 0.5, 1.8, 0.0)
     names = columns or ["time", "v(clk)", "v(vreg)"] + [f"v(xring.{name})" for name in drift.PLATES]
-    data = [time, clock, np.full_like(time, 1.2)] + [np.full_like(time, 0.6)] * (len(names) - 3)
+    data = [time, clock, np.full_like(time, 1.2)][:len(names)]
+    data += [np.full_like(time, 0.6)] * (len(names) - len(data))
     with open(path, "w") as stream:
         stream.write(" ".join(names) + "\n")
         np.savetxt(stream, np.column_stack(data)[::7], fmt="%.6e")
