@@ -33,7 +33,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -160 0 0 {name=C10 W=3 L=3 MF=1 model=cap_
 N 240 -230 240 -190 {lab=S1}
 N 240 -230 440 -230 {lab=S1}
 N 440 -230 440 -190 {lab=S1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 440 -160 0 1 {name=R10 L=68 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 440 -160 0 1 {name=R10 L=136 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 N 460 -160 460 0 {lab=VSS}
 N 440 -130 440 -110 {lab=C10}
 N 240 -110 440 -110 {lab=C10}
@@ -50,13 +50,14 @@ bank ratio near 5 at VMID} 245 -320 0 0 0.15 0.15 {}
 T {scaled with its cap,
 small off-state load} 245 -35 0 0 0.15 0.15 {}
 T {holds the off plate at its node's
-mean: 500 k, 11 to 16 ns with the
-plate, 19 x the MIM at 300 MHz} 450 -320 0 0 0.15 0.15 {}
+mean: 1 M, 38 x the MIM at 300 MHz;
+half of it loaded the starved ring
+at 0.45 V, ss -40 C, with the band on} 450 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -160 0 0 {name=C11 W=3 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 620 -230 620 -190 {lab=S1}
 N 620 -230 820 -230 {lab=S1}
 N 820 -230 820 -190 {lab=S1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 -160 0 1 {name=R11 L=34 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 -160 0 1 {name=R11 L=68 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 N 840 -160 840 0 {lab=VSS}
 N 820 -130 820 -110 {lab=C11}
 N 620 -110 820 -110 {lab=C11}
@@ -75,7 +76,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -160 0 0 {name=C12 W=6 L=6 MF=1 model=cap
 N 1000 -230 1000 -190 {lab=S1}
 N 1000 -230 1200 -230 {lab=S1}
 N 1200 -230 1200 -190 {lab=S1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 -160 0 1 {name=R12 L=17 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 -160 0 1 {name=R12 L=34 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 N 1220 -160 1220 0 {lab=VSS}
 N 1200 -130 1200 -110 {lab=C12}
 N 1000 -110 1200 -110 {lab=C12}
@@ -94,7 +95,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -160 0 0 {name=C13 W=6 L=12 MF=1 model=ca
 N 1380 -230 1380 -190 {lab=S1}
 N 1380 -230 1580 -230 {lab=S1}
 N 1580 -230 1580 -190 {lab=S1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1580 -160 0 1 {name=R13 L=8.5 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1580 -160 0 1 {name=R13 L=17 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 N 1600 -160 1600 0 {lab=VSS}
 N 1580 -130 1580 -110 {lab=C13}
 N 1380 -110 1580 -110 {lab=C13}
@@ -128,7 +129,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 -160 0 0 {name=C20 W=3 L=3 MF=1 model=cap
 N 1940 -230 1940 -190 {lab=S2}
 N 1940 -230 2140 -230 {lab=S2}
 N 2140 -230 2140 -190 {lab=S2}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2140 -160 0 1 {name=R20 L=68 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2140 -160 0 1 {name=R20 L=136 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 N 2160 -160 2160 0 {lab=VSS}
 N 2140 -130 2140 -110 {lab=C20}
 N 1940 -110 2140 -110 {lab=C20}
@@ -146,7 +147,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 -160 0 0 {name=C21 W=3 L=6 MF=1 model=cap
 N 2320 -230 2320 -190 {lab=S2}
 N 2320 -230 2520 -230 {lab=S2}
 N 2520 -230 2520 -190 {lab=S2}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2520 -160 0 1 {name=R21 L=34 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2520 -160 0 1 {name=R21 L=68 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 N 2540 -160 2540 0 {lab=VSS}
 N 2520 -130 2520 -110 {lab=C21}
 N 2320 -110 2520 -110 {lab=C21}
@@ -162,7 +163,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -160 0 0 {name=C22 W=6 L=6 MF=1 model=cap
 N 2700 -230 2700 -190 {lab=S2}
 N 2700 -230 2900 -230 {lab=S2}
 N 2900 -230 2900 -190 {lab=S2}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2900 -160 0 1 {name=R22 L=17 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2900 -160 0 1 {name=R22 L=34 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 N 2920 -160 2920 0 {lab=VSS}
 N 2900 -130 2900 -110 {lab=C22}
 N 2700 -110 2900 -110 {lab=C22}
@@ -178,7 +179,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 -160 0 0 {name=C23 W=6 L=12 MF=1 model=ca
 N 3080 -230 3080 -190 {lab=S2}
 N 3080 -230 3280 -230 {lab=S2}
 N 3280 -230 3280 -190 {lab=S2}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3280 -160 0 1 {name=R23 L=8.5 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3280 -160 0 1 {name=R23 L=17 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 N 3300 -160 3300 0 {lab=VSS}
 N 3280 -130 3280 -110 {lab=C23}
 N 3080 -110 3280 -110 {lab=C23}
@@ -209,7 +210,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 -160 0 0 {name=C30 W=3 L=3 MF=1 model=cap
 N 3640 -230 3640 -190 {lab=OSC}
 N 3640 -230 3840 -230 {lab=OSC}
 N 3840 -230 3840 -190 {lab=OSC}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3840 -160 0 1 {name=R30 L=68 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3840 -160 0 1 {name=R30 L=136 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 N 3860 -160 3860 0 {lab=VSS}
 N 3840 -130 3840 -110 {lab=C30}
 N 3640 -110 3840 -110 {lab=C30}
@@ -227,7 +228,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4020 -160 0 0 {name=C31 W=3 L=6 MF=1 model=cap
 N 4020 -230 4020 -190 {lab=OSC}
 N 4020 -230 4220 -230 {lab=OSC}
 N 4220 -230 4220 -190 {lab=OSC}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4220 -160 0 1 {name=R31 L=34 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4220 -160 0 1 {name=R31 L=68 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 N 4240 -160 4240 0 {lab=VSS}
 N 4220 -130 4220 -110 {lab=C31}
 N 4020 -110 4220 -110 {lab=C31}
@@ -243,7 +244,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 -160 0 0 {name=C32 W=6 L=6 MF=1 model=cap
 N 4400 -230 4400 -190 {lab=OSC}
 N 4400 -230 4600 -230 {lab=OSC}
 N 4600 -230 4600 -190 {lab=OSC}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4600 -160 0 1 {name=R32 L=17 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4600 -160 0 1 {name=R32 L=34 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 N 4620 -160 4620 0 {lab=VSS}
 N 4600 -130 4600 -110 {lab=C32}
 N 4400 -110 4600 -110 {lab=C32}
@@ -259,7 +260,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4780 -160 0 0 {name=C33 W=6 L=12 MF=1 model=ca
 N 4780 -230 4780 -190 {lab=OSC}
 N 4780 -230 4980 -230 {lab=OSC}
 N 4980 -230 4980 -190 {lab=OSC}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4980 -160 0 1 {name=R33 L=8.5 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4980 -160 0 1 {name=R33 L=17 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 N 5000 -160 5000 0 {lab=VSS}
 N 4980 -130 4980 -110 {lab=C33}
 N 4780 -110 4980 -110 {lab=C33}

@@ -184,3 +184,40 @@ The second build (logic, model, drawn pump, flow and datasheet) was read again w
      - high
      - The PFD gives PHE, which detects the lead: each side is sampled by the other delayed by T_w, from a ramp charged from the bias current like the reset's, about 0.21 to 0.27 ns over the corners. Its flip-flops tap the outputs' isolation inverters, so UP, UPB, DN and DNB keep equal loads. The lock detector's use of PHE over a quiet count is not built yet.
      - Rows ``phe_window`` (0.12 to 0.30 ns) and ``phe_checks`` (PHE low at leads of -30, 0 and +30 ps and high at 0.5 ns of either sign) of bench ``pfd`` at tt, ss and ff.
+
+The third build (make-before-break pump, PFD with PHE, the offset in parts) was read again with a clean-clone run of CI and with short runs of copies. RV20 to RV24 and their answers are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - RV20
+     - The bottom plate of every switched-off band capacitor floated. It followed its stage node through the MIM, dipped below ground and was pumped through the off switch's junction over microseconds, so the ring sped up at a fixed VREG after every band change, and at ss the locked offset crept from -99 ps to -15.7 ps over 2.2 us.
+     - high
+     - A res_xhigh_po from each plate to its own stage node holds an off plate at the node's mean (about 1 Mohm for one unit, scaled with the load). The plate's lowest point is now above ground at every corner and temperature end, and the loop deck no longer needs an open-loop run to start the plates. band_drift reads at most 3.0 ppm/us (limit 20), and the plates settle in 14 to 34 ns and stay at 0.021 V or more at both temperature ends of tt, ss and ff (signoff sim of bench drift). With a first sizing of half these resistances the loop at ss read an agreement of 4.26 ps and a static phase error of 4.23 ps, against 16.8 ps before (signoff sim of bench loop at ss), and that sizing stopped band 11 at VCTRL 0.45 V at ss, -40 C, which the final one does not (doc/failures/ring-band-plates.md).
+     - Rows ``band_drift``, ``plate_floor`` and ``plate_settling`` (bench ``drift``) at both temperature ends of tt, ss and ff, the range rows of bench ``ring``, and ``phase_error_agreement`` at ss.
+   * - RV21
+     - The loop bench spent most of its time on a lock deck that waited for the plate drift, 27 to 40 minutes a corner, and .ci/run took 45 to 62 minutes on 8 cores, 250 CPU minutes in all.
+     - high
+     - With the plates held, the lock deck is judged once the model's own offset has stayed within 5 ps of its final value, with no factor on that count, and it starts 0.5 ns from lock. The open-loop runs before it are shorter (8 cycles to tune VCTRL, one reference period to find the first FB edge). The ring bench deals its points to two sessions side by side. .ci/run prints the CPU minutes of every process it waited for. RV21_FIGURES
+     - The clean-clone CI run's wall and CPU time and the loop bench's wall time, printed by .ci/run.
+   * - RV22
+     - The steering switches' transmission gates had a dead band at ss, 1.71 V, -40 C, where the net charge per pulse pair peaked at 1.74 fC near OUT = 0.60 V (extracted pump).
+     - high
+     - RV22_FIX
+     - make crossings on the charge bench (doc/crossings.rst), and rows ``pump_charge_045``, ``pump_charge_090``, ``pump_charge_135`` and ``pump_charge_window`` at tt, ss and ff.
+   * - RV23
+     - FB reached the PFD with a 130 ps edge at ss, 1.71 V, -40 C against REF's 100 ps, and pfd_skew read -3.84 ps there.
+     - medium
+     - The PFD feed's last pull-up is 2.5 um, sized at that crossing, so FB's edge is 107 ps there and 74 to 104 ps at the corners. pfd_skew reads 1.19, 1.17 and 0.10 ps at tt, ss and ff and -0.62 to 0.76 ps at the four crossings (doc/failures/pfd-input-slew.md).
+     - Row ``pfd_skew`` (bench ``pfd``) at tt, ss and ff, and make crossings.
+   * - RV24
+     - The judged window started two cycles after REF's edges gained their fine corners, so the offset still moved over the first judged cycles (offset_spread_ps 4.0 ps at tt).
+     - low
+     - REF's edges carry their corners from ten cycles before the judged window. RV24_FIGURES
+     - offset_spread_ps in the loop bench's figures.

@@ -29,7 +29,7 @@ The offset is an offset current through the feedback resistor RO. A reference cu
 Ring and band bank
 ------------------
 
-Each stage is a pfet_01v8_lvt of 12 um at 0.35 um over an nfet_01v8_lvt of 4.5 um at 0.3 um. Every stage output carries four cap_mim_m3_1 loads of 1, 2, 4 and 8 units (a unit is 3 x 3 um, about 20 fF), each switched to ground by an nfet_01v8 driven from the 1.8 V band bit. The bottom plate of a load whose switch is off is held at the mean of its own stage node by a res_xhigh_po of 0.35 um, 68 um long for one unit (about 500 kohm) and halved in length with each doubling of the load, so every plate settles with a time constant of 11 to 16 ns (bench ``drift``). At 300 MHz the resistor's impedance is 19 times the MIM's, so the off load stays the small series capacitance of the MIM and the switch's junction. Because the plate swings around its node's mean rather than around ground, it never falls below ground and the switch's drain junction stays reverse-biased. Without the hold the plate followed the node through the MIM, dipped to -0.39 V and was pumped through that junction for microseconds, so the ring drifted by about 2e-4 per us after every band change. With a switch on, the resistor loads its node with about VREG / 2R, 53 uA in all for band 15. Band 0 is the fastest band. The bank ratio between band 0 and band 15 at VMID is near 5 at ss and tt and 5.0 at ff -40 C, because the devices' own load is a larger share at the fast corner. This covers the spread of band 0 at VMID, 1230 MHz at ss 125 C to 2327 MHz at ff -40 C.
+Each stage is a pfet_01v8_lvt of 12 um at 0.35 um over an nfet_01v8_lvt of 4.5 um at 0.3 um. Every stage output carries four cap_mim_m3_1 loads of 1, 2, 4 and 8 units (a unit is 3 x 3 um, about 20 fF), each switched to ground by an nfet_01v8 driven from the 1.8 V band bit. The bottom plate of a load whose switch is off is held at the mean of its own stage node by a res_xhigh_po of 0.35 um, 136 um long for one unit (about 1 Mohm) and halved in length with each doubling of the load, so every plate settles with about the same time constant, 14 to 34 ns over the corners and temperature ends (bench ``drift``). At 300 MHz the resistor's impedance is 38 times the MIM's, so the off load stays the small series capacitance of the MIM and the switch's junction. Because the plate swings around its node's mean rather than around ground, it never falls below ground and the switch's drain junction stays reverse-biased. Without the hold the plate followed the node through the MIM, dipped to -0.39 V and was pumped through that junction for microseconds, so the ring drifted by about 2e-4 per us after every band change. With a switch on, the resistor loads its node with about VREG / 2R, 27 uA in all for band 15. Half these resistances loaded the starved ring too much at VCTRL 0.45 V at ss, -40 C, where bands 10 to 15 fell to 18 MHz. Band 0 is the fastest band. The bank ratio between band 0 and band 15 at VMID is near 5 at ss and tt and 5.0 at ff -40 C, because the devices' own load is a larger share at the fast corner. This covers the spread of band 0 at VMID, 1230 MHz at ss 125 C to 2327 MHz at ff -40 C.
 
 Clock buffer
 ------------

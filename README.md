@@ -125,7 +125,7 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 | `pump` | UP UPB DN DNB OUT IB VDD VSS | 40 uA source and sink, each two 20 uA source-coupled half branches (source 48 um, sink 24 um, so both keep their drain headroom at 1.35 and 0.45 V with 54 uA). Every half branch node has one switch to OUT and one to the idle node REF, each a 4 um PMOS beside a 1 um NMOS, the same on source and sink so that both drivers see equal loads. `pump_drive`, placed once for UP and UPB and once for DN and DNB, drives them make before break: a skewed first inverter (1.1 um pull-up) turns the incoming switch on 55 to 70 ps before the outgoing one turns off (50 % points of their gates, tt, extracted pump, scratch run of the charge testbench at 0.9 V), and each switch's PMOS and NMOS gates come from one node through two inverters and through a pass gate and an inverter, so they switch together. The drivers sit in the pump next to their switches because four lines then run from the PFD and the eight gate nets stay short. UP, UPB, DN and DNB each drive one inverter input. An NMOS diode on the cascode gate VCP keeps the bias mirrors out of their zero-current state. `pump_amp` holds the two common-gate plus common-source regulators with MIM Miller capacitors, and `pump_buffer` is the two-stage unity-gain buffer for the idle node, with a 90 uA output source so that it stays stable while it carries a whole branch current. |
 | `filter` | VCTRL PRESET VMID VDD VSS | R1 5.4 kohm (res_high_po) in series with C1 47 pF, C2 1.1 pF (cap_mim_m3_1), sized through the model for a 3.3 to 3.8 MHz bandwidth on the offset ring's gain. PRESET ties VCTRL and the R1-C1 node to VMID, which a switched divider stiffens during the preset. |
 | `ldo` | VCTRL EN IB VREG VDD VSS | Low-Vt NMOS input pair, low-Vt PMOS pass device, MIM compensation. VREG = VCTRL + V_OS, where V_OS is a gate-source voltage scaled by a ratio of res_high_po resistors, carried by a filtered offset current through the feedback resistor, so it does not follow VDD. The ring bench reads V_OS of 0.306 to 0.335 V at VMID (schematic, tt, ss and ff at -40 and 125 C). See doc/ring.rst. |
-| `ring` | VREG BAND0 BAND1 BAND2 BAND3 OSC VSS | Three inverters on VREG (low-Vt devices), each loaded by a binary bank of four MIM capacitors (unit 3 x 3 um) switched by the band bits, for a ratio near 5 between band 0 and band 15 at VMID. |
+| `ring` | VREG BAND0 BAND1 BAND2 BAND3 OSC VSS | Three inverters on VREG (low-Vt devices), each loaded by a binary bank of four MIM capacitors (unit 3 x 3 um) switched by the band bits, for a ratio near 5 between band 0 and band 15 at VMID. A res_xhigh_po from each capacitor's bottom plate to its stage node (about 1 Mohm for one unit, scaled with the load) holds a switched-off plate at the node's mean, so it settles in 14 to 34 ns after a band change and never swings below ground. |
 | `clkbuf` | IN CLK CLKDIV VDD VSS | AC coupling into a self-biased inverter, then an inverter chain into CLK (200 fF) and a separate tap for the divider. It passes the ring at the lowest VREG of the window (VCTRL 0.45 V + V_OS). |
 | `div23` | CK MODIN_B P MODOUT_B OUT VDD VSS | TSPC 2/3 cell with an active-low modulus chain. OUT is the inverse of the cell state. |
 | `divider` | CLKDIV P0 P1 P2 FBPFD FB VDD VSS | Three `div23`, N = 8 + 4 P2 + 2 P1 + P0, with an edge-matched buffer into the PFD and a separate one to the logic. |
@@ -174,7 +174,8 @@ The extraction is capacitance only. signoff/pump.toml signs off the drawn pump o
 | `filter` | preset from C1 and VCTRL at 0 V | settle_ns |
 | `bias` | the bias into diode loads after a supply ramp | icp_r1_v, and each output's current (icp_ua, ipfd_ua and the others) |
 | `window` | a slow VCTRL triangle at both temperature ends | margin_mv |
-| `ring` | `python3 -m sevtile.ring`: bias, LDO, ring, clkbuf and the real divider in one ngspice session, every band at VCTRL 0.45 V, VMID and 1.35 V, bands 0, 7 and 15 at VHI + 50 mV, band 0 at 1.35 V through the divider at N = 8 and 15 | lowest_mhz, highest_mhz, overlap_pct, floor_stopped_bands, centring_steps, tracking_mv, vos_v, divider_errors |
+| `ring` | `python3 -m sevtile.ring`: bias, LDO, ring, clkbuf and the real divider in two ngspice sessions side by side, every band at VCTRL 0.45 V, VMID and 1.35 V, bands 0, 7 and 15 at VHI + 50 mV, band 0 at 1.35 V through the divider at N = 8 and 15 | lowest_mhz, highest_mhz, overlap_pct, floor_stopped_bands, centring_steps, tracking_mv, vos_v, divider_errors |
+| `drift` | `python3 -m sevtile.drift`: bias, LDO at VMID, ring and clkbuf, the band bits from kit buffers, 1.1 us in band 7 then band 8, and beside it 8 then 7 | drift_ppm_per_us (parabola through the CLK edges from 0.3 to 2 us after the change), drift_before_ppm_per_us, plate_low_v, plate_tau_ns |
 | `ldo` | benches/ldo.sp: the LDO with the bias, loaded by a resistor drawing the ring's current near 937.5 MHz | vos_v, vos_supply_gain, ldo_pole_hz, peak_db |
 | `loop` | `python3 -m sevtile.loop`: the model's block benches and its lock point, then the whole transistor loop at N = 15 locking, and beside it a deck started in lock that takes a reference phase step and the power deck | locked, static_phase_error_ps, phase_error_gap_ps, model_step_error_pct, spur_dbc, power_mw, accepted_points, cpu_s, power by block (power_ring_ldo_mw, power_clkbuf_mw, power_divider_mw, power_pfd_pump_mw, power_bias_window_mw), power_blocks_mw, power_gap_pct |
 | `model` | `python3 -m sevtile.loop --model`: the pump, PFD, LDO, filter and ring benches at the corner (the ring at -40 C, 125 C and the corner temperature), the phase-domain model, and the noise runs at the lock points of N = 8 and 15 (doc/model.rst) | bandwidth, phase margin, LDO pole ratio, calibration failures, ramp margins, relock time, jitter estimate |
@@ -184,9 +185,9 @@ With the offset the clock runs with VCTRL at 0.45 V in every band, so lowest_mhz
 
 ### The loop bench
 
-The loop bench first runs the same block benches as bench `model` at its corner, with the ring swept at the corner's own temperature only, and fits the model to them (doc/model.rst). Both take only tau_reset from the PFD bench, so their copy of benches/pfd.sp ends before the phase-window flag's runs, which bench `pfd` makes. The model's band search at N = 15 gives the band, and the model's tuning curve gives the VCTRL at 937.5 MHz, with the R1-C1 node at that VCTRL and VREG at VCTRL + V_OS. The whole transistor deck (benches/loop.sp) then runs at N = 15 from that state, with REF through 50 ohm and 100 ps edges, CLK into a 200 fF MIM load, and the band and P bits and PFD_EN from kit buffer cells. A first run with PFD_EN low reads where the band capacitors' switched-off bottom plates settle once the ring runs, and every later deck starts them there in `.ic`, because from the DC solution they charge through their off switches for microseconds and speed the ring up under the judged cycles. A run of 12 reference cycles with PFD_EN low then measures the FB period at that state, and VCTRL, the R1-C1 node and VREG are moved by the frequency error over the model's K_VCO (preset_correction_mv), so that the deck starts without a frequency error. A short run with PFD_EN low then finds the first feedback edge after 60 ns, and the reference is placed 1 ns ahead of it, so the loop starts with 1 ns of phase error when PFD_EN rises at 60 ns.
+The loop bench first runs the same block benches as bench `model` at its corner, with the ring swept at the corner's own temperature only, and fits the model to them (doc/model.rst). Both take only tau_reset from the PFD bench, so their copy of benches/pfd.sp ends before the phase-window flag's runs, which bench `pfd` makes. The model's band search at N = 15 gives the band, and the model's tuning curve gives the VCTRL at 937.5 MHz, with the R1-C1 node at that VCTRL and VREG at VCTRL + V_OS. The whole transistor deck (benches/loop.sp) then runs at N = 15 from that state, with REF through 50 ohm and 100 ps edges, CLK into a 200 fF MIM load, and the band and P bits and PFD_EN from kit buffer cells. The band capacitors' switched-off plates are held by the ring's own resistors, so they start from the DC solution at their stage node's level. A run of 8 reference cycles with PFD_EN low then measures the FB period at that state, and VCTRL, the R1-C1 node and VREG are moved by the frequency error over the model's K_VCO (preset_correction_mv), so that the deck starts without a frequency error. A short run with PFD_EN low then finds the first feedback edge after 60 ns, and the reference is placed 0.5 ns ahead of it, so the loop starts with 0.5 ns of phase error when PFD_EN rises at 60 ns.
 
-The deck is judged once the model's own offset from that 1 ns start has stayed within 5 ps of its final value, a count of reference cycles that the model's sampled stepper gives at the corner, taken twice because the transistor loop's tail runs slower than the model's. Each rising edge of REF's source carries a PWL corner every 5 ps from 40 ps before its ramp to 40 ps after it. The ramp is the same straight one, but every corner is a breakpoint, so the simulator's step stays at or under 5 ps while REF and, once locked, FB cross mid-rail; at the deck's 20 ps step alone the REF-to-FB skew read -2.1 ps with an sd of 2.8 ps against -0.2 ps at a 5 ps step (tt, scratch decks). A step deck runs beside the lock deck on its own thread: it starts in lock from the same corrected state, with REF's 50 % crossing on the first feedback edge, holds lock for 16 cycles after 60 ns, then moves every later reference edge 0.5 ns late, and the FB-minus-REF offset over the next 40 cycles is compared with the stepper's response to the same step from its own lock point (model_step_error_pct, the largest difference as a share of the step). The deck uses KLU, and its accepted time points, which do not follow the machine's load as CPU seconds do, are bounded by row `loop_points`. The CPU seconds are recorded by a goal.
+The deck is judged once the model's own offset from that 0.5 ns start has stayed within 5 ps of its final value, a count of reference cycles that the model's sampled stepper gives at the corner. From ten cycles before the judged ones to the end, each rising edge of REF's source carries a PWL corner every 5 ps from 40 ps before its ramp to 40 ps after it. The ramp is the same straight one, but every corner is a breakpoint, so the simulator's step stays at or under 5 ps while REF and, once locked, FB cross mid-rail; at the deck's 20 ps step alone the REF-to-FB skew read -2.1 ps with an sd of 2.8 ps against -0.2 ps at a 5 ps step (tt, scratch decks). A step deck runs beside the lock deck on its own thread: it starts in lock from the same corrected state, with REF's 50 % crossing on the first feedback edge, holds lock for 16 cycles after 60 ns, then moves every later reference edge 0.5 ns late, and the FB-minus-REF offset over the next 40 cycles is compared with the stepper's response to the same step from its own lock point (model_step_error_pct, the largest difference as a share of the step). The deck uses KLU, and its accepted time points, which do not follow the machine's load as CPU seconds do, are bounded by row `loop_points`. The CPU seconds are recorded by a goal.
 
 The loop is **locked** when every REF rising edge of the last 32 reference cycles has an FB rising edge within 50 ps of it, both taken at the 50 % crossings on the PFD's input pins, and VCTRL stays inside 0.45 to 1.35 V over those cycles. The static phase error is the magnitude of the mean offset over those cycles, and phase_error_gap_ps compares the signed offset with -(I_source - I_sink) / I_CP x tau_reset at the locked VCTRL. The spur is the narrowband FM sideband of the VCTRL ripple at 62.5 MHz, taken over the last 32 cycles, times the ring's measured gain. Power is the mean supply power over the last 32 cycles.
 
