@@ -121,4 +121,79 @@ At ss, -40 C and 1.71 V the charge has a narrow peak near OUT = 0.6 V (+0.24, +1
 
 16. The four switch NMOS devices were widened from 1 to 2 um. The schematic and the layout were changed and the layout was DRC and LVS clean, but the sweeps used a copy of the extracted netlist with only those widths changed. The peak moved from 0.60 to 0.70 V and kept its height (+1.85 fC). The worst charge at tt fell to 0.076 fC over six levels and at ss to 0.13 fC over the whole sweep, at ff it rose to 0.25 fC (-0.25 fC at 0.45 V), and ff, 1.71 V, 125 C still read 0.65 fC. Not kept, and the schematic and layout went back to 1 um.
 
-The peak is the transmission gate's dead band and needs switches whose two devices both conduct near mid-rail at ss and -40 C, for instance the kit's low-threshold devices, with the drive's overlap set again for them. This was not tried. At the peak the static phase error would be 1.74 fC over I_CP, 44 ps at 40 uA, above the specification's 30 ps, if the loop locked with VCTRL within about 50 mV of 0.6 V at ss, 1.71 V and -40 C. The 1.1 um pull-up is kept because it holds the sign-off corners within 0.20 fC where the 1.5 um one read 0.40 to 0.46 fC, and at the crossings the two differ only at this peak; the crossing stays listed in signoff/pending.
+The peak is the transmission gate's dead band and needs switches whose two devices both conduct near mid-rail at ss and -40 C, for instance the kit's low-threshold devices, with the drive's overlap set again for them. This was not tried here; attempts 17 to 19 below do it. At the peak the static phase error would be 1.74 fC over I_CP, 44 ps at 40 uA, above the specification's 30 ps, if the loop locked with VCTRL within about 50 mV of 0.6 V at ss, 1.71 V and -40 C. The 1.1 um pull-up is kept because it holds the sign-off corners within 0.20 fC where the 1.5 um one read 0.40 to 0.46 fC, and at the crossings the two differ only at this peak; the crossing stays listed in signoff/pending.
+
+## Low-threshold steering switches (RV22)
+
+The eight steering switches became the kit's low-threshold devices: pfet_01v8_lvt, whose shortest gate is 0.35 um, and nfet_01v8_lvt at 0.15 um. All eight stay alike, so the output and idle channels of each driver see equal loads, and the design has no dummies since attempt 13. A DC sweep of one transmission gate (pmos 4 um, nmos 1 um, gates fully on, 1 mV across it, ss, 1.71 V, -40 C) shows the dead band they remove: the standard devices conduct 0.027 mS with the node at 0.8 V and 0.004 mS at 0.9 V, the low-threshold ones at least 0.168 mS over 0.2 to 1.5 V, about the standard gate's least at tt (0.119 mS at 0.9 V). With 2 um of nmos the least is 0.21 mS, with an 8 um pmos 0.25 mS. A low-threshold nmos beside a standard pmos still falls to 0.014 mS at 1.0 V, because the nmos stops near 0.85 V there, so both devices must be low-threshold.
+
+Figures below are the worst magnitude of the net charge per pulse pair over 0.45 to 1.35 V in 0.1 V steps at tt, ss and ff, and in 0.05 V steps at ss, 1.71 V, -40 C (ss_cold), from scratch copies of the charge testbench run one level per ngspice process (they read the same figures as `signoff sim` on the same netlist: -0.117 and -0.121 fC at 0.45 and 1.10 V on the extraction of attempt 14).
+
+17. On the schematic (tt and ss_cold) the low-threshold switches with the 1.1 um pull-up removed the peak at ss_cold (worst 0.23 to 0.8 fC, away from 0.6 V) but gave the charge a slope with OUT at tt: -0.15 fC at 0.45 V and +0.64 fC at 1.35 V with a 4 um pmos, +0.37 fC with 3 um, +1.22 fC with 6 um. A shorter overlap (1.5 and 2.0 um pull-up) steepened it (+0.99 and +0.98 fC at 1.35 V), a longer one (0.8 to 0.9 um) flattened it at tt (0.11 to 0.30 fC) but left +0.93 to +0.99 fC at 1.35 V and -0.31 fC at 0.45 V at ss. The schematic read far from the layout at ss even with the standard switches (-0.33 and +0.52 fC at 0.45 and 1.35 V against -0.18 and +0.05 fC extracted), so the sizes were set on the extraction.
+
+18. Sizes and overlap on the layout: the switches were redrawn (attempt 19) with a 4 um and a 3 um pmos, each extracted, and the pull-up and switch widths were then changed in copies of the extracted netlist, as in attempt 14. ss_cold was run with reltol=1e-5 (see below why).
+
+| switches (pmos / nmos, um), pull-up | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| standard 4 / 1, 1.1 (attempt 14) | 0.121 | 0.182 | 0.199 | 1.74 |
+| lvt 4 / 1, 0.9 | 0.246 | 0.498 | 0.160 | |
+| lvt 4 / 1, 1.1 | 0.116 | 0.233 | 0.374 | 0.277 (0.70 V) |
+| lvt 4 / 1, 1.3 | 0.140 | 0.113 | 0.394 | 0.167 (1.35 V) |
+| lvt 4 / 1, 1.4 | | 0.105 | 0.418 | |
+| lvt 4 / 1, 1.5 | 0.148 | 0.178 | 0.288 | 0.163 (0.90 V) |
+| lvt 4 / 1, 1.7 | | 0.320 | 0.228 | |
+| lvt 4 / 1, 1.3, second and fourth inverters doubled | 0.127 | | 0.424 | |
+| lvt 3 / 1, 0.9 | 0.271 | 0.667 | 0.157 | |
+| lvt 3 / 1, 1.1 | 0.111 | 0.319 | 0.251 | 0.420 (0.75 V) |
+| lvt 3 / 1, 1.3 | 0.125 | 0.104 | 0.303 | 0.224 (0.75 V, 0.55 to 1.10 V only) |
+| lvt 3 / 1, 1.5 | | | 0.279 | |
+| lvt 3 / 0.5, 1.1 | | | 0.270 | |
+| lvt 2 / 1, 1.1 | 0.112 | 0.425 | 0.220 | 0.628 (0.75 V) |
+| lvt 4 / 2, 1.1 | | | | 0.321 (0.80 V, 0.55 to 1.10 V only) |
+| lvt 3 / 2, 1.1 | | | | 0.472 (0.85 V, 0.55 to 1.10 V only) |
+
+A narrower pmos lowers the charge at ff and 1.35 V but brings back part of the dead band at ss_cold (0.42 fC with 3 um, 0.63 fC with 2 um, both near 0.75 V), and the nmos width moves neither end. No sizing held every corner within 0.2 fC: the ff end at 1.35 V and the ss end at 1.35 V move in opposite directions with the overlap. The 4 um pmos with the 1.5 um pull-up was kept, the least worst corner with ss_cold within 0.2 fC. The overlap on the drawn pump is then 23 to 36 ps between the mid-rail crossings of the incoming and the outgoing switch's gates (tt, 0.9 V, both edges, pmos and nmos gates).
+
+19. Drawn: the switches are generated as the low-threshold devices; the two pmos switches stand back to back between the drive's channels, and their 0.35 um gates need the drive cell 0.2 um wider (27.45 um). DRC 0 and LVS match in Magic and the kit's KLayout deck, the cell's area is unchanged (11138 um2), and `signoff run signoff/pump.toml` ends SIGNOFF PASS with the layout fault still refused by LVS. Bench `charge` on this extraction (`signoff sim signoff/sevtile.toml charge --corner tt`, then ss and ff, commit ae93606, schematic PFD and bias):
+
+| figure (fC) | tt | ss | ff |
+|---|---|---|---|
+| charge_fc_045 | -0.121 | -0.087 | -0.274 |
+| charge_fc_090 | -0.034 | +0.004 | -0.114 |
+| charge_fc_135 | +0.152 | -0.176 | +0.290 |
+| charge_window_fc | 0.152 (1.35 V) | 0.176 (1.35 V) | 0.290 (1.35 V) |
+
+The rows pump_charge_090 (at ff) and pump_charge_135 (at every corner), which the standard switches met, are now missed. At tt bench `pump` reads a mismatch of 0.0067 % (20 samples 0.15 to 1.90 %, sigma 0.51 %) and bench `settle` 3e-9 uA of ringing. signoff/pump.toml reads pump_mismatch 0.018 to 0.087 % at five of its six points and 0.873 % at ss, 125 C with 1.25 times the bias current (limit 1 %), where the standard switches read at most 0.43 %: the 0.35 um pmos switch drops more at 1.35 V and 51 uA, so the source's half branches lose headroom there.
+
+### At the crossings
+
+| crossing | schematic, standard (make crossings, 8c928e8) | schematic, lvt (scripts/crossings.py --bench charge) | extracted, standard (scratch) | extracted, lvt (scratch) |
+|---|---|---|---|---|
+| ss_cold: ss, high passives, 1.71 V, -40 C | 2.09 fC (0.60 V) | 0.81 fC (1.35 V) | 1.74 fC (0.60 V) | 0.485 fC (1.35 V); 0.176 fC (0.95 V) where the run is settled; 0.162 fC with reltol=1e-5 |
+| ff_hot: ff, low passives, 1.71 V, 125 C | 0.76 fC | 0.95 fC (1.35 V) | 0.68 fC (0.45 V) | 0.628 fC (0.45 V) |
+| ss_low: ss, low passives, 1.71 V, 125 C | 0.91 fC | 0.91 fC (1.35 V) | 0.48 fC (0.45 V) | 0.212 fC (1.35 V) |
+| ff_high: ff, high passives, 1.89 V, -40 C | 0.18 fC | 1.09 fC (1.35 V) | 0.21 fC (0.45 V) | 0.274 fC (0.45 V) |
+
+The schematic columns come from scripts/crossings.py, which runs the charge bench with the crossing's header on build/cells.spice (the schematic pump, as `make crossings` does); the lvt run was `scripts/crossings.py --bench charge -o build/crossings-pump.rst`, so doc/crossings.rst was left as it was. The extracted columns are scratch runs of the same deck with the crossing's header (scripts/header.py) and the extracted pump in place of its schematic. The schematic of the lvt pump carries the slope with OUT of attempt 17 and reads 0.8 to 1.1 fC at every crossing, so the schematic crossings judge a pump that the layout does not have.
+
+The dead band is gone: at ss_cold the extracted pump reads between -0.176 and +0.112 fC from 0.45 to 1.30 V. Its 0.485 fC at 1.35 V is not the pump's steady charge. At ss_cold alone the operating point that ngspice finds at the default tolerance is off the equilibrium at some levels, and the source regulator (CMP and GP, in pump_amp) then rings at about 31 MHz with a decay time near 200 ns: with the PFD held off, CMP swings 11 to 17 mV peak to peak over the first 50 ns and still 1.7 to 2.1 mV after 350 ns at 0.6, 1.05, 1.1 and 1.2 V (lvt switches, schematic), and not at all at 1.0 V or at any level of the three corners and the other crossings. The judged pulse pair then alternates from cycle to cycle (+0.618, -0.611, +0.277, -0.501 and +0.133 fC over five pairs at 1.05 V), and at 1.35 V on the extraction the first pair reads 71.9 fC and the next four +0.485, +0.112, +0.014 and +0.303 fC. With reltol=1e-5 or gear integration the ringing is not started and the levels read +0.114 fC (1.35 V) and -0.162 fC at worst. The same start shows in the standard pump's schematic at 0.70 V (-0.49, +0.52, -0.41 fC over three pairs), so it is older than the switches. In the lvt schematic's ss_cold run it moves the levels from 1.00 to 1.20 V (-0.32, +0.10, +0.23, +0.01, -0.25 fC); with reltol=1e-5 the same schematic reads a smooth -0.06 to +0.05 fC up to 1.00 V and then the schematic's slope, +0.744 fC at 1.35 V. The settle bench runs with gear and reltol=1e-6 at the three corners only, so no row sees it. The regulator belongs to pump_amp, outside this change.
+
+ff_hot (-0.628 fC at 0.45 V, -0.68 fC with the standard switches) and ff_high (-0.274 fC at 0.45 V) keep the low end of the window that ff has at sign-off; the idle pump at ff_hot passes under 0.011 fC over the same 16 ns at 0.45 to 1.35 V, so it is switching charge, not leakage.
+
+### The charge at 0.45 V, edge by edge
+
+Each switch pair's far side was given a zero-volt source in copies of the extraction (both switches of the source's output gate, of the sink's output gate, and of each idle gate at REF), and the charge through the output gates was integrated from 17 ns to the middle of the UP (DN) pulse and from there to 33 ns. Less the source's (sink's) settled current times the time from the 50 % crossing of UP (DN) to the window's edge, each window gives how late the current follows that edge. The same copies with the half branches' gates tied off (no current at all) give the charge that the switches alone put into OUT per cycle, which was taken from each window before the timing was read. At 0.45 V:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| net charge | -0.120 | -0.087 | -0.274 |
+| switches alone, source's output gate | -0.039 | -0.039 | -0.100 |
+| switches alone, sink's output gate | -0.039 | -0.037 | -0.101 |
+| source current after UP's rise / fall (ps) | 179.7 / 174.0 | 233.3 / 218.2 | 134.6 / 132.7 |
+| sink current after DN's rise / fall (ps) | 178.0 / 173.3 | 232.3 / 217.4 | 134.1 / 133.5 |
+| rising edge (UP and DN rise, UPB and DNB fall) | -0.067 | -0.035 | -0.025 |
+| falling edge (UP and DN fall, UPB and DNB rise) | +0.028 | +0.027 | -0.038 |
+
+(fC, and ps where marked; the rows add to the net within 0.01 fC.) Two thirds of the charge at 0.45 V at tt and ss, and three quarters at ff, is put in by the output switches themselves, with no current flowing: -0.04 fC (tt, ss) and -0.10 fC (ff) from each of the two output gates, the same in the source and the sink, so it is the on and off transitions of the gate at OUT, not the branch nodes, and it grows with the nmos device's charge at the low end. The steering part is small and sits mostly at the rising edge: at tt the source's current starts 1.7 ps after the sink's (-0.067 fC) and stops 0.7 ps after it (+0.028 fC). The same split at 1.35 V gives +0.098 fC (tt) and +0.086 and +0.112 fC (ff) from the gates alone, now of the other sign, the pmos devices' share; at ss and 1.35 V the steering dominates (the falling edge -0.321 fC, the sink's current stopping 9 ps later than the source's), the headroom of the sink's half branches at the hot corner.
+
+So the next lever for pump_charge_045, and for the high end, is the charge that each output gate leaves in OUT over one on-and-off cycle (the split of its channel charge between OUT and the branch node at turn-on and at turn-off), not the half branches.
