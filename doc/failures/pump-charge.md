@@ -163,7 +163,7 @@ A narrower pmos lowers the charge at ff and 1.35 V but brings back part of the d
 | charge_fc_135 | +0.152 | -0.176 | +0.290 |
 | charge_window_fc | 0.152 (1.35 V) | 0.176 (1.35 V) | 0.290 (1.35 V) |
 
-The rows pump_charge_090 (at ff) and pump_charge_135 (at every corner), which the standard switches met, are now missed. At tt bench `pump` reads a mismatch of 0.0067 % (20 samples 0.15 to 1.90 %, sigma 0.51 %) and bench `settle` 3e-9 uA of ringing. signoff/pump.toml reads pump_mismatch 0.018 to 0.087 % at five of its six points and 0.873 % at ss, 125 C with 1.25 times the bias current (limit 1 %), where the standard switches read at most 0.43 %: the 0.35 um pmos switch drops more at 1.35 V and 51 uA, so the source's half branches lose headroom there.
+The rows pump_charge_090 (at ff) and pump_charge_135 (at every corner), which the standard switches met, are now missed. At tt bench `pfd` (the pump's inputs as its load) still reads pfd_skew -0.16 ps and tau_reset 0.409 ns, the stretch rows of bench `glitch` read 48.9 and 39.0 uA and 3.98 and 4.63 fC (sink and source), bench `pump` reads a mismatch of 0.0067 % (20 samples 0.15 to 1.90 %, sigma 0.51 %) and bench `settle` 3e-9 uA of ringing. signoff/pump.toml reads pump_mismatch 0.018 to 0.087 % at five of its six points and 0.873 % at ss, 125 C with 1.25 times the bias current (limit 1 %), where the standard switches read at most 0.43 %: the 0.35 um pmos switch drops more at 1.35 V and 51 uA, so the source's half branches lose headroom there.
 
 ### At the crossings
 
