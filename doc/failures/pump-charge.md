@@ -125,6 +125,8 @@ The peak is the transmission gate's dead band and needs switches whose two devic
 
 ## Low-threshold steering switches (RV22)
 
+These switches were taken out again after attempt 22, as described under "Back to the standard switches" below.
+
 The eight steering switches became the kit's low-threshold devices: pfet_01v8_lvt, whose shortest gate is 0.35 um, and nfet_01v8_lvt at 0.15 um. All eight stay alike, so the output and idle channels of each driver see equal loads, and the design has no dummies since attempt 13. A DC sweep of one transmission gate (pmos 4 um, nmos 1 um, gates fully on, 1 mV across it, ss, 1.71 V, -40 C) shows the dead band they remove: the standard devices conduct 0.027 mS with the node at 0.8 V and 0.004 mS at 0.9 V, the low-threshold ones at least 0.168 mS over 0.2 to 1.5 V, about the standard gate's least at tt (0.119 mS at 0.9 V). With 2 um of nmos the least is 0.21 mS, with an 8 um pmos 0.25 mS. A low-threshold nmos beside a standard pmos still falls to 0.014 mS at 1.0 V, because the nmos stops near 0.85 V there, so both devices must be low-threshold.
 
 Figures below are the worst magnitude of the net charge per pulse pair over 0.45 to 1.35 V in 0.1 V steps at tt, ss and ff, and in 0.05 V steps at ss, 1.71 V, -40 C (ss_cold), from scratch copies of the charge testbench run one level per ngspice process (they read the same figures as `signoff sim` on the same netlist: -0.117 and -0.121 fC at 0.45 and 1.10 V on the extraction of attempt 14).
@@ -197,3 +199,67 @@ Each switch pair's far side was given a zero-volt source in copies of the extrac
 (fC, and ps where marked; the rows add to the net within 0.01 fC.) Two thirds of the charge at 0.45 V at tt and ss, and three quarters at ff, is put in by the output switches themselves, with no current flowing: -0.04 fC (tt, ss) and -0.10 fC (ff) from each of the two output gates, the same in the source and the sink, so it is the on and off transitions of the gate at OUT, not the branch nodes, and it grows with the nmos device's charge at the low end. The steering part is small and sits mostly at the rising edge: at tt the source's current starts 1.7 ps after the sink's (-0.067 fC) and stops 0.7 ps after it (+0.028 fC). The same split at 1.35 V gives +0.098 fC (tt) and +0.086 and +0.112 fC (ff) from the gates alone, now of the other sign, the pmos devices' share; at ss and 1.35 V the steering dominates (the falling edge -0.321 fC, the sink's current stopping 9 ps later than the source's), the headroom of the sink's half branches at the hot corner.
 
 So the next lever for pump_charge_045, and for the high end, is the charge that each output gate leaves in OUT over one on-and-off cycle (the split of its channel charge between OUT and the branch node at turn-on and at turn-off), not the half branches.
+
+## Back to the standard switches
+
+The low-threshold switches of attempts 17 to 19 end the dead band but miss pump_charge_090 at ff and pump_charge_135 at every corner, two rows that the standard switches meet. Attempts 20 to 22 looked for a switch that does both, and none was found. The switches and the drive are therefore those of attempt 14 again, with standard devices (pmos 4/0.15, nmos 1/0.15 um), a 1.1 um first pull-up and the drawing of that attempt, restored unchanged.
+
+Figures in attempts 20 to 22 come from scratch copies of the charge testbench on extracted netlists, one level per ngspice process, with the default tolerance. Each entry gives charge_fc_045, charge_fc_090 and charge_fc_135 in fC, and where the whole window was run, its worst magnitude. A device model was changed in a copy of the extraction only where the gate length stays (the nmos), so the geometry is the drawn one. Dummies were added to copies with no wiring of their own, and pull-ups were changed as in attempt 14.
+
+20. Mixed devices. A DC sweep of one output switch that carries 40 uA from its branch node into OUT, gates fully on (ss, 1.71 V, -40 C, kit devices alone), shows which device must conduct. With standard devices the nmos carries the current with 0.13 V of drop up to OUT = 0.55 V and then runs out. The drop jumps to 0.41 V at 0.60 V and 0.49 V at 0.65 V, where the standard pmos takes the current only with the node near 1.0 V, and that jump is the peak at 0.60 V. A low-threshold nmos moves the jump to 0.70 to 0.75 V (0.26 to 0.39 V of drop), and 2 um of it to 0.80 V (0.28 V), because the standard pmos still needs about 1.0 V on the node. A low-threshold pmos beside the standard nmos keeps the drop under 0.26 V over the whole window (the low-threshold pair under 0.18 V). So the pmos must be the low-threshold device, and the earlier remark that both devices must be low-threshold does not hold.
+
+| switches | tt | ss | ff | ss_cold (worst) |
+|---|---|---|---|---|
+| standard (restored) | -0.117, -0.015, -0.036, window 0.121 | -0.182, +0.022, +0.046, window 0.182 | -0.199, -0.018, -0.003, window 0.199 | +1.685 (0.60 V), and -0.550 at 1.20 V |
+| low-threshold nmos, standard pmos | not run | not run | not run | +0.932 (0.70 V), and -0.592 at 0.95 V |
+| standard nmos, low-threshold pmos 4/0.35 | -0.100, -0.006, +0.154, window 0.154 | -0.089, +0.089, -0.174, window 0.174 | -0.213, -0.077, +0.294, window 0.294 | -0.222 (0.85 V) |
+| low-threshold pair (attempt 19) | -0.121, -0.034, +0.152, window 0.152 | -0.087, +0.004, -0.176, window 0.176 | -0.274, -0.114, +0.290, window 0.290 | -0.176 (0.95 V) |
+
+The standard row is bench `charge` on the restored extraction (`signoff sim signoff/sevtile.toml charge --corner tt`, then ss and ff, commit b1e76ea), the same figures as attempt 14, and its ss_cold figure a scratch run of the same extraction. With reltol=1e-5 that run reads the same (+1.686 fC at 0.60 V, -0.530 fC at 1.20 V), so both peaks are the dead band and not the regulator's start described above. The peak is narrow (+0.235 and +0.559 fC at 0.55 and 0.65 V), and the earlier scratch run under "At the crossings" read 1.74 fC on a drawing with the same cells, a difference that was not traced. The one at 1.20 V is the sink's, whose branch nodes sit below OUT. The standard nmos with the low-threshold pmos ends the dead band about as well as the pair, and at 1.35 V it reads as the pair does, because the charge there is the pmos's.
+
+21. Cancelling the switches' own charge. With no current in the half branches (their gates tied off), the output gates at ff and 1.35 V leave +0.340 fC per cycle in OUT with the low-threshold pmos and +0.043 fC with the standard one, whose gate is 0.15 um long against 0.35 um. The charge moved at each output gate edge is 4.0 fC against 1.45 fC. Dummies, with drain and source on one net, were added for each of the eight switches, so both channels of each driver keep equal loads (low-threshold pair, 1.5 um pull-up, 0.45, 0.90 and 1.35 V):
+
+| dummies, nmos / pmos width (um) | ff | ss |
+|---|---|---|
+| none | -0.274, -0.114, +0.290 | -0.087, +0.004, -0.176 |
+| at OUT and REF, gate from the complementary line (classic), 0.5 / 2 | -0.244, -0.035, +0.412 | |
+| at the branch node, gate from the switch's own line, 0.5 / 2 | -0.363, -0.168, +0.465 | |
+| the same, pmos 2 only | -0.263, -0.119, +0.526 | |
+| at the branch node, complementary line, 0.5 / 2 | -0.146, -0.310, -0.102 | |
+| the same, 1 / 2 | -0.033, -0.268, -0.059 | -0.167, +0.291, +0.518 |
+| the same, pmos 2 only | -0.271, -0.394, -0.133 | |
+| the same, nmos 0.5 only | -0.168, -0.046, +0.323 | |
+| the same, pmos 2 in the source only | -0.288, -0.285, +0.084 | |
+| the same, pmos 2 in the sink only | -0.259, -0.223, +0.076 | |
+| the gate loads of 1 / 2 alone, channels on the supplies | -0.153, -0.056, +0.301 | -0.003, +0.056, -0.198 |
+
+The classic dummies cannot cancel a net charge per cycle. A device with both ends on OUT gives back each cycle what it takes, and the net comes from the output switch moving a different share of its channel charge between OUT and its branch node at turn-on than at turn-off, the difference reaching REF through the idle switch. Dummies on the branch node do move the net. With the switch's own gate line they add to it, and with the complementary line they subtract from it at ff (1 / 2 um brought 1.35 V from +0.290 to -0.059 fC and 0.45 V from -0.274 to -0.033 fC). At ss the same dummies move it the other way (+0.518 fC at 1.35 V). With their gate loads alone 1.35 V barely moves at either corner, so it is the dummies' channel charge, not the drive's timing, whose effect changes sign between ff and ss. The pmos dummy also pulls 0.90 V at ff down, to -0.394 fC with 2 um. Not kept.
+
+The gate loads alone raised the charge at 0.45 V by 0.08 to 0.12 fC at ss and ff (last row). This was seen with the low-threshold switches only and was not tried on the standard ones.
+
+The no-current figures above are at the default tolerance, at which the output gates' own zero-volt sources carry 0.198 fC of the 0.340 fC. With reltol=1e-5 the net reads +0.316 fC and the sources carry all of it, so the per-gate split of attempt 19 (+0.086 and +0.112 fC at ff) is low by about a third, while the nets agree within 0.03 fC.
+
+22. The overlap was set again for the standard nmos with the low-threshold pmos, in copies of its extraction with the pull-up changed.
+
+| pull-up (um) | tt | ss | ff |
+|---|---|---|---|
+| 1.1 | -0.108, -0.023, +0.020 | -0.151, -0.055, +0.080 | -0.222, -0.017, +0.371 |
+| 1.3 | -0.111, -0.007, +0.129 | -0.121, +0.048, -0.044 | -0.248, -0.021, +0.385 |
+| 1.5 (attempt 20) | -0.100, -0.006, +0.154 | -0.089, +0.089, -0.174 | -0.213, -0.077, +0.294 |
+
+With the complementary dummies of 1 / 2 um on the low-threshold pair, a 1.8 um pull-up read -0.084, +0.165, +0.096 fC at ss and -0.109, -0.331, -0.395 fC at ff. At ff and 1.35 V the charge stays between +0.29 and +0.39 fC with every overlap, as it did for the pair in attempt 18 (+0.12 to +0.42 fC).
+
+### Outcome
+
+A low-threshold pmos is needed against the dead band (attempt 20), and with it no size, overlap or dummy held pump_charge_135 within 0.08 fC at ff without losing ss. The best low-threshold design stays that of attempt 19 (pair of 4/0.35 and 1/0.15 um, 1.5 um pull-up): pump_charge_090 -0.034, +0.004 and -0.114 fC, pump_charge_135 +0.152, -0.176 and +0.290 fC at tt, ss and ff, and 0.176 fC at worst at ss_cold on the extraction. The standard switches keep pump_charge_090 and pump_charge_135 met at every corner, and pump_charge_045 and pump_charge_window read as they did before the low-threshold switches. `signoff run signoff/pump.toml` on commit b1e76ea ends SIGNOFF PASS. DRC has no violation, LVS matches 110 devices and 8 ports, the layout fault is caught by LVS, and pump_mismatch reads 0.018 to 0.087 % at five of its six points and 0.428 % at ss, 125 C (limit 1 %).
+
+The dead band at ss, 1.71 V, -40 C stays, and with it the crossing's charge. The charge bench with the standard pump reads as follows at the crossings. The schematic figure at ss_cold comes from `scripts/crossings.py --bench charge --crossing ss_cold` on commit b1e76ea, the others from the document Crossings (`make crossings` on commit 8c928e8), whose pump schematic is the same.
+
+| crossing | schematic | extracted (scratch, commit b1e76ea) |
+|---|---|---|
+| ss_cold: ss, high passives, 1.71 V, -40 C | 2.087 fC (0.60 V), pump_charge_090 -0.082 and pump_charge_135 +0.129 fC | 1.685 fC (0.60 V) |
+| ff_hot: ff, low passives, 1.71 V, 125 C | 0.762 fC | 0.689 fC (0.45 V) |
+| ss_low: ss, low passives, 1.71 V, 125 C | 0.910 fC | 0.476 fC (0.45 V) |
+| ff_high: ff, high passives, 1.89 V, -40 C | 0.181 fC | 0.206 fC (0.45 V) |
+
+At the peak the static phase error would be 1.69 fC over I_CP, about 42 ps at 40 uA against the specification's 30 ps, if the loop locked with VCTRL within about 50 mV of 0.6 V at that crossing. The source regulator's start at ss_cold, described under "At the crossings" above (pump_amp rings at about 31 MHz for about 200 ns from an inexact operating point at the default tolerance, so the judged pulse pair alternates in sign at some levels, and reltol=1e-5 or gear integration does not start it), belongs to pump_amp and was left as it is.
