@@ -130,6 +130,7 @@ C {devices/lab_pin.sym} 1580 40 0 0 {name=l25 sig_type=std_logic lab=USOP}
 N 1620 40 1700 40 {}
 C {devices/lab_pin.sym} 1700 40 0 1 {name=l26 sig_type=std_logic lab=VDD}
 T {wide for its drop at 1.35 V, as every switch so the drivers see equal loads} 1625 72 0 0 0.15 0.15 {}
+T {standard Vt: lvt ends the dead band at ss, -40 C but misses the charge rows} 1625 90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 40 2 1 {name=M15 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 40 0 0 {name=l27 sig_type=std_logic lab=USON}
 N 1320 40 1400 40 {}
