@@ -23,7 +23,7 @@ from sevtile import spice  # noqa: E402
 CONFIG = ROOT / "signoff/sevtile.toml"
 NETLIST = ROOT / "build/cells.spice"
 FOLDER = ROOT / "build/crossings"
-BENCHES = ("ring", "pfd", "charge", "pump", "ldo", "window", "filter", "bias")
+BENCHES = ("ring", "drift", "pfd", "charge", "pump", "ldo", "window", "filter", "bias")
 BLOCKS = {
     "bias": "bias",
     "filter": "filter",
@@ -33,6 +33,7 @@ BLOCKS = {
     "charge": "pump switching",
     "ldo": "LDO",
     "ring": "LDO, ring, clkbuf and divider cell",
+    "drift": "ring after a band change",
 }
 
 

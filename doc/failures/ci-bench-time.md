@@ -15,3 +15,7 @@ The clean-clone run of commit 41b1d75 took 3684 s. The spec check took 2518 s an
 The model and loop benches now run the PFD deck only up to its flag runs (sevtile/blocks.py, tests/test_blocks_pfd.py). The loop bench was also moved to the top of signoff/sevtile.toml, but in the clean-clone run of commit 2f6ab53 sign-off still started it 6.6 minutes into the spec check, after the pump bench's runs, so the order does not set when it starts, and it was put back. At ff that copy ran 178 s where the whole deck ran 330 s (ngspice on the bench's own run.sp, the two side by side). tau_reset is the same, 0.35411 ns.
 
 The clean-clone run of commit 2f6ab53 then took 3707 s here, again over 60 minutes: spec 2807 s, the loop bench 40.2 min at ff. The ring bench, which neither commit changed, ran 13.3 and 14.4 min in the two runs here against 10.3 min in the last CI run on record, so this machine ran 29 to 40 % slower than that one. On the loop, splitting off the step deck shortened the lock deck but added its own 0.97 us, which under the check's full load competes for the same cores, so the loop bench's CPU time grew. It stays the longest bench and over half of its 55-minute limit. Starting it earlier in the check, or merging the step back into the lock deck with the corners kept on the judged edges, are the next steps; neither was run.
+
+## With the band plates held
+
+Once the ring's off plates were held (doc/failures/ring-band-plates.md), the lock deck no longer waits for their drift. It is judged after the model's own settling count with no factor on it, it starts 0.5 ns from lock instead of 1 ns, the open-loop run that started the plates is gone, and the runs that tune VCTRL and find the first FB edge are 8 cycles and one reference period long. At ss the deck's offset then settles as the model has it: -7.9 ps at 830 ns, -5.3 ps at 1086 ns and -2.9 ps at the end, with the judged cycles' first half at -5.1 ps and their second at -3.3 ps (signoff sim of bench loop at ss with the first plate sizing). The lock deck took 83,000 accepted points at tt and ss and 71,000 at ff, against 145,000 at ss before, and about 1,000 to 1,080 CPU seconds each. The step deck beside it took 740 to 850 s and the power deck 270 to 380 s. The ring bench now deals its points to two sessions side by side. CI_FIGURES
