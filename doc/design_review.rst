@@ -209,7 +209,7 @@ The third build (make-before-break pump, PFD with PHE, the offset in parts) was 
    * - RV22
      - The steering switches' transmission gates had a dead band at ss, 1.71 V, -40 C, where the net charge per pulse pair peaked at 1.74 fC near OUT = 0.60 V (extracted pump).
      - high
-     - RV22_FIX
+     - Not fixed. A DC sweep of one output switch at that crossing showed that the standard nmos carries the branch current only up to OUT = 0.55 V and the standard pmos only from about 1.0 V, so a low-threshold pmos is what ends the dead band. Low-threshold switches (attempts 17 to 22 in doc/failures/pump-charge.md, on the extracted pump) cut the peak there from 1.7 to 0.18 to 0.22 fC, but every such design missed pump_charge_135 at the corners (+0.15 to +0.29 fC at tt or ff and -0.17 fC at ss), a row that the standard switches meet, and dummies or another overlap moved ff and ss in opposite directions. The standard switches stay, and the dead band is listed in signoff/pending with its figures.
      - make crossings on the charge bench (doc/crossings.rst), and rows ``pump_charge_045``, ``pump_charge_090``, ``pump_charge_135`` and ``pump_charge_window`` at tt, ss and ff.
    * - RV23
      - FB reached the PFD with a 130 ps edge at ss, 1.71 V, -40 C against REF's 100 ps, and pfd_skew read -3.84 ps there.

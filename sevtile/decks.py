@@ -320,7 +320,8 @@ def run(setup, ratio, point, settle_cycles, model_offset, gain_hz_per_volt):
     with ThreadPoolExecutor(max_workers=2) as pool:
         stepping = pool.submit(step_deck, setup, ratio, point, feedback, model_offset)
         split = pool.submit(block_power, setup, ratio, point, feedback)
-        _, log, cpu = spice.run(setup, body, "lock", parameters(ratio, band, vinit, vc1, vreg, first, stop))
+        # the lock deck is the longest, and once it waited for the step and power decks' slots at ss in CI
+        _, log, cpu = spice.run(setup, body, "lock", parameters(ratio, band, vinit, vc1, vreg, first, stop), waits=False)
         powers = split.result()
         stepped_figures = stepping.result()
     waves = read_waveforms(setup.folder / "lock/loop.txt")

@@ -1,5 +1,6 @@
 """ngspice runs of the project's decks, with the corner's header and the built cells put in front."""
 
+import contextlib
 import dataclasses
 import math
 import os
@@ -15,7 +16,8 @@ ERRORS = re.compile(r"(?i)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulat
 # what ngspice prints after a measure fails, which values() accounts for
 FOLLOW_ON = re.compile(r"(?i)^\s*(undefined parameter|expression err)")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
-# every thread of a bench shares these, so no bench runs more than two ngspice processes at once
+# every thread of a bench shares these, so no bench runs more than two ngspice processes at once, besides a run
+# that sets the bench's time and so never waits for one
 SLOTS = threading.BoundedSemaphore(2)
 FAILED = re.compile(r"(?i)^\s*(?:error: measure\s+(\w+)|\.?meas(?:ure)?\s+\w+\s+(\w+).*failed)")
 
@@ -98,15 +100,16 @@ def compose(setup, body, parameters=None, title="sevtile run", origin=ROOT / "be
     return "\n".join(head + lines + tail + [".end"]) + "\n"
 
 
-def run(setup, body, name, parameters=None, expect=()):
-    """Run one deck in its own folder. Returns (figures, log text, CPU seconds)."""
+def run(setup, body, name, parameters=None, expect=(), waits=True):
+    """Run one deck in its own folder, in one of the bench's slots unless waits is false. Returns (figures, log
+    text, CPU seconds)."""
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     deck = folder / "deck.sp"
     deck.write_text(compose(dataclasses.replace(setup, folder=folder), body, parameters))
     log = folder / "run.log"
-    with SLOTS, open(log, "w") as stream:
+    with SLOTS if waits else contextlib.nullcontext(), open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                                    env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
         # this child's own CPU time, since runs side by side share the process-wide children's counters

@@ -41,3 +41,26 @@ def test_accepted_points_missing_or_twice_fail():
         spice.accepted_points("Accepted timepoints = 1\nAccepted timepoints = 2\n")
     with pytest.raises(spice.SimulationError):
         spice.accepted_points("Accepted timepoints = many\n")
+
+
+def test_a_run_that_does_not_wait_passes_two_busy_slots(tmp_path):
+    import threading
+
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* empty\n")
+    cells.write_text("* empty\n")
+    setup = spice.Setup(header, cells, tmp_path, "tt", 1.8, 27.0)
+    body = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet mid = v(b)\nprint mid\n.endc\n"
+    for _ in range(2):
+        spice.SLOTS.acquire()
+    try:
+        found = {}
+        runner = threading.Thread(target=lambda: found.update(spice.run(setup, body, "free", waits=False)[0]))
+        runner.start()
+        runner.join(60)
+        assert not runner.is_alive()
+        assert found["mid"] == pytest.approx(0.5)
+        assert not spice.SLOTS.acquire(blocking=False)
+    finally:
+        for _ in range(2):
+            spice.SLOTS.release()
