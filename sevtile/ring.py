@@ -33,6 +33,9 @@ STEPS_PER_CYCLE = 50
 # the divider's TSPC edges must be resolved too, since a coarser step at a slow ring stalls the divider in simulation only
 MAX_STEP = 50e-12
 SETTLE_TIME = 4e-9
+# a run is long enough for a ring at this share of the fit, which reads 1.8 times band 0's frequency at 1.35 V,
+# ff, 125 C, where the LDO runs out of headroom
+FIT_SHARE = 0.5
 # at the bottom of the window the ring starts slowly from its kick and the LDO recovers from the start-up droop over tens of ns
 LOW_VCTRL = 0.6
 LOW_SETTLE_TIME = 120e-9
@@ -73,7 +76,7 @@ def control(setup, points, temp, folder):
         expected = expected_mhz(point.band, point.vctrl, process, setup.temp if temp is None else temp) * 1e6
         step = min(1 / (STEPS_PER_CYCLE * expected), MAX_STEP)
         settle = LOW_SETTLE_TIME if point.vctrl < LOW_VCTRL else SETTLE_TIME
-        stop = settle + (SETTLE_CYCLES + point.cycles + 2) / (0.6 * expected)
+        stop = settle + (SETTLE_CYCLES + point.cycles + 2) / (FIT_SHARE * expected)
         bits = [(point.band >> bit) & 1 for bit in range(4)]
         code = [((point.ratio - 8) >> bit) & 1 for bit in range(3)]
         lines += [f"alter vband{bit} dc={value * setup.vdd}" for bit, value in enumerate(bits)]
