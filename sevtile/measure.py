@@ -255,9 +255,12 @@ def tracking_error(points, vmid, top):
 
 
 def division_errors(clock_edges, divided_edges, ratio, periods):
-    """Divided periods that do not hold exactly ratio clock edges, counting missing periods as errors.
+    """Divided periods that do not last ratio clock periods, counting missing periods as errors.
 
-    The last periods are judged, so that the divider's start-up is left out."""
+    Each divided period is divided by the mean clock period inside it and rounded, so that a
+    divided edge that lands on a clock edge (a divider delay near a whole clock period) is not
+    read as a lost or extra clock edge. A period whose clock edges inside are more than one away
+    from ratio (a clock that stopped or ran in bursts) is an error too. The last periods are judged, so that the divider's start-up is left out."""
     clock_edges = np.asarray(clock_edges, dtype=float)
     divided_edges = np.asarray(divided_edges, dtype=float)
     if ratio < 1 or periods < 1:
@@ -265,9 +268,15 @@ def division_errors(clock_edges, divided_edges, ratio, periods):
     if np.any(np.diff(clock_edges) <= 0) or np.any(np.diff(divided_edges) <= 0):
         raise MeasureError("edge times must rise")
     judged = divided_edges[-(periods + 1):]
-    missing = periods + 1 - judged.size
-    counts = [np.count_nonzero((clock_edges >= start) & (clock_edges < stop)) for start, stop in zip(judged, judged[1:])]
-    return missing + sum(count != ratio for count in counts)
+    errors = periods + 1 - judged.size
+    for start, stop in zip(judged, judged[1:]):
+        inside = clock_edges[(clock_edges >= start) & (clock_edges <= stop)]
+        if inside.size < 2 or abs(inside.size - ratio) > 1:
+            errors += 1
+            continue
+        clock_period = (inside[-1] - inside[0]) / (inside.size - 1)
+        errors += round((stop - start) / clock_period) != ratio
+    return int(errors)
 
 
 def following(edges, later, limit):

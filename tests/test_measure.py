@@ -318,6 +318,29 @@ def test_a_stopped_divider_counts_its_missing_periods():
     assert measure.division_errors(clock, [], 8, 5) == 6
 
 
+def test_a_divided_edge_on_a_clock_edge_is_no_error():
+    # a divider delay of one clock period, with 0.1 ps of numerical wobble, puts each divided
+    # edge just before or just after a clock edge
+    clock = np.arange(200) * 1e-9
+    wobble = np.array([1, -1, 1, -1, 1, -1, 1, -1]) * 0.1e-12
+    for ratio in (8, 15):
+        divided = clock[:8 * ratio:ratio] + 1e-9 + wobble
+        assert measure.division_errors(clock, divided, ratio, 5) == 0
+
+
+def test_a_swallowed_and_an_extra_clock_edge_are_two_errors():
+    clock = np.arange(200) * 1e-9
+    divided = np.array([0, 8, 15, 24, 32, 40, 48]) * 1e-9 + 0.3e-9
+    assert measure.division_errors(clock, divided, 8, 5) == 2
+    assert measure.division_errors(clock, divided, 7, 5) == 4
+
+
+def test_a_divided_period_without_a_running_clock_is_an_error():
+    clock = np.concatenate([np.arange(20), np.arange(40, 100)]) * 1e-9
+    divided = np.array([0, 8, 16, 24, 32, 40, 48]) * 1e-9 + 0.3e-9
+    assert measure.division_errors(clock, divided, 8, 5) == 3
+
+
 def test_garbled_division_input_fails():
     with pytest.raises(MeasureError):
         measure.division_errors([0, 2e-9, 1e-9], [0.5e-9], 8, 5)
