@@ -86,7 +86,8 @@ ring-curves: setup netlist
 	  $(PYTHON) scripts/header.py tt --temp $$temp -o build/header/tt_$$temp.spice && \
 	  SIGNOFF_HEADER=build/header/tt_$$temp.spice SIGNOFF_DIR=build/ring/tt_$$temp $(PYTHON) -m sevtile.ring --curve || exit 1; \
 	done
-	$(PYTHON) scripts/plot_tuning.py build/ring/tt_-40/ring_table.csv build/ring/tt_125/ring_table.csv doc/tuning_curves.png
+	$(PYTHON) scripts/plot_tuning.py build/ring/tt_-40/ring_table.csv build/ring/tt_125/ring_table.csv doc/tuning_curves.png \
+	  "make ring-curves, seven VCTRL points a band"
 
 # each block's shortest bench at the crossings of process, passives, supply and temperature, outside sign-off
 crossings: setup netlist
@@ -112,6 +113,8 @@ datasheet: setup
 	  --flow-log $(RUN)/sevtile/spec/flow/tt/command.log \
 	  --run "$${RUN_NAME:?names the run that made the figures}"
 	$(PYTHON) scripts/plot_lock.py $(RUN)/sevtile/spec/loop/tt doc/lock_transient.png "pump extracted, bench loop"
+	$(PYTHON) scripts/plot_tuning.py $(RUN)/sevtile/spec/ring/tt_temp_-40/ring_table.csv \
+	  $(RUN)/sevtile/spec/ring/tt_temp_125/ring_table.csv doc/tuning_curves.png "bench ring, $${RUN_NAME}"
 	$(PYTHON) scripts/plot_phase_noise.py $(RUN)/sevtile/spec/model/tt/noise_n15.json doc/phase_noise.png "pump extracted"
 
 # the pump's drawing, through the klayout module of the kit tools' python

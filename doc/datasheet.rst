@@ -287,7 +287,7 @@ The rows below were missed or not measured in this run. The reasons are those re
 
 .. end generated open
 
-Outside sign-off, ``make crossings`` runs each block's shortest testbench with process, passives, supply and temperature moved apart (doc/crossings.rst, run on commit bab9ec9 with the schematic netlists). Besides the rows above, it finds the PFD's reset pulse 0.626 ns wide and its skew at -2.79 ps with ss transistors at 1.71 V and -40 C, and the pump mismatch at 1.42 % with ff transistors at 1.71 V and 125 C and at 3.07 % with ss transistors and low passives at 125 C, where the larger pump current leaves the source half branches short of headroom at 1.35 V.
+Outside sign-off, ``make crossings`` runs each block's shortest testbench with process, passives, supply and temperature moved apart (doc/crossings.rst, run on commit 9852ac3 with the schematic netlists). Every row of the ring, drift, PFD, pump, LDO, window, filter and bias benches is met at the four crossings: pfd_skew reads -0.62 to 0.76 ps, the PFD's reset pulse 0.40 to 0.52 ns, the pump mismatch 0.16 to 0.34 %, band_drift at most 3.0 ppm/us. The charge bench is not: its window reads 2.087 fC with ss transistors at 1.71 V and -40 C, where the standard steering switches have a dead band near OUT = 0.6 V, 0.762 and 0.910 fC at 1.71 V and 125 C with low passives (ff and ss), and 0.181 fC with ff transistors at 1.89 V and -40 C, each against 0.08 fC; these are listed with their reasons in the open items.
 
 The jitter rows (``jitter_n8``, ``jitter_n15``) are estimates. The model integrates the CLK phase noise from 10 kHz to 31.25 MHz, with each source's noise taken from ``.noise`` runs of its block at the lock point and the ring's noise through its impulse sensitivity function. No transient noise simulation of the whole loop stands behind them.
 
@@ -342,7 +342,7 @@ Tuning curves
 .. image:: tuning_curves.png
    :alt: frequency against VCTRL for the 16 bands at -40 and 125 C
 
-Frequency against VCTRL for every band at tt, -40 and 125 C, from the schematic netlists of commit bab9ec9 (``make ring-curves``, seven VCTRL points a band).
+Frequency against VCTRL for every band at tt, -40 and 125 C, from bench ``ring`` of the run that gave the figures above (schematic netlists; 0.45 V, VMID and 1.35 V in every band, and the top of the LDO's tracking range in bands 0, 7 and 15). ``make ring-curves`` draws the same plot from seven VCTRL points a band.
 
 Lock transient
 --------------

@@ -14,7 +14,10 @@ from sevtile.ring import read_table  # noqa: E402
 
 
 def main():
-    *tables, output = sys.argv[1:]
+    """plot_tuning.py TABLE... OUTPUT SOURCE, where SOURCE names the run that made the tables."""
+    *tables, output, source = sys.argv[1:]
+    if not tables:
+        raise SystemExit("usage: plot_tuning.py TABLE... OUTPUT SOURCE")
     figure, axes = plt.subplots(1, len(tables), sharey=True, figsize=(3.4 * len(tables), 4.2), dpi=80)
     for axis, path in zip(list(axes) if len(tables) > 1 else [axes], tables):
         for band, points in sorted(read_table(path).items()):
@@ -25,7 +28,7 @@ def main():
         axis.set_xlabel("VCTRL (V)")
         axis.grid(alpha=0.3)
     (axes[0] if len(tables) > 1 else axes).set_ylabel("CLK (MHz)")
-    figure.suptitle("ring tuning at tt, bands 0 (top) to 15, schematic (make ring-curves)", fontsize=10)
+    figure.suptitle(f"ring tuning at tt, bands 0 (top) to 15, schematic ({source})", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -217,4 +217,4 @@ Run the tests (the measurement tests, then `signoff run` on each configuration i
 
     make test
 
-`make datasheet RUN_NAME="..."` writes the README's results and loop tables, the generated parts of doc/datasheet.rst (the figures of every row at each corner, power by block, the routed logic, the drawn pump's checks and the open rows with their reasons) and the lock and phase-noise plots, all from the one sign-off run under build/signoff (or RUN=folder), which RUN_NAME names. `make ring-curves` writes doc/tuning_curves.png from seven VCTRL points of every band at tt, -40 and 125 C. `make crossings` runs each block's shortest bench at ss -40 C, ff 125 C and with the passives set against the transistors, outside sign-off and CI, and writes doc/crossings.rst. `make model-case` runs bench model at tt and copies its fitted parameters to tests/cases/model_tt.json, which the model's unit tests and the logic bench read. `make phase-noise` draws doc/phase_noise.png from the same run. doc/design_review.rst keeps the review of the plan and of the first loop, doc/logic.rst the rules of the control logic, doc/pfd.rst the PFD's reset and phase window, and doc/failures/ a note on each design failure met.
+`make datasheet RUN_NAME="..."` writes the README's results and loop tables, the generated parts of doc/datasheet.rst (the figures of every row at each corner, power by block, the routed logic, the drawn pump's checks and the open rows with their reasons) and the tuning, lock and phase-noise plots, all from the one sign-off run under build/signoff (or RUN=folder), which RUN_NAME names. `make ring-curves` writes doc/tuning_curves.png instead from seven VCTRL points of every band at tt, -40 and 125 C. `make crossings` runs each block's shortest bench at ss -40 C, ff 125 C and with the passives set against the transistors, outside sign-off and CI, and writes doc/crossings.rst. `make model-case` runs bench model at tt and copies its fitted parameters to tests/cases/model_tt.json, which the model's unit tests and the logic bench read. `make phase-noise` draws doc/phase_noise.png from the same run. doc/design_review.rst keeps the review of the plan and of the first loop, doc/logic.rst the rules of the control logic, doc/pfd.rst the PFD's reset and phase window, and doc/failures/ a note on each design failure met.
