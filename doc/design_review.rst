@@ -204,7 +204,7 @@ The third build (make-before-break pump, PFD with PHE, the offset in parts) was 
    * - RV21
      - The loop bench spent most of its time on a lock deck that waited for the plate drift, 27 to 40 minutes a corner, and .ci/run took 45 to 62 minutes on 8 cores, 250 CPU minutes in all.
      - high
-     - With the plates held, the lock deck is judged once the model's own offset has stayed within 5 ps of its final value, with no factor on that count, and it starts 0.5 ns from lock. The open-loop runs before it are shorter (8 cycles to tune VCTRL, one reference period to find the first FB edge). The ring bench deals its points to two sessions side by side. .ci/run prints the CPU minutes of every process it waited for. RV21_FIGURES
+     - With the plates held, the lock deck is judged once the model's own offset has stayed within 5 ps of its final value, with no factor on that count, and it starts 0.5 ns from lock. The open-loop runs before it are shorter (8 cycles to tune VCTRL, one reference period to find the first FB edge). The ring bench deals its points to two sessions side by side. .ci/run prints the CPU minutes of every process it waited for. In the clean-clone CI run of commit 94b97a0 the loop bench took 36.6 to 37.4 minutes a corner, against 27 to 40 before and 52.7 in the first clean-clone run of this build, which a concurrent run slowed: its block benches 7.2 to 7.8 minutes and its lock deck 936 to 978 CPU seconds, with the step deck (742 to 811 s) and the power deck (344 to 428 s) beside it, all under the check's load of 14 to 17 runnable processes on 8 cores. The whole .ci/run took 3947 s (65.8 minutes) and 419.8 CPU minutes: 2898 s for the specification check, 869 s for the three fault runs after it. Neither aim is met: the loop bench's 20 minutes nor CI's 40, since 420 CPU minutes need 52 minutes on 8 cores even when fully packed (doc/failures/ci-bench-time.md); how the 250 CPU minutes above were counted is not recorded, so the two figures are not compared.
      - The clean-clone CI run's wall and CPU time and the loop bench's wall time, printed by .ci/run.
    * - RV22
      - The steering switches' transmission gates had a dead band at ss, 1.71 V, -40 C, where the net charge per pulse pair peaked at 1.74 fC near OUT = 0.60 V (extracted pump).
@@ -219,5 +219,5 @@ The third build (make-before-break pump, PFD with PHE, the offset in parts) was 
    * - RV24
      - The judged window started two cycles after REF's edges gained their fine corners, so the offset still moved over the first judged cycles (offset_spread_ps 4.0 ps at tt).
      - low
-     - REF's edges carry their corners from ten cycles before the judged window. RV24_FIGURES
+     - REF's edges carry their corners from ten cycles before the judged window. offset_spread_ps reads 2.98, 3.05 and 4.61 ps at tt, ss and ff in the clean-clone CI run of commit 94b97a0, against 4.0 ps at tt before; at ff the spread is the offset still settling (-3.57 ps static phase error).
      - offset_spread_ps in the loop bench's figures.

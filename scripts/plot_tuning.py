@@ -28,7 +28,7 @@ def main():
         axis.set_xlabel("VCTRL (V)")
         axis.grid(alpha=0.3)
     (axes[0] if len(tables) > 1 else axes).set_ylabel("CLK (MHz)")
-    figure.suptitle(f"ring tuning at tt, bands 0 (top) to 15, schematic ({source})", fontsize=10)
+    figure.suptitle(f"ring tuning at tt, bands 0 (top) to 15, schematic\n{source}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 

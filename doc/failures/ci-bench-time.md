@@ -18,4 +18,6 @@ The clean-clone run of commit 2f6ab53 then took 3707 s here, again over 60 minut
 
 ## With the band plates held
 
-Once the ring's off plates were held (doc/failures/ring-band-plates.md), the lock deck no longer waits for their drift. It is judged after the model's own settling count with no factor on it, it starts 0.5 ns from lock instead of 1 ns, the open-loop run that started the plates is gone, and the runs that tune VCTRL and find the first FB edge are 8 cycles and one reference period long. At ss the deck's offset then settles as the model has it: -7.9 ps at 830 ns, -5.3 ps at 1086 ns and -2.9 ps at the end, with the judged cycles' first half at -5.1 ps and their second at -3.3 ps (signoff sim of bench loop at ss with the first plate sizing). The lock deck took 83,000 accepted points at tt and ss and 71,000 at ff, against 145,000 at ss before, and about 1,000 to 1,080 CPU seconds each. The step deck beside it took 740 to 850 s and the power deck 270 to 380 s. The ring bench now deals its points to two sessions side by side. CI_FIGURES
+Once the ring's off plates were held (doc/failures/ring-band-plates.md), the lock deck no longer waits for their drift. It is judged after the model's own settling count with no factor on it, it starts 0.5 ns from lock instead of 1 ns, the open-loop run that started the plates is gone, and the runs that tune VCTRL and find the first FB edge are 8 cycles and one reference period long. At ss the deck's offset then settles as the model has it: -7.9 ps at 830 ns, -5.3 ps at 1086 ns and -2.9 ps at the end, with the judged cycles' first half at -5.1 ps and their second at -3.3 ps (signoff sim of bench loop at ss with the first plate sizing). The lock deck took 83,000 accepted points at tt and ss and 71,000 at ff, against 145,000 at ss before, and about 1,000 to 1,080 CPU seconds each. The step deck beside it took 740 to 850 s and the power deck 270 to 380 s. The ring bench now deals its points to two sessions side by side. The clean-clone run of commit 94b97a0, run alone on this machine, took 3947 s (65.8 minutes) and 419.8 CPU minutes (user and system time of every process that .ci/run waited for, printed by it). The specification check took 2898 s, its fault runs 869 s after it, and the pump's configuration and the tests the rest. The loop bench took 37.4 minutes at tt, 36.6 at ss and 36.9 at ff: 7.2 to 7.8 minutes for its block benches, then the lock deck (936 to 978 CPU s), the step deck (742 to 811 s) and the power deck (344 to 428 s) side by side, each getting about half a core, since the check kept 14 to 17 processes runnable on 8 cores for its first 40 minutes. Sign-off ran at most eight benches at a time and started the loop bench 9.8 minutes into the check, after the ring bench and the pump bench's first runs, and the charge bench 32 to 37 minutes in (creation times of the run folders); the loop bench at tt and the charge bench at ff ended within a minute of the check's end.
+
+So the aims of 20 minutes for the loop bench and 40 minutes for CI are not met. The second is bounded by the CPU time itself: 420 CPU minutes take at least 52 minutes on 8 cores, however the runs are ordered, and a smaller machine takes longer in proportion. Meeting it needs about a third less simulation. The largest parts are the loop bench (about 3 x 2,600 CPU s with its block benches), the ring bench at six corners, the model bench (also run again at three corners by the filter fault) and the charge bench. The next steps are the lock and power decks merged (supply currents by block in the lock deck), the model bench's block benches shared with the fault's rerun, and fewer ring points where the model does not read them; none of these was run.
