@@ -21,3 +21,21 @@ The clean-clone run of commit 2f6ab53 then took 3707 s here, again over 60 minut
 Once the ring's off plates were held (doc/failures/ring-band-plates.md), the lock deck no longer waits for their drift. It is judged after the model's own settling count with no factor on it, it starts 0.5 ns from lock instead of 1 ns, the open-loop run that started the plates is gone, and the runs that tune VCTRL and find the first FB edge are 8 cycles and one reference period long. At ss the deck's offset then settles as the model has it: -7.9 ps at 830 ns, -5.3 ps at 1086 ns and -2.9 ps at the end, with the judged cycles' first half at -5.1 ps and their second at -3.3 ps (signoff sim of bench loop at ss with the first plate sizing). The lock deck took 83,000 accepted points at tt and ss and 71,000 at ff, against 145,000 at ss before, and about 1,000 to 1,080 CPU seconds each. The step deck beside it took 740 to 850 s and the power deck 270 to 380 s. The ring bench now deals its points to two sessions side by side. The clean-clone run of commit 94b97a0, run alone on this machine, took 3947 s (65.8 minutes) and 419.8 CPU minutes (user and system time of every process that .ci/run waited for, printed by it). The specification check took 2898 s, its fault runs 869 s after it, and the pump's configuration and the tests the rest. The loop bench took 37.4 minutes at tt, 36.6 at ss and 36.9 at ff: 7.2 to 7.8 minutes for its block benches, then the lock deck (936 to 978 CPU s), the step deck (742 to 811 s) and the power deck (344 to 428 s) side by side, each getting about half a core, since the check kept 14 to 17 processes runnable on 8 cores for its first 40 minutes. Sign-off ran at most eight benches at a time and started the loop bench 9.8 minutes into the check, after the ring bench and the pump bench's first runs, and the charge bench 32 to 37 minutes in (creation times of the run folders); the loop bench at tt and the charge bench at ff ended within a minute of the check's end.
 
 So the aims of 20 minutes for the loop bench and 40 minutes for CI are not met. The second is bounded by the CPU time itself: 420 CPU minutes take at least 52 minutes on 8 cores, however the runs are ordered, and a smaller machine takes longer in proportion. Meeting it needs about a third less simulation. The largest parts are the loop bench (about 3 x 2,600 CPU s with its block benches), the ring bench at six corners, the model bench (also run again at three corners by the filter fault) and the charge bench. The next steps are the lock and power decks merged (supply currents by block in the lock deck), the model bench's block benches shared with the fault's rerun, and fewer ring points where the model does not read them; none of these was run.
+
+## Where the CPU time goes
+
+Each bench was then run at tt alone under `signoff sim signoff/sevtile.toml BENCH --corner tt` on commit 5742d59, three benches at a time (the loop and model benches side by side at the end), with the shell's `time` giving the user and system time of all its processes:
+
+| bench | wall at tt | CPU minutes at tt | in CI |
+|---|---|---|---|
+| loop | 17.1 min (block benches 3.0 min) | 32.9 (lock deck 674 s, step deck 526 s, power deck 253 s) | three corners |
+| ring | 5.7 min | 18.0 (both temperature ends) | three corners |
+| model | 8.6 min (block benches 6.9 min, noise 1.6 min) | 15.0 | three corners, and again at three for the filter fault |
+| pump | 2.5 min | 12.1 (tt and 20 mismatch samples) | once, with ss and ff |
+| drift | 3.3 min | 9.5 (both temperature ends) | three corners |
+| charge | 9.4 min | 8.7 | three corners |
+| pfd | 4.4 min | 4.4 | three corners |
+| flow | 3.7 min | 3.7 | once |
+| settle, glitch, window, ldo, filter, bias | under 1.2 min each | 2.0 together | three corners |
+
+These add to about 335 CPU minutes for the check and its faults at three corners, against 420 measured in the CI run, so the same simulations cost about a quarter more CPU time when 14 to 17 of them share the 8 cores (the lock deck took 674 s alone and 936 to 978 s in CI, on the same 77,685 points at tt). Alone, the loop bench meets its 20 minutes at tt; it is the check's load that doubles it. Even perfectly packed, 335 CPU minutes take 42 minutes on 8 cores, so CI's 40 minutes need about a third less simulation, not another order of the benches. The loop bench is a third of the whole (about 99 CPU minutes) and the model bench with its fault rerun about 90. Steps in the order of their gain, none run yet: the power deck's split by block taken from the lock deck itself (about 13 CPU minutes), the loop bench's block benches, which repeat the model bench's pump, PFD and LDO runs at the same corner (about 26), the model bench's ring curves at the temperature ends, which repeat the ring bench's sweeps, and a shorter drift bench.
