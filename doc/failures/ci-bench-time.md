@@ -24,7 +24,7 @@ So the aims of 20 minutes for the loop bench and 40 minutes for CI are not met. 
 
 ## Where the CPU time goes
 
-Each bench was then run at tt alone under `signoff sim signoff/sevtile.toml BENCH --corner tt` on commit 5742d59, three benches at a time (the loop and model benches side by side at the end), with the shell's `time` giving the user and system time of all its processes:
+Each bench was then run at tt by a `signoff sim signoff/sevtile.toml BENCH --corner tt` of its own on commit 5742d59, three such commands at a time (the loop and model benches side by side at the end, on a lightly loaded machine), with the shell's `time` giving the user and system time of all its processes:
 
 | bench | wall at tt | CPU minutes at tt | in CI |
 |---|---|---|---|
@@ -38,4 +38,4 @@ Each bench was then run at tt alone under `signoff sim signoff/sevtile.toml BENC
 | flow | 3.7 min | 3.7 | once |
 | settle, glitch, window, ldo, filter, bias | under 1.2 min each | 2.0 together | three corners |
 
-These add to about 335 CPU minutes for the check and its faults at three corners, against 420 measured in the CI run, so the same simulations cost about a quarter more CPU time when 14 to 17 of them share the 8 cores (the lock deck took 674 s alone and 936 to 978 s in CI, on the same 77,685 points at tt). Alone, the loop bench meets its 20 minutes at tt; it is the check's load that doubles it. Even perfectly packed, 335 CPU minutes take 42 minutes on 8 cores, so CI's 40 minutes need about a third less simulation, not another order of the benches. The loop bench is a third of the whole (about 99 CPU minutes) and the model bench with its fault rerun about 90. Steps in the order of their gain, none run yet: the power deck's split by block taken from the lock deck itself (about 13 CPU minutes), the loop bench's block benches, which repeat the model bench's pump, PFD and LDO runs at the same corner (about 26), the model bench's ring curves at the temperature ends, which repeat the ring bench's sweeps, and a shorter drift bench.
+These add to about 335 CPU minutes for the check and its faults at three corners, against 420 measured in the CI run, so the same simulations cost about a quarter more CPU time when 14 to 17 of them share the 8 cores (the lock deck took 674 s alone and 936 to 978 s in CI, on the same 77,685 points at tt). Beside one other bench, the loop bench took 17.1 minutes at tt, within its 20; it is the check's load that doubles it. Even perfectly packed, 335 CPU minutes take 42 minutes on 8 cores, so CI's 40 minutes need about a third less simulation, not another order of the benches. The loop bench is a third of the whole (about 99 CPU minutes) and the model bench with its fault rerun about 90. Steps in the order of their gain, none run yet: the power deck's split by block taken from the lock deck itself (about 13 CPU minutes), the loop bench's block benches, which repeat the model bench's pump, PFD and LDO runs at the same corner (about 26), the model bench's ring curves at the temperature ends, which repeat the ring bench's sweeps, and a shorter drift bench.
