@@ -260,7 +260,8 @@ def division_errors(clock_edges, divided_edges, ratio, periods):
     Each divided period is divided by the mean clock period inside it and rounded, so that a
     divided edge that lands on a clock edge (a divider delay near a whole clock period) is not
     read as a lost or extra clock edge. A period whose clock edges inside are more than one away
-    from ratio (a clock that stopped or ran in bursts) is an error too. The last periods are judged, so that the divider's start-up is left out."""
+    from ratio (a clock that stopped or ran in bursts) is an error too. The last periods are
+    judged, so that the divider's start-up is left out."""
     clock_edges = np.asarray(clock_edges, dtype=float)
     divided_edges = np.asarray(divided_edges, dtype=float)
     if ratio < 1 or periods < 1:
