@@ -1,5 +1,5 @@
-Sevtile band drift: the ring at VMID from the LDO, its band changed once by kit buffers, run on for 2 us
-.param vmid={vdd/2} band0=1 band1=1 band2=1 band3=0 next0=0 next1=0 next2=0 next3=1 tchange=1.1u tstop=3.2u tmax=15p
+Sevtile band drift: the ring at VMID from the LDO, its band changed by kit buffers and changed back 2 us later
+.param vmid={vdd/2} band0=1 band1=1 band2=1 band3=0 next0=0 next1=0 next2=0 next3=1 tchange=1.1u tback=3.12u tstop=5.14u tmax=15p
 
 xldo vctrl en ib vreg vdd 0 ldo
 xring vreg band0 band1 band2 band3 osc 0 ring
@@ -17,11 +17,11 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vctrl vctrl 0 {vmid}
 
-* band bits from kit buffers, each moving once at tchange with a 100 ps edge
-vb0 b0_in 0 pwl(0 {band0*vdd} {tchange} {band0*vdd} {tchange+100p} {next0*vdd})
-vb1 b1_in 0 pwl(0 {band1*vdd} {tchange} {band1*vdd} {tchange+100p} {next1*vdd})
-vb2 b2_in 0 pwl(0 {band2*vdd} {tchange} {band2*vdd} {tchange+100p} {next2*vdd})
-vb3 b3_in 0 pwl(0 {band3*vdd} {tchange} {band3*vdd} {tchange+100p} {next3*vdd})
+* band bits from kit buffers, each moving at tchange and back at tback with 100 ps edges
+vb0 b0_in 0 pwl(0 {band0*vdd} {tchange} {band0*vdd} {tchange+100p} {next0*vdd} {tback} {next0*vdd} {tback+100p} {band0*vdd})
+vb1 b1_in 0 pwl(0 {band1*vdd} {tchange} {band1*vdd} {tchange+100p} {next1*vdd} {tback} {next1*vdd} {tback+100p} {band1*vdd})
+vb2 b2_in 0 pwl(0 {band2*vdd} {tchange} {band2*vdd} {tchange+100p} {next2*vdd} {tback} {next2*vdd} {tback+100p} {band2*vdd})
+vb3 b3_in 0 pwl(0 {band3*vdd} {tchange} {band3*vdd} {tchange+100p} {next3*vdd} {tback} {next3*vdd} {tback+100p} {band3*vdd})
 xb0 b0_in 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
 xb1 b1_in 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
 xb2 b2_in 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2

@@ -295,7 +295,7 @@ The jitter rows (``jitter_n8``, ``jitter_n15``) are estimates. The model integra
 Power
 -----
 
-The supply power in lock at 937.5 MHz (N = 15), split by block in a testbench that feeds each block from its own supply with the same wiring as the analog top.
+The supply power in lock at 937.5 MHz (N = 15), split by block from current probes on each block's VDD pin in the lock deck, over the same judged cycles as the deck's total supply power.
 
 .. begin generated power
 

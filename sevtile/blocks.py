@@ -3,9 +3,7 @@
 import argparse
 import dataclasses
 import importlib.util
-import inspect
 import math
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -31,14 +29,22 @@ def pump(setup):
 # the model takes tau_reset alone from the PFD bench, so its copy of the deck ends before the phase-window flag's
 # runs, which bench pfd itself still makes
 FLAG_RUNS = "* the flag runs use"
+# the bench's measured pass holds a 2 ps step for its skew; tau_reset reads the same within 0.2 % at 10 ps
+# (0.41063 against 0.41116 ns at tt, 0.46851 against 0.46890 ns at ss, 0.35443 against 0.35459 ns at ff,
+# ngspice on the copies of the deck in the model bench's folders of a sign-off run) in 40 to 70 % of the time
+MEASURED_STEP = "alterparam max_step = 2p"
+RESET_STEP = "alterparam max_step = 10p"
 
 
 def pfd_reset_deck(text):
-    """benches/pfd.sp up to its flag runs, closed after the printed skew and reset figures."""
+    """benches/pfd.sp up to its flag runs, closed after the printed skew and reset figures, with the measured
+    pass at the coarser step that tau_reset needs."""
     head, found, _ = text.partition(FLAG_RUNS)
     if not found or "tau_reset_ns" not in head:
         raise spice.SimulationError("benches/pfd.sp has no reset figures before its flag runs")
-    return head + ".endc\n.end\n"
+    if head.count(MEASURED_STEP) != 1:
+        raise spice.SimulationError(f"benches/pfd.sp has no single '{MEASURED_STEP}' before its flag runs")
+    return head.replace(MEASURED_STEP, RESET_STEP) + ".endc\n.end\n"
 
 
 def pfd(setup):
@@ -76,35 +82,17 @@ def fit_filter(figures):
     return {"r1": r1, "c1": c1, "c2": c2}
 
 
-def at_temperature(setup, temp):
-    """The corner's setup with its header's temperature changed, in a folder of its own."""
-    if temp == setup.temp:
-        return dataclasses.replace(setup, folder=setup.folder / f"ring_{temp:g}")
-    folder = setup.folder / f"ring_{temp:g}"
-    folder.mkdir(parents=True, exist_ok=True)
-    text, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", setup.header.read_text())
-    if count != 1:
-        raise spice.SimulationError(f"{setup.header} sets its temperature {count} times")
-    header = folder / "header.spice"
-    header.write_text(text)
-    return dataclasses.replace(setup, header=header, folder=folder, temp=temp)
-
-
-def ring_sweep(setup, temp, bands, volts):
-    """{band: [(vctrl, MHz)]} at one temperature, by the ring module's own sweep where it takes one."""
-    if "temp" in inspect.signature(ring.sweep).parameters:
-        table, _ = ring.sweep(dataclasses.replace(setup, folder=setup.folder / f"ring_{temp:g}"), bands, volts, temp=temp)
-    else:
-        table, _ = ring.sweep(at_temperature(setup, temp), bands, volts)
-    return table
-
-
 def ring_curve(setup, vmid, temp):
-    """{band: (volts, Hz)} at one temperature: every band at VMID, and the shape in VCTRL taken from bands 0 and 15."""
+    """{band: (volts, Hz)} at one temperature: every band at VMID, and the shape in VCTRL taken from bands 0, 7
+    and 15, all in one sweep dealt to the ring bench's side-by-side sessions."""
     middle = round(vmid, 3)
     volts = tuple(sorted({middle, *SHAPE_VOLTS}))
-    table = ring_sweep(setup, temp, model.BANDS, (middle,))
-    shapes = ring_sweep(setup, temp, SHAPE_BANDS, tuple(v for v in volts if v != middle))
+    points = [ring.Point(band, middle) for band in model.BANDS]
+    points += [ring.Point(band, volt) for band in SHAPE_BANDS for volt in volts if volt != middle]
+    found = ring.sessions(dataclasses.replace(setup, folder=setup.folder / f"ring_{temp:g}"), points, temp)
+    table = {band: [(middle, found[ring.Point(band, middle)]["freq_mhz"])] for band in model.BANDS}
+    shapes = {band: [(volt, found[ring.Point(band, volt)]["freq_mhz"]) for volt in volts if volt != middle]
+              for band in SHAPE_BANDS}
     return shape_bands(table, shapes, volts, middle)
 
 

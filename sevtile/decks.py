@@ -1,5 +1,5 @@
-"""Whole-loop transistor decks: lock from the model's lock point, and beside it a reference phase step on a deck
-started in lock and the power by block."""
+"""Whole-loop transistor decks: lock from the model's lock point, with the power by block, and beside it a
+reference phase step on a deck started in lock."""
 
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -29,12 +29,9 @@ STEP_SIZE = 0.5e-9
 TUNE_CYCLES = 8
 MAX_TUNE = 0.05
 
-# closed reference cycles of the power deck after START, and the last ones averaged
-POWER_CYCLES = 24
-POWER_AVERAGED = 16
 REF_EDGE = 125e-12
 
-# supplies of each printed group, where the LDO's carries the ring through VREG
+# the blocks whose VDD pins the lock deck probes, by printed group, where the LDO's carries the ring through VREG
 POWER_GROUPS = {
     "ring_ldo": ("ldo",),
     "clkbuf": ("clkbuf",),
@@ -119,6 +116,58 @@ def probed_pin(body, top_text, cells_text):
     if not 1 <= pin <= len(ports) or ports[pin - 1].lower() != "out" or pumps[0][pin].lower() != "vctrl":
         raise spice.SimulationError(f"pin {pin} of the pump is not its OUT on VCTRL")
     return pin
+
+
+def supply_pins(top_text, cells_text):
+    """{block: pin} of the VDD pin of every block in POWER_GROUPS, counted from 1 as .probe counts them. Each
+    must be the block's one VDD port, tied to the top's VDD, and every instance of the top that takes VDD must
+    be in a group, so that the groups add up to the top's supply. cells_text holds the blocks' subcircuits."""
+    _, elements = top_lines(top_text)
+    calls = {words[0].lower()[1:]: words for words in map(str.split, elements) if words[0].lower().startswith("x")}
+    fed = {block for block, words in calls.items() if "vdd" in (word.lower() for word in words[1:-1])}
+    grouped = [block for blocks in POWER_GROUPS.values() for block in blocks]
+    if sorted(grouped) != sorted(fed):
+        raise spice.SimulationError(f"the top feeds {sorted(fed)} from VDD, and the power groups hold {sorted(grouped)}")
+    pins = {}
+    for block in grouped:
+        words = calls[block]
+        ports, _ = top_lines(cells_text, words[-1])
+        if len(ports) != len(words) - 2:
+            raise spice.SimulationError(f"x{block} connects {len(words) - 2} nets to the {len(ports)} ports of {words[-1]}")
+        own = [index for index, port in enumerate(ports, 1) if port.lower() == "vdd"]
+        if len(own) != 1 or words[own[0]].lower() != "vdd":
+            raise spice.SimulationError(f"x{block} has no single VDD pin on the top's VDD")
+        pins[block] = own[0]
+    return pins
+
+
+def supply_branch(block):
+    """The vector of ngspice's probe on a block's VDD pin, its current flowing into the pin."""
+    return f"{INSTANCE}.x{block}:vdd#branch"
+
+
+def with_supplies(body, pins):
+    """The lock deck with a probe on each block's VDD pin and their currents written to supplies.txt."""
+    probes = "\n".join(f".probe i({INSTANCE}.x{block},{pin})" for block, pin in pins.items())
+    branches = " ".join(supply_branch(block) for block in pins)
+    text, found = re.subn(r"(?im)^(\.probe\s.*)$", lambda match: match[1] + "\n" + probes, body, count=1)
+    text, saved = re.subn(r"(?im)^run\s*$", f"save v(vdd) {branches}\nrun", text, count=1)
+    text, written = re.subn(r"(?im)^rusage all\s*$", f"wrdata supplies.txt v(vdd) {branches}\nrusage all", text, count=1)
+    if not found == saved == written == 1:
+        raise spice.SimulationError("the loop deck has no .probe, run and rusage lines to add the supply probes to")
+    return text
+
+
+def block_power(waves, start, stop):
+    """Mean supply power of each group over a span, from v(vdd) and the VDD pins' currents in supplies.txt."""
+    if missing := [supply_branch(block) for blocks in POWER_GROUPS.values() for block in blocks
+                   if supply_branch(block) not in waves]:
+        raise spice.SimulationError(f"the lock deck wrote no {', '.join(missing)}")
+    figures = {f"power_{group}_mw": 1e3 * sum(measure.mean_power(waves["time"], column(waves, "v(vdd)"),
+                                                                 waves[supply_branch(block)], start, stop)
+                                              for block in blocks)
+               for group, blocks in POWER_GROUPS.items()}
+    return figures | {"power_blocks_mw": sum(figures.values())}
 
 
 def bench(setup=None):
@@ -254,29 +303,6 @@ def reference_on(feedback):
     return (feedback - REF_EDGE / 2) % PERIOD
 
 
-def block_power(setup, ratio, point, feedback):
-    """Mean supply power of each block group in the power deck, closed from the tuned point with REF on FB.
-
-    REF's 50 % crossing is placed on the first feedback edge, so the loop starts with no phase error and
-    holds its 937.5 MHz lock while POWER_CYCLES pass."""
-    band, vinit, vc1, vreg = point
-    first = reference_on(feedback)
-    values = parameters(ratio, band, vinit, vc1, vreg, first, first + (START // PERIOD + 1 + POWER_CYCLES) * PERIOD)
-    # the deck reads its stop time as written, to four digits
-    stop = float(values["tstop"])
-    _, log, cpu = spice.run(setup, (spice.ROOT / "benches/power.sp").read_text(), "power", values)
-    waves = read_waveforms(setup.folder / "power/power.txt")
-    time = waves["time"]
-    if time[-1] < stop * (1 - 1e-6):
-        raise spice.SimulationError(f"the power deck stopped at {time[-1] * 1e9:.1f} ns of {stop * 1e9:.1f}")
-    start = time[-1] - POWER_AVERAGED * PERIOD
-    figures = {f"power_{group}_mw": measure.supply_power(time, waves, [f"vdd_{block}" for block in blocks],
-                                                          start, time[-1]) * 1e3
-               for group, blocks in POWER_GROUPS.items()}
-    return figures | {"power_blocks_mw": sum(figures.values()), "power_deck_points": spice.accepted_points(log),
-                      "power_deck_cpu_s": cpu}
-
-
 def step_deck(setup, ratio, point, feedback, model_offset):
     """The step deck, started in lock from the tuned point with REF's 50 % crossing on the first feedback edge. It
     holds lock for STEP_HOLD cycles after START, then REF's edges move by STEP_SIZE, and the offsets are compared
@@ -301,9 +327,10 @@ def step_deck(setup, ratio, point, feedback, model_offset):
 
 def run(setup, ratio, point, settle_cycles, model_offset, gain_hz_per_volt):
     """The loop's decks. The ring's VCTRL is first corrected to its 937.5 MHz point with the loop open. The lock
-    deck then closes the loop with the reference 1 ns ahead and is judged over LOCK_CYCLES once settle_cycles have
-    passed. Beside it, from the same corrected point and started in lock, the step deck takes a reference step
-    whose response is compared with the model's, and the power deck measures each block's supply.
+    deck then closes the loop with the reference PHASE_ERROR ahead and is judged over LOCK_CYCLES once
+    settle_cycles have passed, with the power of each block from probes on their VDD pins over the same cycles.
+    Beside it, from the same corrected point and started in lock, the step deck takes a reference step whose
+    response is compared with the model's.
 
     point is (band, VCTRL, C1 node, VREG) from the model. model_offset(t, size) is the model's FB-minus-REF
     offset t seconds after a reference step of size seconds."""
@@ -315,20 +342,23 @@ def run(setup, ratio, point, settle_cycles, model_offset, gain_hz_per_volt):
     # REF's edges never move here, since the step time is past the deck's end, and the judged cycles are resolved
     body = stepped(bench(setup), setup.vdd, first, stop, stop, 0.0,
                    stop - (LOCK_CYCLES + RESOLVED_LEAD) * PERIOD)
+    cells = setup.netlist.read_text() + "".join((spice.ROOT / f"spice/{name}.spice").read_text() for name in ("divider", "window"))
+    body = with_supplies(body, supply_pins(TOP.read_text(), cells))
 
-    # the step and power decks run beside the lock deck, one ngspice thread each
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # the step deck runs beside the lock deck, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=1) as pool:
         stepping = pool.submit(step_deck, setup, ratio, point, feedback, model_offset)
-        split = pool.submit(block_power, setup, ratio, point, feedback)
-        # the lock deck is the longest, and once it waited for the step and power decks' slots at ss in CI
+        # the lock deck is the longest, and once it waited for the step deck's slot at ss in CI
         _, log, cpu = spice.run(setup, body, "lock", parameters(ratio, band, vinit, vc1, vreg, first, stop), waits=False)
-        powers = split.result()
         stepped_figures = stepping.result()
     waves = read_waveforms(setup.folder / "lock/loop.txt")
 
     figures, (edges, offsets) = judge_lock(setup, waves, gain_hz_per_volt)
     np.savetxt(setup.folder / "offsets.txt", np.column_stack([edges, offsets]), header="reference_edge_s offset_s")
 
+    # the blocks' power over the same judged cycles as power_mw
+    supplies = read_waveforms(setup.folder / "lock/supplies.txt")
+    powers = block_power(supplies, waves["time"][-1] - LOCK_CYCLES * PERIOD, waves["time"][-1])
     powers["power_gap_pct"] = (powers["power_blocks_mw"] / figures["power_mw"] - 1) * 100
 
     return figures | powers | stepped_figures | {

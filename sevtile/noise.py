@@ -510,11 +510,11 @@ def summarize(freq, phase, clock_hz, required=SOURCES):
 
 # whole estimate
 
-def simulate(setup, name, band, vctrl, vreg, clock_hz, reference_hz, freq):
-    """Every source's open-loop spectrum at one lock point, from this corner's runs."""
+def simulate(setup, name, band, vctrl, vreg, clock_hz, reference_hz, freq, edges):
+    """Every source's open-loop spectrum at one lock point, from this corner's runs, with the PFD's input stages'
+    edge jitter from reference_runs, which holds for every lock point."""
     ring_psd, ring = ring_estimate(setup, name, band, vctrl, vreg, clock_hz, freq)
     blocks = block_runs(setup, f"{name}_blocks", vctrl, vreg, ring["ring_current_a"])
-    edges, _ = reference_runs(setup, f"{name}_reference")
     sweep = blocks["idle"][0]
     for kind in ("vreg", "conducting"):
         if not np.allclose(blocks[kind][0], sweep):
@@ -539,15 +539,23 @@ def jitter(setup, loop_models, ratios=(8, 15)):
     also written to noise_nN.json in the setup's folder for the phase-noise plot.
     """
     freq = frequency_grid()
+    if missing := [ratio for ratio in ratios if ratio not in loop_models]:
+        raise NoiseError(f"no loop model for N = {missing[0]}")
+    # the ratios' lock points run side by side, after the input stages' runs that they share
+    edges, _ = reference_runs(setup, "noise_reference")
+    with ThreadPoolExecutor(max(len(ratios), 1)) as pool:
+        runs = {ratio: pool.submit(simulate, setup, f"noise_n{ratio}", loop_models[ratio].band, loop_models[ratio].vctrl,
+                                   loop_models[ratio].vctrl + loop_models[ratio].parameters.vos,
+                                   ratio * loop_models[ratio].parameters.f_ref, loop_models[ratio].parameters.f_ref,
+                                   freq, edges)
+                for ratio in ratios}
+        simulated = {ratio: run.result() for ratio, run in runs.items()}
     results = {}
     for ratio in ratios:
-        if ratio not in loop_models:
-            raise NoiseError(f"no loop model for N = {ratio}")
         model = loop_models[ratio]
         parameters = model.parameters
         clock_hz = ratio * parameters.f_ref
-        spectra, figures = simulate(setup, f"noise_n{ratio}", model.band, model.vctrl, model.vctrl + parameters.vos,
-                                    clock_hz, parameters.f_ref, freq)
+        spectra, figures = simulated[ratio]
         phase = shape(freq, spectra, model, parameters.tau_reset * parameters.f_ref)
         phase, offset_note = offset_line(phase, parameters.vos)
         total, by_source, notes = summarize(freq, phase, clock_hz)

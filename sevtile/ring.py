@@ -36,9 +36,16 @@ SETTLE_TIME = 4e-9
 # a run is long enough for a ring at this share of the fit, which reads 1.8 times band 0's frequency at 1.35 V,
 # ff, 125 C, where the LDO runs out of headroom
 FIT_SHARE = 0.5
-# at the bottom of the window the ring starts slowly from its kick and the LDO recovers from the start-up droop over tens of ns
+# at the bottom of the window the ring starts slowly from its kick and the LDO recovers from the start-up droop
+# over tens of ns. In the clean-clone run of commit 94b97a0 every 0.45 V point read within 0.04 % in frequency and
+# 0.8 mV in VREG from 50 ns on as at the end of its run, and the ring ran at 0.75 to 1.19 times the fit, so these
+# points settle for 50 ns and run for a ring at 0.7 times the fit
 LOW_VCTRL = 0.6
-LOW_SETTLE_TIME = 120e-9
+LOW_SETTLE_TIME = 50e-9
+LOW_FIT_SHARE = 0.7
+# a point with fewer clock edges than it measures, or with fewer than two FB edges at the bottom of the window,
+# runs again this many times as long before it counts as stopped
+RERUN_STRETCH = 2.0
 PROCESS_SPEED = {"ss": 0.85, "tt": 1.0, "ff": 1.25}
 PROCESS_THRESHOLD = {"ss": 0.08, "tt": 0.0, "ff": -0.06}
 
@@ -67,7 +74,14 @@ def window_points(setup):
     return vmid, top
 
 
-def control(setup, points, temp, folder):
+def run_length(point, expected, stretch=1.0):
+    """Seconds of one point's run: its settling, then its cycles for a ring at the fit's share of expected Hz."""
+    low = point.vctrl < LOW_VCTRL
+    share = LOW_FIT_SHARE if low else FIT_SHARE
+    return (LOW_SETTLE_TIME if low else SETTLE_TIME) + stretch * (SETTLE_CYCLES + point.cycles + 2) / (share * expected)
+
+
+def control(setup, points, temp, folder, stretch=1.0):
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii"]
     if temp is not None:
         lines.append(f"option temp={temp}")
@@ -75,8 +89,7 @@ def control(setup, points, temp, folder):
     for index, point in enumerate(points):
         expected = expected_mhz(point.band, point.vctrl, process, setup.temp if temp is None else temp) * 1e6
         step = min(1 / (STEPS_PER_CYCLE * expected), MAX_STEP)
-        settle = LOW_SETTLE_TIME if point.vctrl < LOW_VCTRL else SETTLE_TIME
-        stop = settle + (SETTLE_CYCLES + point.cycles + 2) / (FIT_SHARE * expected)
+        stop = run_length(point, expected, stretch)
         bits = [(point.band >> bit) & 1 for bit in range(4)]
         code = [((point.ratio - 8) >> bit) & 1 for bit in range(3)]
         lines += [f"alter vband{bit} dc={value * setup.vdd}" for bit, value in enumerate(bits)]
@@ -123,15 +136,23 @@ def judge(setup, point, path):
     return figures
 
 
-def session(setup, points, temp=None, name="sweep"):
-    """Run the points in one ngspice session; {point: figures}."""
+def short(point, figures):
+    """A run that may have ended before its point's ring showed what it measures."""
+    return not math.isfinite(figures["freq_mhz"]) or (point.vctrl < LOW_VCTRL and figures["fb_edges"] < 2)
+
+
+def session(setup, points, temp=None, name="sweep", stretch=1.0):
+    """Run the points in one ngspice session, and those whose run was short again in a longer one; {point: figures}."""
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("point*.txt"):
         old.unlink()
-    body = DECK.read_text() + "\n" + control(setup, points, temp, folder)
+    body = DECK.read_text() + "\n" + control(setup, points, temp, folder, stretch)
     spice.run(setup, body, name)
-    return {point: judge(setup, point, folder / f"point{index:03d}.txt") for index, point in enumerate(points)}
+    found = {point: judge(setup, point, folder / f"point{index:03d}.txt") for index, point in enumerate(points)}
+    if stretch == 1.0 and (again := [point for point in points if short(point, found[point])]):
+        found |= session(setup, again, temp, f"{name}_long", RERUN_STRETCH)
+    return found
 
 
 def sessions(setup, points, temp=None, jobs=None):

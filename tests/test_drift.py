@@ -84,7 +84,7 @@ def test_released_plates_follow_the_bits():
 
 
 def run_table(path, columns=None):
-    time = np.arange(0, 3.2e-6, 0.05e-9)
+    time = np.arange(0, drift.STOP, 0.05e-9)
     clock = np.where((time * 1e9) % 1 < 0.5, 1.8, 0.0)
     names = columns or ["time", "v(clk)", "v(vreg)"] + [f"v(xring.{name})" for name in drift.PLATES]
     data = [time, clock, np.full_like(time, 1.2)][:len(names)]
@@ -107,5 +107,53 @@ def test_judge_fails_on_plates_that_never_move(tmp_path):
     waves = drift.read_run(run_table(tmp_path / "run.txt"))
     assert waves["v(clk)"].size > 1000
     with pytest.raises(measure.MeasureError):
-        drift.judge(waves, 7, 8, 1.8)
+        drift.judge(waves, 7, 8, 1.8, drift.CHANGE_TIMES["up"])
     assert math.isclose(waves["v(vreg)"][0], 1.2)
+
+
+def test_the_run_changes_band_and_back_after_a_microsecond_in_each():
+    values = drift.parameters(1.8)
+    assert [values[f"band{bit}"] for bit in range(4)] == [1, 1, 1, 0]
+    assert [values[f"next{bit}"] for bit in range(4)] == [0, 0, 0, 1]
+    first, second, stop = (float(values[name]) for name in ("tchange", "tback", "tstop"))
+    assert first >= 1e-6 and second - first >= max(1e-6, drift.JUDGED[1])
+    assert stop >= second + drift.JUDGED[1]
+
+
+UP_DRIFT, DOWN_DRIFT = 2e-5, -1e-5
+UP_TAU, DOWN_TAU = 20e-9, 30e-9
+
+
+def two_changes():
+    """A run whose clock drifts by UP_DRIFT per us after the first change and DOWN_DRIFT after the second, and
+    whose released plates settle with UP_TAU after the first and DOWN_TAU after the second."""
+    up, down = drift.CHANGE_TIMES["up"], drift.CHANGE_TIMES["down"]
+    time = np.arange(0, drift.STOP, 0.02e-9)
+    since_up = np.clip(time - up, 0, down - up) * 1e6
+    since_down = np.clip(time - down, 0, None) * 1e6
+    frequency = 1e9 * (1 + UP_DRIFT * since_up) * (1 + DOWN_DRIFT * since_down)
+    phase = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
+    # a sine, whose rising crossings linear interpolation between time points finds closely
+    waves = {"time": time, "v(clk)": 0.9 + 0.9 * np.sin(2 * np.pi * phase), "v(vreg)": np.full_like(time, 1.2)}
+    ripple = 0.2 * np.sin(2 * np.pi * phase)
+    for plate in drift.PLATES:
+        if plate in drift.released(7, 8):
+            level = np.where(time < up, 0.0, 0.6 * (1 - np.exp(-np.clip(time - up, 0, None) / UP_TAU)))
+            level = np.where(time < down, level, 0.0)
+        else:
+            level = np.where(time < down, 0.0, 0.5 * (1 - np.exp(-np.clip(time - down, 0, None) / DOWN_TAU)))
+        waves[f"v(xring.{plate})"] = 0.3 + level + ripple
+    return waves
+
+
+def test_each_change_is_judged_over_its_own_span():
+    waves = two_changes()
+    up = drift.judge(waves, 7, 8, 1.8, drift.CHANGE_TIMES["up"])
+    down = drift.judge(waves, 8, 7, 1.8, drift.CHANGE_TIMES["down"])
+    assert up["drift_ppm_per_us"] == pytest.approx(UP_DRIFT * 1e6, rel=0.05)
+    assert down["drift_ppm_per_us"] == pytest.approx(DOWN_DRIFT * 1e6 * (1 + UP_DRIFT * 2.02), rel=0.05)
+    assert up["plate_tau_ns"] == pytest.approx(UP_TAU * 1e9, rel=0.1)
+    assert down["plate_tau_ns"] == pytest.approx(DOWN_TAU * 1e9, rel=0.1)
+    # before the first change the clock is steady, and before the second it drifts as after the first
+    assert abs(up["drift_before_ppm_per_us"]) < 0.01
+    assert down["drift_before_ppm_per_us"] == pytest.approx(UP_DRIFT * 1e6, rel=0.05)

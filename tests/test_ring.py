@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -52,3 +53,54 @@ def test_a_garbled_table_fails(tmp_path):
         ring.judge(Supply, ring.Point(0, 0.9), path)
     with pytest.raises(spice.SimulationError):
         ring.judge(Supply, ring.Point(0, 0.9), tmp_path / "missing.txt")
+
+
+def test_a_run_is_its_settling_then_its_cycles_at_the_fit_s_share():
+    low = ring.Point(15, 0.45, cycles=ring.FLOOR_CYCLES)
+    assert ring.run_length(low, 100e6) == pytest.approx(50e-9 + 20 / (0.7 * 100e6))
+    assert ring.run_length(ring.Point(0, 0.9), 1e9) == pytest.approx(4e-9 + 11 / (0.5 * 1e9))
+    assert ring.run_length(low, 100e6, 2.0) == pytest.approx(50e-9 + 40 / (0.7 * 100e6))
+
+
+def fake_session(stalls):
+    """A spice.run that writes each point's table at 3 GHz, faster than the fit of any band, the clock stalling
+    at stalls[(band 1 or not, run)] where given."""
+    runs = []
+
+    def run(setup, body, name):
+        runs.append(name)
+        points = re.findall(r"alter vband0 dc=(\S+)\n.*?tran \S+ (\S+) .*?\nwrdata (\S+) ", body, re.S)
+        for band_bit, stop, path in points:
+            stall = stalls.get((float(band_bit) > 0, name))
+            clock_table(path, 3000.0, float(stop), stall=stall)
+        return {}, "", 0.0
+    return run, runs
+
+
+def test_a_point_whose_run_is_short_runs_again_longer(tmp_path, monkeypatch):
+    run, runs = fake_session({(True, "sweep"): 5e-9})
+    monkeypatch.setattr(spice, "run", run)
+    setup = spice.Setup(tmp_path / "h", tmp_path / "n", tmp_path)
+    setup.vdd, setup.corner, setup.temp = 1.8, "tt", 27.0
+    found = ring.session(setup, [ring.Point(0, 0.9), ring.Point(1, 0.9)])
+    assert runs == ["sweep", "sweep_long"]
+    assert found[ring.Point(1, 0.9)]["freq_mhz"] == pytest.approx(3000.0, rel=3e-3)
+    assert found[ring.Point(0, 0.9)]["freq_mhz"] == pytest.approx(3000.0, rel=3e-3)
+
+
+def test_a_ring_that_stays_stopped_reads_no_frequency_after_one_rerun(tmp_path, monkeypatch):
+    run, runs = fake_session({(True, "sweep"): 5e-9, (True, "sweep_long"): 5e-9})
+    monkeypatch.setattr(spice, "run", run)
+    setup = spice.Setup(tmp_path / "h", tmp_path / "n", tmp_path)
+    setup.vdd, setup.corner, setup.temp = 1.8, "tt", 27.0
+    found = ring.session(setup, [ring.Point(0, 0.9), ring.Point(1, 0.9)])
+    assert runs == ["sweep", "sweep_long"]
+    assert math.isnan(found[ring.Point(1, 0.9)]["freq_mhz"])
+    assert found[ring.Point(0, 0.9)]["freq_mhz"] == pytest.approx(3000.0, rel=3e-3)
+
+
+def test_a_low_point_with_one_fb_edge_is_short():
+    assert ring.short(ring.Point(3, 0.45, cycles=ring.FLOOR_CYCLES), {"freq_mhz": 80.0, "fb_edges": 1})
+    assert not ring.short(ring.Point(3, 0.45, cycles=ring.FLOOR_CYCLES), {"freq_mhz": 80.0, "fb_edges": 2})
+    assert not ring.short(ring.Point(3, 0.9), {"freq_mhz": 800.0, "fb_edges": 1})
+    assert ring.short(ring.Point(3, 0.9), {"freq_mhz": math.nan, "fb_edges": 5})
