@@ -124,19 +124,6 @@ def mean_power(time, volts, amps, periods_start, periods_stop):
     return float(np.trapezoid(power, grid) / (periods_stop - periods_start))
 
 
-def supply_power(time, columns, sources, start, stop):
-    """Mean power that the named voltage sources deliver over a span, from their v(name) and i(name) columns.
-
-    ngspice's branch current flows into a source's positive pin, so a supply delivering power has a negative one."""
-    wanted = [f"{kind}({source})" for source in sources for kind in ("v", "i")]
-    if not wanted:
-        raise MeasureError("no supply named")
-    if missing := [name for name in wanted if name not in columns]:
-        raise MeasureError(f"no column {', '.join(missing)}")
-    return sum(mean_power(time, columns[f"v({source})"], -np.asarray(columns[f"i({source})"], dtype=float), start, stop)
-               for source in sources)
-
-
 def interpolate(points, values, at):
     """Linear interpolation inside a table; outside it is an error."""
     points = np.asarray(points, dtype=float)

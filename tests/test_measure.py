@@ -144,39 +144,6 @@ def test_power_span_must_lie_inside():
         measure.mean_power(time, time, time, 0.5e-6, 2e-6)
 
 
-def supplies(first_ma, second_ma):
-    time = np.linspace(0, 10 * PERIOD, 10001)
-    ripple = 1e-3 * np.sin(2 * np.pi * REF_HZ * time)
-    return time, {"v(vdd_a)": np.full_like(time, 1.8), "i(vdd_a)": -first_ma * 1e-3 + ripple,
-                  "v(vdd_b)": np.full_like(time, 1.8), "i(vdd_b)": -second_ma * 1e-3 - ripple}
-
-
-def test_supply_power_of_known_currents():
-    # ngspice gives a supply's current as negative, into its positive pin
-    time, columns = supplies(2.0, 0.5)
-    assert measure.supply_power(time, columns, ["vdd_a"], 2 * PERIOD, 10 * PERIOD) == pytest.approx(3.6e-3, rel=1e-4)
-    assert measure.supply_power(time, columns, ["vdd_b"], 2 * PERIOD, 10 * PERIOD) == pytest.approx(0.9e-3, rel=1e-4)
-    assert measure.supply_power(time, columns, ["vdd_a", "vdd_b"], 2 * PERIOD, 10 * PERIOD) == pytest.approx(4.5e-3, rel=1e-4)
-
-
-def test_a_source_that_takes_power_reads_negative():
-    time, columns = supplies(-2.0, 0.5)
-    assert measure.supply_power(time, columns, ["vdd_a"], 2 * PERIOD, 10 * PERIOD) == pytest.approx(-3.6e-3, rel=1e-4)
-
-
-def test_supply_power_needs_both_columns_of_every_source():
-    time, columns = supplies(2.0, 0.5)
-    for name in ("v(vdd_b)", "i(vdd_b)"):
-        partial = {key: value for key, value in columns.items() if key != name}
-        with pytest.raises(MeasureError):
-            measure.supply_power(time, partial, ["vdd_a", "vdd_b"], 2 * PERIOD, 10 * PERIOD)
-    with pytest.raises(MeasureError):
-        measure.supply_power(time, columns, [], 2 * PERIOD, 10 * PERIOD)
-    columns["i(vdd_a)"] = columns["i(vdd_a)"][:-1]
-    with pytest.raises(MeasureError):
-        measure.supply_power(time, columns, ["vdd_a"], 2 * PERIOD, 10 * PERIOD)
-
-
 # pump mismatch
 
 def test_tau_mis_sign_follows_the_stronger_current():
