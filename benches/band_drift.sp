@@ -36,7 +36,7 @@ xpfddiode ibpfd ibpfd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 * a 200 fC kick starts the ring from its metastable point
 ikick xring.s1 0 pwl(0 0 10p 1m 200p 1m 210p 0)
 
-.option method=trap
+.option method=trap klu
 .tran 5p {tstop} 0 {tmax}
 
 .control

@@ -32,7 +32,7 @@ Xslowpfd slowpfd slowpfd vslow vslow sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2
 Itest 0 rtest 1u
 Xr1 rtest 0 0 sky130_fd_pr__res_high_po_0p35 L={r1len}
 
-.option method=trap
+.option method=trap klu
 .tran 20n 70u
 
 .meas tran off_a avg i(Vdd) from=25u to=29u

@@ -18,7 +18,7 @@ Clo lo 0 5f
 Bctrl ctrlerr 0 v=abs(v(vctrl)-v(vmid))
 Bboth botherr 0 v=max(abs(v(vctrl)-v(vmid)),abs(v(xfilter.nc)-v(vmid)))
 
-.option method=trap
+.option method=trap klu
 .tran 1n 2u
 
 .meas tran settle_t when v(botherr)=5m fall=last

@@ -16,7 +16,7 @@ XBIAS VDD IB VDD VDD VDD VDD VDD 0 bias
 XDUT UP UPB DN DNB OUT IB VDD 0 pump
 VOUT OUT 0 0.9
 
-.option method=trap
+.option method=trap klu
 .tran 2p 22n 0 4p
 
 * second pulse, from half a nanosecond before its edge to the third

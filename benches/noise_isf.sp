@@ -34,5 +34,5 @@ vband3 band3 0 {b3*vdd}
 
 * the ring would sit at its metastable point, so one stage starts low
 .ic v(xring.s1)=0
-.option method=trap
+.option method=trap klu
 .end

@@ -30,7 +30,7 @@ xpump up upb dn dnb out ib vdd 0 pump
 vout out 0 0.9
 cphe phe 0 5f
 
-.option method=trap
+.option method=trap klu
 .save v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(phe) v(vdd)
 
 * the measured pass holds the step at 2 ps because 20 ps steps misread the skew by 3.5 ps at tt

@@ -14,7 +14,7 @@ CPHE PHE 0 5f
 XDUT UP UPB DN DNB OUT IB VDD 0 pump
 VOUT OUT 0 {vout}
 
-.option method=trap
+.option method=trap klu
 
 * the second pulse pair is judged, since three more changed the charge by under 0.003 fC
 .tran 2p 34n 0 5p

@@ -35,4 +35,4 @@ xpfddiode ibpfd ibpfd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 
 * the ring would sit at its metastable point, so a 200 fC kick starts it, enough to swing a stage of band 15 (an .ic would hold the node through a control-block run)
 ikick xring.s1 0 pwl(0 0 10p 1m 200p 1m 210p 0)
-.option method=trap
+.option method=trap klu

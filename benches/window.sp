@@ -12,7 +12,7 @@ Vctrl vctrl 0 pwl(0 0.3 200u 1.5 400u 0.3)
 Chi hi 0 5f
 Clo lo 0 5f
 
-.option method=trap
+.option method=trap klu
 .tran 20n 400u
 
 * rise and fall name the direction of vctrl

@@ -39,7 +39,7 @@ The ring output is AC coupled through a 6 x 6 um MIM capacitor into a pfet_01v8 
 Ring bench
 ----------
 
-The bench (``python3 -m sevtile.ring``) contains the bias, the LDO, the ring, the clock buffer with its 200 fF load and the real divider. The points are dealt in turn to two ngspice sessions that run side by side, one thread each. Band and ratio bits and VCTRL are set with ``alter`` between transient runs, and each run writes CLK, FB, VREG and the supply current to a table that the Python side reads. A run is sized in ring periods from a rough fit of the tuning curve, with at least 50 steps a period and a step of at most 50 ps, because a coarser step stalls the TSPC divider in simulation. A run is long enough for a ring at half the fit's frequency, since the fit reads up to 1.8 times too fast at 1.35 V, ff, 125 C, and the long run also lets the LDO settle at the fast points. Points below 0.6 V settle for 50 ns before their cycles are counted and run for a ring at 0.7 times the fit: in the clean-clone CI run of commit 94b97a0 the 0.45 V points ran at 0.75 to 1.19 times the fit, and their frequency and VREG from 50 ns on read within 0.04 % and 0.8 mV of the end of their runs, which then settled for 120 ns and ran for half the fit. A point whose run shows fewer clock edges than it measures, or at 0.45 V fewer than two FB edges, runs again with twice its cycles in a session of its own before it counts as stopped. A 200 fC kick starts the ring from its metastable point.
+The bench (``python3 -m sevtile.ring``) contains the bias, the LDO, the ring, the clock buffer with its 200 fF load and the real divider. The points are dealt in turn to two ngspice sessions that run side by side, one thread each. Band and ratio bits and VCTRL are set with ``alter`` between transient runs, and each run writes CLK, FB, VREG and the supply current to a table that the Python side reads. A run is sized in ring periods from a rough fit of the tuning curve, with at least 50 steps a period and a step of at most 50 ps, because a coarser step stalls the TSPC divider in simulation. A run is long enough for a ring at half the fit's frequency, since the fit reads up to 1.8 times too fast at 1.35 V, ff, 125 C, and the long run also lets the LDO settle at the fast points. Points below 0.6 V settle for 50 ns before their cycles are counted and run for a ring at 0.7 times the fit: in the clean-clone CI run of commit 94b97a0 the 0.45 V points ran at 0.75 to 1.19 times the fit, and their frequency and VREG from 50 ns on read within 0.04 % and 0.8 mV of the end of their runs, which then settled for 120 ns and ran for half the fit. A point whose run shows fewer clock edges than it measures, or a floor point fewer than two FB edges, runs again with twice its cycles in a session of its own before it counts as stopped. A 200 fC kick starts the ring from its metastable point.
 
 .. list-table:: Points and figures
    :header-rows: 1

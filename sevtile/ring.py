@@ -43,8 +43,8 @@ FIT_SHARE = 0.5
 LOW_VCTRL = 0.6
 LOW_SETTLE_TIME = 50e-9
 LOW_FIT_SHARE = 0.7
-# a point with fewer clock edges than it measures, or with fewer than two FB edges at the bottom of the window,
-# runs again this many times as long before it counts as stopped
+# a point with fewer clock edges than it measures, or a floor point with fewer than two FB edges, runs again this
+# many times as long before it counts as stopped
 RERUN_STRETCH = 2.0
 PROCESS_SPEED = {"ss": 0.85, "tt": 1.0, "ff": 1.25}
 PROCESS_THRESHOLD = {"ss": 0.08, "tt": 0.0, "ff": -0.06}
@@ -137,8 +137,9 @@ def judge(setup, point, path):
 
 
 def short(point, figures):
-    """A run that may have ended before its point's ring showed what it measures."""
-    return not math.isfinite(figures["freq_mhz"]) or (point.vctrl < LOW_VCTRL and figures["fb_edges"] < 2)
+    """A run that may have ended before its point's ring showed what it measures: its cycles, and at a point
+    measured over FLOOR_CYCLES the two FB edges that the floor row reads."""
+    return not math.isfinite(figures["freq_mhz"]) or (point.cycles == FLOOR_CYCLES and figures["fb_edges"] < 2)
 
 
 def session(setup, points, temp=None, name="sweep", stretch=1.0):

@@ -99,8 +99,10 @@ def test_a_ring_that_stays_stopped_reads_no_frequency_after_one_rerun(tmp_path, 
     assert found[ring.Point(0, 0.9)]["freq_mhz"] == pytest.approx(3000.0, rel=3e-3)
 
 
-def test_a_low_point_with_one_fb_edge_is_short():
+def test_a_floor_point_with_one_fb_edge_is_short():
     assert ring.short(ring.Point(3, 0.45, cycles=ring.FLOOR_CYCLES), {"freq_mhz": 80.0, "fb_edges": 1})
     assert not ring.short(ring.Point(3, 0.45, cycles=ring.FLOOR_CYCLES), {"freq_mhz": 80.0, "fb_edges": 2})
+    # the model's shape points at 0.45 V count only their clock
+    assert not ring.short(ring.Point(3, 0.45), {"freq_mhz": 80.0, "fb_edges": 1})
     assert not ring.short(ring.Point(3, 0.9), {"freq_mhz": 800.0, "fb_edges": 1})
     assert ring.short(ring.Point(3, 0.9), {"freq_mhz": math.nan, "fb_edges": 5})
