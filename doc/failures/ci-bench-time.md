@@ -39,3 +39,17 @@ Each bench was then run at tt by a `signoff sim signoff/sevtile.toml BENCH --cor
 | settle, glitch, window, ldo, filter, bias | under 1.2 min each | 2.0 together | three corners |
 
 These add to about 335 CPU minutes for the check and its faults at three corners, against 420 measured in the CI run, so the same simulations cost about a quarter more CPU time when 14 to 17 of them share the 8 cores (the lock deck took 674 s alone and 936 to 978 s in CI, on the same 77,685 points at tt). Beside one other bench, the loop bench took 17.1 minutes at tt, within its 20; it is the check's load that doubles it. Even perfectly packed, 335 CPU minutes take 42 minutes on 8 cores, so CI's 40 minutes need about a third less simulation, not another order of the benches. The loop bench is a third of the whole (about 99 CPU minutes) and the model bench with its fault rerun about 90. Steps in the order of their gain, none run yet: the power deck's split by block taken from the lock deck itself (about 13 CPU minutes), the loop bench's block benches, which repeat the model bench's pump, PFD and LDO runs at the same corner (about 26), the model bench's ring curves at the temperature ends, which repeat the ring bench's sweeps, and a shorter drift bench.
+
+## The same figures from less simulation
+
+Five changes take out simulation that no row needed, each checked against the figures it gave before (`signoff sim signoff/sevtile.toml BENCH --corner tt` on commits 66078b5 and 35bb13e, one to three benches at a time):
+
+- The power deck is gone. ngspice's .probe puts a current probe on the VDD pin of each block in the lock deck, and the groups are averaged over the lock deck's own judged cycles. At tt the groups read 1.1885, 1.049, 0.12643, 0.64953 and 0.42486 mW against the power deck's 1.188, 1.049, 0.1264, 0.6499 and 0.4249 mW in the clean-clone run of commit 94b97a0, and power_gap reads -4.5e-5 %, the kit buffers on the bench's own source. The lock deck took 77,687 accepted points against 77,685 without the probes, and its static phase error read 0.38 ps.
+- The model's and the loop's copy of the PFD deck runs its measured pass at a 10 ps step in place of 2 ps, since they take tau_reset alone: 0.41063 against 0.41116 ns at tt, 0.46851 against 0.46890 at ss and 0.35443 against 0.35459 at ff (ngspice on copies of the model bench's PFD deck), in 40 to 70 % of the time.
+- The ring's 0.45 V points settle for 50 ns in place of 120 and run for a ring at 0.7 times the fit in place of 0.5. In the clean-clone run of commit 94b97a0 every 0.45 V point at the six corner and temperature points read within 0.04 % in frequency and 0.8 mV in VREG from 50 ns on as at the end of its run, the rings ran at 0.75 to 1.19 times the fit, and vreg_tracking, recomputed from the same tables cut to the new length, moved by at most 0.02 mV. A point whose run shows too few clock edges, or a floor point with fewer than two FB edges, runs again with twice its cycles before it counts as stopped. The ring bench at tt then wrote 322,644 table rows against 433,729 and met the same rows with the same figures (vreg_tracking 19.68 mV on commit 66078b5 and 19.67 mV with KLU, range_low 54.366 and 110.154 MHz at the two temperature ends). The model bench's ring points now run in one sweep a temperature, and its noise runs take the PFD input stages' jitter once a corner, where they ran it again for each ratio.
+- The drift bench runs each temperature end as one run: 1.1 us in band 7, 2.02 us in band 8 and 2.02 us in band 7 again, each change judged over its own 0.3 to 2 us, in 5.14 us of simulated time where the two runs took 6.44 us. The change from 7 to 8 reads as before (2.4228 against 2.42276 ppm/us at tt, 125 C); the change back now starts from a ring that has run 2 us in band 8, not from the DC solution.
+- Every transient deck of the check that lacked it now uses KLU. On copies of the decks the PFD deck took 121 against 148 CPU seconds with the same figures, a model ring session 57 against 62 s with frequencies within 5e-5, and the drift deck 15 % less. With KLU the drift at tt, -40 C moved from -0.88 to +0.70 ppm/us up and from -1.02 to -0.79 ppm/us down, against a limit of 20: a ring's phase carries its rounding on, so at this level the figure is the simulation's own floor. The charge bench gave the same four figures to the printed digits (-0.116705, -0.0147823, -0.036199 and 0.120992 fC at tt).
+
+A test of 30 steps a ring period in the drift bench, in place of 50, read -12.35 ppm/us before the change at tt, -40 C, where 50 steps read -0.55, and was not kept.
+
+The model bench's rows moved by at most 0.1 % at tt (bandwidth_n8 3.7005 against 3.7036 MHz, jitter_n8 7.2141 against 7.2184 ps), from the shorter 0.45 V runs of its ring shape. At tt, one to three benches at a time, the ring bench took 12.3 CPU minutes against 18.0, the model bench 9.8 against 15.0, the drift bench 7.4 against 9.5, the PFD bench 3.4 against 4.4 and the charge bench 7.3 against 8.7, each the user and system time of the whole signoff sim command, with sign-off's own extraction of the pump where the bench holds it.
