@@ -195,7 +195,7 @@ Performance
 
 .. begin generated run
 
-Figures from clean-clone CI run of commit 94b97a0, read from its spec/values.csv by scripts/datasheet.py.
+Figures from clean-clone CI run of commit 940bfe2, read from its spec/values.csv by scripts/datasheet.py.
 
 .. end generated run
 
@@ -203,76 +203,76 @@ Each row of the specification is listed with its limit and its figure at the thr
 
 .. begin generated results
 
-=====================  ================  =========  =========  =========  ======  ===========================  ============
-row                    limit             tt         ss         ff         unit    source                       status
-=====================  ================  =========  =========  =========  ======  ===========================  ============
-range_low              at most 500       110.2      70.96      172.6      MHz     transistors, schematic       met
-range_high             at least 937.5    2082       1817       2348       MHz     transistors, schematic       met
-band_overlap           at least 20       92.07      92.54      91.36      %       transistors, schematic       met
-pump_mismatch          at most 1         0.006697   0.008486   0.01241    %       transistors, pump extracted  met
-pump_mismatch_spread   at most 3         2.171                            %       transistors, pump extracted  stretch, met
-window_margin          at least 50       123.9      95.38      63.13      mV      transistors, schematic       met
-lock_typical           at least 1        1                                        transistors, pump extracted  met
-lock_corners           at least 1        1          1          1                  transistors, pump extracted  met
-static_phase_error     at most 30        0.3912     4.302      3.565      ps      transistors, pump extracted  met
-phase_error_agreement  at most 5         0.3641     4.341      3.522      ps      transistors, pump extracted  met
-reference_spur         at most -35       -68.8      -66.02     -64.41     dBc     estimate                     met
-power                  at most 14        3.438                            mW      transistors, pump extracted  met
-model_agreement        at most 20        1.796      3.803      3.399      %       model and transistors        met
-bandwidth_n8           2.5 to 6.25       3.704      3.355      3.533      MHz     model                        met
-bandwidth_n15          2.5 to 6.25       3.253      3.141      3.346      MHz     model                        met
-phase_margin_n8        at least 50       61.25      61.91      60.66      deg     model                        met
-phase_margin_n15       at least 50       62.29      62.63      60.82      deg     model                        met
-ldo_pole               at least 10       70.81      44.45      107.5              model                        met
-jitter_n8              at most 15        7.219      8.504      6.197      ps      estimate                     met
-jitter_n15             at most 15        6.898      8.295      6.111      ps      estimate                     met
-ramp_from_cold         at least 0        329.3      365.3                 mV      model                        met
-ramp_from_hot          at least 0        363.4      352.8                 mV      model                        met
-relock                 at most 10        7.872      8.976      7.872      us      model                        stretch, met
-logic_bench            at most 0         0                                        RTL and flow                 met
-logic_reset            at most 0         0                                        RTL and flow                 met
-flow_routing           at most 0         0                                        RTL and flow                 met
-setup_slow             at least 0        0.3911                           ns      RTL and flow                 met
-hold_slow              at least 0        0.5886                           ns      RTL and flow                 met
-setup_fast             at least 0        2.239                            ns      RTL and flow                 met
-hold_fast              at least 0        0.1048                           ns      RTL and flow                 met
-band_drift             at most 20        2.423      3.031      0.04905    ppm/us  transistors, schematic       met
-plate_floor            at least -0.1     0.0261     0.0207     0.0327     V       transistors, schematic       met
-plate_settling         at most 50        26.1       33.48      19.67      ns      transistors, schematic       met
-clock_floor            at most 0         0          0          0                  transistors, schematic       met
-band_centring          at least 0.5      1.989      0.834      1.259              transistors, schematic       met
-vreg_tracking          at most 20        19.68      16.54      17.93      mV      transistors, schematic       met
-divider_headroom       at most 0         0          0          0                  transistors, schematic       met
-ldo_offset             0.25 to 0.35      0.3228     0.3197     0.3316     V       transistors, schematic       met
-ldo_offset_supply      at most 0.05      0.02704    0.03801    0.02843    V/V     transistors, schematic       met
-ldo_pole_design        at least 7.5e+07  1.872e+08  1.572e+08  2.164e+08  Hz      transistors, schematic       stretch, met
-pfd_skew               -2 to 2           1.19       1.17       0.1        ps      transistors, pump extracted  met
-tau_reset              0.3 to 0.6        0.4112     0.4689     0.3546     ns      transistors, pump extracted  met
-phe_window             0.12 to 0.3       0.2375     0.2687     0.2125     ns      transistors, pump extracted  met
-phe_checks             at most 0         0          0          0                  transistors, pump extracted  met
-pump_charge_045        -0.08 to 0.08     -0.1167    -0.1817    -0.1989    fC      transistors, pump extracted  missed
-pump_charge_090        -0.08 to 0.08     -0.01478   0.02174    -0.01847   fC      transistors, pump extracted  met
-pump_charge_135        -0.08 to 0.08     -0.0362    0.04613    -0.002767  fC      transistors, pump extracted  met
-pump_charge_window     at most 0.08      0.121      0.1817     0.1989     fC      transistors, pump extracted  missed
-branch_swing           printed           34.12      39.29      35.91      mV      transistors, pump extracted  printed
-pump_ringing           at most 0.05      2e-09      2e-09      1.1e-07    uA      transistors, pump extracted  met
-sink_glitch            printed           14.86      10.46      27.28      uA      transistors, pump extracted  printed
-source_glitch          printed           14.33      12.99      18.67      uA      transistors, pump extracted  printed
-sink_excess_charge     printed           3.652      3.66       3.576      fC      transistors, pump extracted  printed
-source_excess_charge   printed           4.377      4.459      3.959      fC      transistors, pump extracted  printed
-preset_settling        at most 300       92.61      132.7      62.5       ns      transistors, schematic       met
-icp_r1                 printed           0.1127     0.108      0.1179     V       transistors, schematic       printed
-loop_points            at most 400000    7.768e+04  8.295e+04  7.103e+04          ngspice                      met
-loop_cpu               printed           977.1      977.9      936.4      s       ngspice                      printed
-power_ring_ldo         printed           1.188      0.8711     1.614      mW      transistors, pump extracted  printed
-power_clkbuf           printed           1.049      1.039      1.057      mW      transistors, pump extracted  printed
-power_divider          printed           0.1264     0.1185     0.1356     mW      transistors, pump extracted  printed
-power_pfd_pump         printed           0.6499     0.5324     0.8026     mW      transistors, pump extracted  printed
-power_bias_window      printed           0.4249     0.3439     0.5282     mW      transistors, pump extracted  printed
-power_blocks           printed           3.439      2.905      4.137      mW      transistors, pump extracted  printed
-power_gap              printed           0.007344   0.01399    -0.02447   %       transistors, pump extracted  printed
-calibration_failures   at most 0         0          0          0                  model                        met
-=====================  ================  =========  =========  =========  ======  ===========================  ============
+=====================  ================  ==========  =========  ==========  ======  ===========================  ============
+row                    limit             tt          ss         ff          unit    source                       status
+=====================  ================  ==========  =========  ==========  ======  ===========================  ============
+range_low              at most 500       110.2       70.96      172.7       MHz     transistors, schematic       met
+range_high             at least 937.5    2082        1817       2348        MHz     transistors, schematic       met
+band_overlap           at least 20       92.07       92.54      91.36       %       transistors, schematic       met
+pump_mismatch          at most 1         0.006697    0.008486   0.01241     %       transistors, pump extracted  met
+pump_mismatch_spread   at most 3         2.171                              %       transistors, pump extracted  stretch, met
+window_margin          at least 50       123.9       95.43      63.13       mV      transistors, schematic       met
+lock_typical           at least 1        1                                          transistors, pump extracted  met
+lock_corners           at least 1        1           1          1                   transistors, pump extracted  met
+static_phase_error     at most 30        0.3805      4.3        3.54        ps      transistors, pump extracted  met
+phase_error_agreement  at most 5         0.3535      4.338      3.496       ps      transistors, pump extracted  met
+reference_spur         at most -35       -68.8       -66.02     -64.41      dBc     estimate                     met
+power                  at most 14        3.438                              mW      transistors, pump extracted  met
+model_agreement        at most 20        1.795       3.803      3.399       %       model and transistors        met
+bandwidth_n8           2.5 to 6.25       3.7         3.355      3.559       MHz     model                        met
+bandwidth_n15          2.5 to 6.25       3.253       3.141      3.346       MHz     model                        met
+phase_margin_n8        at least 50       61.26       61.91      60.63       deg     model                        met
+phase_margin_n15       at least 50       62.29       62.63      60.82       deg     model                        met
+ldo_pole               at least 10       70.87       44.45      107.4               model                        met
+jitter_n8              at most 15        7.214       8.504      6.214       ps      estimate                     met
+jitter_n15             at most 15        6.898       8.295      6.111       ps      estimate                     met
+ramp_from_cold         at least 0        329.3       365.3                  mV      model                        met
+ramp_from_hot          at least 0        363.3       352.7                  mV      model                        met
+relock                 at most 10        7.872       8.976      7.872       us      model                        stretch, met
+logic_bench            at most 0         0                                          RTL and flow                 met
+logic_reset            at most 0         0                                          RTL and flow                 met
+flow_routing           at most 0         0                                          RTL and flow                 met
+setup_slow             at least 0        0.3911                             ns      RTL and flow                 met
+hold_slow              at least 0        0.5886                             ns      RTL and flow                 met
+setup_fast             at least 0        2.239                              ns      RTL and flow                 met
+hold_fast              at least 0        0.1048                             ns      RTL and flow                 met
+band_drift             at most 20        2.423       4.326      0.1253      ppm/us  transistors, schematic       met
+plate_floor            at least -0.1     0.0261      0.0207     0.0327      V       transistors, schematic       met
+plate_settling         at most 50        26.1        33.48      19.67       ns      transistors, schematic       met
+clock_floor            at most 0         0           0          0                   transistors, schematic       met
+band_centring          at least 0.5      1.989       0.834      1.242               transistors, schematic       met
+vreg_tracking          at most 20        19.67       16.54      17.95       mV      transistors, schematic       met
+divider_headroom       at most 0         0           0          0                   transistors, schematic       met
+ldo_offset             0.25 to 0.35      0.3228      0.3197     0.3316      V       transistors, schematic       met
+ldo_offset_supply      at most 0.05      0.02704     0.03801    0.02843     V/V     transistors, schematic       met
+ldo_pole_design        at least 7.5e+07  1.872e+08   1.572e+08  2.164e+08   Hz      transistors, schematic       stretch, met
+pfd_skew               -2 to 2           1.19        1.17       0.1         ps      transistors, pump extracted  met
+tau_reset              0.3 to 0.6        0.4112      0.4689     0.3546      ns      transistors, pump extracted  met
+phe_window             0.12 to 0.3       0.2375      0.2687     0.2125      ns      transistors, pump extracted  met
+phe_checks             at most 0         0           0          0                   transistors, pump extracted  met
+pump_charge_045        -0.08 to 0.08     -0.1167     -0.1817    -0.1989     fC      transistors, pump extracted  missed
+pump_charge_090        -0.08 to 0.08     -0.01478    0.02174    -0.01847    fC      transistors, pump extracted  met
+pump_charge_135        -0.08 to 0.08     -0.0362     0.04613    -0.002767   fC      transistors, pump extracted  met
+pump_charge_window     at most 0.08      0.121       0.1817     0.1989      fC      transistors, pump extracted  missed
+branch_swing           printed           34.12       39.29      35.91       mV      transistors, pump extracted  printed
+pump_ringing           at most 0.05      2e-09       2e-09      1.1e-07     uA      transistors, pump extracted  met
+sink_glitch            printed           14.86       10.46      27.28       uA      transistors, pump extracted  printed
+source_glitch          printed           14.33       12.99      18.67       uA      transistors, pump extracted  printed
+sink_excess_charge     printed           3.652       3.66       3.576       fC      transistors, pump extracted  printed
+source_excess_charge   printed           4.377       4.459      3.959       fC      transistors, pump extracted  printed
+preset_settling        at most 300       92.61       132.7      62.5        ns      transistors, schematic       met
+icp_r1                 printed           0.1127      0.108      0.1179      V       transistors, schematic       printed
+loop_points            at most 400000    7.769e+04   8.295e+04  7.104e+04           ngspice                      met
+loop_cpu               printed           772.6       791.6      747.1       s       ngspice                      printed
+power_ring_ldo         printed           1.188       0.8711     1.614       mW      transistors, pump extracted  printed
+power_clkbuf           printed           1.049       1.039      1.057       mW      transistors, pump extracted  printed
+power_divider          printed           0.1264      0.1185     0.1358      mW      transistors, pump extracted  printed
+power_pfd_pump         printed           0.6495      0.5321     0.8032      mW      transistors, pump extracted  printed
+power_bias_window      printed           0.4249      0.3439     0.5282      mW      transistors, pump extracted  printed
+power_blocks           printed           3.438       2.905      4.138       mW      transistors, pump extracted  printed
+power_gap              printed           -4.498e-05  3.009e-06  -7.153e-05  %       transistors, pump extracted  printed
+calibration_failures   at most 0         0           0          0                   model                        met
+=====================  ================  ==========  =========  ==========  ======  ===========================  ============
 
 .. end generated results
 
@@ -304,14 +304,14 @@ supply power (mW)               tt      ss      ff
 ==============================  ======  ======  ======
 ring and LDO                    1.188   0.8711  1.614
 clock buffer with its CLK load  1.049   1.039   1.057
-divider                         0.1264  0.1185  0.1356
-PFD and pump                    0.6499  0.5324  0.8026
+divider                         0.1264  0.1185  0.1358
+PFD and pump                    0.6495  0.5321  0.8032
 bias, window and filter         0.4249  0.3439  0.5282
-sum of the blocks               3.439   2.905   4.137
+sum of the blocks               3.438   2.905   4.138
 whole loop (lock deck)          3.438
 ==============================  ======  ======  ======
 
-At every corner the sum of the blocks is within 0.02 % of the lock deck's own supply power (row ``power_gap``), which the lock deck measures at every corner and the row ``power`` judges at tt.
+At every corner the sum of the blocks is within 0.00 % of the lock deck's own supply power (row ``power_gap``), which the lock deck measures at every corner and the row ``power`` judges at tt.
 
 .. end generated power
 

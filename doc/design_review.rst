@@ -204,7 +204,7 @@ The third build (make-before-break pump, PFD with PHE, the offset in parts) was 
    * - RV21
      - The loop bench spent most of its time on a lock deck that waited for the plate drift, 27 to 40 minutes a corner, and .ci/run took 45 to 62 minutes on 8 cores, 250 CPU minutes in all.
      - high
-     - With the plates held, the lock deck is judged once the model's own offset has stayed within 5 ps of its final value, with no factor on that count, and it starts 0.5 ns from lock. The open-loop runs before it are shorter (8 cycles to tune VCTRL, one reference period to find the first FB edge). The ring bench deals its points to two sessions side by side. .ci/run prints the CPU minutes of every process it waited for. In the clean-clone CI run of commit 94b97a0 the loop bench took 36.6 to 37.4 minutes a corner, against 27 to 40 before and 52.7 in the first clean-clone run of this build, which a concurrent run slowed: its block benches 7.2 to 7.8 minutes and its lock deck 936 to 978 CPU seconds, with the step deck (742 to 811 s) and the power deck (344 to 428 s) beside it, all under the check's load of 14 to 17 runnable processes on 8 cores. The whole .ci/run took 3947 s (65.8 minutes) and 419.8 CPU minutes: 2898 s for the specification check, 869 s for the three fault runs after it. Neither aim is met: the loop bench's 20 minutes nor CI's 40, since 420 CPU minutes need 52 minutes on 8 cores even when fully packed (doc/failures/ci-bench-time.md); how the 250 CPU minutes above were counted is not recorded, so the two figures are not compared.
+     - With the plates held, the lock deck is judged once the model's own offset has stayed within 5 ps of its final value, with no factor on that count, and it starts 0.5 ns from lock. The open-loop runs before it are shorter (8 cycles to tune VCTRL, one reference period to find the first FB edge). The ring bench deals its points to two sessions side by side. .ci/run prints the CPU minutes of every process it waited for. In the clean-clone CI run of commit 94b97a0 the loop bench took 36.6 to 37.4 minutes a corner, against 27 to 40 before and 52.7 in the first clean-clone run of this build, which a concurrent run slowed: its block benches 7.2 to 7.8 minutes and its lock deck 936 to 978 CPU seconds, with the step deck (742 to 811 s) and the power deck (344 to 428 s) beside it, all under the check's load of 14 to 17 runnable processes on 8 cores. The whole .ci/run took 3947 s (65.8 minutes) and 419.8 CPU minutes: 2898 s for the specification check, 869 s for the three fault runs after it. Neither aim is met: the loop bench's 20 minutes nor CI's 40, since 420 CPU minutes need 52 minutes on 8 cores even when fully packed (doc/failures/ci-bench-time.md); how the 250 CPU minutes above were counted is not recorded, so the two figures are not compared. Then the power deck gave way to probes on the lock deck's VDD pins, the model's PFD copy ran at a 10 ps step, the ring's 0.45 V points ran shorter, the drift bench ran as one run a temperature and every transient deck used KLU, each on the same figures (doc/failures/ci-bench-time.md). The clean-clone CI run of commit 940bfe2 took 2780 s (46.3 minutes) and 293.8 CPU minutes, the loop bench 23.7 to 24.3 minutes a corner. Both aims are still missed.
      - The clean-clone CI run's wall and CPU time and the loop bench's wall time, printed by .ci/run.
    * - RV22
      - The steering switches' transmission gates had a dead band at ss, 1.71 V, -40 C, where the net charge per pulse pair peaked at 1.74 fC near OUT = 0.60 V (extracted pump).

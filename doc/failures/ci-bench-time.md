@@ -53,3 +53,7 @@ Five changes take out simulation that no row needed, each checked against the fi
 A test of 30 steps a ring period in the drift bench, in place of 50, read -12.35 ppm/us before the change at tt, -40 C, where 50 steps read -0.55, and was not kept.
 
 The model bench's rows moved by at most 0.1 % at tt (bandwidth_n8 3.7005 against 3.7036 MHz, jitter_n8 7.2141 against 7.2184 ps), from the shorter 0.45 V runs of its ring shape. At tt, one to three benches at a time, the ring bench took 12.3 CPU minutes against 18.0, the model bench 9.8 against 15.0, the drift bench 7.4 against 9.5, the PFD bench 3.4 against 4.4 and the charge bench 7.3 against 8.7, each the user and system time of the whole signoff sim command, with sign-off's own extraction of the pump where the bench holds it.
+
+The clean-clone run of commit 940bfe2, run alone on this machine with an empty HOME and the stock python3, took 2780 s (46.3 minutes) and 293.8 CPU minutes, against 3947 s and 419.8 CPU minutes for commit 94b97a0: the specification check 2029 s, its three fault runs 589 s after it, and the pump's configuration and the tests the rest. signoff/pump.toml ended SIGNOFF PASS and signoff/sevtile.toml SIGNOFF OPEN with the same two charge rows open (spec 47 of 49). The loop bench took 24.0, 23.7 and 24.3 minutes at tt, ss and ff, against 36.6 to 37.4: its block benches 240 to 265 s, its lock deck 747 to 792 CPU s on 71,039 to 82,950 accepted points, the step deck beside it 580 to 653 s. Sign-off started it 7.8 minutes into the check, after the six ring runs and the pump bench's 23 runs, which took 40 to 90 s each on two of the eight workers, and it ended 1.7 minutes before the check, with the charge bench, which started 24 minutes in, ending last. band_drift read at most 4.33 ppm/us (ss, -40 C), against 3.03 before: the change back from band 8 now starts from a ring that has run there 2 us, and at this level the figure follows the solver's rounding (above).
+
+So both aims are still missed: CI by 6.3 minutes of its 40 and the loop bench by about 4 minutes of its 20. 294 CPU minutes need at least 37 minutes on 8 cores, so 40 minutes of wall time would also need the check's critical path shortened: the loop bench starts only once the pump bench's samples have passed through the two workers that the ring runs leave free, and the fault runs add 9.8 minutes after the check. The lock deck (about 770 CPU s a corner) and the step deck (about 620 s) are now 40 % of the check, and the model bench with its fault rerun about 20 %. Not run: a loop bench that needs no block benches of its own, and the pump's mismatch samples without dynamic gmin stepping at each DC point. In the CI run every DC point of a sample stepped gmin; a copy of one sample's deck (tt, sample 2), run by ngspice outside sign-off with the same compatibility mode, gave the same icp_ua and mismatch_pct (40.65510 uA, 1.203534 %) in 32 CPU s with no gmin stepping, and a larger itl2 only slowed it, so what makes sign-off's run step gmin was not found.
