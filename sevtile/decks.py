@@ -112,10 +112,21 @@ def probed_pin(body, top_text, cells_text):
     pumps = [line.split() for line in elements if line.split()[0].lower() == "xpump"]
     if len(pumps) != 1 or pumps[0][-1].lower() != "pump":
         raise spice.SimulationError("the analog top has no single pump instance xpump")
-    ports, _ = top_lines(cells_text, "pump")
-    if not 1 <= pin <= len(ports) or ports[pin - 1].lower() != "out" or pumps[0][pin].lower() != "vctrl":
+    if pin != port_pin(pumps[0], cells_text, "out", "vctrl"):
         raise spice.SimulationError(f"pin {pin} of the pump is not its OUT on VCTRL")
     return pin
+
+
+def port_pin(words, cells_text, port, net):
+    """The pin, counted from 1 as .probe counts them, of an instance line's single port named port, which must
+    be on net in the top. cells_text holds the instance's subcircuit."""
+    ports, _ = top_lines(cells_text, words[-1])
+    if len(ports) != len(words) - 2:
+        raise spice.SimulationError(f"{words[0]} connects {len(words) - 2} nets to the {len(ports)} ports of {words[-1]}")
+    own = [index for index, name in enumerate(ports, 1) if name.lower() == port]
+    if len(own) != 1 or words[own[0]].lower() != net:
+        raise spice.SimulationError(f"{words[0]} has no single {port.upper()} pin on the top's {net.upper()}")
+    return own[0]
 
 
 def supply_pins(top_text, cells_text):
@@ -128,17 +139,7 @@ def supply_pins(top_text, cells_text):
     grouped = [block for blocks in POWER_GROUPS.values() for block in blocks]
     if sorted(grouped) != sorted(fed):
         raise spice.SimulationError(f"the top feeds {sorted(fed)} from VDD, and the power groups hold {sorted(grouped)}")
-    pins = {}
-    for block in grouped:
-        words = calls[block]
-        ports, _ = top_lines(cells_text, words[-1])
-        if len(ports) != len(words) - 2:
-            raise spice.SimulationError(f"x{block} connects {len(words) - 2} nets to the {len(ports)} ports of {words[-1]}")
-        own = [index for index, port in enumerate(ports, 1) if port.lower() == "vdd"]
-        if len(own) != 1 or words[own[0]].lower() != "vdd":
-            raise spice.SimulationError(f"x{block} has no single VDD pin on the top's VDD")
-        pins[block] = own[0]
-    return pins
+    return {block: port_pin(calls[block], cells_text, "vdd", "vdd") for block in grouped}
 
 
 def supply_branch(block):
