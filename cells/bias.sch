@@ -177,12 +177,12 @@ N 1500 -100 1500 70 {lab=OD}
 C {devices/lab_wire.sym} 1500 -100 0 0 {name=l24 sig_type=std_logic lab=OD}
 N 1100 -370 1100 -200 {lab=PG}
 N 1100 -200 1100 70 {lab=PG}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 2 1 {name=C30 W=20 L=20 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 2 1 {name=C30 W=20 L=20 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 N 900 -330 900 -500 {}
 N 900 -270 900 -200 {lab=PG}
 N 900 -200 1100 -200 {lab=PG}
 C {devices/lab_wire.sym} 1000 -200 0 0 {name=l25 sig_type=std_logic lab=PG}
-T {dominant pole} 925 -255 0 0 0.15 0.15 {}
+T {dominant pole, 4 units for gain margin} 925 -255 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 450 -400 0 0 {name=R30 L=150 mult=1 model=res_high_po_0p35 spiceprefix=X}
 N 450 -430 450 -500 {}
 N 430 -400 370 -400 {}
