@@ -90,7 +90,7 @@ ring-curves: setup netlist
 	  "make ring-curves, seven VCTRL points a band"
 
 # each block's shortest bench at the crossings of process, passives, supply and temperature, outside sign-off
-crossings: setup netlist
+crossings: setup netlist layout
 	$(PYTHON) scripts/crossings.py
 
 # bench model at tt, whose records give the model's test case and the phase-noise plot

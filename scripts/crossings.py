@@ -5,6 +5,7 @@ import argparse
 import dataclasses
 import math
 import os
+import re
 import shlex
 import shutil
 import subprocess
@@ -23,6 +24,11 @@ from sevtile import spice  # noqa: E402
 CONFIG = ROOT / "signoff/sevtile.toml"
 NETLIST = ROOT / "build/cells.spice"
 FOLDER = ROOT / "build/crossings"
+DOCUMENT = ROOT / "doc/crossings.rst"
+# the drawn pump, as sign-off extracts it, stands in for its schematic in every bench
+DRAWN = "pump"
+EXTRACTED = ROOT / f"build/extracted/{DRAWN}.spice"
+NETLISTS = f"schematic netlists of the leaf cells, the {DRAWN} from its drawn layout (capacitance only)"
 BENCHES = ("ring", "drift", "pfd", "charge", "pump", "ldo", "window", "filter", "bias")
 BLOCKS = {
     "bias": "bias",
@@ -136,11 +142,37 @@ def judge(row, outcome, temp):
     return Verdict(**about, figure=f"{worst:.4g} {unit}".strip(), result=result, failed=failed)
 
 
-def crossing_environment(name, settings, header_path, folder):
+def with_extracted(cells, extracted, name=DRAWN):
+    """The cells' netlist with one subcircuit's schematic replaced by its extraction."""
+    start = re.search(rf"(?im)^\.subckt {name}\s", cells)
+    if not start:
+        raise ValueError(f"the netlist has no subcircuit {name}")
+    end = re.compile(r"(?im)^\.ends\b.*$").search(cells, start.end())
+    after = re.compile(r"(?im)^\.subckt\s").search(cells, start.end())
+    if not end or (after and after.start() < end.start()):
+        raise ValueError(f"subcircuit {name} has no .ends")
+    if not re.search(rf"(?im)^\.subckt {name}\s", extracted) or not re.search(r"(?im)^\.ends\b", extracted):
+        raise ValueError(f"the extraction holds no subcircuit {name}")
+    return cells[:start.start()] + extracted.strip() + "\n" + cells[end.end():]
+
+
+def drawn_netlist(folder=FOLDER):
+    """build/cells.spice with the pump from sign-off's own extraction of build/layout."""
+    process = subprocess.run(["signoff", "extract", str(CONFIG.relative_to(ROOT)), DRAWN], cwd=ROOT,
+                             capture_output=True, text=True)
+    if process.returncode != 0 or not EXTRACTED.exists():
+        raise SystemExit(f"signoff extract of the {DRAWN} failed: {(process.stdout + process.stderr).strip()[-400:]}")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells.spice"
+    path.write_text(with_extracted(NETLIST.read_text(), EXTRACTED.read_text()))
+    return path
+
+
+def crossing_environment(name, settings, header_path, folder, netlist=NETLIST):
     """The variables that sign-off gives a command bench, for one crossing."""
     return {
         "SIGNOFF_HEADER": str(header_path),
-        "SIGNOFF_NETLIST": str(NETLIST),
+        "SIGNOFF_NETLIST": str(netlist),
         "SIGNOFF_DIR": str(folder),
         "SIGNOFF_CORNER": name,
         "SIGNOFF_PROCESS": settings["process"],
@@ -152,7 +184,7 @@ def crossing_environment(name, settings, header_path, folder):
     }
 
 
-def run_bench(bench, name, settings, header_path, options):
+def run_bench(bench, name, settings, header_path, options, netlist=NETLIST):
     """One bench at one crossing in its own folder. Never raises: a failure is kept in the outcome."""
     folder = FOLDER / name / bench["name"]
     start = time.monotonic()
@@ -161,12 +193,12 @@ def run_bench(bench, name, settings, header_path, options):
         if "deck" in bench:
             deck = ROOT / bench["deck"]
             body = deck.read_text() + (f"\n.option {options}\n" if options else "")
-            setup = spice.Setup(header_path, NETLIST, folder.parent, name, settings["vdd"], settings["temp"])
+            setup = spice.Setup(header_path, netlist, folder.parent, name, settings["vdd"], settings["temp"])
             _, text, _ = spice.run(setup, body, bench["name"])
         else:
             folder.mkdir(parents=True, exist_ok=True)
             # the ring bench runs its own points in parallel, so it is held to one beside the other slot
-            environment = os.environ | crossing_environment(name, settings, header_path, folder) | {"SEVTILE_JOBS": "1"}
+            environment = os.environ | crossing_environment(name, settings, header_path, folder, netlist) | {"SEVTILE_JOBS": "1"}
             with open(folder / "run.log", "w") as log:
                 process = subprocess.run(shlex.split(bench["command"]), cwd=ROOT, env=environment, stdout=subprocess.PIPE,
                                          stderr=log, text=True, timeout=60 * bench.get("minutes", 30))
@@ -193,6 +225,7 @@ def run_all(crossings, names, jobs=2):
         raise SystemExit(f"no bench {', '.join(missing)} in {CONFIG.relative_to(ROOT)}")
     if not NETLIST.exists():
         raise SystemExit(f"{NETLIST.relative_to(ROOT)} is missing; run make netlist")
+    netlist = drawn_netlist()
     options = config["spice"].get("options", "")
     tasks = []
     for crossing in crossings:
@@ -201,7 +234,7 @@ def run_all(crossings, names, jobs=2):
         header_path = FOLDER / f"{crossing}.spice"
         header_path.parent.mkdir(parents=True, exist_ok=True)
         header_path.write_text(header.header(crossing))
-        tasks += [(benches[bench], crossing, header.CROSSINGS[crossing], header_path, options) for bench in names]
+        tasks += [(benches[bench], crossing, header.CROSSINGS[crossing], header_path, options, netlist) for bench in names]
     tasks.sort(key=lambda task: -task[0].get("minutes", 0))
     with ThreadPoolExecutor(jobs) as pool:
         outcomes = list(pool.map(lambda task: run_bench(*task), tasks))
@@ -233,9 +266,55 @@ def table(header_row, lines):
     return text + [""]
 
 
-def document(found, rows, run):
-    """The text of doc/crossings.rst."""
+def tables(text):
+    """Every list-table of a document as (title of its section, rows of cells), markup undone."""
+    found, title, rows, previous = [], "", None, ""
+    for line in text.split("\n"):
+        if line and set(line) == {"-"} and previous:
+            title = previous
+        previous = line
+        if line.startswith(".. list-table::"):
+            rows = []
+            found.append((title, rows))
+        elif rows is not None and line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif rows is not None and line.startswith("     - ") and rows:
+            rows[-1].append(line[7:])
+        elif rows is not None and line and not line.startswith("   "):
+            rows = None
+    undo = lambda cell: cell.replace("\\*", "*").replace("\\\\", "\\")
+    return [(title, [[undo(cell) for cell in row] for row in rows]) for title, rows in found]
+
+
+def earlier(text):
+    """The runs and the lines of each crossing that a document holds, to keep those of benches not run again."""
+    runs, lines = [], {}
+    for title, rows in tables(text):
+        if not rows:
+            continue
+        if title == "Run" and rows[0] == ["item", "value"]:
+            item = dict(row for row in rows[1:] if len(row) == 2)
+            benches = re.search(r"(?m)^Benches: (.*)\.$", text)
+            runs.append({"benches": re.findall(r"(\w+) \(", benches[1]) if benches else [], "date": item.get("date", ""),
+                         "commit": item.get("commit", ""), "netlists": item.get("netlists", ""),
+                         "wall time": item.get("wall time", "")})
+        elif title == "Runs" and rows[0][:2] == ["benches", "date"]:
+            runs += [dict(zip(rows[0], row)) | {"benches": row[0].split(", ")} for row in rows[1:]]
+        elif title.split(":")[0] in header.CROSSINGS and rows[0][:2] == ["bench", "row"]:
+            lines[title.split(":")[0]] = [
+                Verdict(bench, "" if row == "(none)" else row, "" if figure == "none" else figure,
+                        "" if limit == "none" else limit, result,
+                        result.startswith(("missed", "bench failed", "no figure")))
+                for bench, row, figure, limit, result in rows[1:]]
+    if not lines:
+        raise ValueError("the document holds no table of any crossing")
+    return runs, lines
+
+
+def document(found, rows, runs, kept=None):
+    """The text of doc/crossings.rst: this run's lines, then those of benches that it did not run, kept from earlier."""
     crossings = header.CROSSINGS
+    kept = kept or {}
     text = [
         ".. Generated by scripts/crossings.py (make crossings). Edit the script, not this file.",
         "",
@@ -258,29 +337,33 @@ def document(found, rows, run):
     text += [
         "The benches are those of the sign-off configuration, one a block. The LDO is run by its own bench and again "
         "inside the ring bench, with the ring as its load. The pump's switching is run by the charge bench, the shorter "
-        "of its two switching benches. A bench that fails or prints no figure is listed as failed, and so is a row whose "
-        "figure is missing. The mismatch row of the pump is not run, because it takes 20 fixed-seed samples.",
+        "of its two switching benches. As in sign-off, the pump is simulated from its drawn layout, extracted by "
+        "``signoff extract`` (capacitance only), in every bench that holds it. A bench that fails or prints no figure "
+        "is listed as failed, and so is a row whose figure is missing. The mismatch row of the pump is not run, because "
+        "it takes 20 fixed-seed samples.",
         "",
         "The crossings are repeated with ``make crossings``, which runs two benches at a time with one ngspice thread each "
-        "and writes this file. The headers and run folders are placed under build/crossings.",
+        "and writes this file. ``scripts/crossings.py --bench NAME`` runs some benches only and keeps the lines of the "
+        "others from the run that made them, so each line belongs to the run of the table below that names its bench. "
+        "The headers and run folders are placed under build/crossings.",
         "",
-        "Run",
-        "---",
+        "Runs",
+        "----",
         "",
     ]
-    text += table(("item", "value"), [
-        ("date", run["date"]),
-        ("command", f"``{run['command']}``"),
-        ("netlists", "schematic netlists of the leaf cells (build/cells.spice), no layout"),
-        ("commit", run["commit"]),
-        ("wall time", f"{run['minutes']:.1f} minutes"),
-    ])
-    benches = ", ".join(f"{bench} ({BLOCKS.get(bench, bench)})" for bench in run["benches"])
-    text += [f"Benches: {benches}.", ""]
-    for name in found:
+    text += table(("benches", "date", "commit", "netlists", "wall time"),
+                  [(", ".join(run["benches"]), run["date"], run["commit"], run["netlists"], run["wall time"]) for run in runs])
+    names = {bench for run in runs for bench in run["benches"]}
+    text += ["Benches: " + ", ".join(f"{bench} ({BLOCKS.get(bench, bench)})" for bench in BENCHES if bench in names) + ".", ""]
+    for name in crossings:
+        if name not in found and name not in kept:
+            continue
         settings = crossings[name]
         title = f"{name}: {settings['process']}, {settings['vdd']:g} V, {settings['temp']:g} C, passives {settings['res']}"
-        lines = verdicts(rows, found[name], settings["temp"])
+        ran = found.get(name, {})
+        lines = verdicts(rows, ran, settings["temp"])
+        lines += [verdict for verdict in kept.get(name, []) if verdict.bench not in ran]
+        lines.sort(key=lambda verdict: BENCHES.index(verdict.bench) if verdict.bench in BENCHES else len(BENCHES))
         missed = sum(verdict.failed for verdict in lines)
         text += [title, "-" * len(title), ""]
         text.append(f"{missed} of {len(lines)} lines missed or failed." if missed else f"All {len(lines)} lines met or printed.")
@@ -304,22 +387,34 @@ def run_record(command):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--crossing", action="append", choices=sorted(header.CROSSINGS), help="default: all")
-    parser.add_argument("--bench", action="append", choices=BENCHES, help="default: all")
+    parser.add_argument("--bench", action="append", choices=BENCHES, help="default: all; the others' lines are kept")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
-    parser.add_argument("-o", "--output", type=Path, default=ROOT / "doc/crossings.rst")
+    parser.add_argument("-o", "--output", type=Path, default=DOCUMENT)
     arguments = parser.parse_args(argv)
     crossings = arguments.crossing or list(header.CROSSINGS)
     names = arguments.bench or list(BENCHES)
 
+    # lines of benches not run now are kept from the document, with the runs that made them
+    runs, kept = [], {}
+    if set(names) != set(BENCHES) or set(crossings) != set(header.CROSSINGS):
+        if not arguments.output.exists():
+            raise SystemExit(f"{arguments.output} is missing, so the benches not run now have no lines to keep")
+        earlier_runs, kept = earlier(arguments.output.read_text())
+        for run in earlier_runs:
+            run["benches"] = [bench for bench in run["benches"] if bench not in names]
+        runs = [run for run in earlier_runs if run["benches"]]
+        if set(crossings) != set(header.CROSSINGS):
+            raise SystemExit("a run must take every crossing, so that each line of the document belongs to one run")
+
     # the commit is taken before the run, since the tree may change while it runs
     command = "make crossings" if argv is None and len(sys.argv) == 1 else "scripts/crossings.py " + " ".join(sys.argv[1:] if argv is None else argv)
-    record = run_record(command) | {"benches": names}
+    record = run_record(command) | {"benches": [bench for bench in BENCHES if bench in names], "netlists": NETLISTS}
     start = time.monotonic()
     found, rows = run_all(crossings, names, arguments.jobs)
     minutes = (time.monotonic() - start) / 60
-    record["minutes"] = minutes
+    record["wall time"] = f"{minutes:.1f} minutes"
     found = {name: found[name] for name in header.CROSSINGS if name in found}
-    arguments.output.write_text(document(found, rows, record))
+    arguments.output.write_text(document(found, rows, [record] + runs, kept))
 
     failed = 0
     for name in found:
@@ -327,7 +422,7 @@ def main(argv=None):
             if verdict.failed:
                 failed += 1
                 print(f"{name}: {verdict.bench} {verdict.row} {verdict.figure} ({verdict.limit}) {verdict.result}")
-    print(f"{arguments.output}: {failed} rows missed or benches failed, {minutes:.1f} minutes")
+    print(f"{arguments.output}: {failed} rows missed or benches failed in this run, {minutes:.1f} minutes")
     return 1 if failed else 0
 
 
