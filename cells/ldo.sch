@@ -10,9 +10,9 @@ C {devices/iopin.sym} -3000 -20 0 0 {name=p3 lab=IB}
 C {devices/opin.sym} -3000 20 0 0 {name=p4 lab=VREG}
 C {devices/iopin.sym} -3000 60 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -3000 100 0 0 {name=p6 lab=VSS}
-N -2740 -500 1840 -500 {lab=VDD}
+N -2740 -500 2120 -500 {lab=VDD}
 C {devices/lab_pin.sym} -2740 -500 0 0 {name=l1 sig_type=std_logic lab=VDD}
-N -2740 500 1840 500 {lab=VSS}
+N -2740 500 2120 500 {lab=VSS}
 C {devices/lab_pin.sym} -2740 500 0 0 {name=l2 sig_type=std_logic lab=VSS}
 T {amplifier bias} -500 -620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -380 -420 0 1 {name=MB1 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -84,12 +84,23 @@ N 160 -120 160 70 {lab=MIRROR}
 C {devices/lab_wire.sym} 160 -120 0 0 {name=l10 sig_type=std_logic lab=MIRROR}
 N 560 -390 560 -200 {lab=GATE}
 N 560 -200 560 70 {lab=GATE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -300 0 0 {name=CC W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-N 700 -330 700 -500 {lab=VDD}
-N 700 -270 700 -200 {lab=GATE}
 N 560 -200 700 -200 {lab=GATE}
-T {dominant pole, sets the
-100-300 MHz closed-loop pole} 715 -262 0 0 0.15 0.15 {}
+N 700 -200 700 -140 {lab=GATE}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 -110 0 0 {name=RZ L=1.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 680 -110 640 -110 {lab=VSS}
+C {devices/lab_pin.sym} 640 -110 0 0 {name=l37 sig_type=std_logic lab=VSS}
+T {nulling, about 2.2 kohm, puts
+the Miller zero in the left half} 805 -118 0 0 0.15 0.15 {}
+N 700 -80 700 -50 {lab=MILLER}
+C {devices/lab_wire.sym} 700 -65 0 0 {name=l38 sig_type=std_logic lab=MILLER}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -20 0 0 {name=CM W=9 L=9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Miller, splits the poles, so the
+crossover follows the pair's gm
+and not the load's conductance} 715 55 0 0 0.15 0.15 {}
+N 700 10 700 40 {lab=VREG}
+N 700 40 820 40 {lab=VREG}
+N 820 40 820 -60 {lab=VREG}
+N 820 -60 900 -60 {lab=VREG}
 T {pass device and decoupling} 800 -620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -200 0 0 {name=MP L=0.35 W=200 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 900 -230 900 -500 {lab=VDD}
@@ -206,24 +217,24 @@ N -720 -180 -720 -240 {lab=C}
 C {devices/lab_pin.sym} -720 -240 0 1 {name=l23 sig_type=std_logic lab=C}
 T {weak kick into the mirror} -695 -118 0 0 0.15 0.15 {}
 T {filtered offset current through RO} 1200 -620 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 200 0 0 {name=RF L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 1600 170 1600 120 {lab=G1}
-C {devices/lab_pin.sym} 1600 120 0 0 {name=l24 sig_type=std_logic lab=G1}
-N 1580 200 1540 200 {lab=VSS}
-C {devices/lab_pin.sym} 1540 200 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 200 0 0 {name=RF L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 1800 170 1800 120 {lab=G1}
+C {devices/lab_pin.sym} 1800 120 0 0 {name=l24 sig_type=std_logic lab=G1}
+N 1780 200 1740 200 {lab=VSS}
+C {devices/lab_pin.sym} 1740 200 0 0 {name=l25 sig_type=std_logic lab=VSS}
 T {about 80 kohm with CF,
-corner near 600 kHz} 1720 185 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 340 0 0 {name=CF W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-N 1600 230 1600 260 {lab=GF}
-N 1600 260 1600 310 {lab=GF}
-N 1600 370 1600 500 {lab=VSS}
+corner near 600 kHz} 1920 185 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 340 0 0 {name=CF W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 1800 230 1800 260 {lab=GF}
+N 1800 260 1800 310 {lab=GF}
+N 1800 370 1800 500 {lab=VSS}
 T {below the loop bandwidth,
-settled in the bias wait} 1720 335 0 0 0.15 0.15 {}
+settled in the bias wait} 1920 335 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 260 0 1 {name=MR5 L=2 W=20 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 1280 290 1280 500 {lab=VSS}
 N 1280 290 1280 260 {lab=VSS}
 N 1320 260 1460 260 {lab=GF}
-N 1460 260 1600 260 {lab=GF}
+N 1460 260 1800 260 {lab=GF}
 C {devices/lab_wire.sym} 1460 260 0 0 {name=l26 sig_type=std_logic lab=GF}
 T {five times MR1, about 125 uA} 1255 292 0 1 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1280 40 0 1 {name=RO1 L=4 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -232,8 +243,9 @@ N 1280 10 1280 -60 {lab=VREG}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1440 40 0 0 {name=RO2 L=4 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 1280 -60 1440 -60 {lab=VREG}
 N 1440 10 1440 -60 {lab=VREG}
-N 1440 -60 1560 -60 {lab=VREG}
-C {devices/lab_pin.sym} 1560 -60 0 1 {name=l27 sig_type=std_logic lab=VREG}
+N 1440 -60 1680 -60 {lab=VREG}
+N 1680 -60 1760 -60 {lab=VREG}
+C {devices/lab_pin.sym} 1760 -60 0 1 {name=l27 sig_type=std_logic lab=VREG}
 N 1300 40 1360 40 {lab=VSS}
 N 1360 40 1420 40 {lab=VSS}
 N 1360 40 1360 90 {lab=VSS}
@@ -241,11 +253,17 @@ C {devices/lab_pin.sym} 1360 90 0 0 {name=l28 sig_type=std_logic lab=VSS}
 N 1280 70 1280 140 {lab=FB}
 N 1440 70 1440 140 {lab=FB}
 N 1280 140 1440 140 {lab=FB}
+N 1440 140 1680 140 {lab=FB}
+N 1680 140 1680 70 {lab=FB}
+N 1680 10 1680 -60 {lab=VREG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 40 0 0 {name=CFF W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {cancels the pole of RO
+with the pair's gate} 1700 75 0 0 0.15 0.15 {}
 N 1280 140 1280 190 {lab=FB}
 N 1280 190 1280 230 {lab=FB}
 N 1280 190 1200 190 {lab=FB}
 C {devices/lab_pin.sym} 1200 190 0 0 {name=l29 sig_type=std_logic lab=FB}
-T {two units in parallel, 2.5 kohm} 1560 30 0 0 0.15 0.15 {}
+T {two units in parallel, 2.5 kohm} 1460 -30 0 0 0.15 0.15 {}
 T {enable} -2700 -620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -2420 -120 0 0 {name=ME1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N -2400 -150 -2400 -500 {lab=VDD}

@@ -6,7 +6,7 @@ The filter voltage VCTRL is the reference of an LDO whose output VREG supplies a
 LDO
 ---
 
-The error amplifier compares VCTRL with a feedback node that sits V_OS below VREG. Its input pair is nfet_01v8_lvt, 32 um wide so that it works near weak inversion. With VCTRL at 0.45 V and -40 C the tail is left with 4 to 12 mV and runs in triode, but the amplifier's input error still moves by less than 5 mV over the window. The mirror load is pfet_01v8_lvt, so the pair stays in saturation with VCTRL at 1.35 V. A MIM capacitor from the pass gate to VDD makes the amplifier output the dominant pole, and the pass device is a pfet_01v8_lvt of 200 um at 0.35 um.
+The error amplifier compares VCTRL with a feedback node that sits V_OS below VREG. Its input pair is nfet_01v8_lvt, 32 um wide so that it works near weak inversion. With VCTRL at 0.45 V and -40 C the tail is left with 4 to 12 mV and runs in triode, but the amplifier's input error still moves by less than 5 mV over the window. The mirror load is pfet_01v8_lvt, so the pair stays in saturation with VCTRL at 1.35 V. The pass device is a pfet_01v8_lvt of 200 um at 0.35 um. The loop is compensated by pole splitting: a Miller capacitor (a 9 x 9 um MIM) in series with a nulling resistor of about 2.2 kohm runs from the pass gate to VREG, and a 10 x 10 um MIM across RO cancels the pole that RO makes at the feedback node. The crossover then follows the pass device's transconductance rather than the load's conductance, so the loop keeps its margin with the ring running and with the ring's current from an ideal sink, as before the ring starts (doc/failures/ldo-compensation.md).
 
 The offset is an offset current through the feedback resistor RO. A reference current, the gate-source voltage of MR1 across RREF (six res_high_po units), is mirrored five times into MR5, which sinks it through RO (two units in parallel). V_OS is then a resistor ratio times a gate-source voltage, so it does not follow VDD. MR5's gate is filtered by RF (a res_high_po of 80 um) and CF (a 40 x 40 um MIM), a corner near 600 kHz, well below the loop bandwidth. The noise of the offset path reaches VREG with a gain of about 2.5 and has its own line in the jitter estimate (doc/model.rst). MR3 and MR4, the PMOS mirror of the reference, are 256 um wide at 4 um. The length keeps the mirror ratio, and with it G1, from following VDD through the drain of MR4, and the width keeps MR2's drain headroom at ss -40 C with the supply 50 mV low.
 

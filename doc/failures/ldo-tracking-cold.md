@@ -21,3 +21,5 @@ In the same attempt MR3 and MR4 were lengthened to 4 um for the supply gain of V
 After the third attempt the ring bench at tt -40 C reads tracking_mv = 24.07 against 20 mV, with vos_v = 0.3135 V, no band stopped at 0.45 V and band centring 2.205 steps (``signoff sim``, schematic, 7.5 minutes). The row stays open. Averaging VREG over the second half of each of that run's points gives a sag at 0.45 V of 10.2 mV in band 0, 15.9 mV in band 7 and 23.8 mV in band 15, so the sag grows as the ring's current falls. A DC sweep with a light load (a diode-connected nfet_01v8_lvt of 1 um at 1 um, whose current was not measured apart from the supply current of 0.37 to 0.44 mA, LDO and bias included) still reads only 11.9 to 12.4 mV at -40 C, with 2.3 to 3.8 mV from the amplifier, so about half of the sag in band 15 comes from the ring's switching current at light load. With that light load the peaking of VREG at VMID is 7.7 to 9.9 dB at -40 C against 2.0 to 2.7 dB at 1.2 mA, which the LDO bench does not see, and it is the first suspect for that part.
 
 Two steps remain. The LDO must be stable at the ring's lightest load, for example with a minimum load current on VREG, and the offset sink must hold its current with its drain at 0.45 V. A wider MR5 and MR1 at the same ratio would lower MR5's saturation voltage, so that a cascode fits above it with the feedback node at 0.45 V.
+
+The light-load peaking was later ended by the pole-splitting compensation of doc/failures/ldo-compensation.md. With it the ring bench at tt reads vreg_tracking 10.82 mV at -40 C and 2.99 mV at 125 C (`signoff sim signoff/sevtile.toml ring --corner tt`, schematic, on commit 0e188d5 with the new LDO), against 19.67 and 4.48 mV with the capacitor from the pass gate to VDD.
