@@ -44,10 +44,10 @@ C {devices/lab_pin.sym} -540 -300 0 0 {name=l10 sig_type=std_logic lab=IB}
 N -500 -330 -500 -300 {}
 N -500 -330 -500 -400 {}
 T {5 uA into the VCN diode} -495 -268 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -220 -300 0 0 {name=M6 L=2 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -220 -300 0 0 {name=M6 L=2 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N -200 -330 -200 -300 {}
 N -200 -330 -200 -400 {}
-T {weak diode, puts XP about 0.2 V below VDD} -195 -268 0 0 0.15 0.15 {}
+T {6 um: CMP and XP 0.2 V below VDD at ss, 125 C, where 3 um left 0.3 V} -195 -268 0 0 0.15 0.15 {}
 N -240 -300 -240 -220 {}
 N -240 -220 -200 -220 {}
 C {sky130_fd_pr/nfet_01v8.sym} -820 600 0 0 {name=M7 L=4 W=42.75 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -125,23 +125,23 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1820 -60 3 0 {name=R1 L=1 model=res_high_p
 N 1820 -40 1820 -20 {}
 C {devices/lab_pin.sym} 1820 -20 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {ties the half branches, small drop for headroom} 1660 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 40 0 0 {name=M14 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 40 0 0 {name=M14 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 40 0 0 {name=l25 sig_type=std_logic lab=USOP}
 N 1620 40 1700 40 {}
 C {devices/lab_pin.sym} 1700 40 0 1 {name=l26 sig_type=std_logic lab=VDD}
-T {wide for its drop at 1.35 V, as every switch so the drivers see equal loads} 1625 72 0 0 0.15 0.15 {}
-T {standard Vt: lvt ends the dead band at ss, -40 C but misses the charge rows} 1625 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 40 2 1 {name=M15 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {lvt, 0.35 its shortest L: conducts with the node near mid-rail at ss, -40 C} 1625 72 0 0 0.15 0.15 {}
+T {4 um for its drop at 1.35 V, 2 and 3 um bring the dead band back} 1625 90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 40 2 1 {name=M15 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 40 0 0 {name=l27 sig_type=std_logic lab=USON}
 N 1320 40 1400 40 {}
 C {devices/lab_pin.sym} 1400 40 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {carries the half branch at the low end of the window} 1325 72 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 40 0 0 {name=M16 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {lvt: carries the low end, and the sink keeps its gain at 0.45 V, ss, 125 C} 1325 72 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 40 0 0 {name=M16 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1980 40 0 0 {name=l29 sig_type=std_logic lab=USRP}
 N 2020 40 2100 40 {}
 C {devices/lab_pin.sym} 2100 40 0 1 {name=l30 sig_type=std_logic lab=VDD}
 T {idle switch, as M14} 2025 72 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 40 2 1 {name=M17 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 40 2 1 {name=M17 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2280 40 0 0 {name=l31 sig_type=std_logic lab=USRN}
 N 2320 40 2400 40 {}
 C {devices/lab_pin.sym} 2400 40 0 1 {name=l32 sig_type=std_logic lab=VSS}
@@ -183,22 +183,22 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1820 360 3 0 {name=R2 L=1 model=res_high_p
 N 1820 380 1820 400 {}
 C {devices/lab_pin.sym} 1820 400 0 0 {name=l38 sig_type=std_logic lab=VSS}
 T {as R1} 1835 392 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 260 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 260 0 0 {name=l39 sig_type=std_logic lab=DSON}
 N 1620 260 1700 260 {}
 C {devices/lab_pin.sym} 1700 260 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {as M15} 1625 292 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 260 2 1 {name=M22 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 260 2 1 {name=M22 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 260 0 0 {name=l41 sig_type=std_logic lab=DSOP}
 N 1320 260 1400 260 {}
 C {devices/lab_pin.sym} 1400 260 0 1 {name=l42 sig_type=std_logic lab=VDD}
 T {as M14} 1325 292 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 260 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 260 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1980 260 0 0 {name=l43 sig_type=std_logic lab=DSRN}
 N 2020 260 2100 260 {}
 C {devices/lab_pin.sym} 2100 260 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {idle switch, as M15} 2025 292 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 260 2 1 {name=M24 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 260 2 1 {name=M24 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2280 260 0 0 {name=l45 sig_type=std_logic lab=DSRP}
 N 2320 260 2400 260 {}
 C {devices/lab_pin.sym} 2400 260 0 1 {name=l46 sig_type=std_logic lab=VDD}

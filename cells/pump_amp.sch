@@ -44,15 +44,24 @@ C {devices/lab_pin.sym} 460 -180 0 0 {name=l8 sig_type=std_logic lab=VBP}
 N 500 -210 500 -180 {}
 N 500 -210 500 -280 {}
 T {5 uA load, as M2} 525 -155 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 330 0 2 0 {name=C1 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
-T {miller, about 0.6 pF, for the wide half-branch gates} 270 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 0 2 0 {name=C1 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {miller, about 0.6 pF, for the wide half-branch gates} 190 50 0 0 0.15 0.15 {}
 N 20 -10 20 30 {lab=A1N}
 N 20 30 20 70 {lab=A1N}
 C {devices/lab_wire.sym} 20 50 0 0 {name=l9 sig_type=std_logic lab=A1N}
 N 20 30 330 30 {lab=A1N}
 N 330 30 460 30 {lab=A1N}
 N 460 30 460 100 {lab=A1N}
-N 330 -30 500 -30 {lab=GN}
+N 250 -30 250 -60 {}
+N 250 -60 340 -60 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 370 -60 1 0 {name=R1 L=7.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 400 -60 420 -60 {}
+C {devices/lab_pin.sym} 370 -80 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 450 -60 1 0 {name=R2 L=7.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 480 -60 500 -60 {lab=GN}
+C {devices/lab_pin.sym} 450 -80 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {nulling, 2 x 7.5 um, about 16 k or 1.5 / gm of M4,} 265 -135 0 0 0.15 0.15 {}
+T {puts the zero in the left half plane} 265 -120 0 0 0.15 0.15 {}
 N 500 -150 500 -30 {lab=GN}
 N 500 -30 500 70 {lab=GN}
 N 500 0 580 0 {lab=GN}
@@ -93,7 +102,15 @@ C {devices/lab_wire.sym} 720 -100 0 0 {name=l19 sig_type=std_logic lab=A1P}
 N 720 -70 880 -70 {lab=A1P}
 N 880 -70 1000 -70 {lab=A1P}
 N 1000 -70 1000 -180 {lab=A1P}
-N 880 -10 1040 -10 {lab=GP}
+N 880 -10 880 20 {}
+N 880 20 890 20 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 920 20 1 0 {name=R3 L=7.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 950 20 970 20 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 20 1 0 {name=R4 L=7.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 1030 20 1040 20 {lab=GP}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1000 0 0 1 {name=l27 sig_type=std_logic lab=VSS}
+T {nulling, as R1 and R2} 1050 -5 0 0 0.15 0.15 {}
 N 1040 -150 1040 -10 {lab=GP}
 N 1040 -10 1040 150 {lab=GP}
 N 1040 40 1120 40 {lab=GP}

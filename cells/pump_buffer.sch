@@ -236,17 +236,17 @@ N 1900 300 2150 300 {lab=X}
 N 2150 300 2360 300 {lab=X}
 C {devices/lab_pin.sym} 1900 300 0 0 {name=l51 sig_type=std_logic lab=X}
 T {common source, 5 to 85 uA} 2425 332 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 220 2 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 220 2 0 {name=C1 model=cap_mim_m3_1 W=16 L=18 MF=1 spiceprefix=X}
 N 2150 300 2150 250 {lab=X}
 N 2150 190 2150 140 {lab=Z}
 C {devices/lab_wire.sym} 2150 165 0 0 {name=l52 sig_type=std_logic lab=Z}
-T {miller, about 0.5 pF} 2175 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2150 110 2 0 {name=R1 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {miller, about 0.6 pF, 18 um tall for phase margin at ff, 125 C} 2175 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2150 110 2 0 {name=R1 L=3 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 2150 80 2150 0 {lab=OUT}
 N 2150 0 2400 0 {lab=OUT}
 N 2170 110 2220 110 {}
 C {devices/lab_pin.sym} 2220 110 0 1 {name=l53 sig_type=std_logic lab=VSS}
-T {nulling resistor, about 1/gm of M16} 2175 130 0 0 0.15 0.15 {}
+T {nulling resistor, 3 um, past 1/gm of M16, for phase margin at ff, 125 C} 2175 130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 100 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 N 2400 0 2600 0 {lab=OUT}
 N 2600 0 2600 70 {lab=OUT}

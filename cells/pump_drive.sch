@@ -17,10 +17,10 @@ N -200 -300 1500 -300 {}
 N -200 60 1500 60 {}
 C {devices/lab_pin.sym} -200 -300 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -200 60 0 0 {name=l2 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=M1 L=0.15 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {weak pull-up: pmos gate falls fast, rises late} 45 -215 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=M1 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {weak pull-up: pmos gate falls fast, rises late; 1.1 um left 0.8 fC at ss, -40 C} 45 -215 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {55 to 70 ps overlap (tt, layout)} 45 25 0 0 0.15 0.15 {}
+T {23 to 36 ps overlap (tt, layout)} 45 25 0 0 0.15 0.15 {}
 N 20 -270 20 -300 {}
 N 20 30 20 60 {}
 N 20 -240 60 -240 {}
@@ -116,7 +116,7 @@ N -200 1000 1500 1000 {}
 N -200 1360 1500 1360 {}
 C {devices/lab_pin.sym} -200 1000 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -200 1360 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1060 0 0 {name=M11 L=0.15 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1060 0 0 {name=M11 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {as the output channel} 45 1085 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 20 1030 20 1000 {}

@@ -190,7 +190,7 @@ set ybar_vcp [gate_bar $casc_a VCP]
 set casc_b [row xm4 pfet_01v8 6 0.5 12.95 $y2 {XC XC VGN XC VGN XC VGN XC VGN XC VGN VGN} \
     [concat XC [lrepeat 9 VCP] VGN] {XC -0.6 VGN 0.6}]
 gate_bar $casc_b VCP
-set diode_p [row xm6 pfet_01v8 3 2 5.5 $y2 {VDD VCP} {VCP} {}]
+set diode_p [row xm6 pfet_01v8 6 2 5.5 $y2 {VDD VCP} {VCP} {}]
 set ybar_m6 [gate_bar $diode_p ""]
 source_tie $diode_p 0 $y2
 vline metal1 [lindex [dict get $diode_p columns] 1] $ybar_m6 $ybar_vcp 0.23
@@ -199,8 +199,8 @@ hline metal2 -3.0 [lindex [dict get $diode_p columns] 1] $ybar_vcp 0.26
 foreach g [list $half_p $casc_a $casc_b $diode_p] { ring_tie $g $y_vdd2 }
 
 # one well from the cascodes up to the mirror, since XM6 between the cascodes and the gap
-# below the mirror are closer than the well spacing
-rect nwell [expr {[lindex [dict get $casc_a ring] 0] - 0.18}] [lindex [dict get $casc_a ring] 1] \
+# below the mirror are closer than the well spacing; its foot is level with the cascodes' wells
+rect nwell [expr {[lindex [dict get $casc_a ring] 0] - 0.18}] [expr {[lindex [dict get $casc_a ring] 1] - 0.18}] \
     [expr {[lindex [dict get $casc_b ring] 2] + 0.18}] [lindex [dict get $mirror_p ring] 1]
 
 # switch bands: a pump_drive row under each half-branch row, with the four steering switches
@@ -233,20 +233,24 @@ proc drive_pin {band name} {
     list [expr {$x_band + ($x1 + $x2) / 2}] [band_y $band [expr {($y1 + $y2) / 2}]]
 }
 
+# steering switches: low-threshold devices, so that a gate still conducts with its branch node
+# near mid-rail at ss, 1.71 V and -40 C; the lvt pmos has a 0.35 um minimum length
+array set sw {nmodel nfet_01v8_lvt wn 1 ln 0.15 pmodel pfet_01v8_lvt wp 4 lp 0.35}
+
 # one switch: the near column (branch node) leaves towards the half branches, the far one
 # (OUT or REF) towards the output lines. The nmos far column steps outwards first, clear of the near via
-proc steer {band name model col near far gate label} {
-    global x_band trunks dv
+proc steer {band name kind col near far gate label} {
+    global x_band trunks dv sw
     set edge [lindex $dv(offsets) 6]
     set x [expr {$x_band + [lindex [list 0 $edge [expr {$dv(width) - $edge}] $dv(width)] $col]}]
     set out [lindex {-1 1 -1 1} $col]
     set up [expr {$band eq "src" ? 1 : -1}]
-    if {$model eq "nfet_01v8"} {
-        set yc [band_y $band [n_centre 1 1]]
+    if {$kind eq "n"} {
+        set yc [band_y $band [n_centre $sw(wn) 1]]
         set facing [expr {$up > 0 ? "top" : "bottom"}]
-        set g [mos $name $model 1 0.15 1 $x $yc [list topc [expr {$up > 0}] botc [expr {$up < 0}]]]
-        set xn [expr {$x - $out * 0.22}]
-        set xf [expr {$x + $out * 0.22}]
+        set g [mos $name $sw(nmodel) $sw(wn) $sw(ln) 1 $x $yc [list topc [expr {$up > 0}] botc [expr {$up < 0}]]]
+        set xn [col $g [expr {$out > 0 ? 0 : 1}]]
+        set xf [col $g [expr {$out > 0 ? 1 : 0}]]
         set yn [expr {$yc + $up * 0.15}]
         set yf [expr {$yc - $up * 0.3}]
         set xt [expr {$x + $out * 0.7}]
@@ -254,13 +258,15 @@ proc steer {band name model col near far gate label} {
         strap $far.$band.$col $yf $xf $xt
         ring_tie $g [band_y $band $dv(vss)]
     } else {
-        set yc [band_y $band [expr {$dv(p_bottom) + 3.48 - 2.74}]]
+        # the gate's side of the diffusion stays where the 4 um device had it, 1.26 um past the row
+        set yc [band_y $band [expr {$dv(p_bottom) - 1.26 + $sw(wp) / 2.0}]]
+        set dy [expr {min(1.0, $sw(wp) / 2.0 - 0.45)}]
         set facing [expr {$up > 0 ? "bottom" : "top"}]
-        set g [mos $name $model 4 0.15 1 $x $yc [list topc [expr {$up < 0}] botc [expr {$up > 0}]]]
-        set xn [expr {$x - $out * 0.22}]
-        set xf [expr {$x + $out * 0.22}]
-        set yn [expr {$yc + $up * 1.0}]
-        set yf [expr {$yc - $up * 1.0}]
+        set g [mos $name $sw(pmodel) $sw(wp) $sw(lp) 1 $x $yc [list topc [expr {$up < 0}] botc [expr {$up > 0}]]]
+        set xn [col $g [expr {$out > 0 ? 0 : 1}]]
+        set xf [col $g [expr {$out > 0 ? 1 : 0}]]
+        set yn [expr {$yc + $up * $dy}]
+        set yf [expr {$yc - $up * $dy}]
         set xt $xf
         via1 $xf $yf
         strap $far.$band.$col $yf [expr {$xf - 0.16}] [expr {$xf + 0.16}]
@@ -286,14 +292,14 @@ proc tag {net layer x y} {
 }
 
 set trunks {}
-steer src xm15 nfet_01v8 0 UP1 OUT SON USON
-steer src xm14 pfet_01v8 1 UP1 OUT SOP USOP
-steer src xm16 pfet_01v8 2 UP2 REF SRP USRP
-steer src xm17 nfet_01v8 3 UP2 REF SRN USRN
-steer snk xm21 nfet_01v8 0 DN1 OUT SON DSON
-steer snk xm22 pfet_01v8 1 DN1 OUT SOP DSOP
-steer snk xm24 pfet_01v8 2 DN2 REF SRP DSRP
-steer snk xm23 nfet_01v8 3 DN2 REF SRN DSRN
+steer src xm15 n 0 UP1 OUT SON USON
+steer src xm14 p 1 UP1 OUT SOP USOP
+steer src xm16 p 2 UP2 REF SRP USRP
+steer src xm17 n 3 UP2 REF SRN USRN
+steer snk xm21 n 0 DN1 OUT SON DSON
+steer snk xm22 p 1 DN1 OUT SOP DSOP
+steer snk xm24 p 2 DN2 REF SRP DSRP
+steer snk xm23 n 3 DN2 REF SRN DSRN
 
 # one well over each band's pmos row, joined with the drive cell's
 foreach band {src snk} {
@@ -320,9 +326,10 @@ set x_inputs [expr {$x_band + $dv(width) - [lindex $dv(offsets) 3] + 0.16}]
 set buf_x 21.4
 set x_ref 18.6
 hline metal2 [expr {$x_band - 1.0}] [expr {$buf_x + 0.3}] $y_out 0.6
-hline metal2 [expr {$x_band + 14.4}] [expr {$x_ref + 0.2}] $y_ref 0.4
+set x_refline [expr {$x_band + $dv(width) - [lindex $dv(offsets) 6] - 0.25}]
+hline metal2 $x_refline [expr {$x_ref + 0.2}] $y_ref 0.4
 dict lappend straps OUT.line [list $y_out [expr {$x_band - 1.0}] $buf_x]
-dict lappend straps REF.line [list $y_ref [expr {$x_band + 14.4}] $x_ref]
+dict lappend straps REF.line [list $y_ref $x_refline $x_ref]
 
 # supplies of the bands: the vdd rails up to the line below the mirrors, the vss lines down to the sink's
 via2 $x_vdd $y_vdd2

@@ -180,10 +180,22 @@ foreach cap [list $c1 $c2] x [list $x_a1n $x_a1p] {
 }
 set ymid $ycap
 set x_plate [expr {[lindex $c1 2] + 1.34}]
-amp_strap $ymid [list $x_gn] 0 [expr {$x_plate + 0.14}]
-via2 $x_plate $ymid
+amp_strap $ymid [list $x_gn] 0
 amp_strap $ymid [list $x_gp] {} $width
-via2 $x_gp $ymid
+
+# nulling resistors under the caps, two in series on each bottom plate
+set y_plate [expr {$ycap + 5.3}]
+set y_out [expr {$ycap + 4.7}]
+set y_join [expr {$ycap - 4.5}]
+foreach {near far plate out} [list xr1 xr2 $x_plate $x_gn xr3 xr4 $x_gp $x_gp] x_near {15.5 36.5} {
+    set x_far [expr {$x_near - 2.0}]
+    kit_cell $near res_high_po_0p35 $x_near $ycap {l 7.5}
+    kit_cell $far res_high_po_0p35 $x_far $ycap {l 7.5}
+    amp_hline $y_join $x_far $x_near
+    amp_strap $y_plate [list $x_near] {} [expr {$plate + 0.14}]
+    via2 $plate $y_plate
+    amp_strap $y_out [list $x_far $out]
+}
 
 # ports
 pin CMN metal2 0 [expr {$strap_low - 0.13}] 0.4 [expr {$strap_low + 0.13}]

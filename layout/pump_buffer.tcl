@@ -155,11 +155,11 @@ set m16 [mos xm16 nfet_01v8 4 0.5 4 43.78 $yN1]
 # compensation and load capacitors, zero resistor: c2 under the output pmos, c1 and r1
 # beside the output nmos, clear of the output pmos row
 set c2x 44.13; set c2y 13.55
-set c1x 61.2; set c1y 11.0
-set r1x 49.0; set r1y 5.5
+set c1x 61.2; set c1y 10.0
+set r1x 49.0; set r1y 5.0
 part xc2 cap_mim_m3_1 $c2x $c2y {w 12 l 12}
-part xc1 cap_mim_m3_1 $c1x $c1y {w 16 l 16}
-part xr1 res_high_po_0p35 $r1x $r1y {l 2}
+part xc1 cap_mim_m3_1 $c1x $c1y {w 16 l 18}
+part xr1 res_high_po_0p35 $r1x $r1y {l 3}
 
 # one well over both pmos rows
 set pl [expr {[lindex [dict get $m28 ring] 0] - 0.18}]
@@ -350,7 +350,7 @@ lappend v3s [list 48.0 [expr {$yo + 0.6}]]
 vbar metal4 48.0 [expr {$yo + 0.6}] [expr {$c2y - 5.0}] 0.3
 
 # z: r1 top to c1's bottom plate, its via2 clear of the capm
-set yz [expr {$r1y + 1.5}]
+set yz [expr {$r1y + 2.0}]
 set xz [expr {$c1x - 9.1}]
 v1 $r1x $yz
 hbar metal2 $yz $r1x $xz

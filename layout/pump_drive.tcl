@@ -7,7 +7,9 @@ array set dv {vss 0.2 low 0.7 high 1.15 n_top 4.24 p_bottom 5.44 gap 4.84 vdd 9.
 # column centres of one channel from its outer switch inwards: nmos switch, inv4, pass gate,
 # inv1, inv2, inv3, pmos switch. The switches are the pump's; the other channel is the mirror image
 set dv(offsets) {0 2.2 4.25 6.3 8.35 10.4 12.6}
-set dv(width) 27.25
+# the two pmos switches stand back to back between the channels; their lvt devices' 0.35 um gates
+# need 0.2 um more than the 0.15 um ones did
+set dv(width) 27.45
 
 proc drive_x {side k} {
     global dv
@@ -77,7 +79,7 @@ proc channel {side first input outp outn} {
     set names {}
     foreach k {1 2 3 4 5 6 7 8 9 10} { lappend names xm[expr {$first + $k - 1}] }
 
-    set inv1 [inverter [lrange $names 0 1] 1.1 1 $x(3) $s]
+    set inv1 [inverter [lrange $names 0 1] 1.5 1 $x(3) $s]
     set inv2 [inverter [lrange $names 2 3] 1.5 0.75 $x(4) $s]
     set inv3 [inverter [lrange $names 4 5] 2 1 $x(5) $s]
     set inv4 [inverter [lrange $names 8 9] 2 1 $x(1) [expr {-$s}]]

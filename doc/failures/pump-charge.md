@@ -263,3 +263,55 @@ The dead band at ss, 1.71 V, -40 C stays, and with it the crossing's charge. The
 | ff_high: ff, high passives, 1.89 V, -40 C | 0.181 fC | 0.206 fC (0.45 V) |
 
 At the peak the static phase error would be 1.69 fC over I_CP, about 42 ps at 40 uA against the specification's 30 ps, if the loop locked with VCTRL within about 50 mV of 0.6 V at that crossing. The source regulator's start at ss_cold, described under "At the crossings" above (pump_amp rings at about 31 MHz for about 200 ns from an inexact operating point at the default tolerance, so the judged pulse pair alternates in sign at some levels, and reltol=1e-5 or gear integration does not start it), belongs to pump_amp and was left as it is.
+
+## Low-threshold switches again (RV25)
+
+The dead band of the standard switches is worth 42 ps of static phase error where the loop can sit at ss, 1.71 V, -40 C, against the specification's 30 ps, while the rows that the low-threshold switches missed (pump_charge_090 and pump_charge_135) are the project's own 0.08 fC. The steering switches are therefore low-threshold devices again, and a row of 0.08 fC that they miss stays open with its figure. The rows that decide the switch and the drive are the specification's: pump_charge_ends (at most 0.6 fC over the window at both temperature ends of tt, ss and ff) and phase_error_agreement, whose budget holds the charge at the lock point near 0.9 V. At ss the sign-off corner's -40 C end is the crossing ss_cold (ss, high passives, 1.71 V, -40 C).
+
+Figures in attempts 23 to 25 are bench `charge` on the extracted pump (`signoff sim signoff/sevtile.toml charge --corner C --at temp=-40,125`, schematic PFD and bias, starting from commit 0e188d5), or scratch copies of those runs' extracted netlists with only the named widths or device models changed and only the named levels run, as in attempts 20 to 22. Each entry is the largest magnitude over the window with its level, or the figure at the named level, in fC. The pump source's headroom change (M6 at 6/2 um) runs in all three, as described in doc/failures/pump-source-headroom.md.
+
+23. The low-threshold pmos (4/0.35 um) with the standard nmos, drawn as in attempt 19, with the 1.1 um pull-up that attempt 22 read at -0.017 to -0.055 fC at 0.90 V, and the nmos switches widened to 2 um for the sink's loop gain at 0.45 V. DRC and LVS clean. ff, -40 C: 0.353 (1.35 V). ff, 125 C: 0.879 (0.45 V, -0.636 at 0.50 V). ss, -40 C: 0.798 (0.70 V), with +0.210, +0.360, +0.798 and +0.402 fC at 0.60 to 0.75 V. A remnant of the dead band stays where the standard nmos runs out, and the long overlap of the 1.1 um pull-up raises it, as it raised the standard switches' peak (At the crossings, above). Not kept.
+
+24. Scratch copies of the extractions of attempt 23:
+
+| change from attempt 23 | ss, -40 C | ff, 125 C, at 0.45 / 0.50 V |
+|---|---|---|
+| none | 0.798 (0.70 V) | -0.879 / -0.636 |
+| nmos 1 um | +0.340, +0.889, +0.465, +0.201, +0.033 at 0.55 to 0.75 V | -0.861 / -0.590 |
+| pull-up 1.3 um | +0.190, +0.499, +0.199 at 0.65 to 0.75 V | |
+| pull-up 1.5 um | +0.051, +0.077, +0.289, +0.069 at 0.60, 0.65, 0.70, 0.75 V; -0.116 and -0.134 at 0.80 and 0.95 V | |
+| nmos 1 um, pull-up 1.5 um | | -0.740 / -0.545 |
+| low-threshold nmos 1 um, pull-up 1.5 um | +0.040, +0.077, -0.001, -0.125 at 0.60, 0.70, 0.80, 0.90 V | -0.789 / -0.579 |
+
+With the standard nmos of either width the 1.1 um pull-up leaves 0.8 to 0.9 fC at ss, -40 C, above the 0.6 fC limit, so the overlap that the agreement row asked for cannot stay. With the 1.5 um pull-up the standard nmos read +0.089 fC at 0.90 V at ss in attempt 20, 0.067 fC more than the standard switches whose loop run used 4.34 of the agreement's 5 ps, while the low-threshold pair read +0.004 fC there in attempt 19. The pair with the 1.5 um pull-up was kept. At ff, 125 C and 0.45 V the pull-up moves the charge more than the nmos does (-0.861 fC with 1.1 um and -0.740 fC with 1.5 um, standard 1 um nmos; -0.879 fC with the 2 um nmos), and every variant misses 0.6 fC there.
+
+25. Drawn: the low-threshold pair of attempt 19 (pmos 4/0.35, nmos 1/0.15 um, all eight switches alike), the 1.5 um pull-up, the 27.45 um drive cell, and M6 at 6/2 um with the well under it joined to the cascodes'. DRC and LVS clean, the cell's area unchanged (11138 um2). Bench `charge` on this extraction with the nulling resistors of pump_amp:
+
+| point | charge_fc_045 | charge_fc_090 | charge_fc_135 | largest over the window |
+|---|---|---|---|---|
+| tt, 1.8 V, -40 C | -0.101 | -0.062 | +0.156 | 0.156 (1.35 V) |
+| tt, 1.8 V, 27 C | -0.114 | -0.037 | +0.166 | 0.166 (1.35 V) |
+| tt, 1.8 V, 125 C | -0.367 | -0.050 | +0.086 | 0.367 (0.45 V) |
+| ss, 1.71 V, -40 C | +0.025 | -0.124 | +0.190 | 0.190 (1.35 V) |
+| ss, 1.71 V, 125 C | -0.085 | +0.001 | -0.077 | 0.091 (0.70 V) |
+| ff, 1.89 V, -40 C | -0.259 | -0.111 | +0.299 | 0.299 (1.35 V) |
+| ff, 1.89 V, 125 C | -0.780 | -0.151 | +0.201 | 0.780 (0.45 V) |
+
+(`signoff sim signoff/sevtile.toml charge --corner tt`, then `--corner tt --at temp=-40,125`, `--corner ss --at temp=-40,125` and `--corner ff --at temp=-40,125`, fC.) With the idle-node buffer's later compensation (its C1 and R1 changed) the same bench reads 0.781 fC at ff, 125 C (0.45 V) and 0.091 fC at ss, 125 C (0.70 V), with -0.085, +0.001 and -0.079 fC at 0.45, 0.90 and 1.35 V (the runs of `signoff run signoff/pump.toml` with the same files ended SIGNOFF PASS). At the corners' own temperatures (tt 27 C, ss 125 C, ff -40 C) pump_charge_090 is met at tt and ss and missed at ff, pump_charge_135 is met at ss only, and pump_charge_045 and pump_charge_window are missed at all three, as with every earlier low-threshold design. The branch nodes move at most 52.7, 50.5 and 66.8 mV over a pulse pair (branch_swing, tt, ss, ff). At tt on the same extraction, bench `pfd` reads pfd_skew 1.18 ps and tau_reset 0.410 ns, bench `settle` 2e-9 uA of ringing, bench `glitch` 48.7 and 38.4 uA of glitch and 3.41 and 4.06 fC of excess charge (sink and source), and bench `pump` a mismatch of 0.0028 % at 41.79 uA, with 0.015 to 1.76 % over its 20 samples (sigma 0.51 %). `signoff run signoff/pump.toml` ends SIGNOFF PASS, with pump_mismatch at most 0.403 % (ss, -40 C) and the layout fault caught by LVS (doc/failures/pump-source-headroom.md).
+
+The row pump_charge_ends is met at five of its six points and missed at ff, 125 C (1.89 V, low passives), where the window's low end reads -0.780 fC at 0.45 V. The same drawing without the nulling resistors read 0.291 (1.35 V) and 0.785 (0.45 V) at ff, -40 and 125 C, and 0.182 (1.35 V) and 0.100 (0.70 V) at ss, -40 and 125 C. At ss, 125 C the charge at 0.90 V is +0.001 fC, against +0.022 fC for the standard switches in the run that gave phase_error_agreement 4.338 ps. The loop bench was not run here (about 24 minutes a corner). If the loop's pump charge moved with the bench's figure, the offset would move by about +0.6 ps at ss's 34 uA, towards zero, and the gap would fall to about 3.7 ps, but the offset's parts from that run do not bear the bench out closely (offset_pump_ps -3.187 ps against the bench's +0.022 fC, about -0.65 ps), so the row needs the loop bench at ss.
+
+### The charge at ff, 125 C and 0.45 V, edge by edge
+
+Zero-volt sources were put in series with the far side of each switch pair (the source's and the sink's output gates at OUT, their idle gates at REF) in a copy of the extraction of attempt 25 without the nulling resistors (ff, 1.89 V, 125 C, 0.45 V, scratch run), and the charge through each output gate was integrated from 17 ns to the middle of its UP (DN) pulse and from there to 33 ns. A second copy had the half branches' gates tied off (GP to VDD, GN to VSS), so that no current flows and only the switches' own charge remains.
+
+| | source's output gate | sink's output gate |
+|---|---|---|
+| switches alone, first / second window | +0.513 / -0.814 | +0.522 / -0.810 |
+| switches alone, over the pair | -0.301 | -0.287 |
+| with current, first / second window | +1.862 / +14.074 | -0.907 / -15.805 |
+| steering, first / second window (switches alone taken off) | +1.349 / +14.888 | -1.429 / -14.995 |
+| settled current (uA, idle gate before the pulse) | 48.72 | 48.74 |
+| current follows the rising / falling edge by (ps) | 144.5 / 133.4 | 142.9 / 135.5 |
+
+(fC unless marked; the UP and DN pulses are 344 ps wide at their 50 % points and coincide to 0.1 ps.) With no current the pump still leaves -0.605 fC per pulse pair in OUT, -0.588 fC of it through the two output gates, and the steering adds -0.187 fC: -0.080 fC at the rising edge (the source's current starts 1.6 ps after the sink's) and -0.107 fC at the falling edge (the sink's stops 2.1 ps after the source's). The parts add to -0.79 against the net -0.785 fC. So three quarters of the miss is the output gates' own charge, three times the -0.10 fC a gate read at ff, -40 C (attempt 19, default tolerance), and the row's 0.6 fC leaves no room for it at this point. Neither dummies (attempt 21) nor the nmos width (attempt 24) cancel a net charge per cycle. The next lever is how each output gate splits its channel charge between OUT and its branch node at turn-on and at turn-off, which was not tried.

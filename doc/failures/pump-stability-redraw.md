@@ -28,3 +28,7 @@ All runs are `signoff sim` at tt with the bias block and the PFD from their sche
 The row pump_charge_window (at most 0.08 fC) is met on the schematic and missed on both drawings. The drawn pump's charge rises to -0.59 fC at 0.70 V and +0.35 fC at 1.10 and 1.15 V and is small elsewhere. The same 0.70 V point run with Gear integration reads -0.598 fC, so the peak is not an artefact of the integration. Its cause was not looked into here.
 
 The 0.044 uA of bench `settle` comes from the state with UP and DN both high at 0.45 V, where i(VOUT) flips sign at every 1 ns step of the trapezoidal integration and decays slowly. The same run with Gear integration reads a flat 2.74 nA, with 2 fA peak to peak, so the regulators and the buffer settle. The row's figure on the extracted pump is therefore set by the integration method, and it was not run at ss or ff here.
+
+## Later change
+
+The nulling resistors that pump_amp gained afterwards, and the longer XR1 and taller XC1 of pump_buffer, are drawn inside the same outlines, so the pump keeps 173.1 x 64.4 um. They are described in "Pump regulator and buffer compensation", section "Drawing".
