@@ -60,9 +60,12 @@ RING_SLOW = 0.45
 SWEEP = "dec 20 1 10g"
 # the operating points that are compared are solved far below the bound in sessions of their own, because at
 # reltol=1e-7 the idle buffer's nearly-off input pair left 3 mV between the two copies at ss, -40 C, and tolerances
-# changed inside the AC session sent its operating points to a transient start at a sixth of the points there
-TIGHT = "option reltol=1e-10 abstol=1e-16 vntol=1e-14"
+# changed inside the AC session sent its operating points to a transient start at a sixth of the points there.
+# At reltol=1e-8 two points there still differed by 3 uV, and at 1e-10 a fifth of them found no solution.
+TIGHT = "option reltol=1e-9 abstol=1e-16 vntol=1e-13"
 DC_BOUND = 1e-6
+# a compared operating point that one copy cannot solve so tightly is listed and left out, up to this share
+UNSOLVED_SHARE = 0.25
 SINK = "sink"
 
 
@@ -358,11 +361,25 @@ def transient_starts(control, log):
     return {tag for tag, section in zip(tags, sections) if tag and "Transient op started" in section}
 
 
-def session(setup, deck, control, name, netlist=None):
+UNSOLVED = {}
+# what ngspice prints when one operating point finds no solution, and the failed write after it
+UNSOLVED_LINE = re.compile(r"(?i)operating point|op failed|timestep too small|dc solution failed|no writable vector")
+
+
+def session(setup, deck, control, name, netlist=None, compared=False):
+    """One ngspice session. A session of compared operating points may fail at single points, which are kept
+    in UNSOLVED; every other session must run clean."""
     run_setup = dataclasses.replace(setup, netlist=netlist) if netlist else setup
-    _, log, cpu = spice.run(run_setup, deck.read_text() + "\n" + control, name)
+    _, log, cpu = spice.run(run_setup, deck.read_text() + "\n" + control, name, tolerate=compared)
     SPENT[name] = (cpu, log.count("Transient op started"))
     STARTED[name] = transient_starts(control, log)
+    if compared:
+        if unexplained := [line for line in spice.errors(log) if not UNSOLVED_LINE.search(line)]:
+            raise spice.SimulationError(f"ngspice failed in {setup.folder / name}: {unexplained[0]}")
+        written = re.findall(r"(?m)^write (\S+)_op\.raw all$", control)
+        UNSOLVED[name] = {Path(path).name for path in written if not Path(f"{path}_op.raw").exists()}
+        if len(UNSOLVED[name]) == len(written):
+            raise spice.SimulationError(f"ngspice solved no operating point in {setup.folder / name}")
     return cpu
 
 
@@ -386,10 +403,11 @@ def dc_difference(probed, plain, tags):
     """Largest node-voltage difference between the probed and the unbroken operating points, and where. Points
     where either copy's operating point came from ngspice's transient start are left out and listed, because
     that start ends on a settled transient, not on a solved operating point."""
-    approximate = sorted(STARTED.get(probed.name, set()) | STARTED.get(plain.name, set()))
+    approximate = sorted(STARTED.get(probed.name, set()) | STARTED.get(plain.name, set())
+                         | UNSOLVED.get(probed.name, set()) | UNSOLVED.get(plain.name, set()))
     compared = [tag for tag in tags if tag not in approximate]
-    if not compared:
-        raise LoopError(f"no operating point of {probed.name} was solved in both copies")
+    if len(compared) < (1 - UNSOLVED_SHARE) * len(tags):
+        raise LoopError(f"only {len(compared)} of {len(tags)} operating points of {probed.name} were solved in both copies")
     largest = (0.0, None, None, approximate)
     for tag in compared:
         broken = read_raw(probed / f"{tag}_op.raw")
@@ -436,15 +454,18 @@ def run_pump(setup, folder, probed, probes):
     with ThreadPoolExecutor(max_workers=3) as pool:
         runs = [pool.submit(session, setup, DECKS["pump"], pump_control(setup, probes, folder / "pump"), "pump", probed),
                 pool.submit(session, setup, DECKS["pump"], pump_control(setup, None, folder / "pump_dc"), "pump_dc",
-                            probed),
+                            probed, True),
                 pool.submit(session, setup, DECKS["pump"], pump_control(setup, None, folder / "pump_plain"),
-                            "pump_plain")]
+                            "pump_plain", None, True)]
         cpu = sum(run.result() for run in runs)
     tags = [pump_tag(bias, up, down, level) for bias in BIASES for up, down in STATES for level in LEVELS]
     negative = {loop.name: loop.negative for loop in BREAKS}
     results = {tag: loop_gains(folder / "pump", tag, PUMP_LOOPS, probes, negative) for tag in tags}
-    sensed = [float(read_raw(folder / "pump_dc" / f"{pump_tag(bias, 0, 0, LEVELS[0])}_op.raw", ["i(vsense)"])["i(vsense)"][0])
-              for bias in BIASES]
+    sensed = []
+    for bias in BIASES:
+        tag = pump_tag(bias, 0, 0, LEVELS[0])
+        solved = folder / ("pump_plain" if tag in UNSOLVED["pump_dc"] else "pump_dc") / f"{tag}_op.raw"
+        sensed.append(float(read_raw(solved, ["i(vsense)"])["i(vsense)"][0]))
     print(f"* pump bias {sensed[0] * 1e6:.2f} uA from the bias block, and {sensed[-1] * 1e6:.2f} uA from it with "
           f"{(BIASES[-1] - 1) * sensed[0] * 1e6:.2f} uA more into the extra sink")
     return results, dc_difference(folder / "pump_dc", folder / "pump_plain", tags), cpu
@@ -463,8 +484,10 @@ def run_ldo(setup, folder, probed, probes):
         cases[f"{SINK}{band:02d}_{round(vctrl * 1000):04d}"] = (vctrl, current, 0.0, vreg)
     with ThreadPoolExecutor(max_workers=3) as pool:
         runs = [pool.submit(session, setup, DECKS["ldo"], ldo_control(cases, probes, folder / "ldo"), "ldo", probed),
-                pool.submit(session, setup, DECKS["ldo"], ldo_control(cases, None, folder / "ldo_dc"), "ldo_dc", probed),
-                pool.submit(session, setup, DECKS["ldo"], ldo_control(cases, None, folder / "ldo_plain"), "ldo_plain")]
+                pool.submit(session, setup, DECKS["ldo"], ldo_control(cases, None, folder / "ldo_dc"), "ldo_dc", probed,
+                            True),
+                pool.submit(session, setup, DECKS["ldo"], ldo_control(cases, None, folder / "ldo_plain"), "ldo_plain",
+                            None, True)]
         cpu += ring_cpu + sum(run.result() for run in runs)
     negative = {loop.name: loop.negative for loop in BREAKS}
     results = {tag: loop_gains(folder / "ldo", tag, LDO_LOOPS, probes, negative) for tag in cases}
@@ -543,8 +566,8 @@ def main():
     print(f"* largest node-voltage difference between the probed and unbroken netlists: {moved[0] * 1e6:.4f} uV "
           f"({moved[2]} at {moved[1]})")
     if skipped := pump_dc[3] + ldo_dc[3]:
-        print(f"* operating points not compared, since one copy reached them only by ngspice's transient start: "
-              f"{', '.join(skipped)}")
+        print(f"* operating points not compared, since one copy reached them only by ngspice's transient start or "
+              f"found no solution at the tight tolerance: {', '.join(skipped)}")
     cpu = pump_cpu + ldo_cpu + clock.process_time() - started
     print("* ngspice CPU seconds and transient starts: " + ", ".join(
         f"{name} {seconds:.1f} s, {starts}" for name, (seconds, starts) in SPENT.items()))

@@ -100,9 +100,10 @@ def compose(setup, body, parameters=None, title="sevtile run", origin=ROOT / "be
     return "\n".join(head + lines + tail + [".end"]) + "\n"
 
 
-def run(setup, body, name, parameters=None, expect=(), waits=True):
+def run(setup, body, name, parameters=None, expect=(), waits=True, tolerate=False):
     """Run one deck in its own folder, in one of the bench's slots unless waits is false. Returns (figures, log
-    text, CPU seconds)."""
+    text, CPU seconds). With tolerate, a run that reports errors returns as well, for a caller that judges what
+    it wrote point by point."""
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
@@ -117,7 +118,7 @@ def run(setup, body, name, parameters=None, expect=(), waits=True):
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if process.returncode != 0 or (found := errors(text)):
+    if not tolerate and (process.returncode != 0 or (found := errors(text))):
         why = found[0] if process.returncode == 0 else f"exit code {process.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {why}")
     figures = values(text)

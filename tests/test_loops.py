@@ -219,3 +219,45 @@ def test_transient_start_names_its_point():
 def test_transient_start_log_of_another_deck_fails():
     with pytest.raises(spice.SimulationError, match="analyses"):
         loops.transient_starts(CONTROL, log_of([0, 0, 0]))
+
+
+# operating points that a compared session cannot solve
+
+def compared_session(tmp_path, monkeypatch, log, written):
+    folder = tmp_path / "pump_dc"
+    folder.mkdir()
+    control = "\n".join([".control"] + [line for tag in ("b100_u0d0_045", "b100_u0d0_060")
+                                        for line in ("op", f"write {folder / tag}_op.raw all")] + [".endc"])
+    for tag in written:
+        (folder / f"{tag}_op.raw").write_text("")
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ({}, log, 1.0))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n")
+    setup = spice.Setup(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, "ss", 1.71, -40.0)
+    return loops.session(setup, deck, control, "pump_dc", compared=True)
+
+
+def test_an_unsolved_point_is_kept_apart(tmp_path, monkeypatch):
+    log = ("Doing analysis at TEMP = -40\nDoing analysis at TEMP = -40\nError: Transient op failed, timestep too small\n"
+           "Error during 'write': no writable vector found.\n")
+    compared_session(tmp_path, monkeypatch, log, ["b100_u0d0_045"])
+    assert loops.UNSOLVED["pump_dc"] == {"b100_u0d0_060"}
+
+
+def test_another_error_in_a_compared_session_fails(tmp_path, monkeypatch):
+    log = "Doing analysis at TEMP = -40\nDoing analysis at TEMP = -40\nError: unknown subckt: pmup\n"
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        compared_session(tmp_path, monkeypatch, log, ["b100_u0d0_045", "b100_u0d0_060"])
+
+
+def test_a_compared_session_that_solves_nothing_fails(tmp_path, monkeypatch):
+    log = "Doing analysis at TEMP = -40\nDoing analysis at TEMP = -40\nError: Transient op failed, timestep too small\n"
+    with pytest.raises(spice.SimulationError, match="no operating point"):
+        compared_session(tmp_path, monkeypatch, log, [])
+
+
+def test_too_many_unsolved_points_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(loops, "STARTED", {})
+    monkeypatch.setattr(loops, "UNSOLVED", {"pump_dc": {"a", "b"}, "pump_plain": set()})
+    with pytest.raises(loops.LoopError, match="solved in both copies"):
+        loops.dc_difference(tmp_path / "pump_dc", tmp_path / "pump_plain", ["a", "b", "c", "d"])
