@@ -363,7 +363,8 @@ def transient_starts(control, log):
 
 UNSOLVED = {}
 # what ngspice prints when one operating point finds no solution, and the failed write after it
-UNSOLVED_LINE = re.compile(r"(?i)operating point|op failed|timestep too small|dc solution failed|no writable vector")
+UNSOLVED_LINE = re.compile(r"(?i)operating point|op failed|timestep too small|dc solution failed|no writable vector|"
+                           r"op simulation\(s\) aborted")
 
 
 def session(setup, deck, control, name, netlist=None, compared=False):
