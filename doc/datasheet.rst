@@ -288,7 +288,7 @@ The rows below were missed or not measured in this run. The reasons are those re
 
 .. end generated open
 
-Outside sign-off, ``make crossings`` runs each block's shortest testbench with process, passives, supply and temperature moved apart (doc/crossings.rst, run on commit 9852ac3 with the schematic netlists). Every row of the ring, drift, PFD, pump, LDO, window, filter and bias benches is met at the four crossings: pfd_skew reads -0.62 to 0.76 ps, the PFD's reset pulse 0.40 to 0.52 ns, the pump mismatch 0.16 to 0.34 %, band_drift at most 3.0 ppm/us. The charge bench is not: its window reads 2.087 fC with ss transistors at 1.71 V and -40 C, where the standard steering switches have a dead band near OUT = 0.6 V, 0.762 and 0.910 fC at 1.71 V and 125 C with low passives (ff and ss), and 0.181 fC with ff transistors at 1.89 V and -40 C, each against 0.08 fC; these are listed with their reasons in the open items.
+Outside sign-off, ``make crossings`` runs each block's shortest testbench with process, passives, supply and temperature moved apart (doc/crossings.rst), with the pump from its extracted layout as in sign-off. The PFD, charge and pump benches were run on commit 2d837bf and the others on commit 9852ac3, before the LDO and bias changes of this build. Every row of the ring, drift, PFD, pump, LDO, window, filter and bias benches is met at the four crossings: on the drawn pump pfd_skew reads -0.32 to 1.24 ps, the PFD's reset pulse 0.38 to 0.48 ns and the pump mismatch 0.011 to 0.35 %, and band_drift reads at most 3.0 ppm/us. The charge bench is not. Its window reads 0.642 fC with ff transistors at 1.71 V and 125 C with low passives, at OUT = 0.45 V, which also misses pump_charge_ends (0.6 fC), the charge that the output switches' own gates leave in OUT. It reads 0.190 fC with ss transistors at 1.71 V and -40 C, where the standard switches' dead band read 1.69 fC, 0.148 fC at 1.71 V and 125 C with ss transistors and low passives, and 0.266 fC with ff transistors at 1.89 V and -40 C, each against 0.08 fC. These are listed with their reasons in the open items.
 
 The jitter rows (``jitter_n8``, ``jitter_n15``) are estimates. The model integrates the CLK phase noise from 10 kHz to 31.25 MHz, with each source's noise taken from ``.noise`` runs of its block at the lock point and the ring's noise through its impulse sensitivity function. No transient noise simulation of the whole loop stands behind them.
 
@@ -314,6 +314,52 @@ whole loop (lock deck)          3.438
 At every corner the sum of the blocks is within 0.00 % of the lock deck's own supply power (row ``power_gap``), which the lock deck measures at every corner and the row ``power`` judges at tt.
 
 .. end generated power
+
+LDO regulated range
+-------------------
+
+The LDO holds VREG at VCTRL + V_OS while its pass device has room. The loop's window ends at VHI + 50 mV, and the LDO regulates beyond it at every supply, so the whole window is regulated. Above the regulated range the pass device drops out, VREG follows VDD instead of VCTRL, V_OS falls and the oscillator's gain falls with it. The table gives the top of the regulated range as the VCTRL where dVREG/dVCTRL falls below 0.9, and the headroom VDD - VREG at VHI + 50 mV, over tt, ss and ff transistors at each supply with the ring's band-15 current as the load (scratch DC sweeps of the LDO schematic in 5 mV steps, on commit 0e188d5 with the LDO of this build).
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD
+     - temperature
+     - VDD - VREG at VHI + 50 mV
+     - top of the regulated range
+     - VDD - VREG there
+   * - 1.71 V
+     - -40 C
+     - 0.182 to 0.185 V
+     - 1.315 V
+     - 0.083 to 0.087 V
+   * - 1.71 V
+     - 125 C
+     - 0.174 to 0.177 V
+     - 1.275 to 1.295 V
+     - 0.098 to 0.116 V
+   * - 1.8 V
+     - -40 C
+     - 0.207 to 0.211 V
+     - 1.395 to 1.400 V
+     - 0.087 to 0.093 V
+   * - 1.8 V
+     - 125 C
+     - 0.199 to 0.203 V
+     - 1.360 to 1.375 V
+     - 0.105 to 0.119 V
+   * - 1.89 V
+     - -40 C
+     - 0.232 to 0.236 V
+     - 1.480 V
+     - 0.090 to 0.096 V
+   * - 1.89 V
+     - 125 C
+     - 0.225 to 0.229 V
+     - 1.445 to 1.460 V
+     - 0.108 to 0.122 V
+
+The lowest top is always that of ff at 125 C. The regulated range ends 62, 86 and 110 mV above VHI + 50 mV at 1.71, 1.8 and 1.89 V. At VHI + 50 mV, V_OS stays within 10 mV of its value at VMID at every point. At 1.71 V the window's top of 1.35 V lies above the regulated range, so a loop that sits between the top of the range and 1.35 V has a lower oscillator gain.
 
 Control logic
 -------------

@@ -125,9 +125,9 @@ Leaf cells are xschem schematics in cells/, netlisted by `make`. The levels abov
 | cell | ports | design |
 |---|---|---|
 | `pfd` | REF FB PFD_EN IB UP UPB DN DNB PHE VDD VSS | Two kit dfrtp_1 flip-flops behind identical input stages for REF and FB. Once both are set, a 40 uA source mirrored from IB charges a PMOS capacitor, and a detector with a strong pull-down ends UP and DN together through the first stage of each output driver (a NAND of Q and the detector) and resets the flops through an and2 with PFD_EN. The ramp follows the bias resistor, and the drivers' narrow NAND pull-down slows the rising path at slow corners by about what the reset path's gates lose there, so tau_reset is 0.35 to 0.47 ns at tt, ss and ff (`signoff sim` on commit 8c928e8, schematic PFD and divider, extracted pump) and 0.40 to 0.52 ns at the crossings (make crossings, schematic pump). PHE is the OR of two kit flops, reset while PFD_EN is low: one clocked by UP delayed by T_w samples whether DN is still low, the other the reverse, with T_w from a second ramp of the same kind (0.21 to 0.27 ns). Each is clocked at its own side's rising edge in every cycle, so PHE is high from about 1.5 ns after the later of a cycle's REF and FB edges to the same point of the next cycle when one of UP and DN rose more than T_w before the other, and low otherwise. The flag taps q_up_b and q_dn_b, so the four lines keep equal loads. See doc/pfd.rst. |
-| `pump` | UP UPB DN DNB OUT IB VDD VSS | 40 uA source and sink, each two 20 uA source-coupled half branches (source 48 um, sink 24 um, so both keep their drain headroom at 1.35 and 0.45 V with 54 uA). Every half branch node has one switch to OUT and one to the idle node REF, each a 4 um PMOS beside a 1 um NMOS, the same on source and sink so that both drivers see equal loads. `pump_drive`, placed once for UP and UPB and once for DN and DNB, drives them make before break: a skewed first inverter (1.1 um pull-up) turns the incoming switch on 55 to 70 ps before the outgoing one turns off (50 % points of their gates, tt, extracted pump, scratch run of the charge testbench at 0.9 V), and each switch's PMOS and NMOS gates come from one node through two inverters and through a pass gate and an inverter, so they switch together. The drivers sit in the pump next to their switches because four lines then run from the PFD and the eight gate nets stay short. UP, UPB, DN and DNB each drive one inverter input. An NMOS diode on the cascode gate VCP keeps the bias mirrors out of their zero-current state. `pump_amp` holds the two common-gate plus common-source regulators with MIM Miller capacitors, and `pump_buffer` is the two-stage unity-gain buffer for the idle node, with a 90 uA output source so that it stays stable while it carries a whole branch current. |
+| `pump` | UP UPB DN DNB OUT IB VDD VSS | 40 uA source and sink, each two 20 uA source-coupled half branches (source 48 um, sink 24 um, so both keep their drain headroom at 1.35 and 0.45 V with 54 uA). Every half branch node has one switch to OUT and one to the idle node REF, each a low-threshold 4/0.35 um PMOS beside a low-threshold 1/0.15 um NMOS, the same on source and sink so that both drivers see equal loads. With standard-threshold devices the switches left a dead band near OUT = 0.6 V at ss, 1.71 V, -40 C (doc/failures/pump-charge.md). `pump_drive`, placed once for UP and UPB and once for DN and DNB, drives them make before break: a skewed first inverter (1.5 um pull-up) turns the incoming switch on before the outgoing one turns off, and each switch's PMOS and NMOS gates come from one node through two inverters and through a pass gate and an inverter, so they switch together. The drivers sit in the pump next to their switches because four lines then run from the PFD and the eight gate nets stay short. UP, UPB, DN and DNB each drive one inverter input. An NMOS diode on the cascode gate VCP keeps the bias mirrors out of their zero-current state, and a 6/2 um PMOS diode sets VCP so that the source mirror keeps its drain headroom at 1.35 V at ss, 125 C (doc/failures/pump-source-headroom.md). `pump_amp` holds the two common-gate plus common-source regulators, each with a MIM Miller capacitor and a nulling resistor of about 16 kohm in series (doc/failures/pump-compensation.md), and `pump_buffer` is the two-stage unity-gain buffer for the idle node, with a 90 uA output source so that it stays stable while it carries a whole branch current. |
 | `filter` | VCTRL PRESET VMID VDD VSS | R1 5.4 kohm (res_high_po) in series with C1 47 pF, C2 1.1 pF (cap_mim_m3_1), sized through the model for a 3.3 to 3.8 MHz bandwidth on the offset ring's gain. PRESET ties VCTRL and the R1-C1 node to VMID, which a switched divider stiffens during the preset. |
-| `ldo` | VCTRL EN IB VREG VDD VSS | Low-Vt NMOS input pair, low-Vt PMOS pass device, MIM compensation. VREG = VCTRL + V_OS, where V_OS is a gate-source voltage scaled by a ratio of res_high_po resistors, carried by a filtered offset current through the feedback resistor, so it does not follow VDD. The ring bench reads V_OS of 0.306 to 0.335 V at VMID (schematic, tt, ss and ff at -40 and 125 C). See doc/ring.rst. |
+| `ldo` | VCTRL EN IB VREG VDD VSS | Low-Vt NMOS input pair, low-Vt PMOS pass device, pole splitting by a MIM Miller capacitor and nulling resistor from the pass gate to VREG, so the loop keeps its margin whether the ring runs or not (doc/failures/ldo-compensation.md). VREG = VCTRL + V_OS, where V_OS is a gate-source voltage scaled by a ratio of res_high_po resistors, carried by a filtered offset current through the feedback resistor, so it does not follow VDD. The ring bench reads V_OS of 0.306 to 0.335 V at VMID (schematic, tt, ss and ff at -40 and 125 C). See doc/ring.rst. |
 | `ring` | VREG BAND0 BAND1 BAND2 BAND3 OSC VSS | Three inverters on VREG (low-Vt devices), each loaded by a binary bank of four MIM capacitors (unit 3 x 3 um) switched by the band bits, for a ratio near 5 between band 0 and band 15 at VMID. A res_xhigh_po from each capacitor's bottom plate to its stage node (about 1 Mohm for one unit, scaled with the load) holds a switched-off plate at the node's mean, so it settles in 14 to 34 ns after a band change and never swings below ground. |
 | `clkbuf` | IN CLK CLKDIV VDD VSS | AC coupling into a self-biased inverter, then an inverter chain into CLK (200 fF) and a separate tap for the divider. It passes the ring at the lowest VREG of the window (VCTRL 0.45 V + V_OS). |
 | `div23` | CK MODIN_B P MODOUT_B OUT VDD VSS | TSPC 2/3 cell with an active-low modulus chain. OUT is the inverse of the cell state. |
@@ -154,7 +154,7 @@ The cell is 173.1 x 64.4 um. The source side is at the top and the sink side at 
 | cascodes (M2, M4) | side by side, with M6 between them |
 | switch drivers (x3, x4) | one pump_drive cell in each switch band, its two channels mirror images about the band's centre, each inverter a pmos over an nmos with the gates joined across the row gap |
 | steering switches | one finger each at the schematic's width, in the driver's row: the nmos switches (M15, M17, M21, M23) at the band's ends and the pmos switches (M14, M16, M22, M24) in the middle, each beside the inverter that drives its gate |
-| regulating amplifiers (pump_amp) | the sink amplifier on the left and the source amplifier on the right, each with its pmos above and its nmos below its 17 x 17 um Miller capacitor, the current sources XM2 and XM5 as one row of 7.75/2 um fingers (XM2 at both ends) and XM7 as one 4.75/4 um finger |
+| regulating amplifiers (pump_amp) | the sink amplifier on the left and the source amplifier on the right, each with its pmos above and its nmos below its 17 x 17 um Miller capacitor and the two res_high_po units of its nulling resistor under the capacitor, the current sources XM2 and XM5 as one row of 7.75/2 um fingers (XM2 at both ends) and XM7 as one 4.75/4 um finger |
 | idle-node buffer (pump_buffer) | the input pairs common-centroid with end dummies, the output source XM15 as one row of 18 fingers of 6/1 um over the load capacitor XC2, and the compensation capacitor XC1 with its zero resistor XR1 beside the output nmos XM16 |
 
 Every matched group has its own guard ring, and every transistor is drawn with the schematic's finger width and count, because the models bin by the width of one finger. The sink band is the source band mirrored about the output lines, with x4 placed as the vertical mirror image of x3, so the source and sink switches see the same gate wiring. UP and UPB (DN and DNB) run from the ports on the left edge to the drivers at one length, between the drive rail and a shield, so that each line has exactly one neighbour of the other phase and the PFD sees four equal loads (see the failure note "PFD skew and switch charge on the drawn pump"). The top cell also labels UP1, UP2, DN1, DN2, REF, CMP, CMN and the switch gate nets USON, USOP, USRN, USRP, DSON, DSOP, DSRN and DSRP on their wires. The extracted netlist carries every net under the schematic's name in lower case (for example up1 and usop), so a testbench can probe them inside the pump's instance.
@@ -179,7 +179,8 @@ The extraction is capacitance only. signoff/pump.toml signs off the drawn pump o
 | `window` | a slow VCTRL triangle at both temperature ends | margin_mv |
 | `ring` | `python3 -m sevtile.ring`: bias, LDO, ring, clkbuf and the real divider in two ngspice sessions side by side, every band at VCTRL 0.45 V, VMID and 1.35 V, bands 0, 7 and 15 at VHI + 50 mV, band 0 at 1.35 V through the divider at N = 8 and 15 | lowest_mhz, highest_mhz, overlap_pct, floor_stopped_bands, centring_steps, tracking_mv, vos_v, divider_errors |
 | `drift` | `python3 -m sevtile.drift`: bias, LDO at VMID, ring and clkbuf, the band bits from kit buffers, in one run 1.1 us in band 7, 2.02 us in band 8 and 2.02 us in band 7 again | drift_ppm_per_us (parabola through the CLK edges from 0.3 to 2 us after each change), drift_before_ppm_per_us (the 0.7 us before each change), plate_low_v, plate_tau_ns |
-| `ldo` | benches/ldo.sp: the LDO with the bias, loaded by a resistor drawing the ring's current near 937.5 MHz | vos_v, vos_supply_gain, ldo_pole_hz, peak_db |
+| `ldo` | benches/ldo.sp: the LDO with the bias, once loaded by a resistor drawing about the ring's current and conductance at VMID and once by the same current from an ideal sink | vos_v, vos_supply_gain, ldo_pole_hz (the lesser of ldo_pole_ring_hz and ldo_pole_sink_hz), peak_db, sink_peak_db |
+| `loops` | `python3 -m sevtile.loops`: the loop gain of every feedback loop, each opened by Tian's method at a 0 V probe that the bench puts into its own copy of the netlist, beside an unbroken copy whose operating point it compares: the pump's two regulators and idle-node buffer (extracted pump, four switch states, OUT 0.45 to 1.35 V, the bias block's current and 1.25 times it), the LDO over VCTRL 0.45 V to VHI + 50 mV with the ring's measured mean current and conductance and with that current from an ideal sink, the LDO's offset reference, the bias block's V/R loop and its constant-gm core | amp_phase_margin_deg, amp_gain_margin_db, pump_loop_dc_gain_db, bias_core_loop_gain, dc_moved_uv, and each loop's margins, crossover and worst point in its log |
 | `loop` | `python3 -m sevtile.loop`: the model's block benches and its lock point, then the whole transistor loop at N = 15 locking, with each block's supply probed, and beside it a deck started in lock that takes a reference phase step | locked, static_phase_error_ps, phase_error_gap_ps, model_step_error_pct, spur_dbc, power_mw, accepted_points, cpu_s, power by block (power_ring_ldo_mw, power_clkbuf_mw, power_divider_mw, power_pfd_pump_mw, power_bias_window_mw), power_blocks_mw, power_gap_pct |
 | `model` | `python3 -m sevtile.loop --model`: the pump, PFD, LDO, filter and ring benches at the corner (the ring at -40 C, 125 C and the corner temperature), the phase-domain model, and the noise runs at the lock points of N = 8 and 15 (doc/model.rst) | bandwidth, phase margin, LDO pole ratio, calibration failures, ramp margins, relock time, jitter estimate |
 | `flow` | `python3 -m sevtile.flow`: flow/run.sh through the stock OpenROAD flow, then the router's metric and DRC report and the per-corner slack summary after the final report | route_violations, setup and hold slack at the slow and fast corners, cell_count, core_area_um2 |
