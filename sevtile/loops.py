@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, ring, spice
+from .decks import logical_lines
 
 
 @dataclasses.dataclass(frozen=True)
@@ -75,16 +76,6 @@ class LoopError(spice.SimulationError):
 
 
 # netlist
-
-def logical_lines(text):
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def subckts(lines):
     """{name: (first line index, .ends index)} of the netlist's subcircuits, by lower-case name."""
