@@ -125,12 +125,12 @@ def test_worst_of_no_points_fails():
 # ngspice output
 
 def test_raw_reads_complex_table():
-    found = loops.read_raw(CASES / "loop_voltage.raw", ["frequency", "v(xpump.gp_probed)"])
+    found = loops.read_raw(CASES / "loop_voltage.ascii", ["frequency", "v(xpump.gp_probed)"])
     assert found["frequency"].real.tolist() == [1.0, 10.0, 100.0]
     assert found["v(xpump.gp_probed)"][1] == pytest.approx(2e-3 - 1e-3j)
 
 
-@pytest.mark.parametrize("name", ["loop_truncated.raw", "loop_garbled.raw", "absent.raw"])
+@pytest.mark.parametrize("name", ["loop_truncated.ascii", "loop_garbled.ascii", "absent.raw"])
 def test_broken_raw_fails(name):
     with pytest.raises(spice.SimulationError):
         loops.read_raw(CASES / name)
@@ -138,7 +138,7 @@ def test_broken_raw_fails(name):
 
 def test_raw_without_the_vector_fails():
     with pytest.raises(spice.SimulationError, match="holds no"):
-        loops.read_raw(CASES / "loop_voltage.raw", ["v(xpump.gn_probed)"])
+        loops.read_raw(CASES / "loop_voltage.ascii", ["v(xpump.gn_probed)"])
 
 
 # probe insertion
