@@ -195,7 +195,7 @@ Performance
 
 .. begin generated run
 
-Figures from clean-clone CI run of commit 940bfe2, read from its spec/values.csv by scripts/datasheet.py.
+Figures from clean-clone CI run of commit 7bf7fa7, read from its spec/values.csv by scripts/datasheet.py.
 
 .. end generated run
 
@@ -203,76 +203,81 @@ Each row of the specification is listed with its limit and its figure at the thr
 
 .. begin generated results
 
-=====================  ================  ==========  =========  ==========  ======  ===========================  ============
-row                    limit             tt          ss         ff          unit    source                       status
-=====================  ================  ==========  =========  ==========  ======  ===========================  ============
-range_low              at most 500       110.2       70.96      172.7       MHz     transistors, schematic       met
-range_high             at least 937.5    2082        1817       2348        MHz     transistors, schematic       met
-band_overlap           at least 20       92.07       92.54      91.36       %       transistors, schematic       met
-pump_mismatch          at most 1         0.006697    0.008486   0.01241     %       transistors, pump extracted  met
-pump_mismatch_spread   at most 3         2.171                              %       transistors, pump extracted  stretch, met
-window_margin          at least 50       123.9       95.43      63.13       mV      transistors, schematic       met
-lock_typical           at least 1        1                                          transistors, pump extracted  met
-lock_corners           at least 1        1           1          1                   transistors, pump extracted  met
-static_phase_error     at most 30        0.3805      4.3        3.54        ps      transistors, pump extracted  met
-phase_error_agreement  at most 5         0.3535      4.338      3.496       ps      transistors, pump extracted  met
-reference_spur         at most -35       -68.8       -66.02     -64.41      dBc     estimate                     met
-power                  at most 14        3.438                              mW      transistors, pump extracted  met
-model_agreement        at most 20        1.795       3.803      3.399       %       model and transistors        met
-bandwidth_n8           2.5 to 6.25       3.7         3.355      3.559       MHz     model                        met
-bandwidth_n15          2.5 to 6.25       3.253       3.141      3.346       MHz     model                        met
-phase_margin_n8        at least 50       61.26       61.91      60.63       deg     model                        met
-phase_margin_n15       at least 50       62.29       62.63      60.82       deg     model                        met
-ldo_pole               at least 10       70.87       44.45      107.4               model                        met
-jitter_n8              at most 15        7.214       8.504      6.214       ps      estimate                     met
-jitter_n15             at most 15        6.898       8.295      6.111       ps      estimate                     met
-ramp_from_cold         at least 0        329.3       365.3                  mV      model                        met
-ramp_from_hot          at least 0        363.3       352.7                  mV      model                        met
-relock                 at most 10        7.872       8.976      7.872       us      model                        stretch, met
-logic_bench            at most 0         0                                          RTL and flow                 met
-logic_reset            at most 0         0                                          RTL and flow                 met
-flow_routing           at most 0         0                                          RTL and flow                 met
-setup_slow             at least 0        0.3911                             ns      RTL and flow                 met
-hold_slow              at least 0        0.5886                             ns      RTL and flow                 met
-setup_fast             at least 0        2.239                              ns      RTL and flow                 met
-hold_fast              at least 0        0.1048                             ns      RTL and flow                 met
-band_drift             at most 20        2.423       4.326      0.1253      ppm/us  transistors, schematic       met
-plate_floor            at least -0.1     0.0261      0.0207     0.0327      V       transistors, schematic       met
-plate_settling         at most 50        26.1        33.48      19.67       ns      transistors, schematic       met
-clock_floor            at most 0         0           0          0                   transistors, schematic       met
-band_centring          at least 0.5      1.989       0.834      1.242               transistors, schematic       met
-vreg_tracking          at most 20        19.67       16.54      17.95       mV      transistors, schematic       met
-divider_headroom       at most 0         0           0          0                   transistors, schematic       met
-ldo_offset             0.25 to 0.35      0.3228      0.3197     0.3316      V       transistors, schematic       met
-ldo_offset_supply      at most 0.05      0.02704     0.03801    0.02843     V/V     transistors, schematic       met
-ldo_pole_design        at least 7.5e+07  1.872e+08   1.572e+08  2.164e+08   Hz      transistors, schematic       stretch, met
-pfd_skew               -2 to 2           1.19        1.17       0.1         ps      transistors, pump extracted  met
-tau_reset              0.3 to 0.6        0.4112      0.4689     0.3546      ns      transistors, pump extracted  met
-phe_window             0.12 to 0.3       0.2375      0.2687     0.2125      ns      transistors, pump extracted  met
-phe_checks             at most 0         0           0          0                   transistors, pump extracted  met
-pump_charge_045        -0.08 to 0.08     -0.1167     -0.1817    -0.1989     fC      transistors, pump extracted  missed
-pump_charge_090        -0.08 to 0.08     -0.01478    0.02174    -0.01847    fC      transistors, pump extracted  met
-pump_charge_135        -0.08 to 0.08     -0.0362     0.04613    -0.002767   fC      transistors, pump extracted  met
-pump_charge_window     at most 0.08      0.121       0.1817     0.1989      fC      transistors, pump extracted  missed
-branch_swing           printed           34.12       39.29      35.91       mV      transistors, pump extracted  printed
-pump_ringing           at most 0.05      2e-09       2e-09      1.1e-07     uA      transistors, pump extracted  met
-sink_glitch            printed           14.86       10.46      27.28       uA      transistors, pump extracted  printed
-source_glitch          printed           14.33       12.99      18.67       uA      transistors, pump extracted  printed
-sink_excess_charge     printed           3.652       3.66       3.576       fC      transistors, pump extracted  printed
-source_excess_charge   printed           4.377       4.459      3.959       fC      transistors, pump extracted  printed
-preset_settling        at most 300       92.61       132.7      62.5        ns      transistors, schematic       met
-icp_r1                 printed           0.1127      0.108      0.1179      V       transistors, schematic       printed
-loop_points            at most 400000    7.769e+04   8.295e+04  7.104e+04           ngspice                      met
-loop_cpu               printed           772.6       791.6      747.1       s       ngspice                      printed
-power_ring_ldo         printed           1.188       0.8711     1.614       mW      transistors, pump extracted  printed
-power_clkbuf           printed           1.049       1.039      1.057       mW      transistors, pump extracted  printed
-power_divider          printed           0.1264      0.1185     0.1358      mW      transistors, pump extracted  printed
-power_pfd_pump         printed           0.6495      0.5321     0.8032      mW      transistors, pump extracted  printed
-power_bias_window      printed           0.4249      0.3439     0.5282      mW      transistors, pump extracted  printed
-power_blocks           printed           3.438       2.905      4.138       mW      transistors, pump extracted  printed
-power_gap              printed           -4.498e-05  3.009e-06  -7.153e-05  %       transistors, pump extracted  printed
-calibration_failures   at most 0         0           0          0                   model                        met
-=====================  ================  ==========  =========  ==========  ======  ===========================  ============
+=====================  ================  ==========  =========  =========  ======  ===========================  ============
+row                    limit             tt          ss         ff         unit    source                       status
+=====================  ================  ==========  =========  =========  ======  ===========================  ============
+range_low              at most 500       111.7       72.6       173.8      MHz     transistors, schematic       met
+range_high             at least 937.5    2084        1818       2345       MHz     transistors, schematic       met
+band_overlap           at least 20       92.1        92.57      91.37      %       transistors, schematic       met
+band_drift             at most 20        1.291       2.307      0.1455     ppm/us  transistors, schematic       met
+pump_mismatch          at most 1         0.002811    0.05026    0.03115    %       transistors, pump extracted  met
+pump_mismatch_spread   at most 3         1.666                             %       transistors, pump extracted  stretch, met
+window_margin          at least 50       123.9       95.43      63.13      mV      transistors, schematic       met
+lock_typical           at least 1        1                                         transistors, pump extracted  met
+lock_corners           at least 1        1           1          1                  transistors, pump extracted  met
+static_phase_error     at most 30        6.894       8.193      7.265      ps      transistors, pump extracted  met
+phase_error_agreement  at most 5         6.883       8.426      7.156      ps      transistors, pump extracted  missed
+reference_spur         at most -35       -61.54      -58.62     -59.73     dBc     estimate                     met
+power                  at most 14        3.456                             mW      transistors, pump extracted  met
+model_agreement        at most 20        5.956       4.206      8.88       %       model and transistors        met
+bandwidth_n8           2.5 to 6.25       3.766       3.389      3.623      MHz     model                        met
+bandwidth_n15          2.5 to 6.25       3.311       3.177      3.427      MHz     model                        met
+phase_margin_n8        at least 50       60.43       60.64      60.23      deg     model                        met
+phase_margin_n15       at least 50       61.6        61.44      60.45      deg     model                        met
+ldo_pole               at least 10       38.78       22.74      65.09              model                        met
+jitter_n8              at most 15        7.105       8.36       6.094      ps      estimate                     met
+jitter_n15             at most 15        6.797       8.163      6.006      ps      estimate                     met
+ramp_from_cold         at least 0        329.2       365.2                 mV      model                        met
+ramp_from_hot          at least 0        363.4       352.7                 mV      model                        met
+relock                 at most 10        7.872       8.976      7.872      us      model                        stretch, met
+logic_bench            at most 0         0                                         RTL and flow                 met
+logic_reset            at most 0         0                                         RTL and flow                 met
+flow_routing           at most 0         0                                         RTL and flow                 met
+setup_slow             at least 0        0.3911                            ns      RTL and flow                 met
+hold_slow              at least 0        0.5886                            ns      RTL and flow                 met
+setup_fast             at least 0        2.239                             ns      RTL and flow                 met
+hold_fast              at least 0        0.1048                            ns      RTL and flow                 met
+plate_floor            at least -0.1     0.0266      0.0215     0.0329     V       transistors, schematic       met
+plate_settling         at most 50        25.84       32.73      19.59      ns      transistors, schematic       met
+clock_floor            at most 0         0           0          0                  transistors, schematic       met
+band_centring          at least 0.5      1.99        0.834      1.24               transistors, schematic       met
+vreg_tracking          at most 20        10.82       11         17.27      mV      transistors, schematic       met
+divider_headroom       at most 0         0           0          0                  transistors, schematic       met
+ldo_offset             0.25 to 0.35      0.3262      0.3218     0.3383     V       transistors, schematic       met
+ldo_offset_supply      at most 0.05      0.02677     0.03744    0.03296    V/V     transistors, schematic       met
+ldo_pole_design        at least 7.5e+07  1.019e+08   8.14e+07   1.205e+08  Hz      transistors, schematic       stretch, met
+pfd_skew               -2 to 2           1.18        1.17       0.1        ps      transistors, pump extracted  met
+tau_reset              0.3 to 0.6        0.4096      0.4673     0.3532     ns      transistors, pump extracted  met
+phe_window             0.12 to 0.3       0.2375      0.2687     0.2125     ns      transistors, pump extracted  met
+phe_checks             at most 0         0           0          0                  transistors, pump extracted  met
+pump_charge_045        -0.08 to 0.08     -0.1138     -0.08528   -0.2588    fC      transistors, pump extracted  missed
+pump_charge_090        -0.08 to 0.08     -0.03651    0.001256   -0.1109    fC      transistors, pump extracted  missed
+pump_charge_135        -0.08 to 0.08     0.1668      -0.07874   0.2982     fC      transistors, pump extracted  missed
+pump_charge_window     at most 0.08      0.1668      0.09135    0.2982     fC      transistors, pump extracted  missed
+pump_charge_ends       at most 0.6       0.3666      0.1897     0.7806     fC      transistors, pump extracted  missed
+branch_swing           printed           52.66       50.51      66.82      mV      transistors, pump extracted  printed
+pump_ringing           at most 0.05      3e-09       2.11e-10   1.2e-07    uA      transistors, pump extracted  met
+amp_phase_margin       at least 45       59.57       66.93      51.55      deg     transistors, pump extracted  met
+amp_gain_margin        at least 10       12.97       13.44      11.92      dB      transistors, pump extracted  met
+pump_loop_dc_gain      at least 60       73.82       70.45      72.28      dB      transistors, pump extracted  met
+bias_core_loop_gain    at most 0.8       0.6164      0.6036     0.6334             transistors, pump extracted  met
+sink_glitch            printed           48.96       28.32      109.9      uA      transistors, pump extracted  printed
+source_glitch          printed           38.41       35.46      44.4       uA      transistors, pump extracted  printed
+sink_excess_charge     printed           3.404       3.705      3.57       fC      transistors, pump extracted  printed
+source_excess_charge   printed           4.031       4.484      3.744      fC      transistors, pump extracted  printed
+preset_settling        at most 300       92.61       132.7      62.5       ns      transistors, schematic       met
+icp_r1                 printed           0.1127      0.108      0.1179     V       transistors, schematic       printed
+loop_points            at most 400000    7.693e+04   8.305e+04  7.11e+04           ngspice                      met
+loop_cpu               printed           609.7       645.4      613.7      s       ngspice                      printed
+power_ring_ldo         printed           1.188       0.871      1.614      mW      transistors, pump extracted  printed
+power_clkbuf           printed           1.049       1.039      1.056      mW      transistors, pump extracted  printed
+power_divider          printed           0.1263      0.1185     0.1352     mW      transistors, pump extracted  printed
+power_pfd_pump         printed           0.668       0.5435     0.8305     mW      transistors, pump extracted  printed
+power_bias_window      printed           0.4249      0.3439     0.5282     mW      transistors, pump extracted  printed
+power_blocks           printed           3.456       2.916      4.164      mW      transistors, pump extracted  printed
+power_gap              printed           -5.932e-05  7.015e-06  1.243e-05  %       transistors, pump extracted  printed
+calibration_failures   at most 0         0           0          0                  model                        met
+=====================  ================  ==========  =========  =========  ======  ===========================  ============
 
 .. end generated results
 
@@ -283,8 +288,12 @@ The rows below were missed or not measured in this run. The reasons are those re
 
 .. begin generated open
 
-- ``pump_charge_045`` (missed): -0.117 fC tt, -0.182 ss, -0.199 ff (limit 0.08; signoff sim of bench charge at each corner on commit b1e76ea, extracted pump with the standard switches, real PFD): at ff -0.108 fC of it is the charge that the output switches leave in OUT with no current flowing (scratch run of the same extraction), and the low-threshold switches, which read -0.121, -0.087 and -0.274, were taken out again because they missed pump_charge_090 and pump_charge_135; twenty-two attempts in doc/failures/pump-charge.md
-- ``pump_charge_window`` (missed): 0.121 fC tt (1.10 V), 0.182 ss (0.45 V), 0.199 ff (0.45 V) (limit 0.08, same runs): the low end as in pump_charge_045, and at tt a minimum at 1.10 to 1.20 V where the switches' pmos and nmos hand the current over; no low-threshold sizing, overlap or dummy held pump_charge_135 at both ss and ff (doc/failures/pump-charge.md, attempts 17 to 22)
+- ``phase_error_agreement`` (missed): 8.43 ps at ss, 6.88 at tt, 7.16 at ff (limit 5; clean-clone CI run of commit 989df2f, bench loop, extracted pump): the whole gap is the pump's part (offset_pump_ps -6.88 to -7.33 ps), its own charge in the loop +0.26 to +0.36 fC where bench charge reads -0.11 to +0.001 fC at 0.90 V; the low-threshold switches and 1.5 um drive pull-up of this build moved it from 0.35 to 4.34 ps with the standard switches; a scratch copy of bench charge with the filter's C2, R1 and C1 on OUT in place of the ideal source reads +0.263 fC at tt against -0.029 fC, so the bench's ideal OUT hides it; no design change tried yet (doc/failures/loop-agreement-switch-charge.md)
+- ``pump_charge_045`` (missed): -0.114 fC tt, -0.085 ss, -0.259 ff (limit 0.08, same runs): the charge that the output switches leave in OUT, larger at ff; twenty-five attempts in doc/failures/pump-charge.md
+- ``pump_charge_090`` (missed): -0.111 fC at ff (limit 0.08; tt -0.037, ss +0.001, same runs): the low-threshold switches, which end the dead band that the specification's 30 ps cannot carry, are kept where this row of the pump's own misses (doc/failures/pump-charge.md, attempts 23 to 25)
+- ``pump_charge_135`` (missed): +0.166 fC tt, +0.299 ff (limit 0.08; ss -0.079, same runs): as pump_charge_090, the low-threshold pmos carries more channel charge at the top of the window (attempts 17 to 25)
+- ``pump_charge_window`` (missed): 0.166 fC tt (1.35 V), 0.091 ss (0.70 V), 0.299 ff (1.35 V) (limit 0.08, same runs): the ends of the window as in pump_charge_045 and pump_charge_135
+- ``pump_charge_ends`` (missed): 0.780 fC at ff, 125 C, OUT 0.45 V (limit 0.6; clean-clone CI run of commit 989df2f, bench charge, extracted pump with the low-threshold switches); every other corner and temperature end meets it (0.091 to 0.367 fC); with no current flowing the switches alone leave -0.605 fC there, -0.301 and -0.287 fC of it through the source's and the sink's output gates, and steering adds -0.187 fC; the best of the variants tried read -0.74 fC (doc/failures/pump-charge.md, attempts 23 to 25)
 
 .. end generated open
 
@@ -302,18 +311,69 @@ The supply power in lock at 937.5 MHz (N = 15), split by block from current prob
 ==============================  ======  ======  ======
 supply power (mW)               tt      ss      ff
 ==============================  ======  ======  ======
-ring and LDO                    1.188   0.8711  1.614
-clock buffer with its CLK load  1.049   1.039   1.057
-divider                         0.1264  0.1185  0.1358
-PFD and pump                    0.6495  0.5321  0.8032
+ring and LDO                    1.188   0.871   1.614
+clock buffer with its CLK load  1.049   1.039   1.056
+divider                         0.1263  0.1185  0.1352
+PFD and pump                    0.668   0.5435  0.8305
 bias, window and filter         0.4249  0.3439  0.5282
-sum of the blocks               3.438   2.905   4.138
-whole loop (lock deck)          3.438
+sum of the blocks               3.456   2.916   4.164
+whole loop (lock deck)          3.456
 ==============================  ======  ======  ======
 
 At every corner the sum of the blocks is within 0.00 % of the lock deck's own supply power (row ``power_gap``), which the lock deck measures at every corner and the row ``power`` judges at tt.
 
 .. end generated power
+
+Feedback loops
+--------------
+
+Every negative feedback loop of the IP is opened by Tian's method at a 0 V probe in a copy of the netlist, beside an unbroken copy whose operating point agrees within 0.001 uV (bench ``loops``, clean-clone CI run of commit 7bf7fa7, extracted pump, the other blocks from their schematics, at both temperature ends of tt, ss and ff). The pump's loops are run in all four switch states at OUT = 0.45, 0.60, 0.90, 1.20 and 1.35 V with the bias block's current and 1.25 times it, and the LDO at five levels of VCTRL from 0.45 V to VHI + 50 mV with the ring's measured mean current and conductance (bands 0 and 15) and with the same current from an ideal sink. The table gives each loop's least margins over those points and where they occur, the range of the crossover at each run's least phase margin, and the least low-frequency loop gain. The limits are 45 degrees and 10 dB, and 60 dB for the pump's regulators.
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop
+     - least phase margin (deg)
+     - least gain margin (dB)
+     - crossover (MHz)
+     - least DC loop gain (dB)
+   * - pump source regulator
+     - 77.7 (ss, 125 C, both switches off, OUT 1.35 V)
+     - 13.3 (ff, -40 C, UP on, OUT 0.45 V, 1.25 x bias)
+     - 8.2 to 24.1
+     - 70.5 (ss, 125 C, OUT 1.35 V, 1.25 x bias)
+   * - pump sink regulator
+     - 83.0 (ff, 125 C, UP on, OUT 0.45 V)
+     - 13.1 (ff, -40 C, DN on, OUT 0.90 V, 1.25 x bias)
+     - 11.3 to 31.1
+     - 72.3 (ff, 125 C, OUT 0.45 V, 1.25 x bias)
+   * - pump idle-node buffer
+     - 51.5 (ff, 125 C, UP on, OUT 1.35 V)
+     - 11.9 (ff, -40 C, UP on, OUT 1.35 V, 1.25 x bias)
+     - 20.8 to 69.3
+     - 91.8
+   * - LDO, ring as load
+     - 70.3 (ff, -40 C, VCTRL 0.671 V, band 0)
+     - 18.5 (ss, -40 C, VCTRL 0.831 V, band 0)
+     - 36 to 162
+     - 18.1
+   * - LDO, ideal sink as load
+     - 62.8 (ff, -40 C, VCTRL 0.671 V, 0.226 mA)
+     - 14.0 (tt and ss, -40 C, VCTRL 0.86 and 0.83 V, band 15's current)
+     - 87 to 223
+     - 29.2
+   * - LDO offset reference
+     - 71.1 (ff, -40 C)
+     - none (the phase never reaches -180 degrees)
+     - 137 to 288
+     - 31.6
+   * - bias V/R loop
+     - 62.6 (ff, -40 C)
+     - 14.3 (ff, -40 C)
+     - 18.8 to 39.8
+     - 55.5
+
+The constant-gm core of the bias block is a positive loop. Its loop gain lies at -180 degrees from DC, and its largest magnitude at any frequency is 0.566 to 0.633 (at most 0.8 allowed), its low-frequency value, largest at ff, 125 C.
 
 LDO regulated range
 -------------------
@@ -423,8 +483,8 @@ The drawn charge pump covers 11138 um2. Sign-off of the pump on its own (``signo
 check  status  result
 =====  ======  ===========================================================================
 drc    pass    no violation
-lvs    pass    110 devices and 8 ports match
-pex    pass    1321 fF and 0 resistors of wiring in build/signoff/pump/netlists/pump.spice
+lvs    pass    114 devices and 8 ports match
+pex    pass    1341 fF and 0 resistors of wiring in build/signoff/pump/netlists/pump.spice
 =====  ======  ===========================================================================
 
 .. end generated layout

@@ -221,3 +221,60 @@ The third build (make-before-break pump, PFD with PHE, the offset in parts) was 
      - low
      - REF's edges carry their corners from ten cycles before the judged window. offset_spread_ps reads 2.98, 3.05 and 4.61 ps at tt, ss and ff in the clean-clone CI run of commit 94b97a0, against 4.0 ps at tt before; at ff the spread is the offset still settling (-3.57 ps static phase error).
      - offset_spread_ps in the loop bench's figures.
+
+The fourth build was measured again for every feedback loop and for the pump's charge over its window (RV25 to RV31), and a reading of the planned repairs added DR18 to DR22. RV25 to RV27, RV29, RV30, DR18 to DR20 and DR22 are answered below. RV28 and DR21 (CI's time and CPU budget) and RV31 (the whole loop at the crossings) are taken up next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - RV25
+     - The pump kept a dead band inside its window: with the standard steering switches the extracted pump left 1.69 fC per pulse pair at OUT = 0.60 V at ss, 1.71 V, -40 C, about 42 ps where the loop sits there, against the specification's 30 ps.
+     - high
+     - Every steering switch is a low-threshold 4/0.35 um pmos beside a low-threshold 1/0.15 um nmos, with a 1.5 um drive pull-up (doc/failures/pump-charge.md, attempts 23 to 25). pump_charge_ends, the largest charge over 0.45 to 1.35 V, reads 0.091 to 0.367 fC at both temperature ends of tt and ss and at ff, -40 C, and 0.190 fC at ss, 1.71 V, -40 C (crossings), but 0.781 fC at ff, 125 C, against 0.6 fC, where the output switches' own gate charge leaves -0.605 fC at 0.45 V with no current flowing. pump_charge_045, pump_charge_090, pump_charge_135 and pump_charge_window miss their 0.08 fC at one or more corners. With these switches phase_error_agreement misses its 5 ps at every corner (6.88 to 8.43 ps, doc/failures/loop-agreement-switch-charge.md). Every miss is open in signoff/pending with its figure.
+     - Row ``pump_charge_ends`` (bench ``charge``) at both temperature ends of tt, ss and ff, make crossings on the charge bench, and ``phase_error_agreement`` (bench ``loop``).
+   * - RV26
+     - The pump's two regulators had 6.6 to 20 degrees of phase margin and as little as 0.3 dB of gain margin, because the Miller capacitors C1 and C2 had no nulling resistor and their right-half-plane zero sat under the crossover; a kick into GP rang at 37 MHz for about 100 ns, which bench settle could not see.
+     - high
+     - A nulling resistor of about 16 kohm (two res_high_po_0p35 of 7.5 um) in series with each Miller capacitor, and the idle-node buffer's compensation enlarged (doc/failures/pump-compensation.md). On the extracted pump the source regulator has at least 77.7 degrees and 13.3 dB, the sink regulator 83.0 degrees and 13.1 dB and the buffer 51.5 degrees and 11.9 dB over every switch state, level, bias and temperature end of tt, ss and ff (bench ``loops``, clean-clone CI run of commit 7bf7fa7). The kick now decays with a 12 to 13 ns time constant (doc/failures/pump-regulator-ringing.md).
+     - Bench ``loops``, rows ``amp_phase_margin`` and ``amp_gain_margin`` at both temperature ends of tt, ss and ff; row ``pump_ringing`` of bench ``settle``.
+   * - RV27
+     - At ss, 125 C and OUT = 1.35 V the source regulator lost regulation (M12 and M13 in triode, loop gain 52 dB), and with the low-threshold switches it lost the loop altogether.
+     - medium
+     - The VCP diode M6 is 6/2 um in place of 3/2 um, which moves the source mirror's drain towards VDD (doc/failures/pump-source-headroom.md). The pump's regulators keep at least 70.5 dB of low-frequency loop gain at every point (bench ``loops``, clean-clone CI run of commit 7bf7fa7), and pump_mismatch reads at most 0.403 % on the drawn pump over its bias points (signoff/pump.toml in the same run). The 0.36 V budget is not closed: at ss, 125 C and 1.25 times the bias M12 and M13 stay in triode, and the loop gain there rests on the mirror.
+     - Row ``pump_loop_dc_gain`` (bench ``loops``) and pump_mismatch in signoff/pump.toml.
+   * - RV29
+     - The LDO was stable only through the ring's own conductance: with the ring's current from an ideal sink, as at start-up, it had -3 to +24 degrees of phase margin.
+     - medium
+     - Pole splitting: a 9 x 9 um MIM and a nulling resistor of about 2.2 kohm from the pass gate to VREG, and a 10 x 10 um MIM across RO, in place of the capacitor from the pass gate to VDD (doc/failures/ldo-compensation.md). With the ring's measured load the LDO keeps at least 70.3 degrees and 18.5 dB, and with the same current from an ideal sink 62.8 degrees and 14.0 dB, over VCTRL 0.45 V to VHI + 50 mV at both temperature ends of tt, ss and ff (bench ``loops``, clean-clone CI run of commit 7bf7fa7). In the same run ldo_pole_design reads at least 81.4 MHz with both loads, the model's ldo_pole at least 22.7, ldo_offset 0.312 to 0.338 V and vreg_tracking at most 17.3 mV (ff, 125 C), against 19.67 mV before.
+     - Bench ``loops`` with both loads; rows ``ldo_pole_design`` and ``ldo_pole``; ``vreg_tracking`` of bench ``ring``.
+   * - RV30
+     - Above VHI + 50 mV at 1.71 V the LDO drops out, V_OS falls and K_VCO falls, and nothing stated it.
+     - low
+     - The datasheet's section on the LDO's regulated range gives the top of the range and the headroom at VHI + 50 mV at each supply and temperature end, and its section on feedback loops gives each loop's margins at its worst point.
+     - Datasheet; ``vreg_tracking`` as it is.
+   * - DR18
+     - The low-threshold switch and the source's headroom compete for the same 0.36 V at ss, 1.71 V, 125 C and OUT = 1.35 V.
+     - high
+     - The headroom budget is tabulated per corner, temperature and bias in doc/failures/pump-source-headroom.md. pump_mismatch stays within 1 % at every bias point (at most 0.403 %), and the regulators keep 60 dB, though the saturation voltages alone add to 0.43 V there.
+     - pump_mismatch in signoff/pump.toml at 0.75, 1.0 and 1.25 times the bias; bench ``loops`` at 1.0 and 1.25 times the bias.
+   * - DR19
+     - The charge over the window and the agreement row measure different things, and the crossings judged a pump that is not drawn.
+     - high
+     - make crossings now simulates the pump from sign-off's own extraction in every bench that holds it. The ff, 1.71 V, 125 C crossing reads 0.642 fC at 0.45 V, the output gates' own charge, listed in signoff/pending. The agreement row was not held: the charge bench reads -0.11 to +0.001 fC at 0.90 V, while the pump's own charge in the locked loop is +0.26 to +0.36 fC. A scratch copy of the charge bench with the filter's C2, R1 and C1 on OUT in place of the ideal source reads +0.263 fC at tt, so the bench's ideal OUT hides what the loop sees (doc/failures/loop-agreement-switch-charge.md). phase_error_agreement is open in signoff/pending.
+     - Row ``pump_charge_ends``; ``phase_error_agreement`` at tt, ss and ff; make crossings (doc/crossings.rst).
+   * - DR20
+     - The margin rows were undefined for the bias block's positive core and for the LDO in dropout.
+     - medium
+     - amp_phase_margin and amp_gain_margin take the negative loops that cross unity, the LDO from 0.45 V to VHI + 50 mV; the core has its own row, read as 0.566 to 0.633; a loop without a crossover fails the bench. The bias block's V/R loop, which passed 10 dB by 0.2 dB, now has C30 doubled and keeps 62.6 degrees and 14.3 dB (doc/failures/bias-loops.md).
+     - Rows ``amp_phase_margin``, ``amp_gain_margin`` and ``bias_core_loop_gain`` of bench ``loops``.
+   * - DR22
+     - A margin resting on the ring's conductance conflicts with the LDO's pole and its dropout.
+     - medium
+     - The pole-splitting compensation of RV29, judged with the ring's measured load and with an ideal sink. Bench ``ldo`` reads its closed-loop pole with a ring-like load and with an ideal sink of the same current and gives the lesser (81.4 MHz at ss, 125 C, against 75).
+     - Bench ``loops`` with both loads; rows ``ldo_pole_design`` and ``ldo_pole``.

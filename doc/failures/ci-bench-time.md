@@ -57,3 +57,13 @@ The model bench's rows moved by at most 0.1 % at tt (bandwidth_n8 3.7005 against
 The clean-clone run of commit 940bfe2, run alone on this machine with an empty HOME and the stock python3, took 2780 s (46.3 minutes) and 293.8 CPU minutes, against 3947 s and 419.8 CPU minutes for commit 94b97a0: the specification check 2029 s, its three fault runs 589 s after it, and the pump's configuration and the tests the rest. signoff/pump.toml ended SIGNOFF PASS and signoff/sevtile.toml SIGNOFF OPEN with the same two charge rows open (spec 47 of 49). The loop bench took 24.0, 23.7 and 24.3 minutes at tt, ss and ff, against 36.6 to 37.4: its block benches 240 to 265 s, its lock deck 747 to 792 CPU s on 71,039 to 82,950 accepted points, the step deck beside it 580 to 653 s. Sign-off started it 7.8 minutes into the check, after the six ring runs and the pump bench's 23 runs, which took 40 to 90 s each on two of the eight workers, and it ended 1.7 minutes before the check, with the charge bench, which started 24 minutes in, ending last. band_drift read at most 4.33 ppm/us (ss, -40 C), against 3.03 before: the change back from band 8 now starts from a ring that has run there 2 us, and at this level the figure follows the solver's rounding (above).
 
 So both aims are still missed: CI by 6.3 minutes of its 40 and the loop bench by about 4 minutes of its 20. 294 CPU minutes need at least 37 minutes on 8 cores, so 40 minutes of wall time would also need the check's critical path shortened: the loop bench starts only once the pump bench's samples have passed through the two workers that the ring runs leave free, and the fault runs add 9.8 minutes after the check. The lock deck (about 770 CPU s a corner) and the step deck (about 620 s) are now 40 % of the check, and the model bench with its fault rerun about 20 %. Not run: a loop bench that needs no block benches of its own, and the pump's mismatch samples without dynamic gmin stepping at each DC point. In the CI run every DC point of a sample stepped gmin; a copy of one sample's deck (tt, sample 2), run by ngspice outside sign-off with the same compatibility mode, gave the same icp_ua and mismatch_pct (40.65510 uA, 1.203534 %) in 32 CPU s with no gmin stepping, and a larger itl2 only slowed it, so what makes sign-off's run step gmin was not found.
+
+## The loop-gain bench and the charge at both temperature ends
+
+Bench `loops` and the row pump_charge_ends at both temperature ends came in with the repairs of the pump, LDO and bias loops. The clean-clone run of commit 989df2f, run alone on this machine with an empty HOME and the stock python3, took 2745 s (45.8 minutes) and 301.6 CPU minutes, against 2780 s and 293.8 CPU minutes for commit 940bfe2, and its specification check took 2101 s. That run ended SIGNOFF FAIL on phase_error_agreement, which was then listed in signoff/pending, and the clean-clone run of commit 7bf7fa7 gave the same figures in 2845 s (47.4 minutes) and 305.8 CPU minutes, its check 2154 s, and ended SIGNOFF OPEN.
+
+Bench `loops` ran six times (both temperature ends of tt, ss and ff), each 146 to 225 CPU seconds by its own count (ngspice's sessions and the bench's own process), about 17 CPU minutes in all, and at most 3.1 and 2.6 minutes of wall time in the two runs (ss, -40 C) against its 15. About half of each run is the pump's 240 AC analyses (114 of 225 s at ss, -40 C), because every `ac` solves its operating point again from gmin stepping, and the rest is the pump's and the LDO's two tightly solved operating-point sessions and the ring's load runs.
+
+Bench `charge` ran nine times: the corner's own temperature and both ends. At ss and ff one end is the corner's own temperature, so sign-off runs the same point twice there, and two of the nine runs repeat another (ss and ss at 125 C, ff and ff at -40 C, with equal figures). Each run is one ngspice session of the 19 levels with one settling pulse pair a level, and took 442 to 594 s of wall time under the check's load in the first run (longest 9.5 minutes in the second). Where the one-run CPU cost of 7.3 minutes at tt holds, the nine runs cost about 66 CPU minutes, of which the two repeats are about 15.
+
+Not run: the charge levels split across sessions, and the loop-gain bench's AC analyses from one stored operating point.

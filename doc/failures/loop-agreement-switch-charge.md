@@ -4,7 +4,7 @@ The loop's static offset is the model's prediction, -(I_source - I_sink) / I_CP 
 
 ## Measurement
 
-Clean-clone CI run of commit 989df2f, bench `loop`, extracted pump, the other blocks from their schematics. The parts are those of "Parts of the loop's static offset".
+Clean-clone CI runs of commits 989df2f and 7bf7fa7 (equal figures), bench `loop`, extracted pump, the other blocks from their schematics. The parts are those of "Parts of the loop's static offset".
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -23,8 +23,8 @@ The whole gap is the pump's part. In the loop the pump delivers no net charge on
 
 ## Cause
 
-Not found yet. The charge bench holds OUT with an ideal source and drives REF and FB coincident, while in the loop OUT is the filter (C2 of 1.1 pF beside R1 and C1) and the pump's inputs arrive about 7 ps apart. The low-threshold pmos switch (4 x 0.35 um) carries about 2.3 times the gate charge of the standard one (4 x 0.15 um), so any difference in how that charge divides between OUT and the half branch, with a capacitive OUT against an ideal one, is larger now. Neither explanation has been checked by a run.
+The charge bench holds OUT with an ideal source, while in the loop OUT is the filter. A scratch copy of bench `charge` at tt (the run deck and extracted pump of the same CI run, OUT at 0.93 V, two pulse pairs judged, 2 ps step) read -0.0286 fC per pulse pair with the ideal source and +0.263 fC with OUT held instead by 1.1 pF beside 5.4 kohm and 47 pF, the filter's C2, R1 and C1, charged to 0.93 V, with the same figure on both pulse pairs. The loop's own charge at tt is +0.288 fC. So the bench's ideal source hides about 0.29 fC that a capacitive OUT sees: each pulse pair moves OUT by some millivolts through C2, which the idle node REF cannot follow within the pulse, and the channel charge that the switches share between OUT and the half branches then no longer cancels. The low-threshold pmos switch (4 x 0.35 um) carries about 2.3 times the gate charge of the standard one (4 x 0.15 um), which fits the larger effect now, though the standard switches were not run this way.
 
 ## Not done
 
-No attempt has been made on this row yet: the drive overlap tuned against the loop's own offset rather than the charge bench, a charge bench with the filter as OUT's load, and dummy charge on the output switches. The row stays open in signoff/pending with these figures. The standard switches meet it but leave the dead band of "Pump net charge at the ends of the output window" (1.69 fC at 0.60 V at ss, 1.71 V, -40 C), which the specification's 30 ps cannot carry.
+No design change has been tried on this row yet. The next steps are a charge bench that holds OUT through the filter cell rather than an ideal source, and then the drive overlap, the switch sizes or dummy charge on the output switches tuned against it. The row stays open in signoff/pending with these figures. The standard switches meet it but leave the dead band of "Pump net charge at the ends of the output window" (1.69 fC at 0.60 V at ss, 1.71 V, -40 C), which the specification's 30 ps cannot carry.
