@@ -292,13 +292,7 @@ def earlier(text):
     for title, rows in tables(text):
         if not rows:
             continue
-        if title == "Run" and rows[0] == ["item", "value"]:
-            item = dict(row for row in rows[1:] if len(row) == 2)
-            benches = re.search(r"(?m)^Benches: (.*)\.$", text)
-            runs.append({"benches": re.findall(r"(\w+) \(", benches[1]) if benches else [], "date": item.get("date", ""),
-                         "commit": item.get("commit", ""), "netlists": item.get("netlists", ""),
-                         "wall time": item.get("wall time", "")})
-        elif title == "Runs" and rows[0][:2] == ["benches", "date"]:
+        if title == "Runs" and rows[0][:2] == ["benches", "date"]:
             runs += [dict(zip(rows[0], row)) | {"benches": row[0].split(", ")} for row in rows[1:]]
         elif title.split(":")[0] in header.CROSSINGS and rows[0][:2] == ["bench", "row"]:
             lines[title.split(":")[0]] = [

@@ -393,8 +393,8 @@ def loop_gains(folder, tag, loops, probes, negative):
 
 def dc_difference(probed, plain, tags):
     """Largest node-voltage difference between the probed and the unbroken operating points, and where. Points
-    where either copy's operating point came from ngspice's transient start are left out and listed, because
-    that start ends on a settled transient, not on a solved operating point."""
+    where either copy's operating point came from ngspice's transient start, which ends on a settled transient
+    rather than a solved operating point, or found no solution at the tight tolerance are left out and listed."""
     approximate = sorted(STARTED.get(probed.name, set()) | STARTED.get(plain.name, set())
                          | UNSOLVED.get(probed.name, set()) | UNSOLVED.get(plain.name, set()))
     compared = [tag for tag in tags if tag not in approximate]

@@ -102,8 +102,8 @@ def compose(setup, body, parameters=None, title="sevtile run", origin=ROOT / "be
 
 def run(setup, body, name, parameters=None, expect=(), waits=True, tolerate=False):
     """Run one deck in its own folder, in one of the bench's slots unless waits is false. Returns (figures, log
-    text, CPU seconds). With tolerate, a run that reports errors returns as well, for a caller that judges what
-    it wrote point by point."""
+    text, CPU seconds). With tolerate, a run that printed its errors returns as well, for a caller that judges
+    what it wrote point by point."""
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
@@ -118,7 +118,9 @@ def run(setup, body, name, parameters=None, expect=(), waits=True, tolerate=Fals
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if not tolerate and (process.returncode != 0 or (found := errors(text))):
+    found = errors(text)
+    # a tolerated run may exit non-zero on the errors it printed, but never from a signal or silently
+    if (process.returncode != 0 or found) and not (tolerate and process.returncode >= 0 and found):
         why = found[0] if process.returncode == 0 else f"exit code {process.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {why}")
     figures = values(text)
