@@ -12,7 +12,14 @@ XPFD REF FB EN IBPFD UP UPB DN DNB PHE VDD 0 pfd
 XBIAS VDD IB VDD VDD VDD IBPFD VDD 0 bias
 CPHE PHE 0 5f
 XDUT UP UPB DN DNB OUT IB VDD 0 pump
-VOUT OUT 0 {vout}
+
+* OUT held by the loop filter, charged to the level, as in the loop: a pulse pair dips OUT by some
+* millivolts, which an ideal source at OUT would hide, and the half branches keep part of that dip.
+* VOUT measures the pump's current; PRESET is low, as when the loop runs
+VOUT OUT VCTRL 0
+XFILT VCTRL 0 VMID VDD 0 filter
+CVMID VMID 0 10f
+.ic v(vctrl)={vout} v(xfilt.nc)={vout}
 
 .option method=trap klu
 

@@ -287,3 +287,125 @@ N -1160 -400 2400 -400 {}
 C {devices/lab_pin.sym} -1160 -400 0 0 {name=l85 sig_type=std_logic lab=VDD}
 N -1160 700 2400 700 {}
 C {devices/lab_pin.sym} -1160 700 0 0 {name=l86 sig_type=std_logic lab=VSS}
+T {dummy switches on OUT} 2380 -340 0 0 0.4 0.4 {}
+T {each turns off as its output switch turns on: without them a pulse pair dips OUT by 2.5 to 3.5 mV} 2380 -290 0 0 0.15 0.15 {}
+T {while UP1, UP2, DN1 and DN2 follow it, and those 0.1 pF keep the dip as 0.3 fC a pulse pair} 2380 -270 0 0 0.15 0.15 {}
+T {two inverters from the idle gate: one small load on SRN, which sets the switches' overlap} 2380 -250 0 0 0.15 0.15 {}
+N 2500 50 2540 50 {}
+C {devices/lab_pin.sym} 2500 50 0 0 {name=ld0 sig_type=std_logic lab=USRN}
+T {1 um: a small load on USRN} 2640 180 0 0 0.15 0.15 {}
+T {smallest} 2900 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -10 0 0 {name=M38 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2620 -40 2620 -70 {}
+C {devices/lab_pin.sym} 2620 -70 0 1 {name=ld1a sig_type=std_logic lab=VDD}
+N 2620 -10 2660 -10 {}
+C {devices/lab_pin.sym} 2660 -10 0 1 {name=ld1b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 110 0 0 {name=M39 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2620 140 2620 170 {}
+C {devices/lab_pin.sym} 2620 170 0 1 {name=ld1c sig_type=std_logic lab=VSS}
+N 2620 110 2660 110 {}
+C {devices/lab_pin.sym} 2660 110 0 1 {name=ld1d sig_type=std_logic lab=VSS}
+N 2620 20 2620 50 {}
+N 2620 50 2620 80 {}
+N 2580 -10 2540 -10 {}
+N 2540 -10 2540 50 {}
+N 2540 50 2540 110 {}
+N 2540 110 2580 110 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 -10 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2900 -40 2900 -70 {}
+C {devices/lab_pin.sym} 2900 -70 0 1 {name=ld3a sig_type=std_logic lab=VDD}
+N 2900 -10 2940 -10 {}
+C {devices/lab_pin.sym} 2940 -10 0 1 {name=ld3b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 110 0 0 {name=M43 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2900 140 2900 170 {}
+C {devices/lab_pin.sym} 2900 170 0 1 {name=ld3c sig_type=std_logic lab=VSS}
+N 2900 110 2940 110 {}
+C {devices/lab_pin.sym} 2940 110 0 1 {name=ld3d sig_type=std_logic lab=VSS}
+N 2900 20 2900 50 {}
+N 2900 50 2900 80 {}
+N 2860 -10 2820 -10 {}
+N 2820 -10 2820 50 {}
+N 2820 50 2820 110 {}
+N 2820 110 2860 110 {}
+N 2620 50 2760 50 {}
+N 2760 50 2820 50 {}
+N 2760 50 2760 -150 {}
+N 2760 -150 3180 -150 {}
+C {devices/lab_wire.sym} 2960 -150 0 0 {name=ld2 sig_type=std_logic lab=UDM}
+N 2900 50 3180 50 {}
+C {devices/lab_wire.sym} 3040 50 0 0 {name=ld5 sig_type=std_logic lab=UDN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -150 0 0 {name=M34 L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 3220 -180 3220 -200 {}
+C {devices/lab_pin.sym} 3220 -200 0 1 {name=ld4g sig_type=std_logic lab=OUT}
+N 3220 -120 3220 -100 {}
+C {devices/lab_pin.sym} 3220 -100 0 1 {name=ld4h sig_type=std_logic lab=OUT}
+N 3220 -150 3260 -150 {}
+C {devices/lab_pin.sym} 3260 -150 0 1 {name=ld4i sig_type=std_logic lab=VDD}
+T {1.5 um: 2 um, half of M14, left -0.2 fC at ff's lock} 3310 -125 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 50 0 0 {name=M36 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 3220 20 3220 0 {}
+C {devices/lab_pin.sym} 3220 0 0 1 {name=ld6g sig_type=std_logic lab=OUT}
+N 3220 80 3220 100 {}
+C {devices/lab_pin.sym} 3220 100 0 1 {name=ld6h sig_type=std_logic lab=OUT}
+N 3220 50 3260 50 {}
+C {devices/lab_pin.sym} 3260 50 0 1 {name=ld6i sig_type=std_logic lab=VSS}
+T {half of M15} 3310 75 0 0 0.15 0.15 {}
+N 2500 500 2540 500 {}
+C {devices/lab_pin.sym} 2500 500 0 0 {name=le0 sig_type=std_logic lab=DSRN}
+T {1 um: a small load on DSRN} 2640 630 0 0 0.15 0.15 {}
+T {smallest} 2900 630 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 440 0 0 {name=M40 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2620 410 2620 380 {}
+C {devices/lab_pin.sym} 2620 380 0 1 {name=le1a sig_type=std_logic lab=VDD}
+N 2620 440 2660 440 {}
+C {devices/lab_pin.sym} 2660 440 0 1 {name=le1b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 560 0 0 {name=M41 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2620 590 2620 620 {}
+C {devices/lab_pin.sym} 2620 620 0 1 {name=le1c sig_type=std_logic lab=VSS}
+N 2620 560 2660 560 {}
+C {devices/lab_pin.sym} 2660 560 0 1 {name=le1d sig_type=std_logic lab=VSS}
+N 2620 470 2620 500 {}
+N 2620 500 2620 530 {}
+N 2580 440 2540 440 {}
+N 2540 440 2540 500 {}
+N 2540 500 2540 560 {}
+N 2540 560 2580 560 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 440 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2900 410 2900 380 {}
+C {devices/lab_pin.sym} 2900 380 0 1 {name=le3a sig_type=std_logic lab=VDD}
+N 2900 440 2940 440 {}
+C {devices/lab_pin.sym} 2940 440 0 1 {name=le3b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 560 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2900 590 2900 620 {}
+C {devices/lab_pin.sym} 2900 620 0 1 {name=le3c sig_type=std_logic lab=VSS}
+N 2900 560 2940 560 {}
+C {devices/lab_pin.sym} 2940 560 0 1 {name=le3d sig_type=std_logic lab=VSS}
+N 2900 470 2900 500 {}
+N 2900 500 2900 530 {}
+N 2860 440 2820 440 {}
+N 2820 440 2820 500 {}
+N 2820 500 2820 560 {}
+N 2820 560 2860 560 {}
+N 2620 500 2760 500 {}
+N 2760 500 2820 500 {}
+N 2760 500 2760 300 {}
+N 2760 300 3180 300 {}
+C {devices/lab_wire.sym} 2960 300 0 0 {name=le2 sig_type=std_logic lab=DDM}
+N 2900 500 3180 500 {}
+C {devices/lab_wire.sym} 3040 500 0 0 {name=le5 sig_type=std_logic lab=DDN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 300 0 0 {name=M35 L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 3220 270 3220 250 {}
+C {devices/lab_pin.sym} 3220 250 0 1 {name=le4g sig_type=std_logic lab=OUT}
+N 3220 330 3220 350 {}
+C {devices/lab_pin.sym} 3220 350 0 1 {name=le4h sig_type=std_logic lab=OUT}
+N 3220 300 3260 300 {}
+C {devices/lab_pin.sym} 3260 300 0 1 {name=le4i sig_type=std_logic lab=VDD}
+T {as M34, for M22} 3310 325 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 500 0 0 {name=M37 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 3220 470 3220 450 {}
+C {devices/lab_pin.sym} 3220 450 0 1 {name=le6g sig_type=std_logic lab=OUT}
+N 3220 530 3220 550 {}
+C {devices/lab_pin.sym} 3220 550 0 1 {name=le6h sig_type=std_logic lab=OUT}
+N 3220 500 3260 500 {}
+C {devices/lab_pin.sym} 3260 500 0 1 {name=le6i sig_type=std_logic lab=VSS}
+T {half of M21, as M36} 3310 525 0 0 0.15 0.15 {}

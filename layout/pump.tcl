@@ -322,6 +322,104 @@ set vss_lines {}
 foreach band {src src snk snk} dy {0 -1.7 -1.7 0} { lappend vss_lines [band_y $band [expr {$dv(vss) + $dy}]] }
 set x_inputs [expr {$x_band + $dv(width) - [lindex $dv(offsets) 3] + 0.16}]
 
+# dummy switches on OUT, right of each band: a low-threshold pmos (1.5 of the output pmos's 4 um) and
+# an nmos (half of the output nmos), each with both ends on OUT, turned by a chain of two small
+# inverters from the idle nmos switch's gate SRN, so that SRN carries one small gate more and a
+# short line. Heights are in the drive cell's frame: the nmos row at 2.9, the pmos row at 6.6,
+# SRN and the chain's lines across at 4.3
+proc face_y {g band facing} {
+    # centre height of the gate pad that faces the frame's up or down side
+    set side [expr {($band eq "src") == ($facing eq "up") ? "top_pads" : "bottom_pads"}]
+    set p [lindex [dict get $g $side] 0]
+    expr {([lindex $p 1] + [lindex $p 3]) / 2}
+}
+proc face_options {band facing} {
+    set top [expr {($band eq "src") == ($facing eq "up")}]
+    list topc $top botc [expr {!$top}]
+}
+# an inverter column at x, input on the gate line, drains joined in metal2 at x_out
+proc dummy_inverter {name wp wn x x_out band yn ynv yp ypv yvss yvdd} {
+    set n [mos ${name}n nfet_01v8 $wn 0.15 1 $x $yn [face_options $band up]]
+    set p [mos ${name}p pfet_01v8 $wp 0.15 1 $x $yp [face_options $band down]]
+    vline metal1 $x [face_y $n $band up] [face_y $p $band down] 0.23
+    source_tie $n 0 $ynv
+    source_tie $p 0 $ypv
+    ring_tie $n $yvss
+    ring_tie $p $yvdd
+    set xd [col $n 1]
+    via1 $xd $ynv
+    via1 $xd $ypv
+    hline metal2 $xd $x_out $ynv 0.26
+    hline metal2 $xd $x_out $ypv 0.26
+    vline metal2 $x_out $ynv $ypv 0.26
+    return [list $n $p]
+}
+proc dummies {band} {
+    global dv x_band y_out
+    set pre [expr {$band eq "src" ? "u" : "d"}]
+    set yn [band_y $band 2.9]
+    # straps on the nmos row sit 0.1 below its centre, clear of the gate pads above
+    set ynv [band_y $band 2.8]
+    set yp [band_y $band 6.6]
+    # and the inverters' straps on the pmos row 0.1 above it, clear of their gate pads below
+    set ypv [band_y $band 6.7]
+    set yline [band_y $band 4.3]
+    set yvss [band_y $band $dv(vss)]
+    set yvdd [band_y $band $dv(vdd)]
+    set x_sw [expr {$x_band + $dv(width)}]
+    set x_a -3.7
+    set x_b -1.6
+    set x_dn 0.5
+    set x_dp 2.55
+
+    hline metal2 [expr {$x_sw + 2.0}] [expr {$x_dn + 1.0}] $yvss 0.4
+    hline metal2 [expr {$x_sw + 1.5}] [expr {$x_dp + 1.1}] $yvdd 0.4
+
+    # SRN from the idle nmos switch's gate riser into the first inverter; its output (rising as the
+    # output switches close) turns the pmos dummy and the second inverter, whose output turns the nmos
+    lassign [dummy_inverter xm_${pre}a 1 0.5 $x_a -3.0 $band $yn $ynv $yp $ypv $yvss $yvdd] an ap
+    lassign [dummy_inverter xm_${pre}b 0.42 0.42 $x_b -0.9 $band $yn $ynv $yp $ypv $yvss $yvdd] bn bp
+    via1 $x_sw $yline
+    hline metal2 $x_sw $x_a $yline 0.26
+    via1 $x_a $yline
+    hline metal2 -3.0 $x_b $yline 0.26
+    via1 $x_b $yline
+    tag [string toupper $pre]DM metal2 -2.3 $yline
+
+    set gn [mos xm_${pre}dn nfet_01v8_lvt 0.5 0.15 1 $x_dn $yn [face_options $band up]]
+    set gd [mos xm_${pre}dp pfet_01v8_lvt 1.5 0.35 1 $x_dp $yp [face_options $band up]]
+    ring_tie $gn $yvss
+    ring_tie $gd $yvdd
+    set ra [dict get $ap ring]
+    set rd [dict get $gd ring]
+    rect nwell [expr {[lindex $ra 0] - 0.18}] [expr {min([lindex $rd 1], [lindex $ra 1]) - 0.18}] \
+        [expr {[lindex $rd 2] + 0.18}] [expr {max([lindex $rd 3], [lindex $ra 3]) + 0.18}]
+
+    # the second inverter's output onto the nmos dummy's gate
+    hline metal2 -0.9 $x_dn $yline 0.26
+    via1 $x_dn $yline
+    vline metal1 $x_dn $yline [face_y $gn $band up] 0.23
+    tag [string toupper $pre]DN metal2 -0.4 $yline
+
+    # the first inverter's output over the pmos row onto the pmos dummy's far gate pad
+    set yg [face_y $gd $band up]
+    vline metal2 -3.0 $ypv $yg 0.26
+    hline metal2 -3.0 $x_dp $yg 0.26
+    via1 $x_dp $yg
+
+    # both ends of each dummy on a metal2 strap, dropped onto the output line in metal3 beside it
+    foreach g [list $gn $gd] y [list $ynv $yp] {
+        foreach c [dict get $g columns] { via1 $c $y }
+        set x2 [expr {[col $g 1] + 0.5}]
+        hline metal2 [expr {[col $g 0] - 0.16}] $x2 $y 0.26
+        via2 $x2 $y
+        vline metal3 $x2 $y $y_out 0.33
+        via2 $x2 $y_out
+    }
+}
+dummies src
+dummies snk
+
 # output and reference lines on the mirror axis
 set buf_x 21.4
 set x_ref 18.6
