@@ -236,7 +236,7 @@ The fourth build was measured again for every feedback loop and for the pump's c
    * - RV25
      - The pump kept a dead band inside its window: with the standard steering switches the extracted pump left 1.69 fC per pulse pair at OUT = 0.60 V at ss, 1.71 V, -40 C, about 42 ps where the loop sits there, against the specification's 30 ps.
      - high
-     - Every steering switch is a low-threshold 4/0.35 um pmos beside a low-threshold 1/0.15 um nmos, with a 1.5 um drive pull-up (doc/failures/pump-charge.md, attempts 23 to 25). pump_charge_ends, the largest charge over 0.45 to 1.35 V, reads 0.091 to 0.367 fC at both temperature ends of tt and ss and at ff, -40 C, and 0.190 fC at ss, 1.71 V, -40 C (crossings), but 0.781 fC at ff, 125 C, against 0.6 fC, where the output switches' own gate charge leaves -0.605 fC at 0.45 V with no current flowing. pump_charge_045, pump_charge_090, pump_charge_135 and pump_charge_window miss their 0.08 fC at one or more corners. With these switches phase_error_agreement misses its 5 ps at every corner (6.88 to 8.43 ps, doc/failures/loop-agreement-switch-charge.md). Every miss is open in signoff/pending with its figure.
+     - Every steering switch is a low-threshold 4/0.35 um pmos beside a low-threshold 1/0.15 um nmos, with a 1.5 um drive pull-up (doc/failures/pump-charge.md, attempts 23 to 25), and dummy switches on OUT take up the output switches' channel charge at the lock point (attempt 26). Bench ``charge`` now holds OUT through the filter cell, as the loop does. pump_charge_ends, the largest charge over 0.45 to 1.35 V, reads 0.194 to 0.495 fC at both temperature ends of tt and ss and at ff, -40 C, but 0.905 fC at ff, 125 C, against 0.6 fC, at 0.45 V, where the output switches' own gate charge stays (signoff sim of bench charge on commit 8cc0c50). pump_charge_045, pump_charge_090, pump_charge_135 and pump_charge_window miss their 0.08 fC at one or more corners. phase_error_agreement reads 0.33, 2.47 and 0.34 ps at tt, ss and ff with the dummies (doc/failures/loop-agreement-switch-charge.md). Every miss is open in signoff/pending with its figure.
      - Row ``pump_charge_ends`` (bench ``charge``) at both temperature ends of tt, ss and ff, make crossings on the charge bench, and ``phase_error_agreement`` (bench ``loop``).
    * - RV26
      - The pump's two regulators had 6.6 to 20 degrees of phase margin and as little as 0.3 dB of gain margin, because the Miller capacitors C1 and C2 had no nulling resistor and their right-half-plane zero sat under the crossover; a kick into GP rang at 37 MHz for about 100 ns, which bench settle could not see.
@@ -266,7 +266,7 @@ The fourth build was measured again for every feedback loop and for the pump's c
    * - DR19
      - The charge over the window and the agreement row measure different things, and the crossings judged a pump that is not drawn.
      - high
-     - make crossings now simulates the pump from sign-off's own extraction in every bench that holds it. The ff, 1.71 V, 125 C crossing reads 0.642 fC at 0.45 V, the output gates' own charge, listed in signoff/pending. The agreement row was not held: the charge bench reads -0.11 to +0.001 fC at 0.90 V, while the pump's own charge in the locked loop is +0.26 to +0.36 fC. A scratch copy of the charge bench with the filter's C2, R1 and C1 on OUT in place of the ideal source reads +0.263 fC at tt, so the bench's ideal OUT hides what the loop sees (doc/failures/loop-agreement-switch-charge.md). phase_error_agreement is open in signoff/pending.
+     - make crossings now simulates the pump from sign-off's own extraction in every bench that holds it. The loop's own charge at its lock point was 0.26 to 0.36 fC above the charge bench's, because the bench held OUT with an ideal source: a pulse pair dips a capacitive OUT by 2.5 to 3.5 mV through C2, and the half-branch nodes keep the dip. The charge bench now holds OUT through the filter cell, and dummy switches on OUT take up the output switches' gate charge; phase_error_agreement reads 0.33, 2.47 and 0.34 ps at tt, ss and ff against 6.88 to 8.43 ps before (doc/failures/loop-agreement-switch-charge.md). The ff, 1.71 V, 125 C crossing's charge at 0.45 V, the output gates' own charge, is listed in signoff/pending.
      - Row ``pump_charge_ends``; ``phase_error_agreement`` at tt, ss and ff; make crossings (doc/crossings.rst).
    * - DR20
      - The margin rows were undefined for the bias block's positive core and for the LDO in dropout.

@@ -67,3 +67,5 @@ Bench `loops` ran six times (both temperature ends of tt, ss and ff), each 146 t
 Bench `charge` ran nine times: the corner's own temperature and both ends. At ss and ff one end is the corner's own temperature, so sign-off runs the same point twice there, and two of the nine runs repeat another (ss and ss at 125 C, ff and ff at -40 C, with equal figures). Each run is one ngspice session of the 19 levels with one settling pulse pair a level, and took 442 to 594 s of wall time under the check's load in the first run (longest 9.5 minutes in the second). Where the one-run CPU cost of 7.3 minutes at tt holds, the nine runs cost about 66 CPU minutes, of which the two repeats are about 15.
 
 Not run: the charge levels split across sessions, and the loop-gain bench's AC analyses from one stored operating point.
+
+With OUT held through the filter cell and the dummy switches in the pump (commit 8cc0c50), one run of bench `charge` at tt took 407.6 s of user and 2.7 s of system time, run alone with one thread (the run deck and netlist of `signoff sim signoff/sevtile.toml charge --corner tt`, under /usr/bin/time), and gave the same figures as that run; the filter and the dummies did not add to the bench's cost. Under load, with the loop bench at three corners and the charge bench at nine points on 8 cores (15 ngspice processes), each charge run took about 21 minutes of wall time, against the default 30-minute limit of a run.

@@ -315,3 +315,25 @@ Zero-volt sources were put in series with the far side of each switch pair (the 
 | current follows the rising / falling edge by (ps) | 144.5 / 133.4 | 142.9 / 135.5 |
 
 (fC unless marked; the UP and DN pulses are 344 ps wide at their 50 % points and coincide to 0.1 ps.) With no current the pump still leaves -0.605 fC per pulse pair in OUT, -0.588 fC of it through the two output gates, and the steering adds -0.187 fC: -0.080 fC at the rising edge (the source's current starts 1.6 ps after the sink's) and -0.107 fC at the falling edge (the sink's stops 2.1 ps after the source's). The parts add to -0.79 against the net -0.785 fC. So three quarters of the miss is the output gates' own charge, three times the -0.10 fC a gate read at ff, -40 C (attempt 19, default tolerance), and the row's 0.6 fC leaves no room for it at this point. Neither dummies (attempt 21) nor the nmos width (attempt 24) cancel a net charge per cycle. The next lever is how each output gate splits its channel charge between OUT and its branch node at turn-on and at turn-off, which was not tried.
+
+## Dummy switches, and OUT through the filter (attempt 26)
+
+The loop's own charge at its lock point was 0.26 to 0.36 fC above bench `charge`, because the bench held OUT with an ideal source (doc/failures/loop-agreement-switch-charge.md). The bench now holds OUT through the filter cell, charged to each level, and the pump has dummy switches on OUT: per side a low-threshold 1.5/0.35 um pmos and 0.5/0.15 um nmos with drain and source on OUT, driven in opposite phase to the output switches from the idle nmos switch's gate through two small inverters.
+
+26. Drawn as above (commit 8cc0c50), DRC and LVS clean, area unchanged. Bench `charge` with the filter on OUT (`signoff sim signoff/sevtile.toml charge --corner C`, extracted pump, schematic PFD, bias and filter):
+
+| point | charge_fc_045 | charge_fc_090 | charge_fc_135 | largest over the window |
+|---|---|---|---|---|
+| tt, 1.8 V, -40 C | -0.265 | -0.031 | +0.234 | 0.265 (0.45 V) |
+| tt, 1.8 V, 27 C | -0.256 | +0.005 | +0.224 | 0.256 (0.45 V) |
+| tt, 1.8 V, 125 C | -0.495 | -0.006 | +0.185 | 0.495 (0.45 V) |
+| ss, 1.71 V, -40 C | -0.145 | -0.125 | +0.267 | 0.267 (1.35 V) |
+| ss, 1.71 V, 125 C | -0.194 | +0.045 | +0.073 | 0.194 (0.45 V) |
+| ff, 1.89 V, -40 C | -0.397 | -0.136 | +0.313 | 0.397 (0.45 V) |
+| ff, 1.89 V, 125 C | -0.905 | -0.118 | +0.281 | 0.905 (0.45 V) |
+
+Scratch copies of the same bench on the pump without dummies read +1.0 fC at tt, 1.35 V, and +1.25 and -0.72 fC at ff, 125 C, 1.35 and 0.45 V, so with a capacitive OUT the dummies take up most of the charge at the top of the window. At the bottom they do not: at ff, 125 C, 0.45 V the charge is -0.905 fC against -0.72 without them (and -0.780 fC on the ideal-OUT bench of attempt 25). The likely reason, which was not measured apart: there the pmos dummy has only 0.45 V of gate drive when on, so it holds little channel charge, while the nmos dummy has its full drive; the pair is sized for the lock point near 0.9 V, where phase_error_agreement now reads 0.33 to 2.47 ps. The window's charge is a slope in OUT that a fixed dummy cannot cancel at both ends. This point was not taken apart edge by edge again.
+
+pump_charge_ends is met at five of its six points and missed at ff, 125 C (0.905 fC against 0.6); pump_charge_045, pump_charge_135 and pump_charge_window miss their 0.08 fC at every corner, and pump_charge_090 at ff. The rows stay open in signoff/pending with these figures. The dummies are kept, since they meet the specification's phase_error_agreement, which the pump's own rows do not outrank.
+
+At the crossings (make crossings on the charge, PFD and pump benches, commit 8cc0c50, doc/crossings.rst) the window reads 0.267 fC at ss, 1.71 V, -40 C (1.35 V), 0.194 fC at ss, 1.71 V, 125 C (0.45 V), 0.401 fC at ff, 1.89 V, -40 C (0.45 V) and 0.756 fC at ff, 1.71 V, 125 C (0.45 V), the last against pump_charge_ends' 0.6 fC: the same low end as at ff, 125 C in sign-off.
