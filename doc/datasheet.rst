@@ -195,7 +195,7 @@ Performance
 
 .. begin generated run
 
-Figures from clean-clone CI run of commit 7bf7fa7, read from its spec/values.csv by scripts/datasheet.py.
+Figures from clean-clone CI run of commit 535b136, read from its spec/values.csv by scripts/datasheet.py.
 
 .. end generated run
 
@@ -203,81 +203,81 @@ Each row of the specification is listed with its limit and its figure at the thr
 
 .. begin generated results
 
-=====================  ================  ==========  =========  =========  ======  ===========================  ============
-row                    limit             tt          ss         ff         unit    source                       status
-=====================  ================  ==========  =========  =========  ======  ===========================  ============
-range_low              at most 500       111.7       72.6       173.8      MHz     transistors, schematic       met
-range_high             at least 937.5    2084        1818       2345       MHz     transistors, schematic       met
-band_overlap           at least 20       92.1        92.57      91.37      %       transistors, schematic       met
-band_drift             at most 20        1.291       2.307      0.1455     ppm/us  transistors, schematic       met
-pump_mismatch          at most 1         0.002811    0.05026    0.03115    %       transistors, pump extracted  met
-pump_mismatch_spread   at most 3         1.666                             %       transistors, pump extracted  stretch, met
-window_margin          at least 50       123.9       95.43      63.13      mV      transistors, schematic       met
-lock_typical           at least 1        1                                         transistors, pump extracted  met
-lock_corners           at least 1        1           1          1                  transistors, pump extracted  met
-static_phase_error     at most 30        6.894       8.193      7.265      ps      transistors, pump extracted  met
-phase_error_agreement  at most 5         6.883       8.426      7.156      ps      transistors, pump extracted  missed
-reference_spur         at most -35       -61.54      -58.62     -59.73     dBc     estimate                     met
-power                  at most 14        3.456                             mW      transistors, pump extracted  met
-model_agreement        at most 20        5.956       4.206      8.88       %       model and transistors        met
-bandwidth_n8           2.5 to 6.25       3.766       3.389      3.623      MHz     model                        met
-bandwidth_n15          2.5 to 6.25       3.311       3.177      3.427      MHz     model                        met
-phase_margin_n8        at least 50       60.43       60.64      60.23      deg     model                        met
-phase_margin_n15       at least 50       61.6        61.44      60.45      deg     model                        met
-ldo_pole               at least 10       38.78       22.74      65.09              model                        met
-jitter_n8              at most 15        7.105       8.36       6.094      ps      estimate                     met
-jitter_n15             at most 15        6.797       8.163      6.006      ps      estimate                     met
-ramp_from_cold         at least 0        329.2       365.2                 mV      model                        met
-ramp_from_hot          at least 0        363.4       352.7                 mV      model                        met
-relock                 at most 10        7.872       8.976      7.872      us      model                        stretch, met
-logic_bench            at most 0         0                                         RTL and flow                 met
-logic_reset            at most 0         0                                         RTL and flow                 met
-flow_routing           at most 0         0                                         RTL and flow                 met
-setup_slow             at least 0        0.3911                            ns      RTL and flow                 met
-hold_slow              at least 0        0.5886                            ns      RTL and flow                 met
-setup_fast             at least 0        2.239                             ns      RTL and flow                 met
-hold_fast              at least 0        0.1048                            ns      RTL and flow                 met
-plate_floor            at least -0.1     0.0266      0.0215     0.0329     V       transistors, schematic       met
-plate_settling         at most 50        25.84       32.73      19.59      ns      transistors, schematic       met
-clock_floor            at most 0         0           0          0                  transistors, schematic       met
-band_centring          at least 0.5      1.99        0.834      1.24               transistors, schematic       met
-vreg_tracking          at most 20        10.82       11         17.27      mV      transistors, schematic       met
-divider_headroom       at most 0         0           0          0                  transistors, schematic       met
-ldo_offset             0.25 to 0.35      0.3262      0.3218     0.3383     V       transistors, schematic       met
-ldo_offset_supply      at most 0.05      0.02677     0.03744    0.03296    V/V     transistors, schematic       met
-ldo_pole_design        at least 7.5e+07  1.019e+08   8.14e+07   1.205e+08  Hz      transistors, schematic       stretch, met
-pfd_skew               -2 to 2           1.18        1.17       0.1        ps      transistors, pump extracted  met
-tau_reset              0.3 to 0.6        0.4096      0.4673     0.3532     ns      transistors, pump extracted  met
-phe_window             0.12 to 0.3       0.2375      0.2687     0.2125     ns      transistors, pump extracted  met
-phe_checks             at most 0         0           0          0                  transistors, pump extracted  met
-pump_charge_045        -0.08 to 0.08     -0.1138     -0.08528   -0.2588    fC      transistors, pump extracted  missed
-pump_charge_090        -0.08 to 0.08     -0.03651    0.001256   -0.1109    fC      transistors, pump extracted  missed
-pump_charge_135        -0.08 to 0.08     0.1668      -0.07874   0.2982     fC      transistors, pump extracted  missed
-pump_charge_window     at most 0.08      0.1668      0.09135    0.2982     fC      transistors, pump extracted  missed
-pump_charge_ends       at most 0.6       0.3666      0.1897     0.7806     fC      transistors, pump extracted  missed
-branch_swing           printed           52.66       50.51      66.82      mV      transistors, pump extracted  printed
-pump_ringing           at most 0.05      3e-09       2.11e-10   1.2e-07    uA      transistors, pump extracted  met
-amp_phase_margin       at least 45       59.57       66.93      51.55      deg     transistors, pump extracted  met
-amp_gain_margin        at least 10       12.97       13.44      11.92      dB      transistors, pump extracted  met
-pump_loop_dc_gain      at least 60       73.82       70.45      72.28      dB      transistors, pump extracted  met
-bias_core_loop_gain    at most 0.8       0.6164      0.6036     0.6334             transistors, pump extracted  met
-sink_glitch            printed           48.96       28.32      109.9      uA      transistors, pump extracted  printed
-source_glitch          printed           38.41       35.46      44.4       uA      transistors, pump extracted  printed
-sink_excess_charge     printed           3.404       3.705      3.57       fC      transistors, pump extracted  printed
-source_excess_charge   printed           4.031       4.484      3.744      fC      transistors, pump extracted  printed
-preset_settling        at most 300       92.61       132.7      62.5       ns      transistors, schematic       met
-icp_r1                 printed           0.1127      0.108      0.1179     V       transistors, schematic       printed
-loop_points            at most 400000    7.693e+04   8.305e+04  7.11e+04           ngspice                      met
-loop_cpu               printed           609.7       645.4      613.7      s       ngspice                      printed
-power_ring_ldo         printed           1.188       0.871      1.614      mW      transistors, pump extracted  printed
-power_clkbuf           printed           1.049       1.039      1.056      mW      transistors, pump extracted  printed
-power_divider          printed           0.1263      0.1185     0.1352     mW      transistors, pump extracted  printed
-power_pfd_pump         printed           0.668       0.5435     0.8305     mW      transistors, pump extracted  printed
-power_bias_window      printed           0.4249      0.3439     0.5282     mW      transistors, pump extracted  printed
-power_blocks           printed           3.456       2.916      4.164      mW      transistors, pump extracted  printed
-power_gap              printed           -5.932e-05  7.015e-06  1.243e-05  %       transistors, pump extracted  printed
-calibration_failures   at most 0         0           0          0                  model                        met
-=====================  ================  ==========  =========  =========  ======  ===========================  ============
+=====================  ================  ==========  ==========  ==========  ======  ===========================  ============
+row                    limit             tt          ss          ff          unit    source                       status
+=====================  ================  ==========  ==========  ==========  ======  ===========================  ============
+range_low              at most 500       111.7       72.6        173.8       MHz     transistors, schematic       met
+range_high             at least 937.5    2084        1818        2345        MHz     transistors, schematic       met
+band_overlap           at least 20       92.1        92.57       91.37       %       transistors, schematic       met
+band_drift             at most 20        1.291       2.307       0.1455      ppm/us  transistors, schematic       met
+pump_mismatch          at most 1         0.002828    0.05054     0.03117     %       transistors, pump extracted  met
+pump_mismatch_spread   at most 3         2.389                               %       transistors, pump extracted  stretch, met
+window_margin          at least 50       123.9       95.43       63.13       mV      transistors, schematic       met
+lock_typical           at least 1        1                                           transistors, pump extracted  met
+lock_corners           at least 1        1           1           1                   transistors, pump extracted  met
+static_phase_error     at most 30        0.3456      2.232       0.2355      ps      transistors, pump extracted  met
+phase_error_agreement  at most 5         0.3347      2.467       0.345       ps      transistors, pump extracted  met
+reference_spur         at most -35       -80.65      -75.08      -65.87      dBc     estimate                     met
+power                  at most 14        3.462                               mW      transistors, pump extracted  met
+model_agreement        at most 20        5.698       4.576       8.582       %       model and transistors        met
+bandwidth_n8           2.5 to 6.25       3.766       3.389       3.623       MHz     model                        met
+bandwidth_n15          2.5 to 6.25       3.311       3.177       3.427       MHz     model                        met
+phase_margin_n8        at least 50       60.43       60.64       60.23       deg     model                        met
+phase_margin_n15       at least 50       61.6        61.44       60.45       deg     model                        met
+ldo_pole               at least 10       38.78       22.74       65.09               model                        met
+jitter_n8              at most 15        7.105       8.36        6.094       ps      estimate                     met
+jitter_n15             at most 15        6.797       8.163       6.006       ps      estimate                     met
+ramp_from_cold         at least 0        329.2       365.2                   mV      model                        met
+ramp_from_hot          at least 0        363.4       352.7                   mV      model                        met
+relock                 at most 10        7.872       8.976       7.872       us      model                        stretch, met
+logic_bench            at most 0         0                                           RTL and flow                 met
+logic_reset            at most 0         0                                           RTL and flow                 met
+flow_routing           at most 0         0                                           RTL and flow                 met
+setup_slow             at least 0        0.3911                              ns      RTL and flow                 met
+hold_slow              at least 0        0.5886                              ns      RTL and flow                 met
+setup_fast             at least 0        2.239                               ns      RTL and flow                 met
+hold_fast              at least 0        0.1048                              ns      RTL and flow                 met
+plate_floor            at least -0.1     0.0266      0.0215      0.0329      V       transistors, schematic       met
+plate_settling         at most 50        25.84       32.73       19.59       ns      transistors, schematic       met
+clock_floor            at most 0         0           0           0                   transistors, schematic       met
+band_centring          at least 0.5      1.99        0.834       1.24                transistors, schematic       met
+vreg_tracking          at most 20        10.82       11          17.27       mV      transistors, schematic       met
+divider_headroom       at most 0         0           0           0                   transistors, schematic       met
+ldo_offset             0.25 to 0.35      0.3262      0.3218      0.3383      V       transistors, schematic       met
+ldo_offset_supply      at most 0.05      0.02677     0.03744     0.03296     V/V     transistors, schematic       met
+ldo_pole_design        at least 7.5e+07  1.019e+08   8.14e+07    1.205e+08   Hz      transistors, schematic       stretch, met
+pfd_skew               -2 to 2           1.18        1.17        0.1         ps      transistors, pump extracted  met
+tau_reset              0.3 to 0.6        0.4096      0.4673      0.3532      ns      transistors, pump extracted  met
+phe_window             0.12 to 0.3       0.2375      0.2687      0.2125      ns      transistors, pump extracted  met
+phe_checks             at most 0         0           0           0                   transistors, pump extracted  met
+pump_charge_045        -0.08 to 0.08     -0.2563     -0.194      -0.3966     fC      transistors, pump extracted  missed
+pump_charge_090        -0.08 to 0.08     0.005103    0.04525     -0.1358     fC      transistors, pump extracted  missed
+pump_charge_135        -0.08 to 0.08     0.2237      0.07287     0.3134      fC      transistors, pump extracted  missed
+pump_charge_window     at most 0.08      0.2563      0.194       0.3966      fC      transistors, pump extracted  missed
+pump_charge_ends       at most 0.6       0.4951      0.2669      0.9047      fC      transistors, pump extracted  missed
+branch_swing           printed           53.84       54.21       64.42       mV      transistors, pump extracted  printed
+pump_ringing           at most 0.05      2e-09       1e-08       1.2e-07     uA      transistors, pump extracted  met
+amp_phase_margin       at least 45       59.57       66.92       51.54       deg     transistors, pump extracted  met
+amp_gain_margin        at least 10       12.97       13.44       11.91       dB      transistors, pump extracted  met
+pump_loop_dc_gain      at least 60       73.82       70.45       72.28       dB      transistors, pump extracted  met
+bias_core_loop_gain    at most 0.8       0.6164      0.6036      0.6334              transistors, pump extracted  met
+sink_glitch            printed           63.53       37.11       125.5       uA      transistors, pump extracted  printed
+source_glitch          printed           38.42       35.48       44.42       uA      transistors, pump extracted  printed
+sink_excess_charge     printed           3.352       3.69        3.492       fC      transistors, pump extracted  printed
+source_excess_charge   printed           3.951       4.443       3.61        fC      transistors, pump extracted  printed
+preset_settling        at most 300       92.61       132.7       62.5        ns      transistors, schematic       met
+icp_r1                 printed           0.1127      0.108       0.1179      V       transistors, schematic       printed
+loop_points            at most 400000    7.692e+04   8.304e+04   7.107e+04           ngspice                      met
+loop_cpu               printed           1135        1181        1088        s       ngspice                      printed
+power_ring_ldo         printed           1.188       0.871       1.614       mW      transistors, pump extracted  printed
+power_clkbuf           printed           1.049       1.039       1.057       mW      transistors, pump extracted  printed
+power_divider          printed           0.1264      0.1185      0.136       mW      transistors, pump extracted  printed
+power_pfd_pump         printed           0.674       0.5489      0.8368      mW      transistors, pump extracted  printed
+power_bias_window      printed           0.4249      0.3439      0.5282      mW      transistors, pump extracted  printed
+power_blocks           printed           3.462       2.921       4.172       mW      transistors, pump extracted  printed
+power_gap              printed           -4.971e-06  -1.031e-05  -0.0001844  %       transistors, pump extracted  printed
+calibration_failures   at most 0         0           0           0                   model                        met
+=====================  ================  ==========  ==========  ==========  ======  ===========================  ============
 
 .. end generated results
 
@@ -288,16 +288,15 @@ The rows below were missed or not measured in this run. The reasons are those re
 
 .. begin generated open
 
-- ``phase_error_agreement`` (missed): 8.43 ps at ss, 6.88 at tt, 7.16 at ff (limit 5; clean-clone CI run of commit 989df2f, bench loop, extracted pump): the whole gap is the pump's part (offset_pump_ps -6.88 to -7.33 ps), its own charge in the loop +0.26 to +0.36 fC where bench charge reads -0.11 to +0.001 fC at 0.90 V; the low-threshold switches and 1.5 um drive pull-up of this build moved it from 0.35 to 4.34 ps with the standard switches; a scratch copy of bench charge with the filter's C2, R1 and C1 on OUT in place of the ideal source reads +0.263 fC at tt against -0.029 fC, so the bench's ideal OUT hides it; no design change tried yet (doc/failures/loop-agreement-switch-charge.md)
-- ``pump_charge_045`` (missed): -0.114 fC tt, -0.085 ss, -0.259 ff (limit 0.08, same runs): the charge that the output switches leave in OUT, larger at ff; twenty-five attempts in doc/failures/pump-charge.md
-- ``pump_charge_090`` (missed): -0.111 fC at ff (limit 0.08; tt -0.037, ss +0.001, same runs): the low-threshold switches, which end the dead band that the specification's 30 ps cannot carry, are kept where this row of the pump's own misses (doc/failures/pump-charge.md, attempts 23 to 25)
-- ``pump_charge_135`` (missed): +0.166 fC tt, +0.299 ff (limit 0.08; ss -0.079, same runs): as pump_charge_090, the low-threshold pmos carries more channel charge at the top of the window (attempts 17 to 25)
-- ``pump_charge_window`` (missed): 0.166 fC tt (1.35 V), 0.091 ss (0.70 V), 0.299 ff (1.35 V) (limit 0.08, same runs): the ends of the window as in pump_charge_045 and pump_charge_135
-- ``pump_charge_ends`` (missed): 0.780 fC at ff, 125 C, OUT 0.45 V (limit 0.6; clean-clone CI run of commit 989df2f, bench charge, extracted pump with the low-threshold switches); every other corner and temperature end meets it (0.091 to 0.367 fC); with no current flowing the switches alone leave -0.605 fC there, -0.301 and -0.287 fC of it through the source's and the sink's output gates, and steering adds -0.187 fC; the best of the variants tried read -0.74 fC (doc/failures/pump-charge.md, attempts 23 to 25)
+- ``pump_charge_045`` (missed): -0.256 fC tt, -0.194 ss, -0.397 ff (limit 0.08, same runs): the charge that the output switches leave in OUT at the bottom of the window, where the dummy switches, sized for the lock point, take up little of it; twenty-six attempts in doc/failures/pump-charge.md
+- ``pump_charge_090`` (missed): -0.136 fC at ff (limit 0.08; tt +0.005, ss +0.045, same runs): the low-threshold switches, which end the dead band that the specification's 30 ps cannot carry, are kept where this row of the pump's own misses; at ff the loop itself locks with -0.017 fC and phase_error_agreement 0.34 ps (doc/failures/pump-charge.md, attempts 23 to 26)
+- ``pump_charge_135`` (missed): +0.224 fC tt, +0.313 ff (limit 0.08; ss +0.073, same runs): as pump_charge_090, the low-threshold pmos carries more channel charge at the top of the window (attempts 17 to 26)
+- ``pump_charge_window`` (missed): 0.256 fC tt (0.45 V), 0.194 ss (0.45 V), 0.397 ff (0.45 V) (limit 0.08, same runs): the ends of the window as in pump_charge_045 and pump_charge_135
+- ``pump_charge_ends`` (missed): 0.905 fC at ff, 125 C, OUT 0.45 V (limit 0.6; signoff sim of bench charge on commit 8cc0c50, extracted pump with the dummy switches, OUT held by the filter cell); every other corner and temperature end meets it (0.194 to 0.495 fC); the dummies that meet phase_error_agreement at the lock point take up little charge at 0.45 V, where the low-threshold switches' own gate charge leaves -0.605 fC with no current flowing (ideal-OUT bench, attempt 25); the best drawn figure is 0.780 fC without the dummies on the ideal-OUT bench (doc/failures/pump-charge.md, attempts 23 to 26)
 
 .. end generated open
 
-Outside sign-off, ``make crossings`` runs each block's shortest testbench with process, passives, supply and temperature moved apart (doc/crossings.rst), with the pump from its extracted layout as in sign-off. The PFD, charge and pump benches were run on commit 2d837bf and the others on commit 9852ac3, before the LDO and bias changes of this build. Every row of the ring, drift, PFD, pump, LDO, window, filter and bias benches is met at the four crossings: on the drawn pump pfd_skew reads -0.32 to 1.24 ps, the PFD's reset pulse 0.38 to 0.48 ns and the pump mismatch 0.011 to 0.35 %, and band_drift reads at most 3.0 ppm/us. The charge bench is not. Its window reads 0.642 fC with ff transistors at 1.71 V and 125 C with low passives, at OUT = 0.45 V, which also misses pump_charge_ends (0.6 fC), the charge that the output switches' own gates leave in OUT. It reads 0.190 fC with ss transistors at 1.71 V and -40 C, where the standard switches' dead band read 1.69 fC, 0.148 fC at 1.71 V and 125 C with ss transistors and low passives, and 0.266 fC with ff transistors at 1.89 V and -40 C, each against 0.08 fC. These are listed with their reasons in the open items.
+Outside sign-off, ``make crossings`` runs each block's shortest testbench with process, passives, supply and temperature moved apart (doc/crossings.rst), with the pump from its extracted layout as in sign-off. The PFD, charge and pump benches were run on commit 8cc0c50, with the pump's dummy switches and the charge bench's OUT held through the filter, and the others on commit 9852ac3, before the LDO and bias changes of the fourth build's repairs. Every row of the ring, drift, PFD, pump, LDO, window, filter and bias benches is met at the four crossings: on the drawn pump pfd_skew reads -0.32 to 1.24 ps, the PFD's reset pulse 0.38 to 0.48 ns and the pump mismatch 0.011 to 0.385 %, and band_drift reads at most 3.0 ppm/us. The charge bench is not. Its window reads 0.756 fC with ff transistors at 1.71 V and 125 C with low passives, at OUT = 0.45 V, which also misses pump_charge_ends (0.6 fC): the charge that the output switches' own gates leave in OUT at the bottom of the window. It reads 0.267 fC with ss transistors at 1.71 V and -40 C, where the standard switches' dead band read 1.69 fC, 0.194 fC at 1.71 V and 125 C with ss transistors and low passives, and 0.401 fC with ff transistors at 1.89 V and -40 C, each against 0.08 fC. These are listed with their reasons in the open items.
 
 The jitter rows (``jitter_n8``, ``jitter_n15``) are estimates. The model integrates the CLK phase noise from 10 kHz to 31.25 MHz, with each source's noise taken from ``.noise`` runs of its block at the lock point and the ring's noise through its impulse sensitivity function. No transient noise simulation of the whole loop stands behind them.
 
@@ -312,12 +311,12 @@ The supply power in lock at 937.5 MHz (N = 15), split by block from current prob
 supply power (mW)               tt      ss      ff
 ==============================  ======  ======  ======
 ring and LDO                    1.188   0.871   1.614
-clock buffer with its CLK load  1.049   1.039   1.056
-divider                         0.1263  0.1185  0.1352
-PFD and pump                    0.668   0.5435  0.8305
+clock buffer with its CLK load  1.049   1.039   1.057
+divider                         0.1264  0.1185  0.136
+PFD and pump                    0.674   0.5489  0.8368
 bias, window and filter         0.4249  0.3439  0.5282
-sum of the blocks               3.456   2.916   4.164
-whole loop (lock deck)          3.456
+sum of the blocks               3.462   2.921   4.172
+whole loop (lock deck)          3.462
 ==============================  ======  ======  ======
 
 At every corner the sum of the blocks is within 0.00 % of the lock deck's own supply power (row ``power_gap``), which the lock deck measures at every corner and the row ``power`` judges at tt.
@@ -327,7 +326,7 @@ At every corner the sum of the blocks is within 0.00 % of the lock deck's own su
 Feedback loops
 --------------
 
-Every negative feedback loop of the IP is opened by Tian's method at a 0 V probe in a copy of the netlist, beside an unbroken copy whose operating point agrees within 0.001 uV (bench ``loops``, clean-clone CI run of commit 7bf7fa7, extracted pump, the other blocks from their schematics, at both temperature ends of tt, ss and ff). The pump's loops are run in all four switch states at OUT = 0.45, 0.60, 0.90, 1.20 and 1.35 V with the bias block's current and 1.25 times it, and the LDO at five levels of VCTRL from 0.45 V to VHI + 50 mV with the ring's measured mean current and conductance (bands 0 and 15) and with the same current from an ideal sink. The table gives each loop's least margins over those points and where they occur, the range of the crossover at each run's least phase margin, and the least low-frequency loop gain. The limits are 45 degrees and 10 dB, and 60 dB for the pump's regulators.
+Every negative feedback loop of the IP is opened by Tian's method at a 0 V probe in a copy of the netlist, beside an unbroken copy whose operating point agrees within 0.001 uV (bench ``loops``, clean-clone CI run of commit 535b136, extracted pump, the other blocks from their schematics, at both temperature ends of tt, ss and ff). The pump's loops are run in all four switch states at OUT = 0.45, 0.60, 0.90, 1.20 and 1.35 V with the bias block's current and 1.25 times it, and the LDO at five levels of VCTRL from 0.45 V to VHI + 50 mV with the ring's measured mean current and conductance (bands 0 and 15) and with the same current from an ideal sink. The table gives each loop's least margins over those points and where they occur, the range of the crossover at each run's least phase margin, and the least low-frequency loop gain. The limits are 45 degrees and 10 dB, and 60 dB for the pump's regulators.
 
 .. list-table::
    :header-rows: 1
@@ -483,8 +482,8 @@ The drawn charge pump covers 11138 um2. Sign-off of the pump on its own (``signo
 check  status  result
 =====  ======  ===========================================================================
 drc    pass    no violation
-lvs    pass    114 devices and 8 ports match
-pex    pass    1341 fF and 0 resistors of wiring in build/signoff/pump/netlists/pump.spice
+lvs    pass    126 devices and 8 ports match
+pex    pass    1366 fF and 0 resistors of wiring in build/signoff/pump/netlists/pump.spice
 =====  ======  ===========================================================================
 
 .. end generated layout

@@ -69,3 +69,9 @@ Bench `charge` ran nine times: the corner's own temperature and both ends. At ss
 Not run: the charge levels split across sessions, and the loop-gain bench's AC analyses from one stored operating point.
 
 With OUT held through the filter cell and the dummy switches in the pump (commit 8cc0c50), one run of bench `charge` at tt took 407.6 s of user and 2.7 s of system time, run alone with one thread (the run deck and netlist of `signoff sim signoff/sevtile.toml charge --corner tt`, under /usr/bin/time), and gave the same figures as that run; the filter and the dummies did not add to the bench's cost. Under load, with the loop bench at three corners and the charge bench at nine points on 8 cores (15 ngspice processes), each charge run took about 21 minutes of wall time, against the default 30-minute limit of a run.
+
+## With the pump's dummy switches
+
+The clean-clone run of commit 535b136 (the pump's dummy switches, bench `charge` with OUT held through the filter), run alone on this machine with an empty HOME and the stock python3, took 3378 s (56.3 minutes) and 383.2 CPU minutes, against 2845 s and 305.8 CPU minutes for commit 7bf7fa7; its specification check took 2854 s against 2154. signoff/pump.toml ended SIGNOFF PASS and signoff/sevtile.toml SIGNOFF OPEN with the five charge rows open (spec 49 of 54). The loop bench took 35.5 to 36.3 minutes of wall time (wall_s 2130 to 2176 s), its lock deck 1088 to 1181 CPU s on the same 71,067 to 83,041 accepted points that took 610 to 645 s in the run of commit 7bf7fa7, its step deck 848 to 961 s, and its block benches 301 to 347 s of wall time against 240 to 265. The charge bench's longest run took 16.5 minutes, the model bench's 8.7, the PFD bench's 7.8, the ring bench's 7.7 and the drift bench's 7.4.
+
+The dummies' own share was measured apart: the lock deck of that run at tt, cut to 300 ns, took 149.5 CPU s with the pump of commit 535b136 and 130.9 s with the extraction of the pump before the dummies (commit ee78bba, `signoff extract`), on 15,476 and 15,489 accepted points, each run alone with one thread. So the twelve devices add about 14 % to a loop deck, about 1.5 CPU minutes a corner, and the charge bench's run at tt took 407.6 CPU s against 7.3 minutes before (above). The rest of the rise, in every bench alike, is the machine under the check's load: the same work took about 1.2 to 1.6 times its time in the earlier runs. Two benches now run past half of their limits under CI's load, the loop bench (36.3 of 55 minutes) and the charge bench (16.5 of 30), and CI's CPU minutes stand at 383 against the 220 that the next repairs aim for; none of that was cut here.

@@ -334,6 +334,6 @@ The loop's own charge at its lock point was 0.26 to 0.36 fC above bench `charge`
 
 Scratch copies of the same bench on the pump without dummies read +1.0 fC at tt, 1.35 V, and +1.25 and -0.72 fC at ff, 125 C, 1.35 and 0.45 V, so with a capacitive OUT the dummies take up most of the charge at the top of the window. At the bottom they do not: at ff, 125 C, 0.45 V the charge is -0.905 fC against -0.72 without them (and -0.780 fC on the ideal-OUT bench of attempt 25). The likely reason, which was not measured apart: there the pmos dummy has only 0.45 V of gate drive when on, so it holds little channel charge, while the nmos dummy has its full drive; the pair is sized for the lock point near 0.9 V, where phase_error_agreement now reads 0.33 to 2.47 ps. The window's charge is a slope in OUT that a fixed dummy cannot cancel at both ends. This point was not taken apart edge by edge again.
 
-pump_charge_ends is met at five of its six points and missed at ff, 125 C (0.905 fC against 0.6); pump_charge_045, pump_charge_135 and pump_charge_window miss their 0.08 fC at every corner, and pump_charge_090 at ff. The rows stay open in signoff/pending with these figures. The dummies are kept, since they meet the specification's phase_error_agreement, which the pump's own rows do not outrank.
+pump_charge_ends is met at five of its six points and missed at ff, 125 C (0.905 fC against 0.6); pump_charge_045, pump_charge_135 and pump_charge_window miss their 0.08 fC at every corner, and pump_charge_090 at ff. The rows stay open in signoff/pending with these figures. The dummies are kept, since they meet the specification's phase_error_agreement, which the pump's own rows do not outrank. In the clean-clone CI run of commit 535b136 bench `glitch` read a sink glitch of 63.5 uA against 49.0 uA before the dummies (source 38.4 uA, excess charge 3.35 and 3.95 fC against 3.40 and 4.03 fC), a printed row with no limit.
 
 At the crossings (make crossings on the charge, PFD and pump benches, commit 8cc0c50, doc/crossings.rst) the window reads 0.267 fC at ss, 1.71 V, -40 C (1.35 V), 0.194 fC at ss, 1.71 V, 125 C (0.45 V), 0.401 fC at ff, 1.89 V, -40 C (0.45 V) and 0.756 fC at ff, 1.71 V, 125 C (0.45 V), the last against pump_charge_ends' 0.6 fC: the same low end as at ff, 125 C in sign-off.
