@@ -355,7 +355,7 @@ proc dummy_inverter {name wp wn x x_out band yn ynv yp ypv yvss yvdd} {
     return [list $n $p]
 }
 proc dummies {band} {
-    global dv x_band y_out
+    global dv x_band y_out sw
     set pre [expr {$band eq "src" ? "u" : "d"}]
     set yn [band_y $band 2.9]
     # straps on the nmos row sit 0.1 below its centre, clear of the gate pads above
@@ -386,8 +386,9 @@ proc dummies {band} {
     via1 $x_b $yline
     tag [string toupper $pre]DM metal2 -2.3 $yline
 
-    set gn [mos xm_${pre}dn nfet_01v8_lvt 0.5 0.15 1 $x_dn $yn [face_options $band up]]
-    set gd [mos xm_${pre}dp pfet_01v8_lvt 1.5 0.35 1 $x_dp $yp [face_options $band up]]
+    # the output switches' own models and lengths, so that the dummies' channel charge follows theirs
+    set gn [mos xm_${pre}dn $sw(nmodel) 0.5 $sw(ln) 1 $x_dn $yn [face_options $band up]]
+    set gd [mos xm_${pre}dp $sw(pmodel) 1.5 $sw(lp) 1 $x_dp $yp [face_options $band up]]
     ring_tie $gn $yvss
     ring_tie $gd $yvdd
     set ra [dict get $ap ring]
